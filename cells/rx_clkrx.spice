@@ -1,0 +1,3 @@
+* stub until the schematic lands
+.subckt rx_clkrx in mid hold out outb vdd vss
+.ends

@@ -1,0 +1,3 @@
+* stub until the schematic lands
+.subckt rx_demux2 d p0 p1 q0 q1 vdd vss
+.ends

@@ -1,0 +1,3 @@
+* stub until the schematic lands
+.subckt tx_driver a pad vdd vss
+.ends
