@@ -1,24 +1,56 @@
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+LANE_RUN := build/signoff/lane.sim.lane/spec/lane/typical
 
 SCHEMATICS := $(wildcard cells/*.sch)
-NETLISTS := $(SCHEMATICS:.sch=.spice)
+CELLS := $(notdir $(SCHEMATICS:.sch=))
 
-.PHONY: all netlists channel lane test signoff clean
+.PHONY: all setup netlists update-netlists channel lane lane-behavioural sweep test clean
 
 all: netlists channel
 
-netlists: $(NETLISTS)
+setup:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-# xschem names the schematic by its absolute path, so the first line is rewritten
+# every netlist is rebuilt into build/netlists, and signoff compares it with the committed one
+netlists:
+	@mkdir -p build/xschem build/netlists $(HOME)/.xschem
+	@for cell in $(CELLS); do \
+	  xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	    -o $(CURDIR)/build/xschem -N $$cell.spice cells/$$cell.sch >build/xschem/$$cell.log 2>&1 \
+	    && test -s build/xschem/$$cell.spice || { cat build/xschem/$$cell.log; exit 1; }; \
+	  sed "1s|^\*\* sch_path:.*|* netlisted by xschem from cells/$$cell.sch (make netlists), do not edit|" \
+	    build/xschem/$$cell.spice > build/netlists/$$cell.spice; \
+	done
+
+update-netlists: netlists
+	cp build/netlists/*.spice cells/
+
 cells/%.spice: cells/%.sch
-	@mkdir -p build/xschem $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
-		-o $(CURDIR)/build/xschem -N $*.spice $<
-	@test -s build/xschem/$*.spice
-	sed '1s|^\*\* sch_path:.*|* netlisted by xschem from cells/$*.sch (make netlists), do not edit|' \
-		build/xschem/$*.spice > $@
+	@$(MAKE) --no-print-directory netlists CELLS=$*
+	cp build/netlists/$*.spice $@
+
+channel:
+	@mkdir -p build/channel
+	$(PYTHON) benches/channel/gen_channel.py build/channel/channel.spice
+
+# transistor lane at the typical corner: errors, bits, margin, energy and the eye
+lane: setup all
+	signoff sim signoff/lane.toml lane --corner typical
+	cp $(LANE_RUN)/eye.png doc/plots/eye_typical.png
+
+lane-behavioural: setup channel
+	$(PYTHON) -m pecrel.lane --behavioural --eye build/lane/eye_behavioural.png
+
+test: setup all
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/lane.toml
+	@echo "== signoff/pending"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
 
 clean:
 	rm -rf build
+
+# worst pick margin over one UI of delay, on the data of the last typical lane run
+sweep:
+	$(PYTHON) -m pecrel.lane --sweep $(LANE_RUN)/lane.raw

@@ -1,0 +1,10 @@
+* one phase of the flash: three comparators on the received data, each at its own tap
+.subckt rx_flash in lo mid hi clk cal
++ trim_lo5 trim_lo4 trim_lo3 trim_lo2 trim_lo1 trim_lo0
++ trim_mid5 trim_mid4 trim_mid3 trim_mid2 trim_mid1 trim_mid0
++ trim_hi5 trim_hi4 trim_hi3 trim_hi2 trim_hi1 trim_hi0
++ q_lo qb_lo q_mid qb_mid q_hi qb_hi vdd vss
+Xlo in lo cal trim_lo5 trim_lo4 trim_lo3 trim_lo2 trim_lo1 trim_lo0 clk q_lo qb_lo vdd vss rx_comparator_lo
+Xmid in mid cal trim_mid5 trim_mid4 trim_mid3 trim_mid2 trim_mid1 trim_mid0 clk q_mid qb_mid vdd vss rx_comparator_mid
+Xhi in hi cal trim_hi5 trim_hi4 trim_hi3 trim_hi2 trim_hi1 trim_hi0 clk q_hi qb_hi vdd vss rx_comparator_hi
+.ends rx_flash

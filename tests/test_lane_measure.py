@@ -1,0 +1,123 @@
+import numpy as np
+import pytest
+
+from pecrel import lane, spice
+from pecrel.recovery import SAMPLES_PER_WORD
+
+UI = 1e-9
+
+
+def square(time, edges, first=0.0, high=1.2, rise=20e-12):
+    """A wave that toggles at each of edges, starting at first."""
+    value = np.full_like(time, first)
+    level = first
+    for edge in edges:
+        target = high - level
+        value += (target - level) * np.clip((time - edge) / rise + 0.5, 0, 1)
+        level = target
+    return value
+
+
+def test_margin_is_distance_to_nearer_crossing():
+    time = np.linspace(0, 10e-9, 100001)
+    edges = np.array([1.0, 3.0, 4.0, 7.0]) * UI
+    raw = {"time": time, "v(xlane.xrx.data)": square(time, edges), "v(xlane.xrx.mid)": np.full_like(time, 0.6)}
+    times = np.array([1.3, 2.0, 3.6, 5.5]) * UI
+    # picks 300 ps after the first edge, and 400 ps before the third
+    assert lane.margin(times, raw, np.array([0, 1])) == pytest.approx(300e-12, abs=1e-13)
+    assert lane.margin(times, raw, np.array([1, 0])) == pytest.approx(300e-12, abs=1e-13)
+    assert lane.margin(times, raw, np.array([2])) == pytest.approx(400e-12, abs=1e-13)
+    assert lane.margin(times, raw, np.array([3, 1])) == pytest.approx(1000e-12, abs=1e-13)
+
+
+def test_margin_without_crossings_fails():
+    time = np.linspace(0, 10e-9, 1001)
+    raw = {"time": time, "v(xlane.xrx.data)": np.zeros_like(time), "v(xlane.xrx.mid)": np.full_like(time, 0.6)}
+    with pytest.raises(spice.SimulationError):
+        lane.margin(np.array([1e-9]), raw, np.array([0]))
+
+
+def test_energy_counts_own_blocks_and_a_sixteenth_of_the_clock():
+    time = np.linspace(0, 100e-9, 1001)
+    raw = {"time": time,
+           "i(vtx)": np.full_like(time, -1e-3), "i(vrx)": np.full_like(time, -2e-3),
+           "i(vtx_clock)": np.full_like(time, -16e-3), "i(vrx_clock)": np.zeros_like(time)}
+    joules = lane.energy(raw, 0.0, 100e-9, vdd=1.0, vdd_tx=1.2)
+    # 1 mA at 1.2 V, 2 mA at 1 V, and 16 mA at 1.2 V shared by 16 lanes, for 100 ns
+    assert joules == pytest.approx((1.2e-3 + 2e-3 + 1.2e-3) * 100e-9, rel=1e-9)
+    assert lane.energy(raw, 0.0, 50e-9, 1.0, 1.2) == pytest.approx(joules / 2, rel=1e-9)
+
+
+def synthetic_lane(bits, origin=0.25 * UI):
+    """Phase clocks, capture clocks and demux outputs of an ideal receiver; sample k is taken at origin + k/2 UI."""
+    periods = len(bits) // 4 + 2
+    time = np.arange(0, (periods + 1) * 2 * UI, 5e-12)
+    raw = {"time": time}
+    sampling = {}
+    for index, phase in enumerate(lane.PHASES):
+        rises = origin + (index * 0.5 + np.arange(periods) * 2.0) * UI
+        sampling[phase] = rises
+        raw[f"v(xlane.xrx.phase_{phase})"] = square(time, np.sort(np.r_[rises, rises + UI]))
+    for clock, delay in (("capture_ib", 1.2), ("capture_i", 2.2)):
+        rises = origin + (delay + np.arange(periods // 2) * 4.0) * UI
+        toggles = np.sort(np.r_[rises, rises + 2 * UI])
+        raw[f"v(xlane.xrx.{clock}0)"] = square(time, toggles)
+        raw[f"v(xlane.xrx.{clock}1)"] = square(time, toggles, first=1.2)
+    for phase in lane.PHASES:
+        clock = lane.CAPTURE[phase]
+        for half in (0, 1):
+            held = np.zeros_like(time)
+            for capture in spice.crossing_times(time, raw[f"v(xlane.xrx.{clock}{half})"], 0.6):
+                taken = sampling[phase][sampling[phase] < capture][-1]
+                sample = int(round((taken - origin) / (0.5 * UI)))
+                held[time >= capture + 100e-12] = 1.2 * bits[sample % len(bits)]
+            for level in lane.LEVELS:
+                raw[f"v({phase}_{level}{half})"] = held
+    return raw
+
+
+def test_samples_follow_the_capture_plan():
+    bits = np.resize([1, 1, 0, 1, 0, 0, 0, 1, 1, 0], 4 * SAMPLES_PER_WORD)
+    raw = synthetic_lane(bits)
+    times, levels = lane.samples(raw, 1.2)
+    order = np.round((times - 0.25 * UI) / (0.5 * UI)).astype(int)
+    assert np.all(np.diff(order) == 1)
+    assert np.array_equal(levels > 0, bits[order % len(bits)] == 1)
+
+
+def test_samples_with_a_missing_phase_fail():
+    bits = np.resize([1, 0], 4 * SAMPLES_PER_WORD)
+    raw = synthetic_lane(bits)
+    raw["v(xlane.xrx.phase_q)"] = np.zeros_like(raw["time"])
+    with pytest.raises(spice.SimulationError):
+        lane.samples(raw, 1.2)
+
+
+def test_phase_sweep_of_a_symmetric_edge():
+    # a 1010 pattern with 1 UI ramps and taps at a quarter: the sample nearer a crossing reads
+    # magnitude 1 and the farther one 3, so every delay keeps at least 250 ps
+    time = np.arange(0, 200e-9, 5e-12)
+    edges = np.arange(1, 199) * UI + 0.37 * UI
+    wave = square(time, edges, rise=UI)
+    raw = {"time": time, "v(xlane.xrx.data)": wave, "v(xlane.xrx.mid)": np.full_like(time, 0.6)}
+    worst = lane.phase_sweep(raw, 1.2, 0.25, 0.0, step=50e-12)
+    assert len(worst) == 20
+    assert worst.min() >= 250e-12 - 1e-12
+    assert worst.max() <= 500e-12 + 1e-12
+
+
+def test_phase_sweep_sees_a_late_estimate():
+    # a slow tail after a sharp onset puts the plain estimate late; a correction pulls it back
+    time = np.arange(0, 200e-9, 5e-12)
+    bits = np.resize([1, 1, 0, 1, 0, 0, 0, 1, 1, 0, 0, 1, 0, 1, 1, 1], 198)
+    wave = np.zeros_like(time)
+    for index in range(1, len(bits)):
+        step = (bits[index] - bits[index - 1]) * 1.2
+        if step:
+            after = np.clip(time - index * UI, 0, None)
+            wave += step * np.where(time >= index * UI, 1 - 0.9 * np.exp(-after / 150e-12), 0)
+    wave += bits[0] * 1.2
+    raw = {"time": time, "v(xlane.xrx.data)": wave, "v(xlane.xrx.mid)": np.full_like(time, 0.6)}
+    plain = lane.phase_sweep(raw, 1.2, 0.15, 0.0, step=50e-12).min()
+    corrected = lane.phase_sweep(raw, 1.2, 0.15, 0.1, step=50e-12).min()
+    assert corrected > plain
