@@ -104,3 +104,40 @@ Late phase estimate on the received edge
    the taps to 0.15 and 0.85 of vdd raised the worst margin of the sweep to 128 ps. No tap position
    alone cures it, because the same tap is met before a crossing of one polarity and after a crossing of
    the other. The correction is a constant of the recovery here and becomes a register of the logic.
+
+Capture bench centred on the wrong threshold
+   The first demux capture run with real comparators reported a setup margin of -7.6 ns and 4 wrong
+   bits, although the lane decoded its PRBS. The bench had two stimulus faults. Its data was centred on
+   vdd/2, but while hold is high the clock receiver ties its reference to the middle tap and pulls that
+   tap down to 0.517 V, from which it recovers with a time constant of about 12 ns, so a -10 mV input
+   sat up to 45 mV above the threshold. The data also changed only 250 ps before the I edge, when the
+   comparator's input node behind the cal switches still lagged by 17 to 52 mV. The data is now built
+   on a copy of the middle tap and changes 750 ps before the I edge. Setup and hold margins are then
+   316 and 803 ps at typical, 248 and 701 ps at slow, 392 and 851 ps at fast, with no wrong bits.
+
+Comparator input settling in the lane
+   In the lane each comparator samples as little as 250 ps after a data transition. The cal switches in
+   series with the input leave 17 to 52 mV of the previous bit on the input node at that point, so a
+   small decision near a crossing depends on the bit before. The resolve benches change their input
+   1 ns ahead of the clock and do not show this. The switch sizing has not been revisited yet.
+
+Middle tap pulled down by the clock receiver's tie
+   While hold is high, the clock receiver's filter capacitor hangs on the middle tap through the tie
+   and pulls it about 80 mV low. After hold is released the tap is still about 13 mV low 22 ns later,
+   so the flash thresholds are off by tens of mV for roughly 50 ns after every start or wake. The lane
+   bench releases hold at 12 ns and compares bits from about 36 ns on. A buffered or separate tie
+   reference has not been built yet.
+
+Comparators at the slow corner
+   The first lane run at slow (ss, 125 C, receive supply 1.14 V, transmit supply 1.26 V) made 35
+   errors in 143 bits. Its lo comparator never read below its tap and its mid comparator disagreed with
+   the input at the sampling edge in 40 of 312 decisions, so the flash, not the capture or the recovery,
+   loses the bits. The comparators' clk-to-q at 10 mV is above its 300 ps budget already at typical for
+   the lo and mid cells. Their redesign is open.
+
+Divider reset release at fast
+   At fast the lane's rx_qdiv made one I edge 210 ps after its reset was released, while the forwarded
+   clock was still stopped, and so came up with its phases rotated by one step. The sample stream of the
+   lane bench first took that lone edge as a sample and failed its 2x check. The bench now starts the
+   stream once every phase runs. The divider's own fault is open, because the logic will count on the
+   same state after every reset.

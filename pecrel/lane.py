@@ -125,10 +125,14 @@ def samples(raw, vdd):
     time = raw["time"]
     half = vdd / 2
     records = []
-    for phase in PHASES:
-        sampling = rising(raw, f"v(xlane.xrx.phase_{phase})", half)
+    edges = {phase: rising(raw, f"v(xlane.xrx.phase_{phase})", half) for phase in PHASES}
+    for phase, sampling in edges.items():
         if len(sampling) < 4:
             raise spice.SimulationError(f"phase {phase} has {len(sampling)} edges")
+    # the stream starts once every phase runs, so that an edge at the reset release is left out
+    running = max(sampling[0] for sampling in edges.values())
+    for phase in PHASES:
+        sampling = edges[phase][edges[phase] >= running]
         for word_half in (0, 1):
             captures = rising(raw, f"v(xlane.xrx.{CAPTURE[phase]}{word_half})", half)
             for capture in captures:

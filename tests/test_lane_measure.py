@@ -121,3 +121,17 @@ def test_phase_sweep_sees_a_late_estimate():
     plain = lane.phase_sweep(raw, 1.2, 0.15, 0.0, step=50e-12).min()
     corrected = lane.phase_sweep(raw, 1.2, 0.15, 0.1, step=50e-12).min()
     assert corrected > plain
+
+
+def test_samples_leave_out_an_edge_before_every_phase_runs():
+    bits = np.resize([1, 1, 0, 1, 0, 0, 0, 1, 1, 0], 4 * SAMPLES_PER_WORD)
+    raw = synthetic_lane(bits, origin=2.25 * UI)
+    time = raw["time"]
+    # a lone pulse on I at the reset release, 2 ns before the clock starts
+    raw["v(xlane.xrx.phase_i)"] = np.maximum(raw["v(xlane.xrx.phase_i)"],
+                                             1.2 * ((time > 0.2 * UI) & (time < 0.7 * UI)))
+    times, levels = lane.samples(raw, 1.2)
+    order = np.round((times - 2.25 * UI) / (0.5 * UI)).astype(int)
+    assert times[0] > 2.0 * UI
+    assert np.all(np.diff(order) == 1)
+    assert np.array_equal(levels > 0, bits[order % len(bits)] == 1)

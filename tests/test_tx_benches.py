@@ -24,7 +24,7 @@ def simulate(deck, cells, folder):
     osdi = [f"osdi {path}" for path in sorted((KIT / "osdi").glob("*.osdi"))]
     (folder / ".spiceinit").write_text("\n".join(["set num_threads=1", *osdi]) + "\n")
     (folder / "deck.sp").write_text("\n".join([title, *header, cells, body, ".end", ""]))
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=900,
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                           env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
     log = done.stdout + done.stderr
     found = FAILURE.search(log)

@@ -1,6 +1,5 @@
 rx_demux2 capture of the I and Q comparators on the divider clocked by IB
 
-.param tap={vdd/2}
 .param small=10m
 .param large=300m
 .param edge=50p
@@ -37,18 +36,15 @@ Cw6 capture_ib1 vss 30f
 Cw7 capture_i0 vss 30f
 Cw8 capture_i1 vss 30f
 
-* data, one level for I and Q and the opposite large level for IB and QB, held 1 ns each
+* data is centred on the mid tap, because the hold tie pulls the tap about 80 mV low and it recovers over tens of ns
+* each level is held 2 ns and changes 750 ps before the I edge, so the comparator inputs settle before a 10 mV decision
 * sequence of I and Q: +L -L +S -S +S -S +L -L +L -L +S -S +L
-Vdata data_source vss PWL(0 {tap+large}
-+ 975p {tap+large} 1025p {tap-large} 1975p {tap-large} 2025p {tap-large} 2975p {tap-large} 3025p {tap+large}
-+ 3975p {tap+large} 4025p {tap+small} 4975p {tap+small} 5025p {tap-large} 5975p {tap-large} 6025p {tap-small}
-+ 6975p {tap-small} 7025p {tap+large} 7975p {tap+large} 8025p {tap+small} 8975p {tap+small} 9025p {tap-large}
-+ 9975p {tap-large} 10025p {tap-small} 10975p {tap-small} 11025p {tap+large} 11975p {tap+large} 12025p {tap+large}
-+ 12975p {tap+large} 13025p {tap-large} 13975p {tap-large} 14025p {tap-large} 14975p {tap-large} 15025p {tap+large}
-+ 15975p {tap+large} 16025p {tap+large} 16975p {tap+large} 17025p {tap-large} 17975p {tap-large} 18025p {tap-large}
-+ 18975p {tap-large} 19025p {tap+large} 19975p {tap+large} 20025p {tap+small} 20975p {tap+small} 21025p {tap-large}
-+ 21975p {tap-large} 22025p {tap-small} 22975p {tap-small} 23025p {tap+large} 23975p {tap+large} 24025p {tap+large}
-+ 24975p {tap+large} 25025p {tap-large}) td={data_start}
+Ecentre centre vss mid vss 1
+Vdata data_source centre PWL(0 {large} 1975p {large} 2025p {-large} 3975p {-large} 4025p {small}
++ 5975p {small} 6025p {-small} 7975p {-small} 8025p {small} 9975p {small} 10025p {-small}
++ 11975p {-small} 12025p {large} 13975p {large} 14025p {-large} 15975p {-large} 16025p {large}
++ 17975p {large} 18025p {-large} 19975p {-large} 20025p {small} 21975p {small} 22025p {-small}
++ 23975p {-small} 24025p {large}) td={data_start}
 Rdata data_source data 50
 
 * flash comparators, centre trim code
@@ -97,7 +93,7 @@ tran 10p 5n
 let full = v(vdd)[0]
 let half = 0.5*full
 meas tran first_i when v(phase_i)=$&half rise=1
-let start = first_i - 250e-12
+let start = first_i - 750e-12
 alterparam data_start = $&start
 reset
 tran 5p 30n

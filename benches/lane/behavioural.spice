@@ -2,10 +2,16 @@
 
 .model lane_adc adc_bridge(in_low=0.55 in_high=0.65 rise_delay=1p fall_delay=1p)
 .model lane_dac dac_bridge(out_low=0 out_high=1.2 t_rise=20p t_fall=20p)
+.model lane_latch d_dlatch(data_delay=10p enable_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p)
 .model lane_dff d_dff(clk_delay=30p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p)
 
 .subckt tx_mux2 d0 d1 clk clkb y vdd vss
-Bsel ys vss V = v(clk,vss) > v(vdd,vss)/2 ? (v(d0,vss) > v(vdd,vss)/2 ? v(vdd,vss) : 0) : (v(d1,vss) > v(vdd,vss)/2 ? v(vdd,vss) : 0)
+* d0 is held while clk is low and d1 while clk is high, each while it is shown at y
+Aadc [d0 d1 clk clkb] [dd0 dd1 dclk dclkb] lane_adc
+Alatch0 dd0 dclk null null held0 held0b lane_latch
+Alatch1 dd1 dclkb null null held1 held1b lane_latch
+Adac [held0 held1] [a0 a1] lane_dac
+Bsel ys vss V = v(clk,vss) > v(vdd,vss)/2 ? v(a1,vss) : v(a0,vss)
 Redge ys y 1k
 Cedge y vss 20f
 .ends
