@@ -23,16 +23,17 @@ pattern.
 
 ## Results
 
-Every figure below comes from a schematic simulation (no layout is drawn yet) run by `signoff sim` on
-the bench named, with the cells' netlists made from their schematics. The lane run is silent: ngspice
+Every figure below comes from a schematic simulation (no layout is drawn yet), from the bench named,
+with the cells' netlists made from their schematics. The lane figures are those of the last whole
+`signoff run` in CI; the block figures come from `signoff sim` runs of each bench at each corner. The lane run is silent: ngspice
 devices add no noise in a transient, so 144 error-free bits show that the lane carries data and say
 nothing about a low error rate.
 
 | Figure | Typical | Slow | Fast | Limit | Bench |
 |---|---|---|---|---|---|
-| PRBS7 bit errors through pads and channel | 0 of 144 | 35 of 143 | 0 of 144 | 0 | lane |
-| worst sampling margin of the compared bits | 422 ps | 62 ps | 137 ps | 200 ps (stretch) | lane |
-| energy per bit, with 1/16 of the clock path | 3.30 pJ | 3.41 pJ | 3.70 pJ | 5 pJ (stretch, typical) | lane |
+| PRBS7 bit errors through pads and channel | 0 of 144 | 68 of 144 | 0 of 144 | 0 | lane |
+| worst sampling margin of the compared bits | 458 ps | 90 ps | 337 ps | 200 ps (stretch) | lane |
+| energy per bit, with 1/16 of the clock path | 4.51 pJ | 4.04 pJ | 4.92 pJ | 5 pJ (stretch, typical) | lane |
 | quadrature error, forwarded clock through the channel | | 12.6 / 17.8 ps (vdd_tx 1.14 / 1.26 V) | | 25 ps | quadrature |
 | clock receiver duty error | 2.0 ps | 4.4 ps | 4.5 ps | 8 ps | clkrx |
 | divider phase error behind the clock receiver | 8.9 ps | 19.7 ps | 2.3 ps | 25 ps | qdiv |
@@ -41,20 +42,20 @@ nothing about a low error rate.
 | pad capacitance at mid-rail | 199.9 fF | 216.5 to 217.4 fF | 182.3 to 183.0 fF | 180 to 220 fF | pad |
 | mux duty error at 1 Gb/s | 0.32 ps | 0.51 ps | 2.07 ps | 10 ps | mux |
 | comparator clk to q at 10 mV, lo / mid / hi | 283 / no decision / 250 ps | 432 / not measured / 2000 ps | not run | 300 ps | comparator_lo, _mid, _hi |
-| ladder tap kick, four comparators a tap | 6.8 mV | not run | not run | 5 mV | ladder |
+| ladder tap kick, four comparators a tap | 6.8 mV | 8.2 mV at the worst of slow and fast | | 5 mV | ladder |
 | demux flip-flop setup / hold | 32.8 / 3.5 ps | 46.5 / 5.5 ps | 25.0 / 3.5 ps | window of 150 ps | demux_setup_hold |
 
-At slow the lo comparator never reads below its tap and the mid comparator misses 40 of 312
-decisions, which gives the 35 errors. At fast the divider takes one spurious edge when its reset is
+At slow the comparators do not decide in time: an earlier slow run showed the lo comparator never
+reading below its tap and the mid comparator missing 40 of 312 decisions. At fast the divider takes one spurious edge when its reset is
 released, so it comes up with its phases rotated by one step; the stream is still 2x and decodes
 without errors, but the state after reset is not the one that the logic will expect.
 
 The channel model loses 3.00 dB at 500 MHz without pads, and its pulse response agrees with the
 inverse FFT of its S21 within 0.3 % at the peak (tests/test_channel.py, channel model alone).
 A phase sweep of the typical lane's received data over one UI of delay (`make sweep`, noise-free)
-gives a worst pick margin of 167 ps with the taps at 0.15 and 0.85 of vdd and the 0.06 UI estimate
-correction, against 63 ps without the correction. The typical lane run took 1,346 CPU seconds
-for 180 UI simulated (about 7.5 s a UI, one thread).
+gave a worst pick margin of 167 ps with the taps at 0.15 and 0.85 of vdd and the 0.06 UI estimate
+correction, against 63 ps without the correction (run before the hi comparator was redesigned). A
+typical lane run takes about 1,350 CPU seconds for 196 ns simulated (about 7 s a UI, one thread).
 
 ![typical eye](doc/plots/eye_typical.png)
 
