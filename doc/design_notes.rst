@@ -130,10 +130,13 @@ Middle tap pulled down by the clock receiver's tie
 
 Comparators at the slow corner
    The first lane run at slow (ss, 125 C, receive supply 1.14 V, transmit supply 1.26 V) made 35
-   errors in 143 bits. Its lo comparator never read below its tap and its mid comparator disagreed with
+   errors in 143 bits, and the run in CI after the hi comparator was redesigned made 68 in 144. Its lo comparator never read below its tap and its mid comparator disagreed with
    the input at the sampling edge in 40 of 312 decisions, so the flash, not the capture or the recovery,
    loses the bits. The comparators' clk-to-q at 10 mV is above its 300 ps budget already at typical for
-   the lo and mid cells. Their redesign is open.
+   the lo and mid cells. The redesigned hi comparator resolves in 250 ps at typical but takes the
+   whole period with wrong decisions at slow. The lane's energy at typical rose from 3.30 to 4.51 pJ a
+   bit between the two runs, in which the new hi comparator and the flash's wire estimates were the
+   only changes to the lane, and the cause has not been traced yet. The redesign of all three is open.
 
 Divider reset release at fast
    At fast the lane's rx_qdiv made one I edge 210 ps after its reset was released, while the forwarded

@@ -59,6 +59,10 @@ typical lane run takes about 1,350 CPU seconds for 196 ns simulated (about 7 s a
 
 ![typical eye](doc/plots/eye_typical.png)
 
+The eye is the received data at the flash input in a `make lane` run at typical (schematic, 144
+compared bits, margin 422 ps), made before the hi comparator was redesigned; the picked samples are
+marked in red.
+
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
 ## Use
