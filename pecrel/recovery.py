@@ -90,7 +90,7 @@ class PhaseRecovery:
                 continue
             pick = self.pick()
             if self.next_bit is None:
-                self.next_bit = -((pick - first) // -2)
+                self.next_bit = -((first - pick) // -2)
             written = 0
             while 2 * self.next_bit + pick < first + SAMPLES_PER_WORD:
                 index = 2 * self.next_bit + pick

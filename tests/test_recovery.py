@@ -20,8 +20,8 @@ def received(bits, delay, drift=0.0, thresholds=0.85):
 
 
 def truth(bits, time, delay, drift=0.0):
-    """Bit sent in the UI that holds each sample time."""
-    index = np.floor((time - delay) / (1 + drift)).astype(int)
+    """Bit sent in the UI that holds each sample time; the wave starts at the first bit's level."""
+    index = np.maximum(np.floor((time - delay) / (1 + drift)).astype(int), 0)
     return np.asarray(bits)[index]
 
 
