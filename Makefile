@@ -6,7 +6,7 @@ LANE_RUN := build/signoff/lane.sim.lane/spec/lane/typical
 SCHEMATICS := $(wildcard cells/*.sch)
 CELLS := $(notdir $(SCHEMATICS:.sch=))
 
-.PHONY: all setup netlists update-netlists channel lane lane-behavioural sweep test clean
+.PHONY: all setup netlists update-netlists channel model model-benchmark model-plots logic lane lane-behavioural sweep test clean crossed
 
 all: netlists channel
 
@@ -35,6 +35,21 @@ channel:
 	@mkdir -p build/channel
 	$(PYTHON) benches/channel/gen_channel.py build/channel/channel.spice
 
+# link model at typical on the built-in channel: figures, eye and bathtub in seconds
+model: setup
+	$(PYTHON) -m pecrel.model --builtin --eye doc/plots/eye_model.png
+
+# model speed in UI per CPU second, 16 lanes of 10^6 bits
+model-benchmark: setup
+	$(PYTHON) -m pecrel.model --builtin --lanes 16 --bits 1000000
+
+model-plots: setup
+	$(PYTHON) -m pecrel.model_plots
+
+# cocotb cases, reset test and synthesis of the lane logic
+logic: setup
+	$(PYTHON) -m pecrel.logic_bench
+
 # transistor lane at the typical corner: errors, bits, margin, energy and the eye
 lane: setup all
 	signoff sim signoff/lane.toml lane --corner typical
@@ -54,3 +69,10 @@ clean:
 # worst pick margin over one UI of delay, on the data of the last typical lane run
 sweep:
 	$(PYTHON) -m pecrel.lane --sweep $(LANE_RUN)/lane.raw
+
+# each block's shortest bench once at the crossed cases of benches/crossed/crossed.toml, outside CI
+CROSSED_BENCHES ?= pad driver mux clkrx qdiv comparator_lo comparator_mid comparator_hi demux_setup_hold
+CROSSED_CORNERS ?= slow_cold,fast_hot_low,sf,fs,slow_low_passives,fast_high_passives
+crossed: all
+	signoff sim benches/crossed/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) -j 4 \
+	  --out build/crossed >build/crossed.log 2>&1; status=$$?; cat build/crossed.log; exit $$status

@@ -4,26 +4,28 @@ K {}
 V {}
 S {}
 E {}
-T {in and ref are both halved toward vdd (inc, refc) so that the NMOS pairs keep their tails in
-saturation at every supply split, and the threshold stays exactly at the mean of in.
+T {in and ref are both divided by three toward vdd (inc, refc), and the threshold stays at the mean of in.
+The first pair is pseudo-differential, so t1 follows inc up and drops to refc - vgs while inc is low.
+An uneven tail current then gives da and db unequal swings, and ckb rises late against ck by the
+difference (24 ps at slow with inc = (in + vdd) / 2). The 3:1 divider cuts the movement of t1 by a third,
+and M5 and the tails are drawn wide for a low saturation voltage, so M6 holds its current while t1 is low.
 R4, R5 and R6 load ref like 4 x R3 to vdd/2. That bleed keeps ref about 0.1 V above a clock
 stopped low until hold is asserted. It also moves the threshold by a fifth of the gap between
 the clock's mean and vdd/2 (12 mV at a 120 mV supply split), a few ps of duty error.
 out and outb are cross-coupled at each buffer level so that their crossings line up.} -400 -620 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=in}
-C {ipin.sym} -400 -280 0 0 {name=p2 lab=mid}
 C {ipin.sym} -400 -260 0 0 {name=p3 lab=hold}
 C {opin.sym} -400 -240 0 0 {name=p4 lab=out}
 C {opin.sym} -400 -220 0 0 {name=p5 lab=outb}
 C {iopin.sym} -400 -200 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 -180 0 0 {name=p7 lab=vss}
 T {input attenuator and self-reference} 0 -360 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 0 -250 0 0 {name=R1 w=1e-6 l=11e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {2.9 kohm, keeps the pole at inc near 20 ps} 30 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 -250 0 0 {name=R1 w=1e-6 l=16.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {4.4 kohm, 1.45 kohm with R2, keeps the pole at inc near 20 ps} 30 -260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 -280 0 1 {name=p8 lab=in}
 C {lab_pin.sym} 0 -220 0 1 {name=p9 lab=inc}
-C {sg13g2_pr/rppd.sym} 400 -250 0 0 {name=R2 w=1e-6 l=11e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {equal to R1, inc = (in + vdd) / 2} 430 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 -250 0 0 {name=R2 w=1e-6 l=8.25e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {half of R1, inc = (in + 2 vdd) / 3} 430 -260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 400 -280 0 1 {name=p10 lab=vdd}
 C {lab_pin.sym} 400 -220 0 1 {name=p11 lab=inc}
 C {sg13g2_pr/rppd.sym} 800 -250 0 0 {name=R3 w=0.5e-6 l=48e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -34,12 +36,12 @@ C {sg13g2_pr/cap_cmim.sym} 1200 -250 0 0 {name=C1 model=cap_cmim w=23e-6 l=23e-6
 T {0.8 pF, ripple near 20 mV pp, settles in 100 ns} 1230 -260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 -280 0 1 {name=p14 lab=ref}
 C {lab_pin.sym} 1200 -220 0 1 {name=p15 lab=vss}
-C {sg13g2_pr/rppd.sym} 0 -50 0 0 {name=R4 w=0.5e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {100 kohm, 4 x R3} 30 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 -50 0 0 {name=R4 w=0.5e-6 l=256e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {133 kohm, R4 + R5 = 8 x R3} 30 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 -80 0 1 {name=p16 lab=ref}
 C {lab_pin.sym} 0 -20 0 1 {name=p17 lab=refc}
-C {sg13g2_pr/rppd.sym} 400 -50 0 0 {name=R5 w=0.5e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {equal to R4, refc = (ref + vdd) / 2} 430 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 -50 0 0 {name=R5 w=0.5e-6 l=128e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {half of R4, refc = (ref + 2 vdd) / 3} 430 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 400 -80 0 1 {name=p18 lab=vdd}
 C {lab_pin.sym} 400 -20 0 1 {name=p19 lab=refc}
 C {sg13g2_pr/rppd.sym} 800 -50 0 0 {name=R6 w=0.5e-6 l=384e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -50,7 +52,7 @@ C {sg13g2_pr/cap_cmim.sym} 1200 -50 0 0 {name=C2 model=cap_cmim w=12e-6 l=12e-6 
 T {0.2 pF, holds refc against the kick of M8} 1230 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 -80 0 1 {name=p22 lab=refc}
 C {lab_pin.sym} 1200 -20 0 1 {name=p23 lab=vss}
-T {hold switch to mid} 0 90 0 0 0.4 0.4 {}
+T {hold switch to the tie divider} 0 90 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {drives one switch gate} 40 160 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 170 0 1 {name=p24 lab=vdd}
@@ -67,27 +69,27 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=
 T {with M4 about 2 kohm, 1/12 of R3} 440 290 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 270 0 1 {name=p32 lab=ref}
 C {lab_pin.sym} 380 300 0 0 {name=p33 lab=hold}
-C {lab_pin.sym} 420 330 0 1 {name=p34 lab=mid}
+C {lab_pin.sym} 420 330 0 1 {name=p34 lab=tie}
 C {lab_pin.sym} 420 300 0 1 {name=p35 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 300 0 0 {name=M4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {twice M3 for the weaker PMOS} 840 290 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 270 0 1 {name=p36 lab=ref}
 C {lab_pin.sym} 780 300 0 0 {name=p37 lab=holdb}
-C {lab_pin.sym} 820 330 0 1 {name=p38 lab=mid}
+C {lab_pin.sym} 820 330 0 1 {name=p38 lab=tie}
 C {lab_pin.sym} 820 300 0 1 {name=p39 lab=vdd}
 T {bias} 1200 90 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 1200 200 0 0 {name=R7 w=0.5e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {10 kohm, about 55 uA into M5} 1230 190 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 170 0 1 {name=p40 lab=vdd}
 C {lab_pin.sym} 1200 230 0 1 {name=p41 lab=vb}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=M5 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=M5 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {long channel for a steady mirror} 1240 290 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 270 0 1 {name=p42 lab=vb}
 C {lab_pin.sym} 1180 300 0 0 {name=p43 lab=vb}
 C {lab_pin.sym} 1220 330 0 1 {name=p44 lab=vss}
 C {lab_pin.sym} 1220 300 0 1 {name=p45 lab=vss}
 T {first pair, resistive loads} 0 440 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 650 0 0 {name=M6 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 650 0 0 {name=M6 l=0.5u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {4 x M5, 0.2 mA tail} 40 640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 620 0 1 {name=p46 lab=t1}
 C {lab_pin.sym} -20 650 0 0 {name=p47 lab=vb}
@@ -114,7 +116,7 @@ T {equal to R8} 1630 540 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1600 520 0 1 {name=p60 lab=vdd}
 C {lab_pin.sym} 1600 580 0 1 {name=p61 lab=db}
 T {second pair, resistive loads} 0 790 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=M9 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=M9 l=0.5u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {as M6} 40 990 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 970 0 1 {name=p62 lab=t4}
 C {lab_pin.sym} -20 1000 0 0 {name=p63 lab=vb}
@@ -141,7 +143,7 @@ T {as R8} 1630 890 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1600 870 0 1 {name=p76 lab=vdd}
 C {lab_pin.sym} 1600 930 0 1 {name=p77 lab=eb}
 T {two mirror-loaded pairs of opposite sense, x falls and y rises with in} 0 1140 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1350 0 0 {name=M12 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1350 0 0 {name=M12 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {2 x M5, 0.1 mA tail} 40 1340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1320 0 1 {name=p78 lab=t2}
 C {lab_pin.sym} -20 1350 0 0 {name=p79 lab=vb}
@@ -171,7 +173,7 @@ C {lab_pin.sym} 1620 1220 0 1 {name=p94 lab=vdd}
 C {lab_pin.sym} 1580 1250 0 0 {name=p95 lab=dx}
 C {lab_pin.sym} 1620 1280 0 1 {name=p96 lab=x}
 C {lab_pin.sym} 1620 1250 0 1 {name=p97 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=M17 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=M17 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {as M12} 40 1590 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1570 0 1 {name=p98 lab=t3}
 C {lab_pin.sym} -20 1600 0 0 {name=p99 lab=vb}
@@ -250,51 +252,111 @@ C {lab_pin.sym} 1220 1920 0 1 {name=p146 lab=x1}
 C {lab_pin.sym} 1180 1950 0 0 {name=p147 lab=y1}
 C {lab_pin.sym} 1220 1980 0 1 {name=p148 lab=vss}
 C {lab_pin.sym} 1220 1950 0 1 {name=p149 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2150 0 0 {name=M30 l=0.13u w=1.55u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {trimmed against M31 for equal rise and fall of out at vdd/2} 40 2110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2150 0 0 {name=M30 l=0.13u w=14u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {trimmed against M31 to centre the duty error between slow and fast at the port load} 40 2110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 2120 0 1 {name=p150 lab=vdd}
-C {lab_pin.sym} -20 2150 0 0 {name=p151 lab=y1}
+C {lab_pin.sym} -20 2150 0 0 {name=p151 lab=y2}
 C {lab_pin.sym} 20 2180 0 1 {name=p152 lab=out}
 C {lab_pin.sym} 20 2150 0 1 {name=p153 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2250 0 0 {name=M31 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {two latch clock gates and wire} 40 2240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2250 0 0 {name=M31 l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {the spine: 160 fF of wire and sixteen dividers} 40 2240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 2220 0 1 {name=p154 lab=out}
-C {lab_pin.sym} -20 2250 0 0 {name=p155 lab=y1}
+C {lab_pin.sym} -20 2250 0 0 {name=p155 lab=y2}
 C {lab_pin.sym} 20 2280 0 1 {name=p156 lab=vss}
 C {lab_pin.sym} 20 2250 0 1 {name=p157 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 2150 0 0 {name=M32 l=0.13u w=1.55u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 2150 0 0 {name=M32 l=0.13u w=14u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {as M30} 440 2110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 2120 0 1 {name=p158 lab=vdd}
-C {lab_pin.sym} 380 2150 0 0 {name=p159 lab=x1}
+C {lab_pin.sym} 380 2150 0 0 {name=p159 lab=x2}
 C {lab_pin.sym} 420 2180 0 1 {name=p160 lab=outb}
 C {lab_pin.sym} 420 2150 0 1 {name=p161 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 2250 0 0 {name=M33 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2250 0 0 {name=M33 l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {as M31} 440 2240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 2220 0 1 {name=p162 lab=outb}
-C {lab_pin.sym} 380 2250 0 0 {name=p163 lab=x1}
+C {lab_pin.sym} 380 2250 0 0 {name=p163 lab=x2}
 C {lab_pin.sym} 420 2280 0 1 {name=p164 lab=vss}
 C {lab_pin.sym} 420 2250 0 1 {name=p165 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 2150 0 0 {name=M34 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {cross-coupling, half of M30} 840 2110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 2150 0 0 {name=M34 l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cross-coupling, a third of M30} 840 2110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 2120 0 1 {name=p166 lab=vdd}
 C {lab_pin.sym} 780 2150 0 0 {name=p167 lab=out}
 C {lab_pin.sym} 820 2180 0 1 {name=p168 lab=outb}
 C {lab_pin.sym} 820 2150 0 1 {name=p169 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 2250 0 0 {name=M35 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2250 0 0 {name=M35 l=0.13u w=2.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {half of M34} 840 2240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 2220 0 1 {name=p170 lab=outb}
 C {lab_pin.sym} 780 2250 0 0 {name=p171 lab=out}
 C {lab_pin.sym} 820 2280 0 1 {name=p172 lab=vss}
 C {lab_pin.sym} 820 2250 0 1 {name=p173 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2150 0 0 {name=M36 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2150 0 0 {name=M36 l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {as M34} 1240 2110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 2120 0 1 {name=p174 lab=vdd}
 C {lab_pin.sym} 1180 2150 0 0 {name=p175 lab=outb}
 C {lab_pin.sym} 1220 2180 0 1 {name=p176 lab=out}
 C {lab_pin.sym} 1220 2150 0 1 {name=p177 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2250 0 0 {name=M37 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2250 0 0 {name=M37 l=0.13u w=2.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {as M35} 1240 2240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 2220 0 1 {name=p178 lab=out}
 C {lab_pin.sym} 1180 2250 0 0 {name=p179 lab=outb}
 C {lab_pin.sym} 1220 2280 0 1 {name=p180 lab=vss}
 C {lab_pin.sym} 1220 2250 0 1 {name=p181 lab=vss}
+T {tie divider} 1600 90 0 0 0.4 0.4 {}
+C {sg13g2_pr/rppd.sym} 1600 200 0 0 {name=R12 w=0.5e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {100 kohm, 6 uA with R13, shared with no comparator} 1630 190 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1600 170 0 1 {name=p182 lab=vdd}
+C {lab_pin.sym} 1600 230 0 1 {name=p183 lab=tie}
+C {sg13g2_pr/rppd.sym} 2000 200 0 0 {name=R13 w=0.5e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {equal to R12, tie = vdd / 2} 2030 190 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2000 170 0 1 {name=p184 lab=tie}
+C {lab_pin.sym} 2000 230 0 1 {name=p185 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2400 200 0 0 {name=C3 model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+T {2 pF, 2.5 x C1, so ref moves tie little when hold is asserted} 2430 190 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2400 170 0 1 {name=p186 lab=tie}
+C {lab_pin.sym} 2400 230 0 1 {name=p187 lab=vss}
+T {spine pre-drivers, cross-coupled like the stages around them} 0 2390 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2500 0 0 {name=M38 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {taper of four into M30} 40 2460 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 2470 0 1 {name=p200 lab=vdd}
+C {lab_pin.sym} -20 2500 0 0 {name=p201 lab=x1}
+C {lab_pin.sym} 20 2530 0 1 {name=p202 lab=y2}
+C {lab_pin.sym} 20 2500 0 1 {name=p203 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2600 0 0 {name=M39 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2570 0 1 {name=p204 lab=y2}
+C {lab_pin.sym} -20 2600 0 0 {name=p205 lab=x1}
+C {lab_pin.sym} 20 2630 0 1 {name=p206 lab=vss}
+C {lab_pin.sym} 20 2600 0 1 {name=p207 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 2500 0 0 {name=M40 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {as M38} 440 2460 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 2470 0 1 {name=p208 lab=vdd}
+C {lab_pin.sym} 380 2500 0 0 {name=p209 lab=y1}
+C {lab_pin.sym} 420 2530 0 1 {name=p210 lab=x2}
+C {lab_pin.sym} 420 2500 0 1 {name=p211 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2600 0 0 {name=M41 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {as M39} 440 2560 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 2570 0 1 {name=p212 lab=x2}
+C {lab_pin.sym} 380 2600 0 0 {name=p213 lab=y1}
+C {lab_pin.sym} 420 2630 0 1 {name=p214 lab=vss}
+C {lab_pin.sym} 420 2600 0 1 {name=p215 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 2500 0 0 {name=M42 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cross-coupling, a third of M38} 840 2460 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 2470 0 1 {name=p216 lab=vdd}
+C {lab_pin.sym} 780 2500 0 0 {name=p217 lab=x2}
+C {lab_pin.sym} 820 2530 0 1 {name=p218 lab=y2}
+C {lab_pin.sym} 820 2500 0 1 {name=p219 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2600 0 0 {name=M43 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 2570 0 1 {name=p220 lab=y2}
+C {lab_pin.sym} 780 2600 0 0 {name=p221 lab=x2}
+C {lab_pin.sym} 820 2630 0 1 {name=p222 lab=vss}
+C {lab_pin.sym} 820 2600 0 1 {name=p223 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2500 0 0 {name=M44 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {as M42} 1240 2460 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 2470 0 1 {name=p224 lab=vdd}
+C {lab_pin.sym} 1180 2500 0 0 {name=p225 lab=y2}
+C {lab_pin.sym} 1220 2530 0 1 {name=p226 lab=x2}
+C {lab_pin.sym} 1220 2500 0 1 {name=p227 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2600 0 0 {name=M45 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {as M43} 1240 2560 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 2570 0 1 {name=p228 lab=x2}
+C {lab_pin.sym} 1180 2600 0 0 {name=p229 lab=y2}
+C {lab_pin.sym} 1220 2630 0 1 {name=p230 lab=vss}
+C {lab_pin.sym} 1220 2600 0 1 {name=p231 lab=vss}

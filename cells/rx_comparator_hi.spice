@@ -1,46 +1,41 @@
 * netlisted by xschem from cells/rx_comparator_hi.sch (make netlists), do not edit
-.subckt rx_comparator_hi in ref cal trim5 trim4 trim3 trim2 trim1 trim0 clk q qb vdd vss
-*.PININFO in:I ref:I cal:I trim5:I trim4:I trim3:I trim2:I trim1:I trim0:I clk:I q:O qb:O vdd:B vss:B
-XMcal_n calb cal vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMcal_p calb cal vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XMin_n in calb gin vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XMin_p gin cal in vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XMtie_n ref cal gin vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XMtie_p gin calb ref vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XMref_n ref vdd gref vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XMref_p gref vss ref vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XMdummy_n ref vss gref vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XMdummy_p gref vdd ref vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XMclkb_n clkb clk vss vss sg13_lv_nmos w=1.28u l=0.13u ng=1 m=1
-XMclkb_p clkb clk vdd vdd sg13_lv_pmos w=0.36u l=0.13u ng=1 m=1
-XMclkd_n clkd clkb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMclkd_p clkd clkb vdd vdd sg13_lv_pmos w=2.56u l=0.13u ng=1 m=1
-XMtail tail clk vss vss sg13_lv_nmos w=16u l=0.13u ng=1 m=1
-XMinput pa gin tail vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-XMreference pb gref tail vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-XMbypass_a pa clkd vss vss sg13_lv_nmos w=4.1u l=0.13u ng=1 m=1
-XMbypass_b pb clkd vss vss sg13_lv_nmos w=4.1u l=0.13u ng=1 m=1
-XMlatch_na xa xb pa vss sg13_lv_nmos w=3.2u l=0.13u ng=1 m=1
-XMlatch_nb xb xa pb vss sg13_lv_nmos w=3.2u l=0.13u ng=1 m=1
-XMlatch_pa xa xb vdd vdd sg13_lv_pmos w=1.84u l=0.13u ng=1 m=1
-XMlatch_pb xb xa vdd vdd sg13_lv_pmos w=1.84u l=0.13u ng=1 m=1
-XMreset_a xa clk vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
-XMreset_b xb clk vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
-XMequalise pa clkb pb vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XMtrim0 pa trim0 pa vss sg13_lv_nmos w=0.15u l=0.25u ng=1 m=1
-XMtrim1 pa trim1 pa vss sg13_lv_nmos w=0.15u l=0.25u ng=1 m=2
-XMtrim2 pa trim2 pa vss sg13_lv_nmos w=0.15u l=0.25u ng=1 m=4
-XMtrim3 pa trim3 pa vss sg13_lv_nmos w=0.15u l=0.25u ng=1 m=8
-XMtrim4 pa trim4 pa vss sg13_lv_nmos w=0.15u l=0.25u ng=1 m=16
-XMtrim5 pb trim5 pb vss sg13_lv_nmos w=0.15u l=0.25u ng=1 m=32
-XMq_set q xa vdd vdd sg13_lv_pmos w=3.07u l=0.13u ng=1 m=1
-XMq_hold q qb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-XMq_top q qb q_stack vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-XMq_bottom q_stack xa vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 m=1
-XMqb_set qb xb vdd vdd sg13_lv_pmos w=3.07u l=0.13u ng=1 m=1
-XMqb_hold qb q vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-XMqb_top qb q qb_stack vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-XMqb_bottom qb_stack xb vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 m=1
+.subckt rx_comparator_hi in ref trim5 trim4 trim3 trim2 trim1 trim0 clk q qb vdd vss
+*.PININFO in:I ref:I trim5:I trim4:I trim3:I trim2:I trim1:I trim0:I clk:I q:O qb:O vdd:B vss:B
+XMtail tail clk vss vss sg13_lv_nmos w=8u l=0.13u ng=1 m=1
+XMinput pa in tail vss sg13_lv_nmos w=6u l=0.13u ng=1 m=1
+XMreference pb ref tail vss sg13_lv_nmos w=6u l=0.13u ng=1 m=1
+XMlatch_na xa xb pa vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1
+XMlatch_nb xb xa pb vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1
+XMlatch_pa xa xb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
+XMlatch_pb xb xa vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
+XMreset_xa xa clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMreset_xb xb clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMreset_pa pa clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMreset_pb pb clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMreset_tail tail clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XMtrim0 trim0 pb trim0 vss sg13_lv_nmos w=0.15u l=0.18u ng=1 m=1
+XMtrim1 trim1 pb trim1 vss sg13_lv_nmos w=0.15u l=0.18u ng=1 m=2
+XMtrim2 trim2 pb trim2 vss sg13_lv_nmos w=0.15u l=0.18u ng=1 m=4
+XMtrim3 trim3 pb trim3 vss sg13_lv_nmos w=0.15u l=0.18u ng=1 m=8
+XMtrim4 trim4 pb trim4 vss sg13_lv_nmos w=0.15u l=0.18u ng=1 m=16
+XMtrim5 trim5 pa trim5 vss sg13_lv_nmos w=0.15u l=0.18u ng=1 m=32
+XMtrim_dummy vss pb vss vss sg13_lv_nmos w=0.15u l=0.18u ng=1 m=1
+XMbuffer_ap ya xa vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMbuffer_an ya xa vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMbuffer_bp yb xb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMbuffer_bn yb xb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMdrive_ap za ya vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XMdrive_an za ya vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XMdrive_bp zb yb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XMdrive_bn zb yb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XMq_up q za vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XMq_down q yb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XMqb_up qb zb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XMqb_down qb ya vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XMkeep_qp q qb vdd vdd sg13_lv_pmos w=0.15u l=0.3u ng=1 m=1
+XMkeep_qn q qb vss vss sg13_lv_nmos w=0.15u l=0.3u ng=1 m=1
+XMkeep_qbp qb q vdd vdd sg13_lv_pmos w=0.15u l=0.3u ng=1 m=1
+XMkeep_qbn qb q vss vss sg13_lv_nmos w=0.15u l=0.3u ng=1 m=1
 Cw1 xa vss 0.5f m=1
 Cw2 xb vss 0.5f m=1
 Cw3 pa vss 0.5f m=1

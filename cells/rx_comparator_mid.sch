@@ -6,320 +6,259 @@ S {}
 E {}
 C {ipin.sym} -1200 -700 0 0 {name=p1 lab=in}
 C {ipin.sym} -1200 -680 0 0 {name=p2 lab=ref}
-C {ipin.sym} -1200 -660 0 0 {name=p3 lab=cal}
-C {ipin.sym} -1200 -640 0 0 {name=p4 lab=trim5}
-C {ipin.sym} -1200 -620 0 0 {name=p5 lab=trim4}
-C {ipin.sym} -1200 -600 0 0 {name=p6 lab=trim3}
-C {ipin.sym} -1200 -580 0 0 {name=p7 lab=trim2}
-C {ipin.sym} -1200 -560 0 0 {name=p8 lab=trim1}
-C {ipin.sym} -1200 -540 0 0 {name=p9 lab=trim0}
-C {ipin.sym} -1200 -520 0 0 {name=p10 lab=clk}
-C {opin.sym} -1200 -500 0 0 {name=p11 lab=q}
-C {opin.sym} -1200 -480 0 0 {name=p12 lab=qb}
-C {iopin.sym} -1200 -460 0 0 {name=p13 lab=vdd}
-C {iopin.sym} -1200 -440 0 0 {name=p14 lab=vss}
-T {StrongARM with complementary input pairs: the NMOS pair discharges the integration nodes pa and pb while
-the PMOS pair charges them, so that both add to the imbalance near mid-rail, where each pair has little overdrive.
-A delayed bypass (clkd) pulls pa and pb down about two gate delays after the clock edge, so that the latch
-regenerates with full current. Trim is binary-weighted MOS capacitance on pa and pb: bits 0 to 4 on pa, bit 5
-(weight 32) on pb, so that the two's-complement code is the imbalance in units. A positive code raises the threshold.} -1200 -840 0 0 0.3 0.3 {}
-
-T {input switches} -800 -720 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -800 -600 0 0 {name=Mcal_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -780 -630 0 1 {name=l1 lab=calb}
-C {lab_pin.sym} -820 -600 0 0 {name=l2 lab=cal}
+C {ipin.sym} -1200 -660 0 0 {name=p3 lab=trim5}
+C {ipin.sym} -1200 -640 0 0 {name=p4 lab=trim4}
+C {ipin.sym} -1200 -620 0 0 {name=p5 lab=trim3}
+C {ipin.sym} -1200 -600 0 0 {name=p6 lab=trim2}
+C {ipin.sym} -1200 -580 0 0 {name=p7 lab=trim1}
+C {ipin.sym} -1200 -560 0 0 {name=p8 lab=trim0}
+C {ipin.sym} -1200 -540 0 0 {name=p9 lab=clk}
+C {opin.sym} -1200 -520 0 0 {name=p10 lab=q}
+C {opin.sym} -1200 -500 0 0 {name=p11 lab=qb}
+C {iopin.sym} -1200 -480 0 0 {name=p12 lab=vdd}
+C {iopin.sym} -1200 -460 0 0 {name=p13 lab=vss}
+T {StrongARM for the mid tap with complementary pairs. The NMOS pair integrates on pa and pb, and
+the PMOS pair feeds the sources of the PMOS latch devices, so both pairs push x the same way
+and never drive one node against each other. While clk is low every internal node (tail, pa, pb,
+ua, ub, xa, xb) is pulled to vdd. x drives one small inverter only. Trim is binary MOS
+capacitance on pa and pb as in rx_comparator_hi.} -1200 -1000 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -800 -600 0 0 {name=Mtail l=0.13u w=14u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -780 -630 0 1 {name=l1 lab=tail}
+C {lab_pin.sym} -820 -600 0 0 {name=l2 lab=clk}
 C {lab_pin.sym} -780 -570 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} -780 -600 0 1 {name=l4 lab=vss}
-T {minimum, drives four switch gates} -720 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -800 -480 0 0 {name=Mcal_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -780 -510 0 1 {name=l5 lab=vdd}
-C {lab_pin.sym} -820 -480 0 0 {name=l6 lab=cal}
-C {lab_pin.sym} -780 -450 0 1 {name=l7 lab=calb}
-C {lab_pin.sym} -780 -480 0 1 {name=l8 lab=vdd}
-T {twice the nmos for equal edges} -720 -490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -800 -360 0 0 {name=Min_n l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -780 -390 0 1 {name=l9 lab=in}
-C {lab_pin.sym} -820 -360 0 0 {name=l10 lab=calb}
-C {lab_pin.sym} -780 -330 0 1 {name=l11 lab=gin}
-C {lab_pin.sym} -780 -360 0 1 {name=l12 lab=vss}
-T {series switch, small so that it adds little to the input capacitance} -720 -370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -800 -240 0 0 {name=Min_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -780 -270 0 1 {name=l13 lab=in}
-C {lab_pin.sym} -820 -240 0 0 {name=l14 lab=cal}
-C {lab_pin.sym} -780 -210 0 1 {name=l15 lab=gin}
-C {lab_pin.sym} -780 -240 0 1 {name=l16 lab=vdd}
-T {with the nmos, carries the switch near mid-rail} -720 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -800 -120 0 0 {name=Mtie_n l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -780 -150 0 1 {name=l17 lab=ref}
-C {lab_pin.sym} -820 -120 0 0 {name=l18 lab=cal}
-C {lab_pin.sym} -780 -90 0 1 {name=l19 lab=gin}
-C {lab_pin.sym} -780 -120 0 1 {name=l20 lab=vss}
-T {cal tie, as the series switch} -720 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -800 0 0 0 {name=Mtie_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -780 -30 0 1 {name=l21 lab=ref}
-C {lab_pin.sym} -820 0 0 0 {name=l22 lab=calb}
-C {lab_pin.sym} -780 30 0 1 {name=l23 lab=gin}
-C {lab_pin.sym} -780 0 0 1 {name=l24 lab=vdd}
-T {cal tie, as the series switch} -720 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -800 120 0 0 {name=Mref_n l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -780 90 0 1 {name=l25 lab=ref}
-C {lab_pin.sym} -820 120 0 0 {name=l26 lab=vdd}
-C {lab_pin.sym} -780 150 0 1 {name=l27 lab=gref}
-C {lab_pin.sym} -780 120 0 1 {name=l28 lab=vss}
-T {always on, matches the series switch so that both gates see the same kick} -720 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -800 240 0 0 {name=Mref_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -780 210 0 1 {name=l29 lab=ref}
-C {lab_pin.sym} -820 240 0 0 {name=l30 lab=vss}
-C {lab_pin.sym} -780 270 0 1 {name=l31 lab=gref}
-C {lab_pin.sym} -780 240 0 1 {name=l32 lab=vdd}
-T {always on, as the series switch} -720 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -800 360 0 0 {name=Mdummy_n l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -780 330 0 1 {name=l33 lab=ref}
-C {lab_pin.sym} -820 360 0 0 {name=l34 lab=vss}
-C {lab_pin.sym} -780 390 0 1 {name=l35 lab=gref}
-C {lab_pin.sym} -780 360 0 1 {name=l36 lab=vss}
-T {always off, matches the cal tie on gin} -720 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -800 480 0 0 {name=Mdummy_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -780 450 0 1 {name=l37 lab=ref}
-C {lab_pin.sym} -820 480 0 0 {name=l38 lab=vdd}
-C {lab_pin.sym} -780 510 0 1 {name=l39 lab=gref}
-C {lab_pin.sym} -780 480 0 1 {name=l40 lab=vdd}
-T {always off, matches the cal tie on gin} -720 470 0 0 0.2 0.2 {}
-
-T {clock and delayed bypass clock} -200 -720 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 -600 0 0 {name=Mclkb_n l=0.13u w=3.28u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -180 -630 0 1 {name=l41 lab=clkb}
-C {lab_pin.sym} -220 -600 0 0 {name=l42 lab=clk}
-C {lab_pin.sym} -180 -570 0 1 {name=l43 lab=vss}
-C {lab_pin.sym} -180 -600 0 1 {name=l44 lab=vss}
-T {strong pull-down: the falling clkb starts the PMOS pair and the bypass delay} -120 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 -480 0 0 {name=Mclkb_p l=0.13u w=0.36u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -180 -510 0 1 {name=l45 lab=vdd}
-C {lab_pin.sym} -220 -480 0 0 {name=l46 lab=clk}
-C {lab_pin.sym} -180 -450 0 1 {name=l47 lab=clkb}
-C {lab_pin.sym} -180 -480 0 1 {name=l48 lab=vdd}
-T {weak, clkb rises during reset} -120 -490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 -360 0 0 {name=Mclkd_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -180 -390 0 1 {name=l49 lab=clkd}
-C {lab_pin.sym} -220 -360 0 0 {name=l50 lab=clkb}
-C {lab_pin.sym} -180 -330 0 1 {name=l51 lab=vss}
-C {lab_pin.sym} -180 -360 0 1 {name=l52 lab=vss}
-T {weak, clkd falls during reset} -120 -370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 -240 0 0 {name=Mclkd_p l=0.13u w=2.56u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -180 -270 0 1 {name=l53 lab=vdd}
-C {lab_pin.sym} -220 -240 0 0 {name=l54 lab=clkb}
-C {lab_pin.sym} -180 -210 0 1 {name=l55 lab=clkd}
-C {lab_pin.sym} -180 -240 0 1 {name=l56 lab=vdd}
-T {drives both bypass gates; sized with the bypass for the delay that gives the best 10 mV time} -120 -250 0 0 0.2 0.2 {}
-
-T {StrongARM} 400 -720 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -600 0 0 {name=Mtail l=0.13u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 -630 0 1 {name=l57 lab=tail}
-C {lab_pin.sym} 380 -600 0 0 {name=l58 lab=clk}
-C {lab_pin.sym} 420 -570 0 1 {name=l59 lab=vss}
-C {lab_pin.sym} 420 -600 0 1 {name=l60 lab=vss}
-T {wide, so that the pair keeps its overdrive; the gain levels off above this} 480 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -480 0 0 {name=Minput l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 -510 0 1 {name=l61 lab=pa}
-C {lab_pin.sym} 380 -480 0 0 {name=l62 lab=gin}
-C {lab_pin.sym} 420 -450 0 1 {name=l63 lab=tail}
-C {lab_pin.sym} 420 -480 0 1 {name=l64 lab=vss}
-T {NMOS pair, sized with the PMOS pair for a few fF of input capacitance} 480 -490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -360 0 0 {name=Mreference l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 -390 0 1 {name=l65 lab=pb}
-C {lab_pin.sym} 380 -360 0 0 {name=l66 lab=gref}
-C {lab_pin.sym} 420 -330 0 1 {name=l67 lab=tail}
-C {lab_pin.sym} 420 -360 0 1 {name=l68 lab=vss}
-T {matches Minput} 480 -370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -240 0 0 {name=Mbypass_a l=0.13u w=4.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 -270 0 1 {name=l69 lab=pa}
-C {lab_pin.sym} 380 -240 0 0 {name=l70 lab=clkd}
-C {lab_pin.sym} 420 -210 0 1 {name=l71 lab=vss}
-C {lab_pin.sym} 420 -240 0 1 {name=l72 lab=vss}
-T {about twice the pair, so that the latch is not starved by the weak pairs near mid-rail} 480 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -120 0 0 {name=Mbypass_b l=0.13u w=4.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 -150 0 1 {name=l73 lab=pb}
-C {lab_pin.sym} 380 -120 0 0 {name=l74 lab=clkd}
-C {lab_pin.sym} 420 -90 0 1 {name=l75 lab=vss}
-C {lab_pin.sym} 420 -120 0 1 {name=l76 lab=vss}
-T {matches Mbypass_a} 480 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=Mlatch_na l=0.13u w=1.92u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 -30 0 1 {name=l77 lab=xa}
-C {lab_pin.sym} 380 0 0 0 {name=l78 lab=xb}
-C {lab_pin.sym} 420 30 0 1 {name=l79 lab=pa}
-C {lab_pin.sym} 420 0 0 1 {name=l80 lab=vss}
-T {latch nmos, wide against the nand and reset loads on xa} 480 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 120 0 0 {name=Mlatch_nb l=0.13u w=1.92u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 90 0 1 {name=l81 lab=xb}
-C {lab_pin.sym} 380 120 0 0 {name=l82 lab=xa}
-C {lab_pin.sym} 420 150 0 1 {name=l83 lab=pb}
-C {lab_pin.sym} 420 120 0 1 {name=l84 lab=vss}
-T {matches Mlatch_na} 480 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 240 0 0 {name=Mlatch_pa l=0.13u w=1.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 210 0 1 {name=l85 lab=vdd}
-C {lab_pin.sym} 380 240 0 0 {name=l86 lab=xb}
-C {lab_pin.sym} 420 270 0 1 {name=l87 lab=xa}
-C {lab_pin.sym} 420 240 0 1 {name=l88 lab=vdd}
-T {latch pmos, restores the losing side so that the nand falls} 480 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 360 0 0 {name=Mlatch_pb l=0.13u w=1.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 330 0 1 {name=l89 lab=vdd}
-C {lab_pin.sym} 380 360 0 0 {name=l90 lab=xa}
-C {lab_pin.sym} 420 390 0 1 {name=l91 lab=xb}
-C {lab_pin.sym} 420 360 0 1 {name=l92 lab=vdd}
-T {matches Mlatch_pa} 480 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 480 0 0 {name=Mreset_a l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 450 0 1 {name=l93 lab=vdd}
-C {lab_pin.sym} 380 480 0 0 {name=l94 lab=clk}
-C {lab_pin.sym} 420 510 0 1 {name=l95 lab=xa}
-C {lab_pin.sym} 420 480 0 1 {name=l96 lab=vdd}
-T {also recharges pa through the latch within the slow corner's reset, which ends the memory of the last decision} 480 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=Mreset_b l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 570 0 1 {name=l97 lab=vdd}
-C {lab_pin.sym} 380 600 0 0 {name=l98 lab=clk}
-C {lab_pin.sym} 420 630 0 1 {name=l99 lab=xb}
-C {lab_pin.sym} 420 600 0 1 {name=l100 lab=vdd}
-T {matches Mreset_a} 480 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 720 0 0 {name=Mequalise l=0.13u w=0.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 690 0 1 {name=l101 lab=pa}
-C {lab_pin.sym} 380 720 0 0 {name=l102 lab=clkb}
-C {lab_pin.sym} 420 750 0 1 {name=l103 lab=pb}
-C {lab_pin.sym} 420 720 0 1 {name=l104 lab=vss}
-T {small, removes what is left of the last decision between pa and pb during reset} 480 710 0 0 0.2 0.2 {}
-
-T {trim capacitors} 1100 -720 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -600 0 0 {name=Mtrim0 l=0.25u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 -630 0 1 {name=l105 lab=pa}
-C {lab_pin.sym} 1080 -600 0 0 {name=l106 lab=trim0}
-C {lab_pin.sym} 1120 -570 0 1 {name=l107 lab=pa}
-C {lab_pin.sym} 1120 -600 0 1 {name=l108 lab=vss}
-T {one unit, about 2 mV; its channel forms once the trim bit is high} 1180 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -480 0 0 {name=Mtrim1 l=0.25u w=0.15u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 -510 0 1 {name=l109 lab=pa}
-C {lab_pin.sym} 1080 -480 0 0 {name=l110 lab=trim1}
-C {lab_pin.sym} 1120 -450 0 1 {name=l111 lab=pa}
-C {lab_pin.sym} 1120 -480 0 1 {name=l112 lab=vss}
-T {two units} 1180 -490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -360 0 0 {name=Mtrim2 l=0.25u w=0.15u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 -390 0 1 {name=l113 lab=pa}
-C {lab_pin.sym} 1080 -360 0 0 {name=l114 lab=trim2}
-C {lab_pin.sym} 1120 -330 0 1 {name=l115 lab=pa}
-C {lab_pin.sym} 1120 -360 0 1 {name=l116 lab=vss}
-T {four units} 1180 -370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -240 0 0 {name=Mtrim3 l=0.25u w=0.15u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 -270 0 1 {name=l117 lab=pa}
-C {lab_pin.sym} 1080 -240 0 0 {name=l118 lab=trim3}
-C {lab_pin.sym} 1120 -210 0 1 {name=l119 lab=pa}
-C {lab_pin.sym} 1120 -240 0 1 {name=l120 lab=vss}
-T {eight units} 1180 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -120 0 0 {name=Mtrim4 l=0.25u w=0.15u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 -150 0 1 {name=l121 lab=pa}
-C {lab_pin.sym} 1080 -120 0 0 {name=l122 lab=trim4}
-C {lab_pin.sym} 1120 -90 0 1 {name=l123 lab=pa}
-C {lab_pin.sym} 1120 -120 0 1 {name=l124 lab=vss}
-T {16 units} 1180 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 0 0 0 {name=Mtrim5 l=0.25u w=0.15u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 -30 0 1 {name=l125 lab=pb}
-C {lab_pin.sym} 1080 0 0 0 {name=l126 lab=trim5}
-C {lab_pin.sym} 1120 30 0 1 {name=l127 lab=pb}
-C {lab_pin.sym} 1120 0 0 1 {name=l128 lab=vss}
-T {32 units on the ref side: the sign bit} 1180 -10 0 0 0.2 0.2 {}
-
-T {PMOS pair} 400 820 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 940 0 0 {name=Mptail l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 910 0 1 {name=l175 lab=vdd}
-C {lab_pin.sym} 380 940 0 0 {name=l176 lab=clkb}
-C {lab_pin.sym} 420 970 0 1 {name=l177 lab=ptail}
-C {lab_pin.sym} 420 940 0 1 {name=l178 lab=vdd}
-T {as wide as the pair: the pair, not the tail, sets the current} 480 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1060 0 0 {name=Mpinput l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 1030 0 1 {name=l179 lab=ptail}
-C {lab_pin.sym} 380 1060 0 0 {name=l180 lab=gin}
-C {lab_pin.sym} 420 1090 0 1 {name=l181 lab=pa}
-C {lab_pin.sym} 420 1060 0 1 {name=l182 lab=vdd}
-T {feeds pa: a higher in lets pa fall faster; sized with the NMOS pair for the input capacitance} 480 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1180 0 0 {name=Mpreference l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 1150 0 1 {name=l183 lab=ptail}
-C {lab_pin.sym} 380 1180 0 0 {name=l184 lab=gref}
-C {lab_pin.sym} 420 1210 0 1 {name=l185 lab=pb}
-C {lab_pin.sym} 420 1180 0 1 {name=l186 lab=vdd}
-T {matches Mpinput} 480 1170 0 0 0.2 0.2 {}
-
-T {SR latch} 1700 -720 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -600 0 0 {name=Mq_set l=0.13u w=1.92u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 -630 0 1 {name=l129 lab=vdd}
-C {lab_pin.sym} 1680 -600 0 0 {name=l130 lab=xa}
-C {lab_pin.sym} 1720 -570 0 1 {name=l131 lab=q}
-C {lab_pin.sym} 1720 -600 0 1 {name=l132 lab=vdd}
-T {raises q straight from xa, sized for the rising q} 1780 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -480 0 0 {name=Mq_hold l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 -510 0 1 {name=l133 lab=vdd}
-C {lab_pin.sym} 1680 -480 0 0 {name=l134 lab=qb}
-C {lab_pin.sym} 1720 -450 0 1 {name=l135 lab=q}
-C {lab_pin.sym} 1720 -480 0 1 {name=l136 lab=vdd}
-T {only holds q high, kept small to load qb little} 1780 -490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -360 0 0 {name=Mq_top l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 -390 0 1 {name=l137 lab=q}
-C {lab_pin.sym} 1680 -360 0 0 {name=l138 lab=qb}
-C {lab_pin.sym} 1720 -330 0 1 {name=l139 lab=q_stack}
-C {lab_pin.sym} 1720 -360 0 1 {name=l140 lab=vss}
-T {pulls q down once qb rises} 1780 -370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -240 0 0 {name=Mq_bottom l=0.13u w=1.54u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 -270 0 1 {name=l141 lab=q_stack}
-C {lab_pin.sym} 1680 -240 0 0 {name=l142 lab=xa}
-C {lab_pin.sym} 1720 -210 0 1 {name=l143 lab=vss}
-C {lab_pin.sym} 1720 -240 0 1 {name=l144 lab=vss}
-T {xa at the bottom of the stack, so that its load does not follow the stored state} 1780 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -120 0 0 {name=Mqb_set l=0.13u w=1.92u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 -150 0 1 {name=l145 lab=vdd}
-C {lab_pin.sym} 1680 -120 0 0 {name=l146 lab=xb}
-C {lab_pin.sym} 1720 -90 0 1 {name=l147 lab=qb}
-C {lab_pin.sym} 1720 -120 0 1 {name=l148 lab=vdd}
-T {matches Mq_set} 1780 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 0 0 0 {name=Mqb_hold l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 -30 0 1 {name=l149 lab=vdd}
-C {lab_pin.sym} 1680 0 0 0 {name=l150 lab=q}
-C {lab_pin.sym} 1720 30 0 1 {name=l151 lab=qb}
-C {lab_pin.sym} 1720 0 0 1 {name=l152 lab=vdd}
-T {matches Mq_hold} 1780 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 120 0 0 {name=Mqb_top l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 90 0 1 {name=l153 lab=qb}
-C {lab_pin.sym} 1680 120 0 0 {name=l154 lab=q}
-C {lab_pin.sym} 1720 150 0 1 {name=l155 lab=qb_stack}
-C {lab_pin.sym} 1720 120 0 1 {name=l156 lab=vss}
-T {matches Mq_top} 1780 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 240 0 0 {name=Mqb_bottom l=0.13u w=1.54u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 210 0 1 {name=l157 lab=qb_stack}
-C {lab_pin.sym} 1680 240 0 0 {name=l158 lab=xb}
-C {lab_pin.sym} 1720 270 0 1 {name=l159 lab=vss}
-C {lab_pin.sym} 1720 240 0 1 {name=l160 lab=vss}
-T {matches Mq_bottom} 1780 230 0 0 0.2 0.2 {}
-
-T {wire estimates} 1700 380 0 0 0.4 0.4 {}
-C {capa.sym} 1700 500 0 0 {name=Cw1 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1700 470 0 1 {name=l161 lab=xa}
-C {lab_pin.sym} 1700 530 0 1 {name=l162 lab=vss}
-T {wire estimate} 1740 490 0 0 0.2 0.2 {}
-C {capa.sym} 1900 500 0 0 {name=Cw2 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1900 470 0 1 {name=l163 lab=xb}
-C {lab_pin.sym} 1900 530 0 1 {name=l164 lab=vss}
-T {wire estimate} 1940 490 0 0 0.2 0.2 {}
-C {capa.sym} 2100 500 0 0 {name=Cw3 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2100 470 0 1 {name=l165 lab=pa}
-C {lab_pin.sym} 2100 530 0 1 {name=l166 lab=vss}
-T {wire estimate} 2140 490 0 0 0.2 0.2 {}
-C {capa.sym} 1700 660 0 0 {name=Cw4 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1700 630 0 1 {name=l167 lab=pb}
-C {lab_pin.sym} 1700 690 0 1 {name=l168 lab=vss}
-T {wire estimate} 1740 650 0 0 0.2 0.2 {}
-C {capa.sym} 1900 660 0 0 {name=Cw5 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1900 630 0 1 {name=l169 lab=clk}
-C {lab_pin.sym} 1900 690 0 1 {name=l170 lab=vss}
-T {wire estimate} 1940 650 0 0 0.2 0.2 {}
-C {capa.sym} 2100 660 0 0 {name=Cw6 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2100 630 0 1 {name=l171 lab=q}
-C {lab_pin.sym} 2100 690 0 1 {name=l172 lab=vss}
-T {wire estimate} 2140 650 0 0 0.2 0.2 {}
-C {capa.sym} 2300 660 0 0 {name=Cw7 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2300 630 0 1 {name=l173 lab=qb}
-C {lab_pin.sym} 2300 690 0 1 {name=l174 lab=vss}
-T {wire estimate} 2340 650 0 0 0.2 0.2 {}
+T {wide, the nmos pair has little overdrive at mid-rail at slow} -700 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -800 -440 0 0 {name=Minput l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -780 -470 0 1 {name=l5 lab=pa}
+C {lab_pin.sym} -820 -440 0 0 {name=l6 lab=in}
+C {lab_pin.sym} -780 -410 0 1 {name=l7 lab=tail}
+C {lab_pin.sym} -780 -440 0 1 {name=l8 lab=vss}
+T {nmos pair, wide for gain at 0.57 V at slow} -700 -450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -800 -280 0 0 {name=Mreference l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -780 -310 0 1 {name=l9 lab=pb}
+C {lab_pin.sym} -820 -280 0 0 {name=l10 lab=ref}
+C {lab_pin.sym} -780 -250 0 1 {name=l11 lab=tail}
+C {lab_pin.sym} -780 -280 0 1 {name=l12 lab=vss}
+T {matches the input device} -700 -290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -800 -120 0 0 {name=Mlatch_na l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -780 -150 0 1 {name=l13 lab=xa}
+C {lab_pin.sym} -820 -120 0 0 {name=l14 lab=xb}
+C {lab_pin.sym} -780 -90 0 1 {name=l15 lab=pa}
+C {lab_pin.sym} -780 -120 0 1 {name=l16 lab=vss}
+T {regeneration} -700 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -800 40 0 0 {name=Mlatch_nb l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -780 10 0 1 {name=l17 lab=xb}
+C {lab_pin.sym} -820 40 0 0 {name=l18 lab=xa}
+C {lab_pin.sym} -780 70 0 1 {name=l19 lab=pb}
+C {lab_pin.sym} -780 40 0 1 {name=l20 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -800 200 0 0 {name=Mreset_xa l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -780 170 0 1 {name=l21 lab=vdd}
+C {lab_pin.sym} -820 200 0 0 {name=l22 lab=clk}
+C {lab_pin.sym} -780 230 0 1 {name=l23 lab=xa}
+C {lab_pin.sym} -780 200 0 1 {name=l24 lab=vdd}
+T {restores x within half a period at slow} -700 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -800 360 0 0 {name=Mreset_xb l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -780 330 0 1 {name=l25 lab=vdd}
+C {lab_pin.sym} -820 360 0 0 {name=l26 lab=clk}
+C {lab_pin.sym} -780 390 0 1 {name=l27 lab=xb}
+C {lab_pin.sym} -780 360 0 1 {name=l28 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} -800 520 0 0 {name=Mreset_pa l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -780 490 0 1 {name=l29 lab=vdd}
+C {lab_pin.sym} -820 520 0 0 {name=l30 lab=clk}
+C {lab_pin.sym} -780 550 0 1 {name=l31 lab=pa}
+C {lab_pin.sym} -780 520 0 1 {name=l32 lab=vdd}
+T {restores the integration node, as x} -700 510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -800 680 0 0 {name=Mreset_pb l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -780 650 0 1 {name=l33 lab=vdd}
+C {lab_pin.sym} -820 680 0 0 {name=l34 lab=clk}
+C {lab_pin.sym} -780 710 0 1 {name=l35 lab=pb}
+C {lab_pin.sym} -780 680 0 1 {name=l36 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} -800 840 0 0 {name=Mreset_tail l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -780 810 0 1 {name=l37 lab=vdd}
+C {lab_pin.sym} -820 840 0 0 {name=l38 lab=clk}
+C {lab_pin.sym} -780 870 0 1 {name=l39 lab=tail}
+C {lab_pin.sym} -780 840 0 1 {name=l40 lab=vdd}
+T {tail starts from vdd every cycle, whatever the last input} -700 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -800 1000 0 0 {name=Mtrim0 l=0.45u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -780 970 0 1 {name=l41 lab=trim0}
+C {lab_pin.sym} -820 1000 0 0 {name=l42 lab=pb}
+C {lab_pin.sym} -780 1030 0 1 {name=l43 lab=trim0}
+C {lab_pin.sym} -780 1000 0 1 {name=l44 lab=vss}
+T {unit capacitor, longer than in hi for the heavier node} -700 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -800 1160 0 0 {name=Mtrim1 l=0.45u w=0.15u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -780 1130 0 1 {name=l45 lab=trim1}
+C {lab_pin.sym} -820 1160 0 0 {name=l46 lab=pb}
+C {lab_pin.sym} -780 1190 0 1 {name=l47 lab=trim1}
+C {lab_pin.sym} -780 1160 0 1 {name=l48 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -600 0 0 {name=Mtrim2 l=0.45u w=0.15u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 -630 0 1 {name=l49 lab=trim2}
+C {lab_pin.sym} 80 -600 0 0 {name=l50 lab=pb}
+C {lab_pin.sym} 120 -570 0 1 {name=l51 lab=trim2}
+C {lab_pin.sym} 120 -600 0 1 {name=l52 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -440 0 0 {name=Mtrim3 l=0.45u w=0.15u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 -470 0 1 {name=l53 lab=trim3}
+C {lab_pin.sym} 80 -440 0 0 {name=l54 lab=pb}
+C {lab_pin.sym} 120 -410 0 1 {name=l55 lab=trim3}
+C {lab_pin.sym} 120 -440 0 1 {name=l56 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -280 0 0 {name=Mtrim4 l=0.45u w=0.15u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 -310 0 1 {name=l57 lab=trim4}
+C {lab_pin.sym} 80 -280 0 0 {name=l58 lab=pb}
+C {lab_pin.sym} 120 -250 0 1 {name=l59 lab=trim4}
+C {lab_pin.sym} 120 -280 0 1 {name=l60 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -120 0 0 {name=Mtrim5 l=0.45u w=0.15u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 -150 0 1 {name=l61 lab=trim5}
+C {lab_pin.sym} 80 -120 0 0 {name=l62 lab=pa}
+C {lab_pin.sym} 120 -90 0 1 {name=l63 lab=trim5}
+C {lab_pin.sym} 120 -120 0 1 {name=l64 lab=vss}
+T {sign bit, 32 units on the input side} 200 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 40 0 0 {name=Mtrim_dummy l=0.45u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 10 0 1 {name=l65 lab=vss}
+C {lab_pin.sym} 80 40 0 0 {name=l66 lab=pb}
+C {lab_pin.sym} 120 70 0 1 {name=l67 lab=vss}
+C {lab_pin.sym} 120 40 0 1 {name=l68 lab=vss}
+T {balances bit 5 at code 0} 200 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 200 0 0 {name=Mbuffer_ap l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 170 0 1 {name=l69 lab=vdd}
+C {lab_pin.sym} 80 200 0 0 {name=l70 lab=xa}
+C {lab_pin.sym} 120 230 0 1 {name=l71 lab=ya}
+C {lab_pin.sym} 120 200 0 1 {name=l72 lab=vdd}
+T {trips early on a falling x} 200 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 360 0 0 {name=Mbuffer_an l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 330 0 1 {name=l73 lab=ya}
+C {lab_pin.sym} 80 360 0 0 {name=l74 lab=xa}
+C {lab_pin.sym} 120 390 0 1 {name=l75 lab=vss}
+C {lab_pin.sym} 120 360 0 1 {name=l76 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 520 0 0 {name=Mbuffer_bp l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 490 0 1 {name=l77 lab=vdd}
+C {lab_pin.sym} 80 520 0 0 {name=l78 lab=xb}
+C {lab_pin.sym} 120 550 0 1 {name=l79 lab=yb}
+C {lab_pin.sym} 120 520 0 1 {name=l80 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 680 0 0 {name=Mbuffer_bn l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 650 0 1 {name=l81 lab=yb}
+C {lab_pin.sym} 80 680 0 0 {name=l82 lab=xb}
+C {lab_pin.sym} 120 710 0 1 {name=l83 lab=vss}
+C {lab_pin.sym} 120 680 0 1 {name=l84 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 840 0 0 {name=Mdrive_ap l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 810 0 1 {name=l85 lab=vdd}
+C {lab_pin.sym} 80 840 0 0 {name=l86 lab=ya}
+C {lab_pin.sym} 120 870 0 1 {name=l87 lab=za}
+C {lab_pin.sym} 120 840 0 1 {name=l88 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1000 0 0 {name=Mdrive_an l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 970 0 1 {name=l89 lab=za}
+C {lab_pin.sym} 80 1000 0 0 {name=l90 lab=ya}
+C {lab_pin.sym} 120 1030 0 1 {name=l91 lab=vss}
+C {lab_pin.sym} 120 1000 0 1 {name=l92 lab=vss}
+T {trips early on a rising y} 200 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 1160 0 0 {name=Mdrive_bp l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 1130 0 1 {name=l93 lab=vdd}
+C {lab_pin.sym} 80 1160 0 0 {name=l94 lab=yb}
+C {lab_pin.sym} 120 1190 0 1 {name=l95 lab=zb}
+C {lab_pin.sym} 120 1160 0 1 {name=l96 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -600 0 0 {name=Mdrive_bn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 -630 0 1 {name=l97 lab=zb}
+C {lab_pin.sym} 980 -600 0 0 {name=l98 lab=yb}
+C {lab_pin.sym} 1020 -570 0 1 {name=l99 lab=vss}
+C {lab_pin.sym} 1020 -600 0 1 {name=l100 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -440 0 0 {name=Mq_up l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 -470 0 1 {name=l101 lab=vdd}
+C {lab_pin.sym} 980 -440 0 0 {name=l102 lab=za}
+C {lab_pin.sym} 1020 -410 0 1 {name=l103 lab=q}
+C {lab_pin.sym} 1020 -440 0 1 {name=l104 lab=vdd}
+T {drives one demux input and its route} 1100 -450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -280 0 0 {name=Mq_down l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 -310 0 1 {name=l105 lab=q}
+C {lab_pin.sym} 980 -280 0 0 {name=l106 lab=yb}
+C {lab_pin.sym} 1020 -250 0 1 {name=l107 lab=vss}
+C {lab_pin.sym} 1020 -280 0 1 {name=l108 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -120 0 0 {name=Mqb_up l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 -150 0 1 {name=l109 lab=vdd}
+C {lab_pin.sym} 980 -120 0 0 {name=l110 lab=zb}
+C {lab_pin.sym} 1020 -90 0 1 {name=l111 lab=qb}
+C {lab_pin.sym} 1020 -120 0 1 {name=l112 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 40 0 0 {name=Mqb_down l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 10 0 1 {name=l113 lab=qb}
+C {lab_pin.sym} 980 40 0 0 {name=l114 lab=ya}
+C {lab_pin.sym} 1020 70 0 1 {name=l115 lab=vss}
+C {lab_pin.sym} 1020 40 0 1 {name=l116 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 200 0 0 {name=Mkeep_qp l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 170 0 1 {name=l117 lab=vdd}
+C {lab_pin.sym} 980 200 0 0 {name=l118 lab=qb}
+C {lab_pin.sym} 1020 230 0 1 {name=l119 lab=q}
+C {lab_pin.sym} 1020 200 0 1 {name=l120 lab=vdd}
+T {weak keeper, holds q through the reset phase} 1100 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 360 0 0 {name=Mkeep_qn l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 330 0 1 {name=l121 lab=q}
+C {lab_pin.sym} 980 360 0 0 {name=l122 lab=qb}
+C {lab_pin.sym} 1020 390 0 1 {name=l123 lab=vss}
+C {lab_pin.sym} 1020 360 0 1 {name=l124 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 520 0 0 {name=Mkeep_qbp l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 490 0 1 {name=l125 lab=vdd}
+C {lab_pin.sym} 980 520 0 0 {name=l126 lab=q}
+C {lab_pin.sym} 1020 550 0 1 {name=l127 lab=qb}
+C {lab_pin.sym} 1020 520 0 1 {name=l128 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 680 0 0 {name=Mkeep_qbn l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 650 0 1 {name=l129 lab=qb}
+C {lab_pin.sym} 980 680 0 0 {name=l130 lab=q}
+C {lab_pin.sym} 1020 710 0 1 {name=l131 lab=vss}
+C {lab_pin.sym} 1020 680 0 1 {name=l132 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 840 0 0 {name=Mlatch_pa l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 810 0 1 {name=l133 lab=ua}
+C {lab_pin.sym} 980 840 0 0 {name=l134 lab=xb}
+C {lab_pin.sym} 1020 870 0 1 {name=l135 lab=xa}
+C {lab_pin.sym} 1020 840 0 1 {name=l136 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1000 0 0 {name=Mlatch_pb l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 970 0 1 {name=l137 lab=ub}
+C {lab_pin.sym} 980 1000 0 0 {name=l138 lab=xa}
+C {lab_pin.sym} 1020 1030 0 1 {name=l139 lab=xb}
+C {lab_pin.sym} 1020 1000 0 1 {name=l140 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1160 0 0 {name=Mpinput l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 1130 0 1 {name=l141 lab=vdd}
+C {lab_pin.sym} 980 1160 0 0 {name=l142 lab=in}
+C {lab_pin.sym} 1020 1190 0 1 {name=l143 lab=ua}
+C {lab_pin.sym} 1020 1160 0 1 {name=l144 lab=vdd}
+T {pmos pair feeds the pmos latch sources, so it adds to the nmos pair} 1100 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -600 0 0 {name=Mpreference l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 -630 0 1 {name=l145 lab=vdd}
+C {lab_pin.sym} 1880 -600 0 0 {name=l146 lab=ref}
+C {lab_pin.sym} 1920 -570 0 1 {name=l147 lab=ub}
+C {lab_pin.sym} 1920 -600 0 1 {name=l148 lab=vdd}
+T {matches the pmos input device} 2000 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -440 0 0 {name=Mreset_ua l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 -470 0 1 {name=l149 lab=vdd}
+C {lab_pin.sym} 1880 -440 0 0 {name=l150 lab=clk}
+C {lab_pin.sym} 1920 -410 0 1 {name=l151 lab=ua}
+C {lab_pin.sym} 1920 -440 0 1 {name=l152 lab=vdd}
+T {restores the pmos pair drains} 2000 -450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -280 0 0 {name=Mreset_ub l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 -310 0 1 {name=l153 lab=vdd}
+C {lab_pin.sym} 1880 -280 0 0 {name=l154 lab=clk}
+C {lab_pin.sym} 1920 -250 0 1 {name=l155 lab=ub}
+C {lab_pin.sym} 1920 -280 0 1 {name=l156 lab=vdd}
+C {capa.sym} 1900 -120 0 0 {name=Cw1 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1900 -150 0 1 {name=l157 lab=xa}
+C {lab_pin.sym} 1900 -90 0 1 {name=l158 lab=vss}
+T {wire estimate} 2000 -130 0 0 0.2 0.2 {}
+C {capa.sym} 1900 40 0 0 {name=Cw2 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1900 10 0 1 {name=l159 lab=xb}
+C {lab_pin.sym} 1900 70 0 1 {name=l160 lab=vss}
+T {wire estimate} 2000 30 0 0 0.2 0.2 {}
+C {capa.sym} 1900 200 0 0 {name=Cw3 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1900 170 0 1 {name=l161 lab=pa}
+C {lab_pin.sym} 1900 230 0 1 {name=l162 lab=vss}
+T {wire estimate} 2000 190 0 0 0.2 0.2 {}
+C {capa.sym} 1900 360 0 0 {name=Cw4 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1900 330 0 1 {name=l163 lab=pb}
+C {lab_pin.sym} 1900 390 0 1 {name=l164 lab=vss}
+T {wire estimate} 2000 350 0 0 0.2 0.2 {}
+C {capa.sym} 1900 520 0 0 {name=Cw5 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1900 490 0 1 {name=l165 lab=clk}
+C {lab_pin.sym} 1900 550 0 1 {name=l166 lab=vss}
+T {wire estimate} 2000 510 0 0 0.2 0.2 {}
+C {capa.sym} 1900 680 0 0 {name=Cw6 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1900 650 0 1 {name=l167 lab=q}
+C {lab_pin.sym} 1900 710 0 1 {name=l168 lab=vss}
+T {wire estimate} 2000 670 0 0 0.2 0.2 {}
+C {capa.sym} 1900 840 0 0 {name=Cw7 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1900 810 0 1 {name=l169 lab=qb}
+C {lab_pin.sym} 1900 870 0 1 {name=l170 lab=vss}
+T {wire estimate} 2000 830 0 0 0.2 0.2 {}

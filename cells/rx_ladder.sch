@@ -33,15 +33,15 @@ C {sg13g2_pr/rppd.sym} 0 80 0 0 {name=Rbottom[5:0] w=1e-6 l=1.66e-6 model=rppd b
 C {lab_pin.sym} 0 50 0 0 {name=l7 lab=lo,bottom[4:0]}
 C {lab_pin.sym} 0 110 0 0 {name=l8 lab=bottom[4:0],vss}
 T {6 segments; 1 um wide for matching, 1.66 um long for 500 ohm with heads} 30 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 -340 0 0 {name=Chi model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 -340 0 0 {name=Chi model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 -370 0 0 {name=l9 lab=hi}
 C {lab_pin.sym} 300 -310 0 0 {name=l10 lab=vss}
-T {2 pF holds the kick of four comparators under 5 mV} 330 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 -200 0 0 {name=Cmid model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+T {4 pF holds the kick of four comparators under 5 mV} 330 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 -200 0 0 {name=Cmid model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 -230 0 0 {name=l11 lab=mid}
 C {lab_pin.sym} 300 -170 0 0 {name=l12 lab=vss}
-T {2 pF, as on hi} 330 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 -60 0 0 {name=Clo model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+T {4 pF, as on hi} 330 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 -60 0 0 {name=Clo model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 -90 0 0 {name=l13 lab=lo}
 C {lab_pin.sym} 300 -30 0 0 {name=l14 lab=vss}
-T {2 pF, as on hi} 330 -70 0 0 0.2 0.2 {}
+T {4 pF, as on hi} 330 -70 0 0 0.2 0.2 {}

@@ -41,7 +41,7 @@ XRbottom[3] bottom[3] bottom[2] vss rppd w=1e-6 l=1.66e-6 m=1 b=0
 XRbottom[2] bottom[2] bottom[1] vss rppd w=1e-6 l=1.66e-6 m=1 b=0
 XRbottom[1] bottom[1] bottom[0] vss rppd w=1e-6 l=1.66e-6 m=1 b=0
 XRbottom[0] bottom[0] vss vss rppd w=1e-6 l=1.66e-6 m=1 b=0
-XChi hi vss cap_cmim w=36.5e-6 l=36.5e-6 m=1
-XCmid mid vss cap_cmim w=36.5e-6 l=36.5e-6 m=1
-XClo lo vss cap_cmim w=36.5e-6 l=36.5e-6 m=1
+XChi hi vss cap_cmim w=51.6e-6 l=51.6e-6 m=1
+XCmid mid vss cap_cmim w=51.6e-6 l=51.6e-6 m=1
+XClo lo vss cap_cmim w=51.6e-6 l=51.6e-6 m=1
 .ends

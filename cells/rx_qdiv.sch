@@ -7,8 +7,9 @@ E {}
 T {Latch a takes not b while ck is high, latch b takes a while ckb is high.
 Every output rises on a falling latch node, pulled by an NMOS write stack, so the four rising
 edges are made the same way and the quadrature depends only on ck against ckb.
-The four latch nodes carry equal loads, which is why M15 and M25 are present though always off.
-Reset must be released while ck is low.} -400 -520 0 0 0.3 0.3 {}
+The four latch nodes carry equal loads, which is why M15, M25, M56 and M57 are present though always off.
+Reset drives both nodes of each latch, a and b low and ab and bb high, so the state does not depend on ck.
+Reset must still be released while ck is low, or latch a takes its first edge at the release.} -400 -520 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -200 0 0 {name=p1 lab=ck}
 C {ipin.sym} -400 -180 0 0 {name=p2 lab=ckb}
 C {ipin.sym} -400 -160 0 0 {name=p3 lab=rst}
@@ -298,3 +299,27 @@ C {lab_pin.sym} 820 2220 0 1 {name=p192 lab=qb}
 C {lab_pin.sym} 780 2250 0 0 {name=p193 lab=qbc}
 C {lab_pin.sym} 820 2280 0 1 {name=p194 lab=vss}
 C {lab_pin.sym} 820 2250 0 1 {name=p195 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 350 0 0 {name=M54 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {reset, holds ab high whatever ck does} 1640 340 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 320 0 1 {name=p300 lab=vdd}
+C {lab_pin.sym} 1580 350 0 0 {name=p301 lab=rstb}
+C {lab_pin.sym} 1620 380 0 1 {name=p302 lab=ab}
+C {lab_pin.sym} 1620 350 0 1 {name=p303 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 450 0 0 {name=M56 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {off, matches the load of M54 on a} 1640 440 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 420 0 1 {name=p304 lab=vdd}
+C {lab_pin.sym} 1580 450 0 0 {name=p305 lab=vdd}
+C {lab_pin.sym} 1620 480 0 1 {name=p306 lab=a}
+C {lab_pin.sym} 1620 450 0 1 {name=p307 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 850 0 0 {name=M55 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {as M54} 1640 840 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 820 0 1 {name=p308 lab=vdd}
+C {lab_pin.sym} 1580 850 0 0 {name=p309 lab=rstb}
+C {lab_pin.sym} 1620 880 0 1 {name=p310 lab=bb}
+C {lab_pin.sym} 1620 850 0 1 {name=p311 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 950 0 0 {name=M57 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {as M56} 1640 940 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 920 0 1 {name=p312 lab=vdd}
+C {lab_pin.sym} 1580 950 0 0 {name=p313 lab=vdd}
+C {lab_pin.sym} 1620 980 0 1 {name=p314 lab=b}
+C {lab_pin.sym} 1620 950 0 1 {name=p315 lab=vdd}

@@ -47,4 +47,8 @@ XM50 qbc qba vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 m=1
 XM51 qbc qba vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
 XM52 qb qbc vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=1
 XM53 qb qbc vss vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1
+XM54 ab rstb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XM56 a vdd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XM55 bb rstb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XM57 b vdd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 .ends

@@ -119,14 +119,17 @@ Comparator input settling in the lane
    In the lane each comparator samples as little as 250 ps after a data transition. The cal switches in
    series with the input leave 17 to 52 mV of the previous bit on the input node at that point, so a
    small decision near a crossing depends on the bit before. The resolve benches change their input
-   1 ns ahead of the clock and do not show this. The switch sizing has not been revisited yet.
+   1 ns ahead of the clock and do not show this. The series switches were removed: the pair gates now
+   sit on the data net, and calibration goes through one shared rx_calswitch that joins the data node
+   to a tap while the transmit driver is in high impedance.
 
 Middle tap pulled down by the clock receiver's tie
    While hold is high, the clock receiver's filter capacitor hangs on the middle tap through the tie
    and pulls it about 80 mV low. After hold is released the tap is still about 13 mV low 22 ns later,
    so the flash thresholds are off by tens of mV for roughly 50 ns after every start or wake. The lane
-   bench releases hold at 12 ns and compares bits from about 36 ns on. A buffered or separate tie
-   reference has not been built yet.
+   bench releases hold at 12 ns and compares bits from about 36 ns on. The tie now goes to a divider of
+   the clock receiver's own (two 100 kohm rppd legs and 2 pF of MIM), and clkrx_stop measures the
+   middle tap moving 4.2 mV at most after a restart.
 
 Comparators at the slow corner
    The first lane run at slow (ss, 125 C, receive supply 1.14 V, transmit supply 1.26 V) made 35
@@ -136,11 +139,110 @@ Comparators at the slow corner
    the lo and mid cells. The redesigned hi comparator resolves in 250 ps at typical but takes the
    whole period with wrong decisions at slow. The lane's energy at typical rose from 3.30 to 4.51 pJ a
    bit between the two runs, in which the new hi comparator and the flash's wire estimates were the
-   only changes to the lane, and the cause has not been traced yet. The redesign of all three is open.
+   only changes to the lane, and the cause has not been traced yet. All three were redesigned (see the
+   notes that follow), and every decision of the resolve benches is now right at every corner.
 
 Divider reset release at fast
    At fast the lane's rx_qdiv made one I edge 210 ps after its reset was released, while the forwarded
    clock was still stopped, and so came up with its phases rotated by one step. The sample stream of the
    lane bench first took that lone edge as a sample and failed its 2x check. The bench now starts the
-   stream once every phase runs. The divider's own fault is open, because the logic will count on the
-   same state after every reset.
+   stream once every phase runs. The reset now also pulls ab and bb high, so that every node of the
+   loop is set whatever ck does, and the tx_mux2 replica rests low with its d0 tied low (it rested
+   high, and its d0 latch was undetermined at the operating point, which put ck high at the release).
+   qdiv_order_errors reads 0 at every corner.
+
+Held output leaking into the next decision
+   The first redesigned comparators gated the q pull-up straight from a latch node, so that node's load
+   depended on the held q. At fast a +9 mV input after a 1 read 0 in 3 of 22 cases. Each latch node now
+   drives one small inverter and nothing else.
+
+Floating comparator tail
+   The tail node of a StrongARM charged during reset to the highest input seen, 0.88 V against 0.73 V
+   at fast, depending on earlier bits. The tail is now reset every cycle with the other nodes.
+
+Current trim that acted as a capacitor
+   Long trim devices gated by the trim bit added channel capacitance to the integration node, so code
+   +8 moved the threshold -29 mV, the wrong sign. Devices gated by the tap fixed the sign but kicked the
+   tap by 13 mV a cycle. The trim is now a binary set of switched MOS capacitors, bits 0 to 4 on one
+   integration node and bit 5 (weight 32) on the other.
+
+Kickback offset on the high comparator
+   The three comparators of a phase kick the data node, while the taps sit on 4 pF. Near the hi tap the
+   mid comparator's wide NMOS pair is fully on, which gives the hi comparator 11 to 18 mV of systematic
+   offset, and up to 33 mV with every trim capacitor off. Calibration removes it, and the resolve
+   benches search the trim code before they judge a decision.
+
+Trim step at the code boundary
+   In the 30-sample offset run the hi threshold dropped 11.1 mV between codes 0 and -1 in one sample
+   and 7.1 mV in another, because code -1 switches 32 units on one node and 31 on the other. That jump
+   sets the worst residual (6.46 mV). It is inside the residual row and has not been changed.
+
+Offset bench kick on a pad-only node
+   With only the pad's capacitance behind the 10 kohm calibration switch, the comparators' kick moved
+   the data node 20 to 35 mV at the sampling edge, and the search trimmed that error in. The offset
+   bench carries the channel's 2 pF on the node, where the kick is under 1 mV.
+
+Offset runs that stopped short
+   With a 100 ps maximum step two of eight mismatch samples stopped with a time step too small while a
+   lo comparator regenerated, and the later measures printed a stale residual that passed the row. The
+   deck now runs with a 50 ps step and checks after every resumed transient that it reached its stop,
+   printing no figure otherwise.
+
+Clock receiver at the port load
+   With the spine of 800 um and sixteen dividers behind it, the first rx_clkrx output stage (1.55 um)
+   gave 177 ps of duty error and 521 ps of delay. A pre-driver and a 14/12 um output stage, its P/N
+   ratio trimmed between slow and fast, bring the duty error to 5 ps or less.
+
+Driver rise delay with split gates
+   Driving the output PMOS from a NAND of data and enable and the NMOS from a NOR put the rising edge
+   23 ps late (duty error -21.5 ps). The NOR's series PMOS was cut from 30 to 20 um, giving 0.65 ps.
+
+Driver energy
+   The driver takes 1.31 pJ a bit at typical against 0.93 pJ of CV^2 for the line, pads and flash load.
+   Only about 0.09 pJ of the rest is crowbar current. The remainder is the gate charge of the 300 um of
+   output devices, which cannot shrink while the slow impedance at 1.14 V sits at 56.8 of 57.5 ohm.
+
+Phase recovery too slow to synthesise
+   ABC ran for more than 15 minutes on rx_phase, stuck on the divider of the word's mean error and then
+   on a multiplier fed by deep loop logic. The mean is now a remainder plus floor(T x 2^21 / n), with the
+   division done as a product with ceil(2^34 / n) (checked exact for every n and T), and the eight
+   candidate sums are registered a word ahead so that the loop only selects one.
+
+Binary tap counter in the calibration
+   A tap counter that changes from 01 to 10 can decode another tap for a moment and close the wrong
+   calibration switch. The select is a registered one-hot code, and every output of phy_seq is a flop.
+
+Calibration case judged against the rounded ideal code
+   The logic's case that calibrates twelve comparators on the model's offsets demanded every code within
+   one step of the rounded ideal. With 5 mV rms of noise against a step near 2 mV, a majority of 32
+   decisions lands two steps off in about 2 % of searches, and seed 1 puts ib_hi at -6 against -4. The
+   RTL and the model's own search agree on that rate over 240 and 60,000 comparators. The case stays in
+   as a listed miss, and a second case holds the RTL to the model's search exactly without noise.
+
+Built-in step responses one sample early
+   The running sum that turns the built-in channel's impulse response into a step response included its
+   own sample, which put every built-in response 1 ps early. A single-pole case with a known answer
+   found it.
+
+Noise-free phase sweep missing a dithering pick
+   At fast the linear estimate runs about 0.1 UI late, and noise moves the phase average across the
+   midpoint between two samples, so the pick takes the sample 150 ps before the next crossing. A
+   noise-free sweep cannot show this. The bathtub is taken from a drifting run with every impairment,
+   and the edge correction (0.035 UI, one value for every corner) was chosen on it.
+
+Balanced latch in the characterisation
+   The characterisation's comparator bench started with the output latch balanced at its operating
+   point (q and qb near 0.52 V), so the first decision read wrong. The bench sets q low and qb high
+   with .ic before the first clock.
+
+A subcircuit of a hundred ports
+   With the 24 demux outputs and the 72 trim bits as ports, rx_slice had 105 ports and the lane 121.
+   ngspice then left the supply port of rx_slice unconnected inside it without a warning: the receive
+   supply drew nothing and the divider's phases swung to 0.5 V. A test deck showed the port lost from
+   the hundredth on whenever the subcircuit holds another instance. The demux outputs are now probed
+   inside rx_slice, which brings the lane to 97 ports.
+
+Lane operating point
+   The first lane with the new cells found no operating point: gmin and source stepping failed on
+   floating nodes of the clock receiver and the demux latches. The lane runs with rshunt=1e12, which
+   adds 1 pA at 1 V on each node.

@@ -32,7 +32,7 @@ Plan review
      - blocks offset_residual
      - PMOS pair at the low tap, NMOS at the high tap, both at the middle tap.
      - resolve benches of each comparator at its own tap at every corner; offset bench with 30 mismatch
-       samples (not built yet)
+       samples (offset_residual)
    * - R3
      - Four idle words are fewer than the receive pipeline holds, so the receiver never leaves active.
      - blocks wake rows
@@ -56,22 +56,22 @@ Plan review
        phase average settles up to a sixth of a UI off.
      - degrades margin
      - The low and high taps are placed from the received edge measured at typical.
-     - rx_ladder tap placement from the typical lane run; model phase sweep over one UI (not built yet)
+     - rx_ladder tap placement from the typical lane run; model phase sweep over one UI at every corner
    * - R7
      - The agreement row compares a jittered model with a silent transistor lane, so its verdict follows
        the sample grid.
      - blocks model_agreement
      - Both read the same seeded PWL edge jitter, and the comparison pass has the model's random jitter and
        noise off.
-     - model_agreement at every corner (not built yet); the lane's bench clocks already carry seeded edge
-       jitter
+     - model_agreement at every corner, where the model's comparison pass reads the lane's own launch
+       jitter and sampling edges
    * - R8
      - Ten fraction bits truncate the phase update to zero at high gain shifts, and the drift lag fails the
        drift row.
      - blocks drift_errors
      - The phase average and the second integrator carry 2g + 8 fraction bits and round only at the pick.
-     - reference recovery in Python with 2g + 8 fraction bits, its drift tests at 1 UI per 1,000 UI; the
-       model and logic drift cases (not built yet)
+     - reference recovery in Python with 2g + 8 fraction bits, its drift tests; the model's drift rows
+       and the logic's drift cases at g = 2 and g = 8, bit-exact with the reference
    * - R9
      - The CI budget undercounted the model and the lane; the driver energy counted both edges.
      - degrades the CI aim
@@ -97,21 +97,22 @@ Second reading
      - blocks drift rows for real traffic
      - The zero pattern is provisional. Phase averaging resumes at the next received one while the clock
        runs, and idle is entered only when the clock is seen to stop.
-     - logic case with long zero payloads under drift (not built yet)
+     - logic case with long zero payloads under drift (rx_phase); the sequencer's part comes with idle
    * - S2
      - With a steep received edge the sample before a crossing reads magnitude 3, so the linear estimate is
        biased late and the pick can take the sample nearer the next crossing.
      - degrades margin
      - Taps placed from the measured edge, and a fixed edge-asymmetry correction where the phase sweep
        shows a bias.
-     - typical lane eye and margin; model phase sweep at every corner (not built yet)
+     - typical lane eye and margin; model phase sweep at every corner, which sets the correction
+       (0.035 UI for every corner)
    * - S3
      - Starting from zero, the phase average can sit half a UI from its target, where the wrapped errors
        cancel, and stay there through training.
      - blocks training
      - The phase average is loaded from the first crossing estimate and the second integrator is cleared.
-     - recovery cold-start test over one UI of delay in 0.005 UI steps; model cold-start sweep (not built
-       yet)
+     - recovery cold-start test over one UI of delay in 0.005 UI steps; the logic's cold-start case
+       over the same steps
    * - S4
      - A stopped clock drags the receiver's RC reference down to the input, and the output chatters before
        hold is asserted.
@@ -124,7 +125,7 @@ Second reading
      - blocks start-up
      - A static ready signal from the receive die. The clock starts only after the divider reset is
        released, and payload only after training completes.
-     - sequencer cases in the logic bench (not built yet)
+     - logic case tx_held_until_ready_and_driver_until_calibrated
    * - S6
      - After drift has filled the elastic store, sixteen idle words do not flush the last payload word
        before the clock stops.
@@ -132,3 +133,162 @@ Second reading
      - At least 32 idle words before the clock stops, which covers a full store, the pipeline and the
        largest deskew.
      - logic case that enters idle with the store nearly full (not built yet)
+
+Review of the first lane
+------------------------
+
+The first lane was read as a design review would read it, with its netlists, benches, sign-off
+configuration and the waveforms of a CI run, and its comparator, clock and driver benches were run
+again at slow and typical.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The hi and mid comparators never reset their integration nodes, so a decision carried tens of mV
+       into the next one and a 10 mV input repeated the previous decision at slow.
+     - blocks prbs_corners
+     - Every internal node, the tail included, is reset each cycle.
+     - resolve benches (10 mV after small, 300 mV and rail-to-rail decisions of either sign) at every
+       corner; the lane's flash_contradictions row
+   * - L2
+     - The mid comparator's NMOS and PMOS pairs drove the same nodes in opposite directions and a bypass
+       cut the integration short.
+     - blocks prbs_corners
+     - The NMOS pair drives the integration nodes and the PMOS pair the sources of the PMOS latch
+       devices, so both push the same way. No fixed bypass delay.
+     - comparator_mid_resolve at every corner
+   * - L3
+     - A NAND output latch took two gate delays an edge and loaded the regeneration nodes.
+     - blocks the resolve rows
+     - Each latch node drives one small inverter, and q and qb each have one pull-up and one pull-down.
+     - resolve rows; still above 300 ps at slow (pending)
+   * - L4
+     - Series calibration switches put a tap-dependent resistance between the data node and each gate.
+     - blocks prbs_corners
+     - No series element. One shared rx_calswitch joins the data node to a tap while the driver is off.
+     - input_path bench (input_path_skew row, pending for the lo comparator's own clock inverter);
+       calswitch rows; the lane
+   * - L5
+     - The resolve benches judged the lo and hi comparators at the wrong taps and impedance.
+     - rows judge the wrong point
+     - The benches take their taps from rx_ladder and their clock from an rx_qdiv phase.
+     - resolve rows
+   * - L6
+     - The slow lane's errors were an all-ones output of dead lo and hi comparators, and the mid
+       comparators alone can pass the PRBS rows.
+     - can hide a dead comparator
+     - Comparators per L1 to L4; the lane counts decisions that contradict the input.
+     - flash_contradictions at every corner
+   * - L7
+     - The clock receiver was loaded by one lane's divider but counted as a sixteenth of the port.
+     - blocks honest energy and quadrature
+     - One rx_clkrx drives a spine to sixteen dividers (rx_clock, the other fifteen as one instance
+       with m = 15). The lane's divider is on the port clock supply, counted at a sixteenth with it.
+     - clkrx, qdiv, quadrature and lane benches; energy row
+   * - L8
+     - The clock lane's neighbours were held low.
+     - hides a fault
+     - Both carry seeded PRBS through their own drivers in the quadrature and lane benches.
+     - quadrature_error at slow; the lane
+   * - L9
+     - TX-only rows were judged at one transmit supply a corner.
+     - can hide a fault
+     - Those rows carry at = {vdd_tx = [1.14, 1.26]}.
+     - driver and mux rows
+   * - L10
+     - The recovery tests passed with either loop gain halved or doubled or the second integrator
+       removed, and the energy test had no clock supply current.
+     - hides a fault
+     - Tests of the steady lag under drift with and without the integrator, of settling against 2^g
+       words and of the first bit taken; the energy test carries a clock supply current.
+     - tests/test_recovery.py, tests/test_lane_measure.py; the planted logic fault
+   * - L11
+     - The first pick dropped 1 to 3 bits because of a sign.
+     - minor
+     - next_bit = ceil((first - pick) / 2).
+     - test of the first bit taken
+   * - L12
+     - The receive supply drew 0.83 mA with every clock stopped.
+     - degrades energy
+     - Traced to the clock receiver's bias (about 0.93 mA at typical, now on the port clock supply and
+       counted at a sixteenth). The lane's own receive supply draws about 95 uA, 60 uA of it in the
+       ladder. The receiver keeps running through idle, so its bias stays.
+     - the lane prints each supply's static current; clkrx_stop prints the port and lane currents
+   * - L13
+     - The comparators took about 300 fJ a decision and the driver 1.29 pJ a bit.
+     - degrades energy
+     - Comparators at 122 to 192 fJ a decision at typical. The driver's crowbar is 0.09 pJ a bit, and
+       the rest is the gate charge that the slow impedance needs.
+     - resolve benches and mux and driver benches print their energy; energy row
+   * - L14
+     - Bench loads were light or ideal.
+     - degrades every block row
+     - Blocks are driven by their real previous stage and loaded by the next; rx_slice carries wire
+       estimates on the data, phase and tap routes.
+     - the block rows
+   * - L15
+     - The clock receiver's hold tie pulled the ladder's mid tap 80 to 97 mV low.
+     - degrades wake margin
+     - The tie goes to a divider of the receiver's own.
+     - clkrx_stop prints the mid tap's deviation (4.2 mV at most)
+   * - L16
+     - The divider's reset held only while ck was low, and at fast it made a spurious I edge.
+     - blocks start-up
+     - The reset sets every node of the loop; the clock replica rests low.
+     - qdiv_order_errors at every corner; the lane at fast
+   * - L17
+     - The docs disagreed with the runs.
+     - minor
+     - Every figure in the README names the commit and bench of the run that made it.
+     - README
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - With nothing in series before the gates, calibration must join the data node to a tap, which
+       the driver holds at a rail through 50 ohm.
+     - blocks calibration
+     - tx_driver has a high-impedance state on en, enabled only once calibrated is high; one shared
+       switch takes the data node to each tap in turn.
+     - driver_off_current row; calswitch rows; the logic's calibration cases with the settling wait;
+       a whole-flash calibration on transistors was started at typical and not finished (about an hour
+       of one core), so it stays listed
+   * - F2
+     - The clock receiver's reference follows a stopped input while the idle detector decides.
+     - blocks wake
+     - Handled by S4: the reference sits 111 to 122 mV above a stopped-low input at every corner.
+     - clkrx_stop bench; the wake case comes with idle and wake
+   * - F3
+     - The mid tap sits at vdd/2 and the data's midpoint at vdd_tx/2, and the clock's neighbours move
+       its edges.
+     - degrades margin
+     - The model carries the supply split and the clock crosstalk measured at each corner.
+     - model phase sweep and drift rows at every corner
+   * - F4
+     - A receiver that leaves reset on a running clock settles its dividers in an arbitrary state.
+     - blocks wake
+     - The transmitter starts the clock only while ready is high and stops it when ready falls.
+     - logic case rx_reset_alone_while_tx_runs
+   * - F5
+     - Fifteen spine loads as instances cost 28 % more lane time, and the offset row costs more than
+       planned.
+     - degrades the CI aim
+     - One spine-load instance with m = 15; the offset bench stops a step once its majority is decided.
+     - CI wall time in the closing note of each landing

@@ -6,6 +6,9 @@ from pathlib import Path
 import numpy as np
 
 from . import spice
+from .calibrate import calibrate
+from .link import EDGE_CORRECTION, comparison_margin
+from .characterise import Corner, characterise
 from .prbs import align, prbs7, random_bits
 from .recovery import PhaseRecovery, SAMPLES_PER_WORD, signed_levels
 from .stimulus import UI, EdgeJitter, clock_edges, data_edges, pwl_from_edges, serialiser_lanes
@@ -16,21 +19,26 @@ LEVELS = ("lo", "mid", "hi")
 # I and Q are captured on the divider clocked by IB, IB and QB on the one clocked by I
 CAPTURE = {"i": "capture_ib", "q": "capture_ib", "ib": "capture_i", "qb": "capture_i"}
 OUTPUTS = [f"{phase}_{level}{half}" for phase in PHASES for level in LEVELS for half in (0, 1)]
-PARENTS = ["tx_mux4", "rx_flash", "tx_slice", "rx_slice", "lane"]
+PARENTS = ["tx_mux4", "rx_flash", "tx_slice", "rx_clock", "rx_slice", "lane"]
+COMPARATORS = [f"{phase}_{level}" for phase in PHASES for level in LEVELS]
+TRIM_BITS = 6
 
 CLOCK_START = 4e-9
+PRESET_CYCLE = (0.2e-9, 0.7e-9)
 RESET_RELEASE = 2e-9
 HOLD_RELEASE = 12e-9
 LAUNCH = 0.25e-9
 EDGE_JITTER = 2e-12
 SKIP_WORDS = 2
-# phase sweep of the typical received edge: its onset is sharp and its tail slow, so the linear
-# estimate runs late, and 0.06 UI taken off it gave the best worst-case pick over one UI of delay
-EDGE_CORRECTION = 0.06
+DATA_NODE = "v(xlane.xrx.data)"
+SUPPLIES = ("tx", "tx_clock", "rx", "rx_clock")
+CONTRADICTION = 20e-3
+APERTURE = 20e-12
 
 
 class LaneSetup:
-    def __init__(self, vdd, vdd_tx, seed, words, gain_shift):
+    def __init__(self, vdd, vdd_tx, seed, words, gain_shift, codes=None):
+        self.codes = codes or {comparator: 0 for comparator in COMPARATORS}
         self.vdd = vdd
         self.vdd_tx = vdd_tx
         self.seed = seed
@@ -50,6 +58,10 @@ def sources(setup):
     # transmit bench clocks, coherent, with seeded edge jitter
     for name, period, start in (("clk250", 4 * UI, 0.0), ("clk500", 2 * UI, 0.0), ("clk1g", UI, CLOCK_START)):
         times, levels = clock_edges(period, start, setup.stop, jitter)
+        if name == "clk1g":
+            # one whole cycle while the divider is held in reset sets the replica's latches
+            times = np.concatenate(([0.0], PRESET_CYCLE, times[1:]))
+            levels = np.concatenate(([0, 1, 0], levels[1:]))
         lines.append(pwl_from_edges(name, name, times, levels, setup.vdd_tx))
         lines.append(pwl_from_edges(name + "b", name + "b", times, 1 - levels, setup.vdd_tx))
 
@@ -60,7 +72,9 @@ def sources(setup):
 
     # neighbours on their own seeded patterns
     count = len(setup.sent)
-    for name, seed in (("neighbour_a_in", setup.seed * 7 + 1), ("neighbour_b_in", setup.seed * 7 + 2)):
+    neighbours = (("neighbour_a_in", 1), ("neighbour_b_in", 2), ("clock_neighbour_a_in", 3), ("clock_neighbour_b_in", 4))
+    for name, offset_seed in neighbours:
+        seed = setup.seed * 7 + offset_seed
         offset = rng.uniform(0, UI)
         times, levels = data_edges(random_bits(count, seed), offset, UI)
         lines.append(pwl_from_edges(name, name, times, levels, setup.vdd_tx))
@@ -68,18 +82,16 @@ def sources(setup):
     # receive controls: divider reset released while the clock is stopped, then the reference tie
     for name, release in (("rst", RESET_RELEASE), ("hold", HOLD_RELEASE)):
         lines.append(pwl_from_edges(name, name, [0.0, release], [1, 0], setup.vdd))
-    lines.append(f"Vcal cal 0 0\n")
     return "".join(lines)
 
 
 def deck(setup, header, netlist):
     includes = [header, netlist, ROOT / "benches/channel/channel.spice"]
     includes += [ROOT / f"cells/parents/{parent}.spice" for parent in PARENTS]
-    ports = " ".join(OUTPUTS)
-    saves = ["v(rx_data)", "v(xlane.xrx.data)", "v(xlane.xrx.mid)"]
+    saves = ["v(rx_data)", DATA_NODE] + [f"v(xlane.xrx.{level})" for level in LEVELS]
     saves += [f"v(xlane.xrx.phase_{phase})" for phase in PHASES]
     saves += [f"v(xlane.xrx.{clock}{half})" for clock in ("capture_i", "capture_ib") for half in (0, 1)]
-    saves += [f"v({output})" for output in OUTPUTS]
+    saves += [f"v(xlane.xrx.{output})" for output in OUTPUTS]
     saves += [f"i(v{supply})" for supply in ("tx", "tx_clock", "rx", "rx_clock")]
     text = ["* pecrel lane, PRBS7 through pads and channel"]
     text += [f".include {path}" for path in includes]
@@ -90,22 +102,23 @@ def deck(setup, header, netlist):
         "Vrx_clock vdd_clock 0 {vdd}",
         "Vneighbours vdd_neighbours 0 {vdd_tx}",
         sources(setup),
-        "* data neighbours and quiet clock neighbours, each through its own driver and pad",
-        "Xdrive_a neighbour_a_in neighbour_a_core vdd_neighbours 0 tx_driver",
+        "* neighbours of the data and the clock lines, each on its own pattern through its own driver and pad",
+        "Xdrive_a neighbour_a_in vdd_neighbours neighbour_a_core vdd_neighbours 0 tx_driver",
         "Xpad_a neighbour_a neighbour_a_core vdd_neighbours 0 pad_esd",
-        "Xdrive_b neighbour_b_in neighbour_b_core vdd_neighbours 0 tx_driver",
+        "Xdrive_b neighbour_b_in vdd_neighbours neighbour_b_core vdd_neighbours 0 tx_driver",
         "Xpad_b neighbour_b neighbour_b_core vdd_neighbours 0 pad_esd",
-        "Xdrive_ca 0 clock_neighbour_a_core vdd_neighbours 0 tx_driver",
+        "Xdrive_ca clock_neighbour_a_in vdd_neighbours clock_neighbour_a_core vdd_neighbours 0 tx_driver",
         "Xpad_ca clock_neighbour_a clock_neighbour_a_core vdd_neighbours 0 pad_esd",
-        "Xdrive_cb 0 clock_neighbour_b_core vdd_neighbours 0 tx_driver",
+        "Xdrive_cb clock_neighbour_b_in vdd_neighbours clock_neighbour_b_core vdd_neighbours 0 tx_driver",
         "Xpad_cb clock_neighbour_b clock_neighbour_b_core vdd_neighbours 0 pad_esd",
-        "Xlane b0 b1 b2 b3 clk250 clk250b clk500 clk500b clk1g clk1gb",
-        "+ neighbour_a neighbour_b clock_neighbour_a clock_neighbour_b hold rst cal",
-        f"+ {ports}",
+        "* data driver on and calibration switch open, as in mission mode, trims at the calibrated codes",
+        "Xlane b0 b1 b2 b3 clk250 clk250b clk500 clk500b clk1g clk1gb vdd_tx",
+        "+ neighbour_a neighbour_b clock_neighbour_a clock_neighbour_b hold rst 0 0 0",
+        f"+ {trim_levels(setup.codes)}",
         "+ vdd_tx vdd_tx_clock vdd vdd_clock 0 lane",
         ".control",
         "set filetype=binary",
-        "option klu reltol=3e-3",
+        "option klu reltol=3e-3 rshunt=1e12",
         "save " + " ".join(saves),
         f"tran 2p {setup.stop:.4e} 0 10p",
         "write lane.raw",
@@ -116,12 +129,24 @@ def deck(setup, header, netlist):
     return "\n".join(text) + "\n"
 
 
+def trim_levels(codes):
+    """Trim bit nets of the twelve comparators, most significant first, tied to vdd or ground."""
+    nets = []
+    for comparator in COMPARATORS:
+        code = int(codes[comparator])
+        if not -(1 << TRIM_BITS - 1) <= code < 1 << TRIM_BITS - 1:
+            raise ValueError(f"trim code {code} of {comparator} is outside the signed {TRIM_BITS}-bit range")
+        word = code & ((1 << TRIM_BITS) - 1)
+        nets += ["vdd" if word >> bit & 1 else "0" for bit in range(TRIM_BITS - 1, -1, -1)]
+    return " ".join(nets)
+
+
 def rising(raw, name, level):
     return spice.crossing_times(raw["time"], raw[name], level, rising=True)
 
 
-def samples(raw, vdd):
-    """Flash decisions read from the demux outputs, with the time of the edge that sampled each."""
+def read_flash(raw, vdd):
+    """Flash decisions (lo, mid, hi) read from the demux outputs, with the time of the edge that sampled each."""
     time = raw["time"]
     half = vdd / 2
     records = []
@@ -139,7 +164,7 @@ def samples(raw, vdd):
                 earlier = sampling[sampling < capture]
                 if not len(earlier) or capture + 1.5e-9 > time[-1]:
                     continue
-                read = [spice.value_at(time, raw[f"v({phase}_{level}{word_half})"], capture + 1.5e-9) > half
+                read = [spice.value_at(time, raw[f"v(xlane.xrx.{phase}_{level}{word_half})"], capture + 1.5e-9) > half
                         for level in LEVELS]
                 records.append((earlier[-1], *read))
     records.sort()
@@ -148,7 +173,35 @@ def samples(raw, vdd):
     if len(table) < 2 * SAMPLES_PER_WORD or spacing.min() < 0.3 * UI or spacing.max() > 0.7 * UI:
         raise spice.SimulationError(
             f"sample stream is not 2x: {len(table)} samples, spacing {spacing.min():.3e} to {spacing.max():.3e} s")
-    return table[:, 0], signed_levels(table[:, 1], table[:, 2], table[:, 3])
+    return table[:, 0], table[:, 1:].astype(bool)
+
+
+def samples(raw, vdd):
+    times, decisions = read_flash(raw, vdd)
+    return times, signed_levels(decisions[:, 0], decisions[:, 1], decisions[:, 2])
+
+
+def contradictions(raw, times, decisions, delays=None, threshold=CONTRADICTION, window=APERTURE):
+    """Flash decisions that disagree with the input by more than threshold all through their aperture.
+
+    Each comparator samples its decision delay after the phase clock's 50 % crossing (from the
+    characterisation at the same corner), and the aperture spans window around that instant, so that
+    a decision taken on a fast edge near its tap is not counted against the input a few ps away.
+    """
+    delays = delays or {level: 0.0 for level in LEVELS}
+    time, data = raw["time"], raw[DATA_NODE]
+    count = 0
+    for column, level in enumerate(LEVELS):
+        instants = np.asarray(times)[:, None] + delays[level] + np.linspace(-window / 2, window / 2, 5)[None, :]
+        above = np.interp(instants, time, data - raw[f"v(xlane.xrx.{level})"])
+        sign = np.where(np.asarray(decisions)[:, column], 1.0, -1.0)[:, None]
+        count += int(np.count_nonzero(np.all(sign * above < -threshold, axis=1)))
+    return count
+
+
+def static_currents(raw):
+    """Supply currents at the first point, the operating point with every clock stopped."""
+    return {supply: -float(raw[f"i(v{supply})"][0]) for supply in SUPPLIES}
 
 
 def margin(times, raw, taken):
@@ -198,8 +251,9 @@ def energy(raw, start, stop, vdd, vdd_tx):
     return own + shared / 16
 
 
-def analyse(raw, setup):
-    times, levels = samples(raw, setup.vdd)
+def analyse(raw, setup, delays=None):
+    times, decisions = read_flash(raw, setup.vdd)
+    levels = signed_levels(decisions[:, 0], decisions[:, 1], decisions[:, 2])
     recovery = PhaseRecovery(setup.gain_shift, correction=EDGE_CORRECTION)
     bits, taken = recovery.run(levels)
     first_word = SKIP_WORDS
@@ -211,12 +265,81 @@ def analyse(raw, setup):
     worst = margin(times, raw, taken)
     start, stop = times[taken[0]], times[taken[-1]]
     joules = energy(raw, start, stop, setup.vdd, setup.vdd_tx)
-    return {
+    figures = {
         "errors": errors,
         "bits": len(bits),
         "margin_ps": worst * 1e12,
         "energy_pj_per_bit": joules / len(bits) * 1e12,
-    }, (times, levels, bits, taken, recovery)
+        "contradictions": contradictions(raw, times, decisions, delays),
+    }
+    for supply, current in static_currents(raw).items():
+        figures[f"static_{supply}_ua"] = current * 1e6
+    return figures, (times, levels, bits, taken, recovery, decisions)
+
+
+def half_crossing(response, low, high, step):
+    """Time at which an edge response first passes halfway between its levels."""
+    response = np.asarray(response, dtype=float)
+    above = (response - (low + high) / 2) * np.sign(response[-1] - response[0]) >= 0
+    if not above.any() or above[0]:
+        raise spice.SimulationError("an edge response never passes its midpoint")
+    index = int(np.argmax(above))
+    before, after = response[index - 1], response[index]
+    return (index - 1 + ((low + high) / 2 - before) / (after - before)) * step
+
+
+def launch_latency(sent, launches, crossings, rise_delay, fall_delay, longest=16):
+    """Bits between a bit's index and its launching edge, chosen so that the predicted edges meet the received ones."""
+    sent = np.asarray(sent, dtype=int)
+    changes = np.flatnonzero(np.diff(sent)) + 1
+    delays = np.where(sent[changes] > 0, rise_delay, fall_delay)
+    best, best_error = None, np.inf
+    for latency in range(longest):
+        index = changes + latency
+        keep = index < len(launches)
+        predicted = launches[index[keep]] + delays[keep]
+        predicted = predicted[(predicted > crossings[0]) & (predicted < crossings[-1])]
+        if len(predicted) < 8:
+            continue
+        position = np.clip(np.searchsorted(crossings, predicted), 1, len(crossings) - 1)
+        error = np.median(np.minimum(np.abs(predicted - crossings[position - 1]),
+                                     np.abs(crossings[position] - predicted)))
+        if error < best_error:
+            best, best_error = latency, error
+    if best is None or best_error > 0.1 * UI:
+        raise spice.SimulationError(f"no launch latency puts the predicted edges on the received ones "
+                                    f"(best {best_error * 1e12:.0f} ps)")
+    return best
+
+
+def model_margin(params, setup, raw, times, codes):
+    """Worst margin of the model's comparison pass over the same bits, samples and edge jitter."""
+    step = params["step_s"]
+    low, high = params["low_v"], params["high_v"]
+    rise = half_crossing(params["rise_response_v"], low, high, step)
+    fall = half_crossing(params["fall_response_v"], high, low, step)
+    jitter = EdgeJitter(EDGE_JITTER, setup.stop, setup.seed)
+    grid = jitter(np.arange(len(setup.sent) + 16) * UI)
+    level = float(np.mean(raw["v(xlane.xrx.mid)"]))
+    crossings = spice.all_crossings(raw["time"], raw[DATA_NODE], level)
+    latency = launch_latency(setup.sent, grid, crossings, rise, fall)
+    launches = grid[latency:latency + len(setup.sent)]
+    table = {comparator: codes[comparator] for comparator in COMPARATORS}
+    return comparison_margin(params, setup.sent, launches, times, table, gain_shift=setup.gain_shift,
+                             correction=EDGE_CORRECTION, skip_words=SKIP_WORDS), latency
+
+
+def comparator_offsets(params):
+    """Systematic offset of each of the twelve comparators, the same at every phase of one tap."""
+    return {comparator: params["comparator_offset_v"][comparator.split("_")[1]] for comparator in COMPARATORS}
+
+
+def write_streams(path, times, decisions, corner="typical"):
+    """Flash decisions in time order, a line a sample: time in seconds, then lo mid hi as 0 or 1."""
+    lines = [f"# flash decisions of the transistor lane at {corner}, written by python3 -m pecrel.lane "
+             "(bench lane): time lo mid hi"]
+    lines += [f"{time:.6e} {int(lo)} {int(mid)} {int(hi)}" for time, (lo, mid, hi) in zip(times, decisions)]
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def eye_plot(raw, setup, times, taken, path):
@@ -251,6 +374,7 @@ def main(argv=None):
     parser.add_argument("--words", type=int, default=11, help="words of 32 samples simulated")
     parser.add_argument("--gain-shift", type=int, default=3)
     parser.add_argument("--eye", help="write the eye plot here")
+    parser.add_argument("--streams", help="write the flash decisions here, one sample a line")
     parser.add_argument("--sweep", metavar="RAW", help="phase sweep of the data in a lane raw file, then stop")
     options = parser.parse_args(argv)
 
@@ -268,7 +392,7 @@ def main(argv=None):
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     vdd_tx = float(os.environ.get("SIGNOFF_VDD_TX", "1.2"))
     seed = int(os.environ.get("SIGNOFF_SEED") or "1")
-    setup = LaneSetup(vdd, vdd_tx, seed, options.words, options.gain_shift)
+    params, codes = None, None
 
     if options.behavioural:
         header = folder / "behavioural_header.spice"
@@ -280,14 +404,30 @@ def main(argv=None):
         except KeyError:
             parser.error("run under signoff (SIGNOFF_HEADER and SIGNOFF_NETLIST), or with --behavioural")
 
+        # block runs for the model, then the logic's calibration on the model's comparators
+        params = characterise(folder / "blocks", header, netlist, Corner.from_environment())
+        codes, failed = calibrate(comparator_offsets(params), params["trim_step_v"], seed)
+        if any(failed.values()):
+            raise spice.SimulationError(f"calibration on the model failed for {sorted(k for k, v in failed.items() if v)}")
+        for comparator in COMPARATORS:
+            print(f"code_{comparator} = {codes[comparator]}")
+
+    setup = LaneSetup(vdd, vdd_tx, seed, options.words, options.gain_shift, codes)
+
     deck_path = folder / "lane.spice"
     deck_path.write_text(deck(setup, header, netlist))
     spice.run(deck_path.name, folder)
     raw = spice.read_raw(folder / "lane.raw")
-    figures, detail = analyse(raw, setup)
+    figures, detail = analyse(raw, setup, params and params["decision_delay_s"])
+    if params is not None:
+        modelled, latency = model_margin(params, setup, raw, detail[0], codes)
+        figures["model_margin_ps"] = modelled * 1e12
+        figures["margin_error_pct"] = abs(modelled * 1e12 - figures["margin_ps"]) / figures["margin_ps"] * 100
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    times, _, _, taken, _ = detail
+    times, _, _, taken, _, decisions = detail
+    write_streams(options.streams or folder / "streams.txt", times, decisions,
+                  os.environ.get("SIGNOFF_CORNER", "typical"))
     eye_plot(raw, setup, times, taken, options.eye or folder / "eye.png")
     return 0
 

@@ -10,25 +10,44 @@ def signed_levels(lo, mid, hi):
     return MAGNITUDE[level]
 
 
+def _estimates(joined, start, fraction):
+    """Crossing estimates between neighbours of joined, and the index of the first sample of each pair.
+
+    start is the index of joined[0] in its word, or an array of it for every sample of a stream.
+    """
+    one = 1 << fraction
+    joined = np.asarray(joined, dtype=np.int64)
+    before, after = joined[:-1], joined[1:]
+    found = np.flatnonzero((before > 0) != (after > 0))
+    sample = start + found if np.isscalar(start) else start[found]
+    size_before, size_after = np.abs(before[found]), np.abs(after[found])
+    # mu of the half UI, |a| / (|a| + |b|), exact in fixed point because the sum is 2, 4 or 6
+    offset = (sample * one) // 2 + (size_before * one) // (2 * (size_before + size_after))
+    return found, offset % one
+
+
 def crossings(previous, samples, fraction):
     """Linear crossing estimates of one word, in units of 2**-fraction UI from its first even sample.
 
     previous is the last sample of the word before (None at the start), so that a crossing
     across the word boundary is seen once.
     """
-    one = 1 << fraction
-    joined = np.concatenate(([previous], samples)) if previous is not None else np.asarray(samples)
-    start = -1 if previous is not None else 0
-    found = []
-    for index in range(len(joined) - 1):
-        a, b = int(joined[index]), int(joined[index + 1])
-        if (a > 0) == (b > 0):
-            continue
-        sample = start + index
-        # mu of the half UI, |a| / (|a| + |b|), exact in fixed point because the sum is 2, 4 or 6
-        offset = (sample * one) // 2 + (abs(a) * one) // (2 * (abs(a) + abs(b)))
-        found.append(offset % one)
-    return found
+    if previous is None:
+        joined, start = np.asarray(samples), 0
+    else:
+        joined, start = np.concatenate(([previous], samples)), -1
+    return _estimates(joined, start, fraction)[1].tolist()
+
+
+def stream_crossings(samples, fraction):
+    """Every crossing of a whole stream: the word that sees it and its estimate within that word.
+
+    A crossing from the last sample of a word into the next belongs to the next, from its sample -1.
+    """
+    index = np.arange(len(samples) - 1)
+    word = (index + 1) // SAMPLES_PER_WORD
+    found, estimate = _estimates(samples, index - word * SAMPLES_PER_WORD, fraction)
+    return word[found], estimate
 
 
 class PhaseRecovery:
@@ -78,27 +97,35 @@ class PhaseRecovery:
         """Recovered bits and the index of the sample that each one took."""
         samples = np.asarray(samples, dtype=int)
         words = len(samples) // SAMPLES_PER_WORD
-        bits, taken = [], []
-        previous = None
+        word_of, estimate = stream_crossings(samples[:words * SAMPLES_PER_WORD], self.fraction)
+        estimate = word_of * (SAMPLES_PER_WORD // 2) * self.one + estimate - self.correction
+        bounds = np.searchsorted(word_of, np.arange(words + 1)).tolist()
+        estimate = estimate.tolist()
+
+        starts, counts = [], []
         for word in range(words):
-            first = word * SAMPLES_PER_WORD
-            chunk = samples[first:first + SAMPLES_PER_WORD]
-            estimates = crossings(previous, chunk, self.fraction)
-            self.update([first // 2 * self.one + estimate - self.correction for estimate in estimates])
-            previous = chunk[-1]
+            low, high = bounds[word], bounds[word + 1]
+            if high > low:
+                self.update(estimate[low:high])
             if self.average is None:
                 continue
+            first = word * SAMPLES_PER_WORD
             pick = self.pick()
             if self.next_bit is None:
                 self.next_bit = -((first - pick) // -2)
-            written = 0
-            while 2 * self.next_bit + pick < first + SAMPLES_PER_WORD:
-                index = 2 * self.next_bit + pick
-                if index >= max(first - 2, 0):
-                    bits.append(1 if samples[index] > 0 else 0)
-                    taken.append(index)
-                    written += 1
-                self.next_bit += 1
-            self.history.append((word, self.average, pick, written))
-        return np.array(bits, dtype=np.uint8), np.array(taken, dtype=int)
 
+            # bits whose nearest sample falls in this word, none before the last two samples of the word before
+            stop = max(self.next_bit, -((first + SAMPLES_PER_WORD - pick) // -2))
+            begin = max(self.next_bit, -((max(first - 2, 0) - pick) // -2))
+            written = max(stop - begin, 0)
+            if written:
+                starts.append(2 * begin + pick)
+                counts.append(written)
+            self.next_bit = stop
+            self.history.append((word, self.average, pick, written))
+
+        counts = np.array(counts, dtype=int)
+        total = int(counts.sum())
+        within = np.arange(total) - np.repeat(np.cumsum(counts) - counts, counts)
+        taken = np.repeat(np.array(starts, dtype=int), counts) + 2 * within
+        return (samples[taken] > 0).astype(np.uint8), taken

@@ -41,10 +41,10 @@ def test_energy_counts_own_blocks_and_a_sixteenth_of_the_clock():
     time = np.linspace(0, 100e-9, 1001)
     raw = {"time": time,
            "i(vtx)": np.full_like(time, -1e-3), "i(vrx)": np.full_like(time, -2e-3),
-           "i(vtx_clock)": np.full_like(time, -16e-3), "i(vrx_clock)": np.zeros_like(time)}
+           "i(vtx_clock)": np.full_like(time, -16e-3), "i(vrx_clock)": np.full_like(time, -48e-3)}
     joules = lane.energy(raw, 0.0, 100e-9, vdd=1.0, vdd_tx=1.2)
-    # 1 mA at 1.2 V, 2 mA at 1 V, and 16 mA at 1.2 V shared by 16 lanes, for 100 ns
-    assert joules == pytest.approx((1.2e-3 + 2e-3 + 1.2e-3) * 100e-9, rel=1e-9)
+    # 1 mA at 1.2 V, 2 mA at 1 V, 16 mA at 1.2 V and 48 mA at 1 V shared by 16 lanes, for 100 ns
+    assert joules == pytest.approx((1.2e-3 + 2e-3 + 1.2e-3 + 3e-3) * 100e-9, rel=1e-9)
     assert lane.energy(raw, 0.0, 50e-9, 1.0, 1.2) == pytest.approx(joules / 2, rel=1e-9)
 
 
@@ -72,7 +72,7 @@ def synthetic_lane(bits, origin=0.25 * UI):
                 sample = int(round((taken - origin) / (0.5 * UI)))
                 held[time >= capture + 100e-12] = 1.2 * bits[sample % len(bits)]
             for level in lane.LEVELS:
-                raw[f"v({phase}_{level}{half})"] = held
+                raw[f"v(xlane.xrx.{phase}_{level}{half})"] = held
     return raw
 
 
@@ -135,3 +135,136 @@ def test_samples_leave_out_an_edge_before_every_phase_runs():
     assert times[0] > 2.0 * UI
     assert np.all(np.diff(order) == 1)
     assert np.array_equal(levels > 0, bits[order % len(bits)] == 1)
+
+
+def flat_lane(data, taps=(0.2, 0.6, 1.0), length=20e-9):
+    time = np.linspace(0, length, 4001)
+    raw = {"time": time, lane.DATA_NODE: np.interp(time, *data)}
+    for level, tap in zip(lane.LEVELS, taps):
+        raw[f"v(xlane.xrx.{level})"] = np.full_like(time, tap)
+    return raw
+
+
+def test_contradictions_count_decisions_against_the_input():
+    # input 0.65 V: lo and mid must read 1 and hi 0
+    raw = flat_lane(([0, 20e-9], [0.65, 0.65]))
+    times = np.array([2e-9, 4e-9, 6e-9])
+    right = np.array([[1, 1, 0]] * 3, dtype=bool)
+    assert lane.contradictions(raw, times, right) == 0
+    wrong = right.copy()
+    wrong[0, 2] = True
+    wrong[2, 0] = False
+    wrong[2, 1] = False
+    assert lane.contradictions(raw, times, wrong) == 3
+
+
+def test_contradictions_spare_a_decision_near_its_tap():
+    # 15 mV above mid is within the 20 mV band, so a 0 there is not counted
+    raw = flat_lane(([0, 20e-9], [0.615, 0.615]))
+    assert lane.contradictions(raw, np.array([5e-9]), np.array([[1, 0, 0]], dtype=bool)) == 0
+    raw = flat_lane(([0, 20e-9], [0.63, 0.63]))
+    assert lane.contradictions(raw, np.array([5e-9]), np.array([[1, 0, 0]], dtype=bool)) == 1
+
+
+def test_contradictions_look_through_the_aperture_only():
+    # the input steps from 0 to 1.2 V at 5.005 ns, inside the aperture of a sample at 5 ns: neither a 1
+    # nor a 0 taken there is counted
+    raw = flat_lane(([0, 5.005e-9, 5.0051e-9, 20e-9], [0.0, 0.0, 1.2, 1.2]))
+    assert lane.contradictions(raw, np.array([5e-9]), np.array([[1, 1, 1]], dtype=bool)) == 0
+    assert lane.contradictions(raw, np.array([5e-9]), np.array([[0, 0, 0]], dtype=bool)) == 0
+    # well after the step a 0 is wrong on all three
+    assert lane.contradictions(raw, np.array([8e-9]), np.array([[0, 0, 0]], dtype=bool)) == 3
+
+
+def test_contradictions_sample_each_comparator_at_its_own_delay():
+    # the step at 5.05 ns is before the mid comparator's instant (5 ns + 80 ps) and after the others'
+    raw = flat_lane(([0, 5.05e-9, 5.0501e-9, 20e-9], [0.0, 0.0, 1.2, 1.2]))
+    delays = {"lo": 20e-12, "mid": 80e-12, "hi": 20e-12}
+    assert lane.contradictions(raw, np.array([5e-9]), np.array([[0, 1, 0]], dtype=bool), delays) == 0
+    assert lane.contradictions(raw, np.array([5e-9]), np.array([[1, 0, 1]], dtype=bool), delays) == 3
+    # the same decisions against instants with no delay: lo and hi now agree, mid does not
+    assert lane.contradictions(raw, np.array([5e-9]), np.array([[0, 1, 0]], dtype=bool)) == 1
+
+
+def test_contradictions_need_the_taps():
+    raw = flat_lane(([0, 20e-9], [0.65, 0.65]))
+    del raw["v(xlane.xrx.hi)"]
+    with pytest.raises(KeyError):
+        lane.contradictions(raw, np.array([5e-9]), np.array([[1, 1, 0]], dtype=bool))
+
+
+def test_static_currents_from_the_first_point():
+    time = np.linspace(0, 10e-9, 11)
+    raw = {"time": time}
+    for index, supply in enumerate(lane.SUPPLIES):
+        current = np.full_like(time, -1e-3)
+        current[0] = -(index + 1) * 1e-5
+        raw[f"i(v{supply})"] = current
+    currents = lane.static_currents(raw)
+    assert currents == pytest.approx({"tx": 1e-5, "tx_clock": 2e-5, "rx": 3e-5, "rx_clock": 4e-5})
+    del raw["i(vrx)"]
+    with pytest.raises(KeyError):
+        lane.static_currents(raw)
+
+
+def test_streams_hold_one_sample_a_line(tmp_path):
+    path = tmp_path / "stream.txt"
+    lane.write_streams(path, np.array([1e-9, 1.5e-9]), np.array([[1, 0, 0], [1, 1, 1]], dtype=bool), "slow")
+    lines = path.read_text().splitlines()
+    assert lines[0].startswith("# flash decisions of the transistor lane at slow")
+    assert lines[1:] == ["1.000000e-09 1 0 0", "1.500000e-09 1 1 1"]
+    table = np.loadtxt(path, ndmin=2)
+    assert table.shape == (2, 4)
+
+
+def test_trim_levels_are_twos_complement_most_significant_first():
+    codes = {comparator: 0 for comparator in lane.COMPARATORS}
+    codes["i_lo"] = -1
+    codes["i_mid"] = 5
+    codes["qb_hi"] = -32
+    nets = lane.trim_levels(codes).split()
+    assert len(nets) == 72
+    assert nets[:6] == ["vdd"] * 6
+    assert nets[6:12] == ["0", "0", "0", "vdd", "0", "vdd"]
+    assert nets[-6:] == ["vdd", "0", "0", "0", "0", "0"]
+    assert set(nets[12:66]) == {"0"}
+
+
+def test_trim_levels_refuse_a_code_out_of_range():
+    codes = {comparator: 0 for comparator in lane.COMPARATORS}
+    codes["q_mid"] = 32
+    with pytest.raises(ValueError):
+        lane.trim_levels(codes)
+    del codes["q_mid"]
+    with pytest.raises(KeyError):
+        lane.trim_levels(codes)
+
+
+def test_half_crossing_of_a_ramp_and_its_fall():
+    step = 1e-12
+    ramp = np.clip((np.arange(1000) - 200) / 400, 0, 1) * 1.2
+    assert lane.half_crossing(ramp, 0.0, 1.2, step) == pytest.approx(400e-12, abs=0.5e-12)
+    assert lane.half_crossing(1.2 - ramp, 1.2, 0.0, step) == pytest.approx(400e-12, abs=0.5e-12)
+    # a slower ramp crosses later, not at the same time
+    slow = np.clip((np.arange(2000) - 200) / 800, 0, 1) * 1.2
+    assert lane.half_crossing(slow, 0.0, 1.2, step) == pytest.approx(600e-12, abs=0.5e-12)
+    with pytest.raises(spice.SimulationError):
+        lane.half_crossing(np.zeros(100), 0.0, 1.2, step)
+
+
+def test_launch_latency_finds_the_shift_of_the_edges():
+    sent = np.resize(prbs7_bits(), 300)
+    launches = np.arange(len(sent) + 16) * UI
+    rise, fall = 450e-12, 420e-12
+    changes = np.flatnonzero(np.diff(sent)) + 1
+    crossings = np.sort(launches[changes + 5] + np.where(sent[changes] > 0, rise, fall))
+    assert lane.launch_latency(sent, launches, crossings, rise, fall) == 5
+    crossings = np.sort(launches[changes + 2] + np.where(sent[changes] > 0, rise, fall))
+    assert lane.launch_latency(sent, launches, crossings, rise, fall) == 2
+    with pytest.raises(spice.SimulationError):
+        lane.launch_latency(sent, launches, crossings + 0.4 * UI, rise, fall)
+
+
+def prbs7_bits():
+    from pecrel.prbs import prbs7
+    return prbs7(127)

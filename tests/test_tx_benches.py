@@ -44,7 +44,7 @@ def switched_driver(up_ohm, down_ohm, bleed_ohm=1e12):
     """Pull-up and pull-down resistors switched smoothly at half supply, fed from a rail of their own,
     so that the driver's supply carries only the bleed current."""
     return f"""
-.subckt tx_driver a pad vdd vss
+.subckt tx_driver a en pad vdd vss
 Bon on vss V = 0.5 + 0.5*tanh((v(a,vss) - v(vdd,vss)/2)/0.03)
 Vrail rail vss dc {{vdd_tx}}
 Bup rail pad I = v(on,vss)*v(rail,pad)/{up_ohm}

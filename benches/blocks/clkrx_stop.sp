@@ -1,50 +1,56 @@
-rx_clkrx with the forwarded clock stopped low for 300 ns and restarted
+rx_clkrx with the forwarded clock stopped low for 300 ns and restarted, at the port load
+
+.include $ROOT/cells/parents/rx_clock.spice
 
 vsupply vdd 0 {vdd}
 vground vss 0 0
-
-* mid tap stand-in with the ladder's current and decoupling
-xmid_top vdd mid vss rppd w=0.5e-6 l=38e-6 m=1 b=0
-xmid_bottom mid vss vss rppd w=0.5e-6 l=38e-6 m=1 b=0
-xmid_cap mid vss cap_cmim w=30e-6 l=30e-6 m=1
 
 * 29 cycles, stopped low from 29.5 ns, 14 cycles again from 331 ns
 vclock clock_first 0 PULSE(0 {vdd_tx} 1n 40p 40p 460p 1n 29)
 vrestart clock_source clock_first PULSE(0 {vdd_tx} 331n 40p 40p 460p 1n 14)
 rclock clock_source clock_mid 50
 cclock clock_mid 0 0.6p
-rpad clock_mid in 50
-cpad in 0 0.4p
+rpad clock_mid clock_pad 50
 
 * hold low until 200 ns into the stop, released 9 ns after the restart
 vhold hold_source 0 PWL(0 0 230n 0 230.04n {vdd} 340n {vdd} 340.04n 0)
 rhold hold_source hold 200
 
-xdut in mid hold ck ckb vdd vss rx_clkrx
+xclock clock_pad hold ck ckb vdd vss rx_clock
 
-xdivider ck ckb vss i q ib qb vdd vss rx_qdiv
-Cw1 ck vss 10f
-Cw2 ckb vss 10f
-cphase_i i vss 60f
-cphase_q q vss 60f
-cphase_ib ib vss 60f
-cphase_qb qb vss 60f
+.subckt phase_load clk data lo mid hi vdd vss
+xlo data lo vss vss vss vss vss vss clk q_lo qb_lo vdd vss rx_comparator_lo
+xmid data mid vss vss vss vss vss vss clk q_mid qb_mid vdd vss rx_comparator_mid
+xhi data hi vss vss vss vss vss vss clk q_hi qb_hi vdd vss rx_comparator_hi
+xdivider clk vss p0 p1 vdd vss rx_div2
+xwire clk vss cparasitic C=20f
+.ends phase_load
+
+* this lane: ladder, divider and the phase loads on a supply of their own
+vsupply_lane vdd_lane 0 {vdd}
+xladder vdd_lane vss lo mid hi rx_ladder
+vdata data 0 {0.4*vdd}
+xdivider ck ckb vss i q ib qb vdd_lane vss rx_qdiv
+xload_i i data lo mid hi vdd_lane vss phase_load
+xload_q q data lo mid hi vdd_lane vss phase_load
+xload_ib ib data lo mid hi vdd_lane vss phase_load
+xload_qb qb data lo mid hi vdd_lane vss phase_load
 
 .control
 set num_threads=1
-tran 5p 346n
+tran 5p 346n 0 10p
 
 meas tran supply avg v(vdd) from=1n to=2n
-meas tran supply_tx max v(in) from=10n to=12n
+meas tran supply_tx max v(clock_pad) from=10n to=12n
 let vmid = supply/2
 let vin_mid = supply_tx/2
-meas tran reference_v find v(xdut.ref) at=229n
-meas tran input_v find v(in) at=229n
+meas tran reference_v find v(xclock.xclkrx.ref) at=229n
+meas tran input_v find v(clock_pad) at=229n
 
 * crossings counted on the simulation grid
 let ck_high = v(ck) gt vmid
 let ckb_high = v(ckb) gt vmid
-let in_high = v(in) gt vin_mid
+let in_high = v(clock_pad) gt vin_mid
 let n = length(ck_high)
 let stopped = (time gt 31n) * (time lt 331n)
 let restarted_in = (time gt 330.5n) * (time lt 341.7n)
@@ -60,16 +66,34 @@ let edges_in = mean(input_edges)*length(input_edges)
 let edges_out = mean(output_edges)*length(output_edges)
 
 * the first input edge after the restart must be answered within 600 ps
-meas tran first_in when v(in)=$&vin_mid rise=1 from=330.5n
+meas tran first_in when v(clock_pad)=$&vin_mid rise=1 from=330.5n
 let first_end = first_in + 0.6n
 meas tran first_out max v(ck) from=$&first_in to=$&first_end
 let missed_edges = abs(edges_in - edges_out) + (first_out lt vmid)
 let stop_margin_mv = (reference_v - input_v)*1000
 
+* the ladder's middle tap, which no longer carries the hold tie
+meas tran mid_settled avg v(mid) from=100n to=220n
+meas tran mid_low min v(mid) from=220n to=346n
+meas tran mid_high max v(mid) from=220n to=346n
+let mid_deviation_mv = 1000*(mid_settled - mid_low)
+if mid_high - mid_settled gt mid_settled - mid_low
+  let mid_deviation_mv = 1000*(mid_high - mid_settled)
+end
+
+* static current of the port clock and of this lane, clock stopped and held
+meas tran port_current avg i(vsupply) from=300n to=329n
+meas tran lane_current avg i(vsupply_lane) from=300n to=329n
+let port_static_ua = -1e6*port_current
+let lane_static_ua = -1e6*lane_current
+
 echo "false_edges = $&false_edges"
 echo "missed_edges = $&missed_edges"
 echo "input_edges = $&edges_in"
 echo "stop_margin_mv = $&stop_margin_mv"
+echo "mid_deviation_mv = $&mid_deviation_mv"
+echo "port_static_ua = $&port_static_ua"
+echo "lane_static_ua = $&lane_static_ua"
 .endc
 
 .end

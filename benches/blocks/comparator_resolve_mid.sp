@@ -1,108 +1,218 @@
-rx_comparator_mid resolve time at the mid tap
+rx_comparator_mid resolve time at the mid tap of rx_ladder
 
 .param fraction=0.5
-.param thevenin=5k
 .param small=10m
 .param large=300m
-.param edge=40p
 .param tap={fraction*vdd}
 .param above={tap+small}
 .param below={tap-small}
 .param high={min(tap+large, vdd_tx)}
 .param low={max(tap-large, 0)}
 .csparam supply={vdd}
-.csparam supply_tx={vdd_tx}
-.csparam below_level={below}
+.csparam tap_level={tap}
+
+.include $ROOT/cells/parents/rx_flash.spice
 
 Vsupply vdd 0 {vdd}
+Vcomparator vdd_comparator 0 {vdd}
 Vground vss 0 0
 
-* 500 MHz clock behind 100 ohm, first rising edge at 1 ns
-Vclock clock_source vss PULSE(0 {vdd} 1n {edge} {edge} {1n-edge} 2n)
-Rclock clock_source clock_meter 100
-Vclock_meter clock_meter clk 0
+Xladder vdd vss lo mid hi rx_ladder
 
-* threshold at the tap, behind the ladder's own resistance and decoupling
-Vtap tap_source vss {tap}
-Rtap tap_source ref {thevenin}
-Ctap ref vss 2p
+* forwarded clock on the spine, 50 ps edges behind 100 ohm, started after the divider reset is released
+Vck ck_source vss PULSE(0 {vdd} 1n 50p 50p 450p 1n)
+Rck ck_source ck 100
+Vckb ckb_source vss PULSE({vdd} 0 1n 50p 50p 450p 1n)
+Rckb ckb_source ckb 100
+Cspine_ck ck vss 40f
+Cspine_ckb ckb vss 40f
+Vreset rst vss PWL(0 {vdd} 0.5n {vdd} 0.55n 0)
+Xqdiv ck ckb rst phase_i phase_q phase_ib phase_qb vdd vss rx_qdiv
 
-* data, one level a clock period, changed 500 ps before each rising clock edge
-* levels: below above below high below low above top(vdd_tx) below bottom(0) above high
+* each phase carries three comparator clocks, a divider and its route
+Xdiv_i phase_i rst capture_i0 capture_i1 vdd vss rx_div2
+Xdiv_q phase_q rst capture_q0 capture_q1 vdd vss rx_div2
+Xdiv_ib phase_ib rst capture_ib0 capture_ib1 vdd vss rx_div2
+Xdiv_qb phase_qb rst capture_qb0 capture_qb1 vdd vss rx_div2
+Cw_i phase_i vss 20f
+Cw_q phase_q vss 20f
+Cw_ib phase_ib vss 20f
+Cw_qb phase_qb vss 20f
+
+* data sits at the tap for the trim search, then changes 1 ns before each I edge from the sixth
+* a divider started one phase early or late still leaves 500 ps of setup
+* levels: low above below high below low above top below bottom above high
 *         above low below top above bottom below below above above
-Vdata data_source vss PWL(0 {below}
-+ 2.48n {below} 2.52n {above} 4.48n {above} 4.52n {below} 6.48n {below} 6.52n {high}
-+ 8.48n {high} 8.52n {below} 10.48n {below} 10.52n {low} 12.48n {low} 12.52n {above}
-+ 14.48n {above} 14.52n {vdd_tx} 16.48n {vdd_tx} 16.52n {below} 18.48n {below} 18.52n 0
-+ 20.48n 0 20.52n {above} 22.48n {above} 22.52n {high} 24.48n {high} 24.52n {above}
-+ 26.48n {above} 26.52n {low} 28.48n {low} 28.52n {below} 30.48n {below} 30.52n {vdd_tx}
-+ 32.48n {vdd_tx} 32.52n {above} 34.48n {above} 34.52n 0 36.48n 0 36.52n {below}
-+ 38.48n {below} 38.52n {below} 40.48n {below} 40.52n {above} 42.48n {above} 42.52n {above})
-Rdata data_source data 50
-Cpad data vss 200f
-Vdata_meter data in 0
+Vdata data_source vss AC 1 PWL(0 {tap} 10.23n {tap} 10.27n {low}
++ 12.23n {low} 12.27n {above} 14.23n {above} 14.27n {below} 16.23n {below} 16.27n {high}
++ 18.23n {high} 18.27n {below} 20.23n {below} 20.27n {low} 22.23n {low} 22.27n {above}
++ 24.23n {above} 24.27n {vdd_tx} 26.23n {vdd_tx} 26.27n {below} 28.23n {below} 28.27n 0
++ 30.23n 0 30.27n {above} 32.23n {above} 32.27n {high} 34.23n {high} 34.27n {above}
++ 36.23n {above} 36.27n {low} 38.23n {low} 38.27n {below} 40.23n {below} 40.27n {vdd_tx}
++ 42.23n {vdd_tx} 42.27n {above} 44.23n {above} 44.27n 0 46.23n 0 46.27n {below}
++ 48.23n {below} 48.27n {below} 50.23n {below} 50.27n {above} 52.23n {above} 52.27n {above})
+Rdata data_source data_pad 50
+Xpad data_pad data vdd vss pad_esd
 
-* centre trim code, calibration off
-Vcal cal vss 0
-Xcomparator in ref cal vss vss vss vss vss vss clk q qb vdd vss rx_comparator_mid
+* the comparator under test on its own supply, with the rest of its flash beside it
+Vclock_meter phase_i clock 0
+Vdata_meter data input 0
+Vtrim5 trim5 vss 0
+Vtrim4 trim4 vss 0
+Vtrim3 trim3 vss 0
+Vtrim2 trim2 vss 0
+Vtrim1 trim1 vss 0
+Vtrim0 trim0 vss 0
+Xcomparator input mid trim5 trim4 trim3 trim2 trim1 trim0 clock q qb vdd_comparator vss rx_comparator_mid
+Xlo data lo vss vss vss vss vss vss phase_i q_lo qb_lo vdd vss rx_comparator_lo
+Xhi data hi vss vss vss vss vss vss phase_i q_hi qb_hi vdd vss rx_comparator_hi
+Cw_data data vss 4f
+Cw_clock phase_i vss 4f
 
-* next stage: a demux on each output, its clocks parked low
-Xdemux_q q vss vss demux_q0 demux_q1 vdd vss rx_demux2
+* the flashes of the other three phases
+Xflash_q data lo mid hi phase_q vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++ q_lo qb_lo q_mid qb_mid q_hi qb_hi vdd vss rx_flash
+Xflash_ib data lo mid hi phase_ib vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++ ib_lo ib_lob ib_mid ib_midb ib_hi ib_hib vdd vss rx_flash
+Xflash_qb data lo mid hi phase_qb vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++ qb_lo qb_lob qb_mid qb_midb qb_hi qb_hib vdd vss rx_flash
+
+* next stage: a demux on each output of the comparator under test, the others carry their estimated input
+Xdemux_q q capture_ib0 capture_ib1 demux_q0 demux_q1 vdd vss rx_demux2
 Xdemux_qb qb vss vss demux_qb0 demux_qb1 vdd vss rx_demux2
+Cdemux1 q_lo vss 6f
+Cdemux2 q_hi vss 6f
+Cdemux3 q_lo vss 6f
+Cdemux4 q_mid vss 6f
+Cdemux5 q_hi vss 6f
+Cdemux6 ib_lo vss 6f
+Cdemux7 ib_mid vss 6f
+Cdemux8 ib_hi vss 6f
+Cdemux9 qb_lo vss 6f
+Cdemux10 qb_mid vss 6f
+Cdemux11 qb_hi vss 6f
 
 .control
 set num_threads=1
-tran 2p 44.5n
 let half = supply/2
 
-* decision at the end of every period against the sign of the input
+* data input capacitance at 100 MHz with the divider held in reset, the clock low
+ac lin 1 100meg 100meg
+let input_cap_ff = imag(i(Vdata_meter)/v(input))/(2*pi*100e6)*1e15
+echo "input_cap_ff = $&input_cap_ff"
+
+* trim search at the tap as the calibration makes it: a majority of three decisions a step
+set code = 0
+foreach step 16 8 4 2 1 0
+  let unsigned = $code + 64
+  let bit = 0
+  foreach name trim0 trim1 trim2 trim3 trim4 trim5
+    let level = (floor(unsigned/2^bit) - 2*floor(unsigned/2^(bit + 1)))*supply
+    alter V$name dc = $&level
+    let bit = bit + 1
+  end
+  if $step gt 0
+    tran 5p 9.2n
+    meas tran decision_a find v(q) at=5.15n
+    meas tran decision_b find v(q) at=7.15n
+    meas tran decision_c find v(q) at=9.15n
+    let ones = (decision_a gt half) + (decision_b gt half) + (decision_c gt half)
+    if ones ge 2
+      let next = $code + $step
+    else
+      let next = $code - $step
+    end
+    set code = "$&next"
+  end
+end
+let trim_code = $code
+echo "trim_code = $&trim_code"
+
+tran 5p 55n
+
+* each I edge from the sixth is judged against the level that was applied at it
 let expected = vector(22)
 compose expected values 0 1 0 1 0 0 1 1 0 0 1 1 1 0 0 1 1 0 0 0 1 1
+let first_change = 10.25e-9
 let decision_errors = 0
+let setup_short = 0
+let changes = 0
+let resolve = 0
+let previous = -1
+let worst_setup = 2e-9
 let cycle = 0
 while cycle < 22
-  let sample_time = (2*cycle + 1.95)*1e-9
+  let edge_count = cycle + 6
+  meas tran edge when v(clock)=$&half rise=$&edge_count
+  let level = floor((edge - first_change)/2e-9)
+  let setup = edge - first_change - 2e-9*level
+  if setup lt worst_setup
+    let worst_setup = setup
+  end
+  if level ne cycle
+    let setup_short = setup_short + 1
+  end
+  let sample_time = edge + 1.5e-9
   meas tran qend find v(q) at=$&sample_time
   if (qend gt half) ne expected[cycle]
     let decision_errors = decision_errors + 1
   end
+  if previous ge 0
+    if expected[cycle] ne previous
+      let changes = changes + 1
+      meas tran delay trig v(clock) val=$&half rise=$&edge_count targ v(q) val=$&half td=$&edge cross=1
+      if delay gt resolve
+        let resolve = delay
+      end
+    end
+  end
+  let previous = expected[cycle]
   let cycle = cycle + 1
 end
 
-* resolve time of each 10 mV decision that changes q
-let resolve = 0
-foreach cycle 1 2 4 6 8 10 20
-  let edge_time = (2*$cycle + 1)*1e-9
-  let edge_count = $cycle + 1
-  meas tran delay trig v(clk) val=$&half rise=$&edge_count targ v(q) val=$&half td=$&edge_time cross=1
-  if delay gt resolve
-    let resolve = delay
-  end
-end
-
-* q and qb may each cross mid-rail once per change of decision, after the first period
-let settled = time gt 2.5e-9
-let q_high = (v(q) gt half)*settled
-let qb_high = (v(qb) gt half)*settled + (1 - settled)
+* q and qb may each cross mid-rail once per change of decision, from the first judged edge on
+meas tran first_edge when v(clock)=$&half rise=6
+let judged = time gt first_edge
+meas tran q_start find v(q) at=$&first_edge
+let start_high = q_start gt half
+let q_high = (v(q) gt half)*judged + start_high*(1 - judged)
+let qb_high = (v(qb) gt half)*judged + (1 - start_high)*(1 - judged)
 let points = length(q_high)
 let q_crossings = mean(abs(q_high[1,points-1] - q_high[0,points-2]))*(points-1)
 let qb_crossings = mean(abs(qb_high[1,points-1] - qb_high[0,points-2]))*(points-1)
-let glitches = q_crossings + qb_crossings - 22
-if decision_errors + glitches gt 0
+let first_change_count = 0
+if expected[0] ne start_high
+  let first_change_count = 1
+end
+let glitches = q_crossings + qb_crossings - 2*(changes + first_change_count)
+
+* a wrong decision, a glitch or a level applied late counts as no decision within the period
+if decision_errors + glitches + setup_short gt 0
   let resolve = 2e-9
 end
 let resolve_ps = resolve*1e12
+let setup_ps = worst_setup*1e12
 echo "resolve_ps = $&resolve_ps"
 echo "decision_errors = $&decision_errors"
 echo "glitches = $&glitches"
+echo "setup_ps = $&setup_ps"
 
-* input capacitance from the charge of the step to vdd_tx at 14.5 ns, taken while the clock is low
-meas tran input_charge integ i(Vdata_meter) from=14.4n to=14.95n
-let input_cap_ff = abs(input_charge)/(supply_tx - below_level)*1e15
-echo "input_cap_ff = $&input_cap_ff"
+* energy per decision from the comparator's own supply over ten periods
+meas tran edge_from when v(clock)=$&half rise=10
+meas tran edge_to when v(clock)=$&half rise=20
+meas tran charge integ i(Vcomparator) from=$&edge_from to=$&edge_to
+let energy_fj = -charge*supply/10*1e15
+echo "energy_fj = $&energy_fj"
 
-* clock capacitance from the charge of one rising edge
-meas tran clock_charge integ i(Vclock_meter) from=20.95n to=21.5n
-let clock_cap_ff = abs(clock_charge)/supply*1e15
+* clock input capacitance from the charge of one rising edge
+let window_from = edge_from - 0.2e-9
+let window_to = edge_from + 0.5e-9
+meas tran clock_charge integ i(Vclock_meter) from=$&window_from to=$&window_to
+let clock_cap_ff = clock_charge/supply*1e15
 echo "clock_cap_ff = $&clock_cap_ff"
+
+* tap shift from the kick of the running flashes
+meas tran tap_mean avg v(mid) from=$&edge_from to=$&edge_to
+let tap_shift_mv = (tap_mean - tap_level)*1e3
+echo "tap_shift_mv = $&tap_shift_mv"
 .endc

@@ -1,5 +1,7 @@
 rx_demux2 capture of the I and Q comparators on the divider clocked by IB
 
+.include $ROOT/cells/parents/rx_clock.spice
+
 .param small=10m
 .param large=300m
 .param edge=50p
@@ -9,9 +11,9 @@ rx_demux2 capture of the I and Q comparators on the divider clocked by IB
 Vsupply vdd 0 {vdd}
 Vground vss 0 0
 
-* forwarded clock, stopped low until clock_start
+* forwarded clock, stopped low until clock_start, into the port's clock pad
 Vclock clock_source vss PULSE(0 {vdd_tx} {clock_start} {edge} {edge} {500p-edge} 1n)
-Rclock clock_source clock 50
+Rclock clock_source clock_pad 50
 
 * divider reset released and reference tie held while the clock is stopped
 Vreset reset_source vss PWL(0 {vdd} 1n {vdd} {1n+edge} 0)
@@ -21,7 +23,7 @@ Rhold hold_source hold 1k
 
 * clock path
 Xladder vdd vss lo mid hi rx_ladder
-Xclkrx clock mid hold ck ckb vdd vss rx_clkrx
+Xclock clock_pad hold ck ckb vdd vss rx_clock
 Xqdiv ck ckb rst phase_i phase_q phase_ib phase_qb vdd vss rx_qdiv
 Xdiv_i phase_i rst capture_i0 capture_i1 vdd vss rx_div2
 Xdiv_ib phase_ib rst capture_ib0 capture_ib1 vdd vss rx_div2
@@ -36,10 +38,10 @@ Cw6 capture_ib1 vss 30f
 Cw7 capture_i0 vss 30f
 Cw8 capture_i1 vss 30f
 
-* data is centred on the mid tap, because the hold tie pulls the tap about 80 mV low and it recovers over tens of ns
+* data is centred on vdd/2, where the ladder places its middle tap
 * each level is held 2 ns and changes 750 ps before the I edge, so the comparator inputs settle before a 10 mV decision
 * sequence of I and Q: +L -L +S -S +S -S +L -L +L -L +S -S +L
-Ecentre centre vss mid vss 1
+Vcentre centre vss {vdd/2}
 Vdata data_source centre PWL(0 {large} 1975p {large} 2025p {-large} 3975p {-large} 4025p {small}
 + 5975p {small} 6025p {-small} 7975p {-small} 8025p {small} 9975p {small} 10025p {-small}
 + 11975p {-small} 12025p {large} 13975p {large} 14025p {-large} 15975p {-large} 16025p {large}
@@ -48,18 +50,18 @@ Vdata data_source centre PWL(0 {large} 1975p {large} 2025p {-large} 3975p {-larg
 Rdata data_source data 50
 
 * flash comparators, centre trim code
-Xcomparator_i_mid data mid vss vss vss vss vss vss vss phase_i decision_i decision_ib_unused vdd vss rx_comparator_mid
-Xcomparator_q_mid data mid vss vss vss vss vss vss vss phase_q decision_q decision_qb_unused vdd vss rx_comparator_mid
-Xcomparator_i_lo data lo vss vss vss vss vss vss vss phase_i flash_i_lo flash_i_lob vdd vss rx_comparator_lo
-Xcomparator_i_hi data hi vss vss vss vss vss vss vss phase_i flash_i_hi flash_i_hib vdd vss rx_comparator_hi
-Xcomparator_q_lo data lo vss vss vss vss vss vss vss phase_q flash_q_lo flash_q_lob vdd vss rx_comparator_lo
-Xcomparator_q_hi data hi vss vss vss vss vss vss vss phase_q flash_q_hi flash_q_hib vdd vss rx_comparator_hi
-Xcomparator_ib_lo data lo vss vss vss vss vss vss vss phase_ib flash_ib_lo flash_ib_lob vdd vss rx_comparator_lo
-Xcomparator_ib_mid data mid vss vss vss vss vss vss vss phase_ib flash_ib_mid flash_ib_midb vdd vss rx_comparator_mid
-Xcomparator_ib_hi data hi vss vss vss vss vss vss vss phase_ib flash_ib_hi flash_ib_hib vdd vss rx_comparator_hi
-Xcomparator_qb_lo data lo vss vss vss vss vss vss vss phase_qb flash_qb_lo flash_qb_lob vdd vss rx_comparator_lo
-Xcomparator_qb_mid data mid vss vss vss vss vss vss vss phase_qb flash_qb_mid flash_qb_midb vdd vss rx_comparator_mid
-Xcomparator_qb_hi data hi vss vss vss vss vss vss vss phase_qb flash_qb_hi flash_qb_hib vdd vss rx_comparator_hi
+Xcomparator_i_mid data mid vss vss vss vss vss vss phase_i decision_i decision_ib_unused vdd vss rx_comparator_mid
+Xcomparator_q_mid data mid vss vss vss vss vss vss phase_q decision_q decision_qb_unused vdd vss rx_comparator_mid
+Xcomparator_i_lo data lo vss vss vss vss vss vss phase_i flash_i_lo flash_i_lob vdd vss rx_comparator_lo
+Xcomparator_i_hi data hi vss vss vss vss vss vss phase_i flash_i_hi flash_i_hib vdd vss rx_comparator_hi
+Xcomparator_q_lo data lo vss vss vss vss vss vss phase_q flash_q_lo flash_q_lob vdd vss rx_comparator_lo
+Xcomparator_q_hi data hi vss vss vss vss vss vss phase_q flash_q_hi flash_q_hib vdd vss rx_comparator_hi
+Xcomparator_ib_lo data lo vss vss vss vss vss vss phase_ib flash_ib_lo flash_ib_lob vdd vss rx_comparator_lo
+Xcomparator_ib_mid data mid vss vss vss vss vss vss phase_ib flash_ib_mid flash_ib_midb vdd vss rx_comparator_mid
+Xcomparator_ib_hi data hi vss vss vss vss vss vss phase_ib flash_ib_hi flash_ib_hib vdd vss rx_comparator_hi
+Xcomparator_qb_lo data lo vss vss vss vss vss vss phase_qb flash_qb_lo flash_qb_lob vdd vss rx_comparator_lo
+Xcomparator_qb_mid data mid vss vss vss vss vss vss phase_qb flash_qb_mid flash_qb_midb vdd vss rx_comparator_mid
+Xcomparator_qb_hi data hi vss vss vss vss vss vss phase_qb flash_qb_hi flash_qb_hib vdd vss rx_comparator_hi
 
 * demuxes on the divider clocked by IB
 Xdemux_i_mid decision_i capture_ib0 capture_ib1 i_mid0 i_mid1 vdd vss rx_demux2

@@ -18,7 +18,9 @@ Vd d_source vss PWL(0 0 {5n+shift} 0 {5n+shift+edge} {vdd} {7n+shift} {vdd} {7n+
 + {15n+shift} 0 {15n+shift+edge} {vdd})
 Rd d_source d 100
 
-Xdemux d p0 p1 q0 q1 vdd vss rx_demux2
+* the demux on a supply of its own, so that its energy is read alone
+Vsupply_demux vdd_demux 0 {vdd}
+Xdemux d p0 p1 q0 q1 vdd_demux vss rx_demux2
 
 * retiming flop inputs and routes
 XMload0n load0 q0 vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
@@ -90,9 +92,13 @@ while trial lt 16
   let trial = trial + 1
 end
 
+* energy of the last trial over two periods, four captures
+meas tran demux_charge integ i(vsupply_demux) from=5n to=13n
+let energy_fj_per_capture = -1e15*demux_charge*full/4
+
 let ff_setup_ps = -1e12*setup_pass
 let ff_hold_ps = 1e12*hold_pass
-print ff_setup_ps ff_hold_ps window_errors
+print ff_setup_ps ff_hold_ps window_errors energy_fj_per_capture
 .endc
 
 .end

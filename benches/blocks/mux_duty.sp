@@ -5,6 +5,9 @@ tx_mux4 duty error, clock-to-y delay and PRBS7 pattern at 1 Gb/s
 vsupply vdd 0 {vdd_tx}
 vground vss 0 0
 
+* the muxes alone on a supply of their own, so that their energy is read apart from the drivers
+vsupply_mux vdd_mux 0 {vdd_tx}
+
 * bench clocks, 40 ps edges behind 200 ohm
 vclk250 clk250s 0 PULSE(0 {vdd_tx} 1n 40p 40p 1.96n 4n)
 vclk250b clk250bs 0 PULSE({vdd_tx} 0 1n 40p 40p 1.96n 4n)
@@ -55,14 +58,14 @@ rb2 b2s b2 200
 rb3 b3s b3 200
 
 * data path, loaded by the driver and a 50 ohm line
-xmux b0 b1 b2 b3 clk250 clk250b clk500 clk500b y vdd vss tx_mux4
-xdriver y pad vdd vss tx_driver
+xmux b0 b1 b2 b3 clk250 clk250b clk500 clk500b y vdd_mux vss tx_mux4
+xdriver y vdd pad vdd vss tx_driver
 rline pad vss 50
 cpad pad vss 200f
 
 * forwarded clock replica
-xreplica vdd vss clk1g clk1gb yclk vdd vss tx_mux2
-xclkdriver yclk clkpad vdd vss tx_driver
+xreplica vss vdd_mux clk1g clk1gb yclk vdd_mux vss tx_mux2
+xclkdriver yclk vdd clkpad vdd vss tx_driver
 rclkline clkpad vss 50
 cclkpad clkpad vss 200f
 
@@ -156,6 +159,12 @@ end
 meas tran rmax max v(yclk) from=20n to=30n
 meas tran rmin min v(yclk) from=20n to=30n
 
+* mux energy per bit, data mux and clock replica together
+let energy_start = tclk + 3n
+let energy_stop = energy_start + 120n
+meas tran mux_charge integ i(vsupply_mux) from=$&energy_start to=$&energy_stop
+let mux_pj_per_bit = -1e12*mux_charge*vsupply/120
+
 let duty_error_ps = worst*1e12
 let delay_ps = delay*1e12
 let replica_delay_ps = rsum/20*1e12
@@ -169,6 +178,7 @@ echo "transitions = $&delaycount"
 echo "replica_delay_ps = $&replica_delay_ps"
 echo "replica_duty_error_ps = $&replica_duty_error_ps"
 echo "replica_swing_v = $&replica_swing_v"
+echo "mux_pj_per_bit = $&mux_pj_per_bit"
 .endc
 
 .end

@@ -38,24 +38,24 @@ Xsource_p2 a bits_b vdds vdds sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 Xsource_n2 a bits_b 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 Xwire_a a 0 cparasitic c=2f
 
-Xdut a tx_core vddd 0 tx_driver
+Xdut a vddd tx_core vddd 0 tx_driver
 Xtx_pad tx_pad tx_core vddd 0 pad_esd
 
 * quiet neighbours, held low by their own drivers
-Xneighbour_a 0 na_core vddn 0 tx_driver
+Xneighbour_a 0 vddn na_core vddn 0 tx_driver
 Xneighbour_a_pad na_pad na_core vddn 0 pad_esd
-Xneighbour_b 0 nb_core vddn 0 tx_driver
+Xneighbour_b 0 vddn nb_core vddn 0 tx_driver
 Xneighbour_b_pad nb_pad nb_core vddn 0 pad_esd
 
 Xchannel na_pad tx_pad nb_pad fa_pad rx_pad fb_pad 0 channel
 
-* receive pads, each loaded by twelve comparator inputs and their wiring (estimate)
+* receive pads, each loaded by twelve comparator inputs and their wiring, about 110 fF (estimate)
 Xrx_pad rx_pad rx_core vddr 0 pad_esd
-Xrx_load rx_core 0 cparasitic c=60f
+Xrx_load rx_core 0 cparasitic c=110f
 Xfa_pad fa_pad fa_core vddr 0 pad_esd
-Xfa_load fa_core 0 cparasitic c=60f
+Xfa_load fa_core 0 cparasitic c=110f
 Xfb_pad fb_pad fb_core vddr 0 pad_esd
-Xfb_load fb_core 0 cparasitic c=60f
+Xfb_load fb_core 0 cparasitic c=110f
 
 .tran 5p 176n
 

@@ -16,12 +16,12 @@ Redge ys y 1k
 Cedge y vss 20f
 .ends
 
-.subckt tx_driver a pad vdd vss
+.subckt tx_driver a en pad vdd vss
 Bpre ps vss V = v(a,vss) > v(vdd,vss)/2 ? v(vdd,vss) : 0
 Redge ps pf 1k
 Cedge pf vss 40f
 Bout po vss V = v(pf,vss)
-Rseries po pad 50
+Rseries po pad R = v(en,vss) > v(vdd,vss)/2 ? 50 : 1e9
 .ends
 
 .subckt pad_esd pad core vdd vss
@@ -36,9 +36,11 @@ R3 mid lo 6k
 R4 lo vss 4k
 .ends
 
-.subckt rx_clkrx in mid hold out outb vdd vss
+.subckt rx_clkrx in hold out outb vdd vss
 Rfilter in ref 20k
 Cfilter ref vss 1p
+Rtie_top vdd mid 100k
+Rtie_bottom mid vss 100k
 Stie ref mid hold vss tie_switch
 .model tie_switch sw(vt=0.6 vh=0.05 ron=100 roff=1e12)
 Bcmp co vss V = v(in) > v(ref) ? v(vdd,vss) : 0
@@ -69,15 +71,15 @@ Aff dcv dclk null null dq dqb lane_dff
 Adac [dq dqb] [q qb] lane_dac
 .ends
 
-.subckt rx_comparator_lo in ref cal trim5 trim4 trim3 trim2 trim1 trim0 clk q qb vdd vss
+.subckt rx_comparator_lo in ref trim5 trim4 trim3 trim2 trim1 trim0 clk q qb vdd vss
 X1 in ref clk q qb vdd vss rx_comparator_core
 .ends
 
-.subckt rx_comparator_mid in ref cal trim5 trim4 trim3 trim2 trim1 trim0 clk q qb vdd vss
+.subckt rx_comparator_mid in ref trim5 trim4 trim3 trim2 trim1 trim0 clk q qb vdd vss
 X1 in ref clk q qb vdd vss rx_comparator_core
 .ends
 
-.subckt rx_comparator_hi in ref cal trim5 trim4 trim3 trim2 trim1 trim0 clk q qb vdd vss
+.subckt rx_comparator_hi in ref trim5 trim4 trim3 trim2 trim1 trim0 clk q qb vdd vss
 X1 in ref clk q qb vdd vss rx_comparator_core
 .ends
 
@@ -86,4 +88,20 @@ Aadc [d p0 p1] [dd dp0 dp1] lane_adc
 Aff0 dd dp0 null null dq0 dq0b lane_dff
 Aff1 dd dp1 null null dq1 dq1b lane_dff
 Adac [dq0 dq1] [q0 q1] lane_dac
+.ends
+
+.subckt rx_calswitch data lo mid hi sel_lo sel_mid sel_hi vdd vss
+Slo data lo sel_lo vss select_switch
+Smid data mid sel_mid vss select_switch
+Shi data hi sel_hi vss select_switch
+.model select_switch sw(vt=0.6 vh=0.05 ron=10k roff=1e12)
+.ends
+
+* the kit's wire estimates, as plain elements
+.subckt Rparasitic 1 2 R=1
+R1 1 2 {R}
+.ends
+
+.subckt cparasitic plus minus C=1f
+C1 plus minus {C}
 .ends

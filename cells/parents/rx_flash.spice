@@ -1,12 +1,12 @@
 * one phase of the flash: the three comparators of one clock phase on the received data node
-.subckt rx_flash in lo mid hi clk cal
+.subckt rx_flash in lo mid hi clk
 + trim_lo5 trim_lo4 trim_lo3 trim_lo2 trim_lo1 trim_lo0
 + trim_mid5 trim_mid4 trim_mid3 trim_mid2 trim_mid1 trim_mid0
 + trim_hi5 trim_hi4 trim_hi3 trim_hi2 trim_hi1 trim_hi0
 + q_lo qb_lo q_mid qb_mid q_hi qb_hi vdd vss
-Xlo in lo cal trim_lo5 trim_lo4 trim_lo3 trim_lo2 trim_lo1 trim_lo0 clk q_lo qb_lo vdd vss rx_comparator_lo
-Xmid in mid cal trim_mid5 trim_mid4 trim_mid3 trim_mid2 trim_mid1 trim_mid0 clk q_mid qb_mid vdd vss rx_comparator_mid
-Xhi in hi cal trim_hi5 trim_hi4 trim_hi3 trim_hi2 trim_hi1 trim_hi0 clk q_hi qb_hi vdd vss rx_comparator_hi
+Xlo in lo trim_lo5 trim_lo4 trim_lo3 trim_lo2 trim_lo1 trim_lo0 clk q_lo qb_lo vdd vss rx_comparator_lo
+Xmid in mid trim_mid5 trim_mid4 trim_mid3 trim_mid2 trim_mid1 trim_mid0 clk q_mid qb_mid vdd vss rx_comparator_mid
+Xhi in hi trim_hi5 trim_hi4 trim_hi3 trim_hi2 trim_hi1 trim_hi0 clk q_hi qb_hi vdd vss rx_comparator_hi
 
 * wire estimates: data, clock and tap lines along the three comparators
 Cw1 in vss 4f

@@ -1,31 +1,58 @@
-* receive slice: pads, ladder, clock receiver, quadrature divider, four flashes, two dividers, twelve demuxes
-.subckt rx_slice data_pad clock_pad hold rst cal
-+ i_lo0 i_lo1 i_mid0 i_mid1 i_hi0 i_hi1 q_lo0 q_lo1 q_mid0 q_mid1 q_hi0 q_hi1
-+ ib_lo0 ib_lo1 ib_mid0 ib_mid1 ib_hi0 ib_hi1 qb_lo0 qb_lo1 qb_mid0 qb_mid1 qb_hi0 qb_hi1
+* receive slice of one lane: data pad, ladder, calibration switch, divider, four flashes, two dividers, twelve demuxes
+* the demux outputs stay inside, probed by name, because ngspice loses a port of a subckt that has a hundred
+.subckt rx_slice data_pad ck ckb rst sel_lo sel_mid sel_hi
++ trim_i_lo5 trim_i_lo4 trim_i_lo3 trim_i_lo2 trim_i_lo1 trim_i_lo0 trim_i_mid5 trim_i_mid4 trim_i_mid3 trim_i_mid2 trim_i_mid1 trim_i_mid0
++ trim_i_hi5 trim_i_hi4 trim_i_hi3 trim_i_hi2 trim_i_hi1 trim_i_hi0 trim_q_lo5 trim_q_lo4 trim_q_lo3 trim_q_lo2 trim_q_lo1 trim_q_lo0
++ trim_q_mid5 trim_q_mid4 trim_q_mid3 trim_q_mid2 trim_q_mid1 trim_q_mid0 trim_q_hi5 trim_q_hi4 trim_q_hi3 trim_q_hi2 trim_q_hi1 trim_q_hi0
++ trim_ib_lo5 trim_ib_lo4 trim_ib_lo3 trim_ib_lo2 trim_ib_lo1 trim_ib_lo0 trim_ib_mid5 trim_ib_mid4 trim_ib_mid3 trim_ib_mid2 trim_ib_mid1 trim_ib_mid0
++ trim_ib_hi5 trim_ib_hi4 trim_ib_hi3 trim_ib_hi2 trim_ib_hi1 trim_ib_hi0 trim_qb_lo5 trim_qb_lo4 trim_qb_lo3 trim_qb_lo2 trim_qb_lo1 trim_qb_lo0
++ trim_qb_mid5 trim_qb_mid4 trim_qb_mid3 trim_qb_mid2 trim_qb_mid1 trim_qb_mid0 trim_qb_hi5 trim_qb_hi4 trim_qb_hi3 trim_qb_hi2 trim_qb_hi1 trim_qb_hi0
 + vdd vdd_clock vss
 
-* pads and thresholds
+* pad, thresholds and the calibration switch
 Xdata_pad data_pad data vdd vss pad_esd
-Xclock_pad clock_pad clock vdd_clock vss pad_esd
-Xladder vdd vss lo mid hi rx_ladder
+Xladder vdd vss lo_ladder mid_ladder hi_ladder rx_ladder
+Xcalswitch data lo mid hi sel_lo sel_mid sel_hi vdd vss rx_calswitch
 
-* clock path
-Xclkrx clock mid hold ck ckb vdd_clock vss rx_clkrx
-Xqdiv ck ckb rst phase_i phase_q phase_ib phase_qb vdd vss rx_qdiv
+* routes, estimated: data 150 um from the pad along the four flashes, taps 100 um from the ladder
+Xwire_data data data_flash Rparasitic R=3
+Xcap_data data_flash vss cparasitic C=20f
+Xwire_lo lo_ladder lo Rparasitic R=20
+Xcap_lo lo vss cparasitic C=12f
+Xwire_mid mid_ladder mid Rparasitic R=20
+Xcap_mid mid vss cparasitic C=12f
+Xwire_hi hi_ladder hi Rparasitic R=20
+Xcap_hi hi vss cparasitic C=12f
+
+* phases from the spine tap, and the capture dividers
+* the divider is counted with the port clock, so that a sixteenth of that supply is one lane's share
+Xqdiv ck ckb rst phase_i_out phase_q_out phase_ib_out phase_qb_out vdd_clock vss rx_qdiv
+Xwire_phase_i phase_i_out phase_i Rparasitic R=10
+Xcap_phase_i phase_i vss cparasitic C=15f
+Xwire_phase_q phase_q_out phase_q Rparasitic R=10
+Xcap_phase_q phase_q vss cparasitic C=15f
+Xwire_phase_ib phase_ib_out phase_ib Rparasitic R=10
+Xcap_phase_ib phase_ib vss cparasitic C=15f
+Xwire_phase_qb phase_qb_out phase_qb Rparasitic R=10
+Xcap_phase_qb phase_qb vss cparasitic C=15f
 Xdiv_i phase_i rst capture_i0 capture_i1 vdd vss rx_div2
 Xdiv_ib phase_ib rst capture_ib0 capture_ib1 vdd vss rx_div2
 * dummy dividers, so that the four phases carry equal loads
 Xdiv_q phase_q rst dummy_q0 dummy_q1 vdd vss rx_div2
 Xdiv_qb phase_qb rst dummy_qb0 dummy_qb1 vdd vss rx_div2
 
-* flashes at the centre trim code
-Xflash_i data lo mid hi phase_i cal vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
+* flashes
+Xflash_i data_flash lo mid hi phase_i
++ trim_i_lo5 trim_i_lo4 trim_i_lo3 trim_i_lo2 trim_i_lo1 trim_i_lo0 trim_i_mid5 trim_i_mid4 trim_i_mid3 trim_i_mid2 trim_i_mid1 trim_i_mid0 trim_i_hi5 trim_i_hi4 trim_i_hi3 trim_i_hi2 trim_i_hi1 trim_i_hi0
 + flash_i_lo flash_i_lob flash_i_mid flash_i_midb flash_i_hi flash_i_hib vdd vss rx_flash
-Xflash_q data lo mid hi phase_q cal vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
+Xflash_q data_flash lo mid hi phase_q
++ trim_q_lo5 trim_q_lo4 trim_q_lo3 trim_q_lo2 trim_q_lo1 trim_q_lo0 trim_q_mid5 trim_q_mid4 trim_q_mid3 trim_q_mid2 trim_q_mid1 trim_q_mid0 trim_q_hi5 trim_q_hi4 trim_q_hi3 trim_q_hi2 trim_q_hi1 trim_q_hi0
 + flash_q_lo flash_q_lob flash_q_mid flash_q_midb flash_q_hi flash_q_hib vdd vss rx_flash
-Xflash_ib data lo mid hi phase_ib cal vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
+Xflash_ib data_flash lo mid hi phase_ib
++ trim_ib_lo5 trim_ib_lo4 trim_ib_lo3 trim_ib_lo2 trim_ib_lo1 trim_ib_lo0 trim_ib_mid5 trim_ib_mid4 trim_ib_mid3 trim_ib_mid2 trim_ib_mid1 trim_ib_mid0 trim_ib_hi5 trim_ib_hi4 trim_ib_hi3 trim_ib_hi2 trim_ib_hi1 trim_ib_hi0
 + flash_ib_lo flash_ib_lob flash_ib_mid flash_ib_midb flash_ib_hi flash_ib_hib vdd vss rx_flash
-Xflash_qb data lo mid hi phase_qb cal vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
+Xflash_qb data_flash lo mid hi phase_qb
++ trim_qb_lo5 trim_qb_lo4 trim_qb_lo3 trim_qb_lo2 trim_qb_lo1 trim_qb_lo0 trim_qb_mid5 trim_qb_mid4 trim_qb_mid3 trim_qb_mid2 trim_qb_mid1 trim_qb_mid0 trim_qb_hi5 trim_qb_hi4 trim_qb_hi3 trim_qb_hi2 trim_qb_hi1 trim_qb_hi0
 + flash_qb_lo flash_qb_lob flash_qb_mid flash_qb_midb flash_qb_hi flash_qb_hib vdd vss rx_flash
 
 * demuxes: I and Q are taken on the divider clocked by IB, IB and QB on the one clocked by I

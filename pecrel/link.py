@@ -1,0 +1,339 @@
+import json
+import math
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+import numpy as np
+
+from . import pad_channel
+from .prbs import prbs7
+from .recovery import SAMPLES_PER_WORD, PhaseRecovery, signed_levels
+from .rx_deskew import MARKER, find_marker
+from .rx_flash import LEVELS, Flash
+from .rx_qdiv import PERIOD, PHASES, sampling_edges
+from .tx_driver import UI, Coupling, Driver, launch_times
+
+CORNERS = {
+    "typical": {"vdd": 1.2, "vdd_tx": 1.2, "temp": 27},
+    "slow": {"vdd": 1.14, "vdd_tx": 1.26, "temp": 125},
+    "fast": {"vdd": 1.26, "vdd_tx": 1.14, "temp": -40},
+}
+RESPONSES = ("rise_response_v", "fall_response_v", "neighbour_rise_v", "neighbour_fall_v")
+NUMBERS = ("vdd", "vdd_tx", "temp", "step_s", "low_v", "high_v", "clock_to_data_s", "clock_crosstalk_pp_s")
+BY_LEVEL = ("thresholds_v", "comparator_offset_v", "trim_step_v", "decision_delay_s")
+
+# one correction serves every corner: typical favours a smaller one and fast a larger, and the worse
+# of their bathtubs at the pick is lowest here
+EDGE_CORRECTION = 0.035
+GAIN_SHIFT = 3
+TRAINING_WORDS = 1024
+WORD_BITS = SAMPLES_PER_WORD // 2
+
+# built-in comparators and taps, for runs without block simulations
+BUILTIN_TAPS = {"lo": 0.15, "mid": 0.5, "hi": 0.85}
+BUILTIN_OFFSET = {"lo": 6e-3, "mid": -4e-3, "hi": 8e-3}
+BUILTIN_TRIM_STEP = 2e-3
+BUILTIN_DECISION_DELAY = 25e-12
+
+
+class ParameterError(ValueError):
+    pass
+
+
+def validate(params):
+    """The parameter file's keys, types and shapes, checked before any run."""
+    if not isinstance(params, dict):
+        raise ParameterError("the parameters must be a JSON object")
+    missing = [key for key in ("corner", "phase_s", *NUMBERS, *RESPONSES, *BY_LEVEL) if key not in params]
+    if missing:
+        raise ParameterError(f"missing parameters: {', '.join(missing)}")
+    for key in NUMBERS:
+        value = params[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ParameterError(f"{key} must be a finite number, got {value!r}")
+    for key in BY_LEVEL:
+        table = params[key]
+        if not isinstance(table, dict) or sorted(table) != sorted(LEVELS):
+            raise ParameterError(f"{key} must give lo, mid and hi")
+        for level in LEVELS:
+            if isinstance(table[level], bool) or not isinstance(table[level], (int, float)) \
+                    or not math.isfinite(table[level]):
+                raise ParameterError(f"{key}.{level} must be a finite number")
+    for key in RESPONSES:
+        values = np.asarray(params[key], dtype=float) if isinstance(params[key], list) else None
+        if values is None or values.ndim != 1 or len(values) < 100 or not np.all(np.isfinite(values)):
+            raise ParameterError(f"{key} must be a list of at least 100 finite voltages")
+    phases = params["phase_s"]
+    if not isinstance(phases, list) or len(phases) != 4 or not all(isinstance(t, (int, float)) for t in phases):
+        raise ParameterError("phase_s must list the four phases I Q IB QB")
+    if np.any(np.diff(phases) <= 0) or phases[3] - phases[0] >= PERIOD:
+        raise ParameterError(f"phase_s must rise within one period, got {phases}")
+    if not 0 < params["step_s"] <= 10e-12:
+        raise ParameterError(f"step_s must lie in (0, 10 ps], got {params['step_s']}")
+    if not params["high_v"] > params["low_v"]:
+        raise ParameterError("high_v must lie above low_v")
+    taps = params["thresholds_v"]
+    if not taps["lo"] < taps["mid"] < taps["hi"]:
+        raise ParameterError(f"thresholds {taps} must rise from lo to hi")
+    for level in LEVELS:
+        if not params["trim_step_v"][level] > 0:
+            raise ParameterError(f"trim_step_v.{level} must be positive")
+    return params
+
+
+def load_parameters(path):
+    path = Path(path)
+    try:
+        params = json.loads(path.read_text())
+    except FileNotFoundError as error:
+        raise ParameterError(f"no parameter file at {path}") from error
+    except json.JSONDecodeError as error:
+        raise ParameterError(f"{path} is not JSON: {error}") from error
+    return validate(params)
+
+
+def builtin_parameters(corner="typical", chan=None, launch=pad_channel.LAUNCH_DELAY):
+    """A parameter set from a channel alone: a linear 50 ohm driver, ideal phases and the taps' targets.
+
+    Without a channel the project's channel model is swept.
+    """
+    if corner not in CORNERS:
+        raise ParameterError(f"unknown corner {corner}")
+    supply = CORNERS[corner]
+    if chan is None:
+        chan = pad_channel.from_channel_model()
+    params = {"corner": corner, **supply, "step_s": pad_channel.STEP}
+    params.update(pad_channel.responses(chan, supply["vdd_tx"], launch=launch))
+    params["thresholds_v"] = {level: share * supply["vdd"] for level, share in BUILTIN_TAPS.items()}
+    params["comparator_offset_v"] = dict(BUILTIN_OFFSET)
+    params["trim_step_v"] = {level: BUILTIN_TRIM_STEP for level in LEVELS}
+    params["decision_delay_s"] = {level: BUILTIN_DECISION_DELAY for level in LEVELS}
+    params["phase_s"] = [0.0, 0.5 * UI, 1.0 * UI, 1.5 * UI]
+
+    # forwarded clock path matched to the data path, so the I edge meets a data crossing
+    rise = np.asarray(params["rise_response_v"])
+    middle = (params["low_v"] + params["high_v"]) / 2
+    crossing = np.argmax(rise > middle) * pad_channel.STEP
+    params["clock_to_data_s"] = float(crossing)
+
+    # each clock edge moved by both neighbours' largest coupled voltage over the clock's own slope
+    slope = np.max(np.diff(rise)) / pad_channel.STEP
+    coupled = max(np.max(np.abs(params["neighbour_rise_v"])), np.max(np.abs(params["neighbour_fall_v"])))
+    params["clock_crosstalk_pp_s"] = float(2 * 2 * coupled / slope)
+    return validate(params)
+
+
+@dataclass
+class Impairments:
+    random_rms: float = 15e-12
+    deterministic_pp: float = 50e-12
+    noise_rms: float = 5e-3
+    sinusoid_pp: float = 0.0
+    sinusoid_hz: float = 0.0
+    clock_crosstalk: bool = True
+    neighbours: bool = True
+
+    def quiet(self):
+        return replace(self, random_rms=0.0, deterministic_pp=0.0, noise_rms=0.0, sinusoid_pp=0.0)
+
+
+@dataclass
+class Lane:
+    """What one lane sent: its bits and their launch instants."""
+    bits: np.ndarray
+    launches: np.ndarray
+
+
+@dataclass
+class Received:
+    edges: np.ndarray
+    levels: np.ndarray
+    bits: np.ndarray
+    taken: np.ndarray
+    recovery: PhaseRecovery
+
+    @property
+    def written(self):
+        return np.array([entry[3] for entry in self.recovery.history], dtype=int)
+
+
+class Link:
+    """One receive lane's comparators, phases and recovery on the responses of a parameter set."""
+
+    def __init__(self, params, impairments=None, gain_shift=GAIN_SHIFT, correction=EDGE_CORRECTION,
+                 seed=1, codes=None):
+        self.params = validate(params)
+        self.impairments = impairments or Impairments()
+        self.gain_shift = gain_shift
+        self.correction = correction
+        self.seed = seed
+        step = params["step_s"]
+        self.driver = Driver(params["rise_response_v"], params["fall_response_v"], step,
+                             params["low_v"], params["high_v"])
+        self.coupling = Coupling(params["neighbour_rise_v"], params["neighbour_fall_v"], step)
+        self.flash = Flash(params["thresholds_v"], params["comparator_offset_v"], params["trim_step_v"], codes)
+        # calibration always sees the input noise, even for a run that leaves it out afterwards
+        if codes is None:
+            self.flash.calibrate(self.impairments.noise_rms or 5e-3, np.random.default_rng([seed, 1]))
+        self.delays = np.array([params["decision_delay_s"][level] for level in LEVELS])
+        self.simulated_ui = 0
+        self.mid = params["thresholds_v"]["mid"]
+
+    def launches(self, count, rng, skew=0.0, drift=0.0, drift_from=0, quiet=False):
+        impairments = self.impairments.quiet() if quiet else self.impairments
+        return launch_times(count, skew * UI, deterministic_pp=impairments.deterministic_pp,
+                            random_rms=impairments.random_rms, sinusoid_pp=impairments.sinusoid_pp,
+                            sinusoid_hz=impairments.sinusoid_hz, drift=drift, drift_from=drift_from, rng=rng)
+
+    def edges(self, count, offset=0.0, clock_neighbours=None):
+        crosstalk = self.params["clock_crosstalk_pp_s"] if self.impairments.clock_crosstalk else 0.0
+        return sampling_edges(count, self.params["phase_s"], self.params["clock_to_data_s"] + offset,
+                              clock_neighbours, crosstalk)
+
+    def wave(self, times, lane, neighbours=()):
+        voltage = self.driver.wave(times, lane.launches, lane.bits)
+        if self.impairments.neighbours:
+            for neighbour in neighbours:
+                voltage = voltage + self.coupling.wave(times, neighbour.launches, neighbour.bits)
+        return voltage
+
+    def receive(self, lane, edges, neighbours=(), rng=None):
+        """Flash samples at each phase edge plus each comparator's decision delay, then the recovery."""
+        waves = {}
+        for delay in self.delays:
+            if delay not in waves:
+                waves[delay] = self.wave(edges + delay, lane, neighbours)
+        voltages = np.stack([waves[delay] for delay in self.delays], axis=1)
+        phase = np.arange(len(edges)) % 4
+        decisions = self.flash.decide(voltages, phase, self.impairments.noise_rms, rng)
+        levels = signed_levels(decisions[:, 0], decisions[:, 1], decisions[:, 2])
+        recovery = PhaseRecovery(self.gain_shift, correction=self.correction)
+        bits, taken = recovery.run(levels)
+        self.simulated_ui += len(edges) // 2
+        return Received(edges, levels, bits, taken, recovery)
+
+    def crossings(self, lane, neighbours=(), level=None, window=150e-12, rounds=9):
+        """Times at which the data crosses the mid tap, one per edge that crosses it, found by bisection."""
+        level = self.mid if level is None else level
+        step = self.params["step_s"]
+        rise = np.asarray(self.params["rise_response_v"])
+        fall = np.asarray(self.params["fall_response_v"])
+        nominal = {1: np.argmax(rise > level) * step, -1: np.argmax(fall < level) * step}
+        bits = np.asarray(lane.bits, dtype=np.int8)
+        direction = np.diff(bits)
+        index = np.flatnonzero(direction) + 1
+        sign = direction[index - 1]
+        centre = lane.launches[index] + np.where(sign > 0, nominal[1], nominal[-1])
+        early, late = centre - window, centre + window
+        low_side = (self.wave(early, lane, neighbours) - level) * sign
+        high_side = (self.wave(late, lane, neighbours) - level) * sign
+        found = (low_side < 0) & (high_side > 0)
+        early, late, sign = early[found], late[found], sign[found]
+        low_side, high_side = low_side[found], high_side[found]
+        for _ in range(rounds):
+            middle = (early + late) / 2
+            value = (self.wave(middle, lane, neighbours) - level) * sign
+            below = value < 0
+            early = np.where(below, middle, early)
+            late = np.where(below, late, middle)
+            low_side = np.where(below, value, low_side)
+            high_side = np.where(below, high_side, value)
+        times = early + (late - early) * (-low_side) / (high_side - low_side)
+        slopes = (high_side - low_side) / (late - early)
+        order = np.argsort(times)
+        return times[order], slopes[order]
+
+    def picked_times(self, received):
+        return received.edges[received.taken] + self.delays[LEVELS.index("mid")]
+
+    def margins(self, received, crossing_times, first_sample=0):
+        """Distance from each picked sample (from first_sample on) to the crossing before and after it."""
+        keep = received.taken >= first_sample
+        picked = self.picked_times(received)[keep]
+        position = np.clip(np.searchsorted(crossing_times, picked), 1, len(crossing_times) - 1)
+        before = picked - crossing_times[position - 1]
+        after = crossing_times[position] - picked
+        return before, after, position
+
+
+def nearest(before, after):
+    return np.minimum(np.abs(before), np.abs(after))
+
+
+def prbs_stream(count, phase):
+    return np.resize(np.roll(prbs7(127), -phase), count)
+
+
+def framed(payload_bits, lane_index, training_words=TRAINING_WORDS):
+    """Training pattern, marker and PRBS7 payload of one lane; the payload's first index."""
+    training = prbs_stream(training_words * WORD_BITS, 37 * lane_index + 5)
+    payload = prbs_stream(payload_bits, 11 * lane_index)
+    bits = np.concatenate([training, MARKER, payload]).astype(np.uint8)
+    return bits, len(training) + len(MARKER)
+
+
+def check_payload(received_bits, sent_bits, payload_start, marker_at=None):
+    """Errors and bits compared between the bits after the received marker and the sent payload."""
+    if marker_at is None:
+        marker_at = find_marker(received_bits, start=max(payload_start - len(MARKER) - 64, 0))
+    if marker_at < 0:
+        return None
+    received_payload = received_bits[marker_at + len(MARKER):]
+    sent_payload = sent_bits[payload_start:]
+    count = min(len(received_payload), len(sent_payload))
+    return int(np.count_nonzero(received_payload[:count] != sent_payload[:count])), count
+
+
+def code_table(codes):
+    """Trim codes as phases by levels, from a table or from names such as i_lo and qb_hi."""
+    if isinstance(codes, dict):
+        missing = [f"{phase}_{level}" for phase in PHASES for level in LEVELS if f"{phase}_{level}" not in codes]
+        if missing:
+            raise ParameterError(f"trim codes missing for {', '.join(missing)}")
+        codes = [[codes[f"{phase}_{level}"] for level in LEVELS] for phase in PHASES]
+    table = np.asarray(codes)
+    if table.shape != (len(PHASES), len(LEVELS)) or not np.issubdtype(table.dtype, np.integer):
+        raise ParameterError(f"trim codes must be integers, four phases by three levels, got {table.shape}")
+    if table.min() < -32 or table.max() > 31:
+        raise ParameterError("trim codes must lie in -32..31")
+    return table.astype(int)
+
+
+def comparison_margin(params, sent_bits, tx_edge_times, sample_times_or_phase_offset, codes, *,
+                      neighbours=(), gain_shift=GAIN_SHIFT, correction=EDGE_CORRECTION, skip_words=2):
+    """Worst sampling margin (s) of the bits that the transistor lane compares, on the same stimulus.
+
+    Random jitter, deterministic jitter and noise are off; the launch instants carry the bench's own
+    edge jitter. The samples are either the lane's phase clock edges in time order (I Q IB QB) or a
+    shift of the parameter set's clock-to-data delay. neighbours holds (bits, launch instants) of each
+    data neighbour of the victim.
+    """
+    sent_bits = np.asarray(sent_bits, dtype=np.uint8)
+    launches = np.asarray(tx_edge_times, dtype=float)
+    if sent_bits.ndim != 1 or launches.shape != sent_bits.shape or len(sent_bits) < 4 * SAMPLES_PER_WORD:
+        raise ValueError("sent bits and their launch instants must be two equal runs of at least 128")
+    if np.any(np.diff(launches) <= 0):
+        raise ValueError("launch instants must rise")
+    quiet = Impairments(random_rms=0.0, deterministic_pp=0.0, noise_rms=0.0, clock_crosstalk=False)
+    link = Link(params, quiet, gain_shift, correction, codes=code_table(codes))
+    if np.ndim(sample_times_or_phase_offset) == 0:
+        offset = float(sample_times_or_phase_offset)
+        count = 2 * (int((launches[-1] - launches[0]) / UI) - 8) // SAMPLES_PER_WORD * SAMPLES_PER_WORD
+        edges = link.edges(count, offset + launches[0])
+    else:
+        edges = np.asarray(sample_times_or_phase_offset, dtype=float)
+        edges = edges[:len(edges) // SAMPLES_PER_WORD * SAMPLES_PER_WORD]
+        if np.any(np.diff(edges) <= 0):
+            raise ValueError("sample instants must rise")
+    if len(edges) <= skip_words * SAMPLES_PER_WORD:
+        raise ValueError(f"{len(edges)} samples leave nothing to compare after {skip_words} words")
+    lane = Lane(sent_bits, launches)
+    others = [Lane(np.asarray(bits, dtype=np.uint8), np.asarray(times, dtype=float)) for bits, times in neighbours]
+    received = link.receive(lane, edges, others)
+    crossings, _ = link.crossings(lane, others)
+    if len(crossings) < 2:
+        raise ValueError("the data never crosses the mid tap")
+    before, after, _ = link.margins(received, crossings, first_sample=skip_words * SAMPLES_PER_WORD)
+    if not len(before):
+        raise ValueError("no bit was taken after the skipped words")
+    return float(nearest(before, after).min())
