@@ -6,7 +6,7 @@ LANE_RUN := build/signoff/lane.sim.lane/spec/lane/typical
 SCHEMATICS := $(wildcard cells/*.sch)
 CELLS := $(notdir $(SCHEMATICS:.sch=))
 
-.PHONY: all setup netlists update-netlists channel model model-benchmark model-plots logic lane lane-behavioural sweep test clean crossed
+.PHONY: all setup netlists update-netlists channel model model-benchmark model-plots logic lane lane-behavioural sweep test clean crossed flash-calibration
 
 all: netlists channel
 
@@ -76,3 +76,9 @@ CROSSED_CORNERS ?= slow_cold,fast_hot_low,sf,fs,slow_low_passives,fast_high_pass
 crossed: all
 	signoff sim benches/crossed/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) -j 4 \
 	  --out build/crossed >build/crossed.log 2>&1; status=$$?; cat build/crossed.log; exit $$status
+
+# one calibration of a whole flash through rx_calswitch with the driver off, two mismatch samples
+# at typical, outside CI (about three hours of one core a sample)
+flash-calibration: all
+	signoff sim benches/calibration/flash.toml offset_flash --corner typical --samples 2 --seed 1 -j 2 \
+	  --out build/flash_calibration

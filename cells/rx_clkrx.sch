@@ -31,7 +31,7 @@ C {lab_pin.sym} 400 -220 0 1 {name=p11 lab=inc}
 C {sg13g2_pr/rppd.sym} 800 -250 0 0 {name=R3 w=0.5e-6 l=48e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {25 kohm filter resistor, 16 ns with C1 and the bleed} 830 -260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 -280 0 1 {name=p12 lab=in}
-C {lab_pin.sym} 800 -220 0 1 {name=p13 lab=ref}
+C {lab_pin.sym} 800 -220 0 1 {name=p13 lab=average}
 C {sg13g2_pr/cap_cmim.sym} 1200 -250 0 0 {name=C1 model=cap_cmim w=23e-6 l=23e-6 m=1 spiceprefix=X}
 T {0.8 pF, ripple near 20 mV pp, settles in 100 ns} 1230 -260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 -280 0 1 {name=p14 lab=ref}
@@ -54,7 +54,7 @@ C {lab_pin.sym} 1200 -80 0 1 {name=p22 lab=refc}
 C {lab_pin.sym} 1200 -20 0 1 {name=p23 lab=vss}
 T {hold switch to the tie divider} 0 90 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {drives one switch gate} 40 160 0 0 0.2 0.2 {}
+T {drives two switch gates} 40 160 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 170 0 1 {name=p24 lab=vdd}
 C {lab_pin.sym} -20 200 0 0 {name=p25 lab=hold}
 C {lab_pin.sym} 20 230 0 1 {name=p26 lab=holdb}
@@ -252,25 +252,25 @@ C {lab_pin.sym} 1220 1920 0 1 {name=p146 lab=x1}
 C {lab_pin.sym} 1180 1950 0 0 {name=p147 lab=y1}
 C {lab_pin.sym} 1220 1980 0 1 {name=p148 lab=vss}
 C {lab_pin.sym} 1220 1950 0 1 {name=p149 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2150 0 0 {name=M30 l=0.13u w=14u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {trimmed against M31 to centre the duty error between slow and fast at the port load} 40 2110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2150 0 0 {name=M30 l=0.13u w=15u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {trimmed against M31 for the duty of ck at the port load} 40 2110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 2120 0 1 {name=p150 lab=vdd}
 C {lab_pin.sym} -20 2150 0 0 {name=p151 lab=y2}
 C {lab_pin.sym} 20 2180 0 1 {name=p152 lab=out}
 C {lab_pin.sym} 20 2150 0 1 {name=p153 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2250 0 0 {name=M31 l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2250 0 0 {name=M31 l=0.13u w=11u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {the spine: 160 fF of wire and sixteen dividers} 40 2240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 2220 0 1 {name=p154 lab=out}
 C {lab_pin.sym} -20 2250 0 0 {name=p155 lab=y2}
 C {lab_pin.sym} 20 2280 0 1 {name=p156 lab=vss}
 C {lab_pin.sym} 20 2250 0 1 {name=p157 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 2150 0 0 {name=M32 l=0.13u w=14u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 2150 0 0 {name=M32 l=0.13u w=15u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {as M30} 440 2110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 2120 0 1 {name=p158 lab=vdd}
 C {lab_pin.sym} 380 2150 0 0 {name=p159 lab=x2}
 C {lab_pin.sym} 420 2180 0 1 {name=p160 lab=outb}
 C {lab_pin.sym} 420 2150 0 1 {name=p161 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 2250 0 0 {name=M33 l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2250 0 0 {name=M33 l=0.13u w=11u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {as M31} 440 2240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 2220 0 1 {name=p162 lab=outb}
 C {lab_pin.sym} 380 2250 0 0 {name=p163 lab=x2}
@@ -310,7 +310,7 @@ T {equal to R12, tie = vdd / 2} 2030 190 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2000 170 0 1 {name=p184 lab=tie}
 C {lab_pin.sym} 2000 230 0 1 {name=p185 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 2400 200 0 0 {name=C3 model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
-T {2 pF, 2.5 x C1, so ref moves tie little when hold is asserted} 2430 190 0 0 0.2 0.2 {}
+T {2 pF, 2.5 x C1, drops about 110 mV when hold is asserted after a long stop} 2430 190 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2400 170 0 1 {name=p186 lab=tie}
 C {lab_pin.sym} 2400 230 0 1 {name=p187 lab=vss}
 T {spine pre-drivers, cross-coupled like the stages around them} 0 2390 0 0 0.4 0.4 {}
@@ -360,3 +360,16 @@ C {lab_pin.sym} 1220 2570 0 1 {name=p228 lab=x2}
 C {lab_pin.sym} 1180 2600 0 0 {name=p229 lab=y2}
 C {lab_pin.sym} 1220 2630 0 1 {name=p230 lab=vss}
 C {lab_pin.sym} 1220 2600 0 1 {name=p231 lab=vss}
+T {averaging switch, open while hold is high} 2000 290 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=M46 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {with M47 about 0.5 kohm, 1/50 of R3. R3 outweighs the tie, so it is cut off while hold is high} 2040 390 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2020 370 0 1 {name=p232 lab=ref}
+C {lab_pin.sym} 1980 400 0 0 {name=p233 lab=holdb}
+C {lab_pin.sym} 2020 430 0 1 {name=p234 lab=average}
+C {lab_pin.sym} 2020 400 0 1 {name=p235 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 500 0 0 {name=M47 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {twice M46} 2440 490 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2420 470 0 1 {name=p236 lab=ref}
+C {lab_pin.sym} 2380 500 0 0 {name=p237 lab=hold}
+C {lab_pin.sym} 2420 530 0 1 {name=p238 lab=average}
+C {lab_pin.sym} 2420 500 0 1 {name=p239 lab=vdd}

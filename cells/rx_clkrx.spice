@@ -3,7 +3,7 @@
 *.PININFO in:I hold:I out:O outb:O vdd:B vss:B
 XR1 in inc vss rppd w=1e-6 l=16.5e-6 m=1 b=0
 XR2 vdd inc vss rppd w=1e-6 l=8.25e-6 m=1 b=0
-XR3 in ref vss rppd w=0.5e-6 l=48e-6 m=1 b=0
+XR3 in average vss rppd w=0.5e-6 l=48e-6 m=1 b=0
 XC1 ref vss cap_cmim w=23e-6 l=23e-6 m=1
 XR4 ref refc vss rppd w=0.5e-6 l=256e-6 m=1 b=0
 XR5 vdd refc vss rppd w=0.5e-6 l=128e-6 m=1 b=0
@@ -43,10 +43,10 @@ XM26 y1 x1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 XM27 y1 x1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XM28 x1 y1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 XM29 x1 y1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XM30 out y2 vdd vdd sg13_lv_pmos w=14u l=0.13u ng=4 m=1
-XM31 out y2 vss vss sg13_lv_nmos w=12u l=0.13u ng=4 m=1
-XM32 outb x2 vdd vdd sg13_lv_pmos w=14u l=0.13u ng=4 m=1
-XM33 outb x2 vss vss sg13_lv_nmos w=12u l=0.13u ng=4 m=1
+XM30 out y2 vdd vdd sg13_lv_pmos w=15u l=0.13u ng=4 m=1
+XM31 out y2 vss vss sg13_lv_nmos w=11u l=0.13u ng=4 m=1
+XM32 outb x2 vdd vdd sg13_lv_pmos w=15u l=0.13u ng=4 m=1
+XM33 outb x2 vss vss sg13_lv_nmos w=11u l=0.13u ng=4 m=1
 XM34 outb out vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=1 m=1
 XM35 outb out vss vss sg13_lv_nmos w=2.25u l=0.13u ng=1 m=1
 XM36 out outb vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=1 m=1
@@ -62,4 +62,6 @@ XM42 y2 x2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XM43 y2 x2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XM44 x2 y2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XM45 x2 y2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XM46 ref holdb average vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XM47 average hold ref vdd sg13_lv_pmos w=8u l=0.13u ng=1 m=1
 .ends

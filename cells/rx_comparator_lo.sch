@@ -13,13 +13,16 @@ C {ipin.sym} -1200 -600 0 0 {name=p6 lab=trim2}
 C {ipin.sym} -1200 -580 0 0 {name=p7 lab=trim1}
 C {ipin.sym} -1200 -560 0 0 {name=p8 lab=trim0}
 C {ipin.sym} -1200 -540 0 0 {name=p9 lab=clk}
-C {opin.sym} -1200 -520 0 0 {name=p10 lab=q}
-C {opin.sym} -1200 -500 0 0 {name=p11 lab=qb}
-C {iopin.sym} -1200 -480 0 0 {name=p12 lab=vdd}
-C {iopin.sym} -1200 -460 0 0 {name=p13 lab=vss}
+C {opin.sym} -1200 -520 0 0 {name=p14 lab=clk_matched}
+C {opin.sym} -1200 -500 0 0 {name=p10 lab=q}
+C {opin.sym} -1200 -480 0 0 {name=p11 lab=qb}
+C {iopin.sym} -1200 -460 0 0 {name=p12 lab=vdd}
+C {iopin.sym} -1200 -440 0 0 {name=p13 lab=vss}
 T {PMOS-input StrongARM for the lo tap, evaluated while clk is high through an internal inverter.
 While clk is low every internal node (tail, pa, pb, xa, xb) is pulled to vss, so no charge of the
-last decision is left. x drives one small inverter only, because a larger gate on x loads it by
+last decision is left. The mid and hi comparators of the flash take their clock from clk_matched,
+through an always-on transmission gate whose delay matches that inverter, so that the three tails
+switch together. x drives one small inverter only, because a larger gate on x loads it by
 an amount that follows the held output. Trim is binary PMOS capacitance on pa and pb, switched by
 the level on its source and drain. A bit at vdd adds its capacitance. Bits 0 to 4 sit on pb and
 bit 5 (weight 32) on pa, so a larger two's complement code raises the threshold.} -1200 -1000 0 0 0.3 0.3 {}
@@ -28,12 +31,12 @@ C {lab_pin.sym} -780 -630 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -820 -600 0 0 {name=l2 lab=clk}
 C {lab_pin.sym} -780 -570 0 1 {name=l3 lab=clkb}
 C {lab_pin.sym} -780 -600 0 1 {name=l4 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -800 -440 0 0 {name=Mclock_n l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -800 -440 0 0 {name=Mclock_n l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -780 -470 0 1 {name=l5 lab=clkb}
 C {lab_pin.sym} -820 -440 0 0 {name=l6 lab=clk}
 C {lab_pin.sym} -780 -410 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} -780 -440 0 1 {name=l8 lab=vss}
-T {the pmos tail is switched by the falling edge of this inverter} -700 -450 0 0 0.2 0.2 {}
+T {the pmos tail is switched by the falling edge of this inverter, 4 um so that it falls as clk_matched rises} -700 -450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -800 -280 0 0 {name=Mtail l=0.13u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -780 -310 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} -820 -280 0 0 {name=l10 lab=clkb}
@@ -252,3 +255,15 @@ C {capa.sym} 1900 520 0 0 {name=Cw7 m=1 value=1f footprint=1206 device="ceramic 
 C {lab_pin.sym} 1900 490 0 1 {name=l161 lab=qb}
 C {lab_pin.sym} 1900 550 0 1 {name=l162 lab=vss}
 T {wire estimate} 2000 510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 680 0 0 {name=Mmatch_n l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 650 0 1 {name=l163 lab=clk_matched}
+C {lab_pin.sym} 1880 680 0 0 {name=l164 lab=vdd}
+C {lab_pin.sym} 1920 710 0 1 {name=l165 lab=clk}
+C {lab_pin.sym} 1920 680 0 1 {name=l166 lab=vss}
+T {always on, delays the mid and hi clocks as the inverter delays clkb} 2000 670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 840 0 0 {name=Mmatch_p l=0.13u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 810 0 1 {name=l167 lab=clk}
+C {lab_pin.sym} 1880 840 0 0 {name=l168 lab=vss}
+C {lab_pin.sym} 1920 870 0 1 {name=l169 lab=clk_matched}
+C {lab_pin.sym} 1920 840 0 1 {name=l170 lab=vdd}
+T {twice the nmos, so the gate conducts evenly across the swing} 2000 830 0 0 0.2 0.2 {}

@@ -1,8 +1,8 @@
 * netlisted by xschem from cells/rx_comparator_lo.sch (make netlists), do not edit
-.subckt rx_comparator_lo in ref trim5 trim4 trim3 trim2 trim1 trim0 clk q qb vdd vss
-*.PININFO in:I ref:I trim5:I trim4:I trim3:I trim2:I trim1:I trim0:I clk:I q:O qb:O vdd:B vss:B
+.subckt rx_comparator_lo in ref trim5 trim4 trim3 trim2 trim1 trim0 clk clk_matched q qb vdd vss
+*.PININFO in:I ref:I trim5:I trim4:I trim3:I trim2:I trim1:I trim0:I clk:I clk_matched:O q:O qb:O vdd:B vss:B
 XMclock_p clkb clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-XMclock_n clkb clk vss vss sg13_lv_nmos w=6u l=0.13u ng=1 m=1
+XMclock_n clkb clk vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 XMtail tail clkb vdd vdd sg13_lv_pmos w=10u l=0.13u ng=1 m=1
 XMinput pa in tail vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=1
 XMreference pb ref tail vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=1
@@ -45,4 +45,6 @@ Cw4 pb vss 0.5f m=1
 Cw5 clk vss 2f m=1
 Cw6 q vss 1f m=1
 Cw7 qb vss 1f m=1
+XMmatch_n clk_matched vdd clk vss sg13_lv_nmos w=6u l=0.13u ng=1 m=1
+XMmatch_p clk_matched vss clk vdd sg13_lv_pmos w=12u l=0.13u ng=1 m=1
 .ends

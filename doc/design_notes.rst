@@ -246,3 +246,66 @@ Lane operating point
    The first lane with the new cells found no operating point: gmin and source stepping failed on
    floating nodes of the clock receiver and the demux latches. The lane runs with rshunt=1e12, which
    adds 1 pA at 1 V on each node.
+
+Clock receiver duty after the input divider change
+   Once the input and the reference were divided by three toward vdd and the tails were doubled, the
+   clkrx bench read 11.1, 11.0 and 10.6 ps of duty error at typical, slow and fast (schematic). In the
+   typical and slow waveforms ck and ckb cross each other within 1.9 and 8.2 ps of 500 ps, while each
+   of them rises 13 ps (typical) and 19 ps (slow) later than it falls, which leaves ck about 11 ps
+   short of its half period. The 14/12 um output stage had been trimmed so that this skew cancelled
+   the larger error of the first pair with the input halved, and the new divider left little of that
+   error to cancel. The output stage is now 15/11 um, and the clkrx bench reads 4.0, 0.4 and 5.7 ps.
+   The divider switches on the rising edges of ck and ckb, which move together, so quadrature_error
+   at slow stays at 9.1 and 15.5 ps for vdd_tx of 1.14 and 1.26 V. The duty of ckb is now about 17 ps
+   short at slow, which no row measures and the divider does not use.
+
+Lo comparator sampling after mid and hi
+   The lo comparator switches its PMOS tail through a clock inverter of its own. On the loaded phase
+   wire (about 110 ps from 20 to 80 % at typical) that inverter put the lo tail 34, 46 and 24 ps
+   behind the phase edge that clocked mid and hi at typical, slow and fast (input_path, schematic).
+   The complementary phase cannot replace the inverter, because each falling edge of rx_qdiv comes
+   from the weak pull-up of its latch, and IB falls 173, 251 and 120 ps after I rises in the same
+   runs. A wider inverter alone left at least 12 ps at typical. The lo cell now also passes clk to
+   the mid and hi comparators of its flash through an always-on transmission gate (6/12 um) as
+   clk_matched, and its inverter NMOS was cut from 6 to 4 um, so the three tails switch 39, 54 and
+   28 ps after the phase edge and input_path_skew reads -1.4, -2.4 and -0.1 ps. The lo decision is
+   slower for it (comparator_lo_resolve 348, 497 and 240 ps against 338, 472 and 232 ps), and the
+   characterisation clocks its mid and hi probes through a lo cell, so every decision delay is still
+   taken from the phase edge.
+
+Lane margin taken at the phase edge
+   The lane measured its margin from the phase clock's 50 % crossing to the nearer crossing of the
+   data, while the model's comparison pass measures it from the mid comparator's sampling instant,
+   its characterised decision delay after that crossing (100 ps at typical). The two figures were
+   therefore 79.0 and 188.6 ps at typical on the same bits (138.6 %). On the data of that typical run
+   the pick is the same sample in both, and the model's crossings sit within 11 ps of the
+   transistor's. The lane now moves each picked sample by the mid comparator's decision delay from the
+   characterisation of the same corner, and the same runs give 179.5 against 188.6 ps at typical and
+   451.9 against 446.0 ps at fast.
+
+Decision delays taken on a small step and a sharp clock
+   The fast lane counted 16 mid decisions that read 1 on falling edges while the input was 60 to 160
+   mV below the tap at the characterised sampling instant (74 ps after the phase edge). The data
+   crossed the tap about 50 ps after the edge in each of them, so the comparators had taken the input
+   earlier than the characterisation said. That bench clocked each comparator with a 40 ps edge and
+   stepped its input 150 mV either side of the tap, while in the lane the phase edge takes about 180
+   ps from rail to rail, so the tails turn on well before its 50 % crossing, and the input swings from
+   rail to rail. Taking the rise and fall delays apart on the same run still left 14. The
+   characterisation now clocks its probes with a 180 ps edge and steps the input over the data's own
+   swing at its steepest slope from the data path run, and the fast lane counts no contradiction.
+   The longer delays at slow needed the delay search widened to 400 ps after the edge.
+
+Clock receiver reference while hold is high
+   With the clock stopped low and hold high, the 25 kohm filter resistor R3 outweighed the tie
+   divider (about 50 kohm Thevenin), and ref sat at 0.25 V instead of vdd/2. The transistor lane at
+   slow then failed its sample stream check, with Q only 330 ps after I, and a clkrx_duty run at slow
+   with the lane's sequence (clock started at 4 ns, hold released at 12 ns) showed ck high for 646 to
+   654 ps over the first sixteen cycles and still 513 ps at 58 ns, as ref climbed with the 20 ns time
+   constant of R3 and C1. R3 now reaches ref through a transmission gate (M46 and M47, 4 and 8 um,
+   about 0.5 kohm) that opens while hold is high, so the tie alone holds ref at 0.570 V at slow until
+   hold is released. The clkrx bench starts the clock from stopped low and releases hold 8 ns later,
+   and its start figure (clkrx_start_duty_error) reads 4.6, 15.7 and 18.6 ps at typical, slow and
+   fast, mostly the offset between the receive die's vdd/2 and the clock's mean at vdd_tx/2. When
+   hold is asserted after a long stop, C1 shares its charge with the tie's 2 pF, so at the clkrx_stop
+   restart 101 ns later ref is still 55 mV low at slow and ck is high for 533 to 536 ps. Every edge
+   is still counted, and the wake case that comes with idle must allow for it.

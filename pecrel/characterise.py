@@ -40,17 +40,16 @@ QUIET = (110e-9, 126e-9)
 AGGRESSORS = (126e-9, 154e-9)
 AGGRESSOR_REPEATS = 3
 
-# comparator searches: one decision a run, the step for the decision delay at the data's own slope
+# comparator searches: one decision a run, the step for the decision delay swinging as the data does
 TRIM_CODES = (0, 8)
 OFFSET_SPAN = 0.064
 OFFSET_RESOLUTION = 0.5e-3
-DELAY_SPAN = (-0.1e-9, 0.2e-9)
+DELAY_SPAN = (-0.1e-9, 0.4e-9)
 DELAY_RESOLUTION = 1e-12
-STEP_AMPLITUDE = 0.15
-STEP_SLOPE = 4e-3 / 1e-12
-SAMPLE_EDGE = 0.22e-9
-DECISION_READ = 1.4e-9
-COMPARATOR_STOP = 1.5e-9
+SAMPLE_EDGE = 0.42e-9
+DECISION_READ = 1.6e-9
+COMPARATOR_STOP = 1.7e-9
+PHASE_EDGE = 180e-12
 COMPARATOR_MAX_STEP = 5e-12
 CHECK_STEPS = 8
 
@@ -591,7 +590,19 @@ def measure_data(raw, corner):
 def comparator_nets(level, case, code):
     nets = {"in": f"in_{case}", "ref": f"{level}_{case}", "clk": f"clk_{case}", "q": f"q_{case}",
             "qb": f"qb_{case}", "vdd": "vdd", "vss": "0"}
+    if level == "lo":
+        nets["clk_matched"] = f"clk_matched_{case}"
+    else:
+        nets["clk"] = f"clk_matched_{case}"
     nets.update(trim_nets(code))
+    return nets
+
+
+def clock_gate_nets(case):
+    """A lo cell that only passes clk_case to a mid or hi comparator, as in rx_flash, its input held off."""
+    nets = {"in": "vdd", "ref": "0", "clk": f"clk_{case}", "clk_matched": f"clk_matched_{case}",
+            "q": f"gate_q_{case}", "qb": f"gate_qb_{case}", "vdd": "vdd", "vss": "0"}
+    nets.update(trim_nets(0))
     return nets
 
 
@@ -608,15 +619,33 @@ def comparator_cases():
     return cases
 
 
-def step_source(name, node, centre, when, rising):
-    ramp = 2 * STEP_AMPLITUDE / STEP_SLOPE
-    first, last = (centre - STEP_AMPLITUDE, centre + STEP_AMPLITUDE)
-    if not rising:
-        first, last = last, first
-    return f"V{name} {node} 0 PWL(0 {first:.5f} {when - ramp / 2:.6e} {first:.5f} {when + ramp / 2:.6e} {last:.5f})"
+@dataclass
+class InputStep:
+    low: float
+    high: float
+    slope: float
 
 
-def comparator_deck(runner, probes, taps):
+def received_step(data):
+    """The flash input's full swing and its steepest slope, from the data path's edge responses."""
+    slope = max(np.max(np.abs(np.diff(data[key]))) for key in ("rise_response_v", "fall_response_v")) / STEP
+    return InputStep(data["low_v"], data["high_v"], float(slope))
+
+
+def step_source(name, node, centre, when, rising, step):
+    """A ramp over the data's swing that passes centre at when.
+
+    A decision taken on a full swing resolves earlier than one on a small step around the tap, so
+    the delay is measured on the swing that the comparator sees in the lane.
+    """
+    ramp = (step.high - step.low) / step.slope
+    first, last = (step.low, step.high) if rising else (step.high, step.low)
+    start = when - abs(centre - first) / step.slope
+    return (f"V{name} {node} 0 PWL(0 {first:.5f} {start:.6e} {first:.5f} "
+            f"{start + ramp:.6e} {last:.5f})")
+
+
+def comparator_deck(runner, probes, taps, step):
     """One comparator, ladder, input and clock for each probe: (case, value)."""
     library = runner.library
     lines = preamble("* comparator decisions at their own ladder taps", runner.header, runner.netlist)
@@ -626,12 +655,14 @@ def comparator_deck(runner, probes, taps):
         if case.kind == "offset":
             lines.append(f"Vin_{index} source_{index} 0 {value:.6f}")
         else:
-            lines.append(step_source(f"in_{index}", f"source_{index}", tap, value, case.kind == "rise"))
+            lines.append(step_source(f"in_{index}", f"source_{index}", tap, value, case.kind == "rise", step))
         lines += [
             # input behind the line's 50 ohm and a pad's 200 fF
             f"Rin_{index} source_{index} in_{index} 50",
             capacitor(f"pad_{index}", f"in_{index}", 200e-15),
-            f"Vclock_{index} clock_source_{index} 0 PULSE(0 {{vdd}} {SAMPLE_EDGE - 20e-12:.4e} 40p 40p 960p 2n)",
+            # the phase edge of rx_qdiv at the port load takes about 180 ps from rail to rail
+            f"Vclock_{index} clock_source_{index} 0 PULSE(0 {{vdd}} {SAMPLE_EDGE - PHASE_EDGE / 2:.4e} "
+            f"{PHASE_EDGE:.3e} {PHASE_EDGE:.3e} 1140p 2n)",
             f"Rclock_{index} clock_source_{index} clk_{index} 100",
             instance(f"ladder_{index}", "rx_ladder", {"vdd": "vdd", "vss": "0", "lo": f"lo_{index}",
                                                      "mid": f"mid_{index}", "hi": f"hi_{index}"}, library),
@@ -643,6 +674,10 @@ def comparator_deck(runner, probes, taps):
             # of the run must not start from its balance point
             f".ic v(q_{index})=0 v(qb_{index})={runner.corner.vdd}",
         ]
+        if case.level != "lo":
+            # mid and hi sample through the lo cell's transmission gate, and their delay is taken
+            # from clk, the phase, as the lo cell's is
+            lines.append(instance(f"clock_gate_{index}", "rx_comparator_lo", clock_gate_nets(index), library))
     saves = []
     for index, (case, _) in enumerate(probes):
         saves += [f"v(q_{index})", f"v(qb_{index})", f"v(in_{index})", f"v(clk_{index})", f"v({case.level}_{index})"]
@@ -661,16 +696,17 @@ def comparator_deck(runner, probes, taps):
 class ComparatorSearch:
     """Runs every open case at once and keeps each case's last run for the measurements."""
 
-    def __init__(self, runner, cases, taps):
+    def __init__(self, runner, cases, taps, step):
         self.runner = runner
         self.cases = cases
         self.taps = taps
+        self.step = step
         self.count = 0
         self.last = {}
 
     def decide(self, indices, values):
         probes = [(self.cases[index], value) for index, value in zip(indices, values)]
-        folder, _ = self.runner.run(f"comparators_{self.count:02d}", comparator_deck(self.runner, probes, self.taps))
+        folder, _ = self.runner.run(f"comparators_{self.count:02d}", comparator_deck(self.runner, probes, self.taps, self.step))
         self.count += 1
         raw = spice.read_raw(folder / "comparators.raw")
         time = raw["time"]
@@ -706,7 +742,7 @@ class ComparatorSearch:
         return float(crossing[0] + (found - tried) - clock[0])
 
 
-def measure_comparators(runner, taps):
+def measure_comparators(runner, taps, step):
     cases = comparator_cases()
     brackets = []
     for case in cases:
@@ -716,7 +752,7 @@ def measure_comparators(runner, taps):
         else:
             brackets.append(Bracket(SAMPLE_EDGE + DELAY_SPAN[0], SAMPLE_EDGE + DELAY_SPAN[1], DELAY_RESOLUTION,
                                     case.kind == "rise"))
-    runs = ComparatorSearch(runner, cases, taps)
+    runs = ComparatorSearch(runner, cases, taps, step)
     found, _ = search(runs.decide, brackets)
 
     offset = {}
@@ -869,7 +905,7 @@ def characterise(folder, header, netlist, corner):
     def data_path_and_comparators():
         run_folder, _ = runner.run("data", data_deck(runner, flash_input))
         data = measure_data(spice.read_raw(run_folder / "data.raw"), corner)
-        return data, measure_comparators(runner, loads["thresholds"])
+        return data, measure_comparators(runner, loads["thresholds"], received_step(data))
 
     with ThreadPoolExecutor(SIMULTANEOUS) as pool:
         clock_job = pool.submit(clock_path)

@@ -204,13 +204,18 @@ def static_currents(raw):
     return {supply: -float(raw[f"i(v{supply})"][0]) for supply in SUPPLIES}
 
 
-def margin(times, raw, taken):
-    """Worst time from a picked sample to the nearer crossing of the data at the mid threshold."""
+def margin(times, raw, taken, delay=0.0):
+    """Worst time from a picked sample to the nearer crossing of the data at the mid threshold.
+
+    The mid comparator takes its input delay after the phase clock's 50 % crossing (its decision
+    delay from the characterisation at the same corner), so the picked instant is moved by it, as
+    the model's margin is.
+    """
     level = float(np.mean(raw["v(xlane.xrx.mid)"]))
     edges = spice.all_crossings(raw["time"], raw["v(xlane.xrx.data)"], level)
     if not len(edges):
         raise spice.SimulationError("the received data never crosses the mid threshold")
-    picked = times[taken]
+    picked = times[taken] + delay
     position = np.clip(np.searchsorted(edges, picked), 1, len(edges) - 1)
     nearest = np.minimum(np.abs(picked - edges[position - 1]), np.abs(edges[position] - picked))
     return float(nearest.min())
@@ -262,7 +267,7 @@ def analyse(raw, setup, delays=None):
     if len(bits) < 127:
         raise spice.SimulationError(f"only {len(bits)} bits recovered after the preamble")
     shift, errors = align(bits, setup.pattern)
-    worst = margin(times, raw, taken)
+    worst = margin(times, raw, taken, delays["mid"] if delays else 0.0)
     start, stop = times[taken[0]], times[taken[-1]]
     joules = energy(raw, start, stop, setup.vdd, setup.vdd_tx)
     figures = {

@@ -302,3 +302,25 @@ def test_clock_measurement():
 def test_clock_neighbours_busy_in_the_quiet_window_fail():
     with pytest.raises(ch.CharacteriseError):
         ch.measure_clock(synthetic_clock(busy_from=ch.QUIET[0]), ch.Corner("typical", 1.2, 1.2, 27))
+
+
+def ramp_points(line):
+    values = [float(value) for value in line.split("PWL(")[1].rstrip(")").split()]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+def test_step_passes_the_tap_at_the_asked_time_in_either_direction():
+    step = ch.InputStep(0.1, 1.1, 10e-3 / 1e-12)
+    for rising, first in ((True, 0.1), (False, 1.1)):
+        times, levels = ramp_points(ch.step_source("in", "node", 0.3, 0.4e-9, rising, step))
+        assert levels[0] == pytest.approx(first) and levels[-1] == pytest.approx(1.2 - first)
+        assert np.interp(0.3, levels[::1 if rising else -1], times[::1 if rising else -1]) == pytest.approx(0.4e-9, abs=1e-13)
+        assert times[-1] - times[-2] == pytest.approx(100e-12, abs=1e-15)
+
+
+def test_received_step_takes_the_steepest_edge():
+    rise = np.clip(np.arange(100) * ch.STEP * 5e-3 / 1e-12, 0, 1.0)
+    fall = 1.0 - np.clip(np.arange(100) * ch.STEP * 8e-3 / 1e-12, 0, 1.0)
+    step = ch.received_step({"low_v": 0.0, "high_v": 1.0, "rise_response_v": rise, "fall_response_v": fall})
+    assert step.slope == pytest.approx(8e-3 / 1e-12, rel=1e-6)
+    assert (step.low, step.high) == (0.0, 1.0)

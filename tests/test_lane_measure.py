@@ -30,6 +30,17 @@ def test_margin_is_distance_to_nearer_crossing():
     assert lane.margin(times, raw, np.array([3, 1])) == pytest.approx(1000e-12, abs=1e-13)
 
 
+def test_margin_is_taken_at_the_mid_sampling_instant():
+    time = np.linspace(0, 10e-9, 100001)
+    edges = np.array([1.0, 3.0, 4.0, 7.0]) * UI
+    raw = {"time": time, "v(xlane.xrx.data)": square(time, edges), "v(xlane.xrx.mid)": np.full_like(time, 0.6)}
+    times = np.array([1.3, 2.0, 3.6, 5.5]) * UI
+    # 100 ps late moves the first pick away from its edge and the third toward the next
+    assert lane.margin(times, raw, np.array([0]), 100e-12) == pytest.approx(400e-12, abs=1e-13)
+    assert lane.margin(times, raw, np.array([2]), 100e-12) == pytest.approx(300e-12, abs=1e-13)
+    assert lane.margin(times, raw, np.array([0]), -100e-12) == pytest.approx(200e-12, abs=1e-13)
+
+
 def test_margin_without_crossings_fails():
     time = np.linspace(0, 10e-9, 1001)
     raw = {"time": time, "v(xlane.xrx.data)": np.zeros_like(time), "v(xlane.xrx.mid)": np.full_like(time, 0.6)}

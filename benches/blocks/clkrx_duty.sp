@@ -1,4 +1,4 @@
-rx_clkrx duty error at 1 GHz at the port load, with a received clock edge
+rx_clkrx duty error at 1 GHz at the port load, from a stopped clock and settled, with a received clock edge
 
 .include $ROOT/cells/parents/rx_clock.spice
 
@@ -11,17 +11,17 @@ rclock clock_source clock_mid 50
 cclock clock_mid 0 0.6p
 rpad clock_mid clock_pad 50
 
-* hold released at 20 ns, as the sequencer does once the clock runs
-vhold hold_source 0 PWL(0 {vdd} 20n {vdd} 20.04n 0)
+* hold released 8 ns after the clock starts from stopped low, as the sequencer does once it sees the clock run
+vhold hold_source 0 PWL(0 {vdd} 9n {vdd} 9.04n 0)
 rhold hold_source hold 200
 
 xclock clock_pad hold ck ckb vdd vss rx_clock
 
 * this lane's divider, running, each phase with its comparators, divider and wire
 .subckt phase_load clk data lo mid hi vdd vss
-xlo data lo vss vss vss vss vss vss clk q_lo qb_lo vdd vss rx_comparator_lo
-xmid data mid vss vss vss vss vss vss clk q_mid qb_mid vdd vss rx_comparator_mid
-xhi data hi vss vss vss vss vss vss clk q_hi qb_hi vdd vss rx_comparator_hi
+xlo data lo vss vss vss vss vss vss clk clk_matched q_lo qb_lo vdd vss rx_comparator_lo
+xmid data mid vss vss vss vss vss vss clk_matched q_mid qb_mid vdd vss rx_comparator_mid
+xhi data hi vss vss vss vss vss vss clk_matched q_hi qb_hi vdd vss rx_comparator_hi
 xdivider clk vss p0 p1 vdd vss rx_div2
 xwire clk vss cparasitic C=20f
 .ends phase_load
@@ -42,6 +42,26 @@ tran 5p 160n 0 10p
 meas tran supply avg v(vdd) from=1n to=2n
 meas tran supply_tx max v(clock_pad) from=100n to=102n
 let vmid = supply/2
+let vin_mid = supply_tx/2
+
+* the first sixteen cycles from the start, each pulse of ck paired with the input pulse that made it
+* a pulse of ck that is missing, or comes ahead of its input, counts as a whole half period of error
+let start_worst = 0
+let k = 1
+while k le 16
+  meas tran start_in when v(clock_pad)=$&vin_mid rise=$&k
+  meas tran start_rise when v(ck)=$&vmid rise=$&k
+  meas tran start_fall when v(ck)=$&vmid fall=$&k
+  let error = abs(start_fall - start_rise - 0.5n)
+  let unpaired = (start_rise lt start_in) + (start_rise gt start_in + 1n)
+  if unpaired gt 0
+    let error = 0.5n
+  end
+  if error gt start_worst
+    let start_worst = error
+  end
+  let k = k + 1
+end
 
 * ck starts low, so rising and falling edge k belong to the same cycle
 let worst = 0
@@ -60,7 +80,6 @@ let vlow = 0.1*supply_tx
 let vhigh = 0.9*supply_tx
 meas tran edge_start when v(clock_pad)=$&vlow rise=150
 meas tran edge_end when v(clock_pad)=$&vhigh rise=150
-let vin_mid = supply_tx/2
 meas tran in_cross when v(clock_pad)=$&vin_mid rise=150
 meas tran out_cross when v(ck)=$&vmid rise=150
 let vck_low = 0.1*supply
@@ -73,10 +92,12 @@ meas tran port_current avg i(vsupply) from=140n to=160n
 let port_uw = -1e6*port_current*supply
 
 let duty_error_ps = worst*1e12
+let start_duty_error_ps = start_worst*1e12
 let edge_ps = (edge_end - edge_start)*1e12
 let delay_ps = (out_cross - in_cross)*1e12
 let spine_edge_ps = (ck_rise_end - ck_rise_start)*1e12
 echo "duty_error_ps = $&duty_error_ps"
+echo "start_duty_error_ps = $&start_duty_error_ps"
 echo "edge_ps = $&edge_ps"
 echo "delay_ps = $&delay_ps"
 echo "spine_edge_ps = $&spine_edge_ps"

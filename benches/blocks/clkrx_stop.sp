@@ -19,9 +19,9 @@ rhold hold_source hold 200
 xclock clock_pad hold ck ckb vdd vss rx_clock
 
 .subckt phase_load clk data lo mid hi vdd vss
-xlo data lo vss vss vss vss vss vss clk q_lo qb_lo vdd vss rx_comparator_lo
-xmid data mid vss vss vss vss vss vss clk q_mid qb_mid vdd vss rx_comparator_mid
-xhi data hi vss vss vss vss vss vss clk q_hi qb_hi vdd vss rx_comparator_hi
+xlo data lo vss vss vss vss vss vss clk clk_matched q_lo qb_lo vdd vss rx_comparator_lo
+xmid data mid vss vss vss vss vss vss clk_matched q_mid qb_mid vdd vss rx_comparator_mid
+xhi data hi vss vss vss vss vss vss clk_matched q_hi qb_hi vdd vss rx_comparator_hi
 xdivider clk vss p0 p1 vdd vss rx_div2
 xwire clk vss cparasitic C=20f
 .ends phase_load

@@ -54,8 +54,8 @@ Vdata data_source vss AC 1 PWL(0 {tap} 10.23n {tap} 10.27n {low}
 Rdata data_source data_pad 50
 Xpad data_pad data vdd vss pad_esd
 
-* the comparator under test on its own supply, with the rest of its flash beside it
-Vclock_meter phase_i clock 0
+* the comparator under test on its own supply, clocked through the lo cell as in rx_flash, with the rest of its flash beside it
+Vclock_meter clock_matched clock 0
 Vdata_meter data input 0
 Vtrim5 trim5 vss 0
 Vtrim4 trim4 vss 0
@@ -64,10 +64,11 @@ Vtrim2 trim2 vss 0
 Vtrim1 trim1 vss 0
 Vtrim0 trim0 vss 0
 Xcomparator input hi trim5 trim4 trim3 trim2 trim1 trim0 clock q qb vdd_comparator vss rx_comparator_hi
-Xlo data lo vss vss vss vss vss vss phase_i q_lo qb_lo vdd vss rx_comparator_lo
-Xmid data mid vss vss vss vss vss vss phase_i q_mid qb_mid vdd vss rx_comparator_mid
+Xlo data lo vss vss vss vss vss vss phase_i clock_matched q_lo qb_lo vdd vss rx_comparator_lo
+Xmid data mid vss vss vss vss vss vss clock_matched q_mid qb_mid vdd vss rx_comparator_mid
 Cw_data data vss 4f
-Cw_clock phase_i vss 4f
+Cw_clock phase_i vss 2f
+Cw_matched clock_matched vss 2f
 
 * the flashes of the other three phases
 Xflash_q data lo mid hi phase_q vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss

@@ -63,11 +63,12 @@ Vtrim3 trim3 vss 0
 Vtrim2 trim2 vss 0
 Vtrim1 trim1 vss 0
 Vtrim0 trim0 vss 0
-Xcomparator input lo trim5 trim4 trim3 trim2 trim1 trim0 clock q qb vdd_comparator vss rx_comparator_lo
-Xmid data mid vss vss vss vss vss vss phase_i q_mid qb_mid vdd vss rx_comparator_mid
-Xhi data hi vss vss vss vss vss vss phase_i q_hi qb_hi vdd vss rx_comparator_hi
+Xcomparator input lo trim5 trim4 trim3 trim2 trim1 trim0 clock clock_matched q qb vdd_comparator vss rx_comparator_lo
+Xmid data mid vss vss vss vss vss vss clock_matched q_mid qb_mid vdd vss rx_comparator_mid
+Xhi data hi vss vss vss vss vss vss clock_matched q_hi qb_hi vdd vss rx_comparator_hi
 Cw_data data vss 4f
-Cw_clock phase_i vss 4f
+Cw_clock phase_i vss 2f
+Cw_matched clock_matched vss 2f
 
 * the flashes of the other three phases
 Xflash_q data lo mid hi phase_q vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
@@ -204,7 +205,7 @@ meas tran charge integ i(Vcomparator) from=$&edge_from to=$&edge_to
 let energy_fj = -charge*supply/10*1e15
 echo "energy_fj = $&energy_fj"
 
-* clock input capacitance from the charge of one rising edge
+* clock input capacitance from the charge of one rising edge, mid and hi included through the gate
 let window_from = edge_from - 0.2e-9
 let window_to = edge_from + 0.5e-9
 meas tran clock_charge integ i(Vclock_meter) from=$&window_from to=$&window_to

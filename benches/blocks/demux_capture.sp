@@ -49,19 +49,19 @@ Vdata data_source centre PWL(0 {large} 1975p {large} 2025p {-large} 3975p {-larg
 + 23975p {-small} 24025p {large}) td={data_start}
 Rdata data_source data 50
 
-* flash comparators, centre trim code
-Xcomparator_i_mid data mid vss vss vss vss vss vss phase_i decision_i decision_ib_unused vdd vss rx_comparator_mid
-Xcomparator_q_mid data mid vss vss vss vss vss vss phase_q decision_q decision_qb_unused vdd vss rx_comparator_mid
-Xcomparator_i_lo data lo vss vss vss vss vss vss phase_i flash_i_lo flash_i_lob vdd vss rx_comparator_lo
-Xcomparator_i_hi data hi vss vss vss vss vss vss phase_i flash_i_hi flash_i_hib vdd vss rx_comparator_hi
-Xcomparator_q_lo data lo vss vss vss vss vss vss phase_q flash_q_lo flash_q_lob vdd vss rx_comparator_lo
-Xcomparator_q_hi data hi vss vss vss vss vss vss phase_q flash_q_hi flash_q_hib vdd vss rx_comparator_hi
-Xcomparator_ib_lo data lo vss vss vss vss vss vss phase_ib flash_ib_lo flash_ib_lob vdd vss rx_comparator_lo
-Xcomparator_ib_mid data mid vss vss vss vss vss vss phase_ib flash_ib_mid flash_ib_midb vdd vss rx_comparator_mid
-Xcomparator_ib_hi data hi vss vss vss vss vss vss phase_ib flash_ib_hi flash_ib_hib vdd vss rx_comparator_hi
-Xcomparator_qb_lo data lo vss vss vss vss vss vss phase_qb flash_qb_lo flash_qb_lob vdd vss rx_comparator_lo
-Xcomparator_qb_mid data mid vss vss vss vss vss vss phase_qb flash_qb_mid flash_qb_midb vdd vss rx_comparator_mid
-Xcomparator_qb_hi data hi vss vss vss vss vss vss phase_qb flash_qb_hi flash_qb_hib vdd vss rx_comparator_hi
+* flash comparators, centre trim code, mid and hi clocked through the lo cell as in rx_flash
+Xcomparator_i_mid data mid vss vss vss vss vss vss matched_i decision_i decision_ib_unused vdd vss rx_comparator_mid
+Xcomparator_q_mid data mid vss vss vss vss vss vss matched_q decision_q decision_qb_unused vdd vss rx_comparator_mid
+Xcomparator_i_lo data lo vss vss vss vss vss vss phase_i matched_i flash_i_lo flash_i_lob vdd vss rx_comparator_lo
+Xcomparator_i_hi data hi vss vss vss vss vss vss matched_i flash_i_hi flash_i_hib vdd vss rx_comparator_hi
+Xcomparator_q_lo data lo vss vss vss vss vss vss phase_q matched_q flash_q_lo flash_q_lob vdd vss rx_comparator_lo
+Xcomparator_q_hi data hi vss vss vss vss vss vss matched_q flash_q_hi flash_q_hib vdd vss rx_comparator_hi
+Xcomparator_ib_lo data lo vss vss vss vss vss vss phase_ib matched_ib flash_ib_lo flash_ib_lob vdd vss rx_comparator_lo
+Xcomparator_ib_mid data mid vss vss vss vss vss vss matched_ib flash_ib_mid flash_ib_midb vdd vss rx_comparator_mid
+Xcomparator_ib_hi data hi vss vss vss vss vss vss matched_ib flash_ib_hi flash_ib_hib vdd vss rx_comparator_hi
+Xcomparator_qb_lo data lo vss vss vss vss vss vss phase_qb matched_qb flash_qb_lo flash_qb_lob vdd vss rx_comparator_lo
+Xcomparator_qb_mid data mid vss vss vss vss vss vss matched_qb flash_qb_mid flash_qb_midb vdd vss rx_comparator_mid
+Xcomparator_qb_hi data hi vss vss vss vss vss vss matched_qb flash_qb_hi flash_qb_hib vdd vss rx_comparator_hi
 
 * demuxes on the divider clocked by IB
 Xdemux_i_mid decision_i capture_ib0 capture_ib1 i_mid0 i_mid1 vdd vss rx_demux2

@@ -76,19 +76,28 @@ set num_threads=1
 tran 10p 18n
 let half = supply/2
 
-* sampling instants of the I comparators: the phase edge for mid and hi, the internal clock for lo
+* sampling instants of the I comparators at their tail gates: the lo cell's inverted clock, and the
+* clock that mid and hi take through the lo cell's transmission gate, both behind the phase edge
 * edges 4 and 9 take low bits after a run and after a pair of ones, edges 7 and 8 high bits after a run and after a zero
 let skew = 0
+let delay = 0
 foreach edge 4 7 8 9
   meas tran phase_edge_$edge when v(phase_i)=$&half rise=$edge
   meas tran lo_edge_$edge when v(xflash_i.xlo.clkb)=$&half fall=$edge
-  let skew_edge = lo_edge_$edge - phase_edge_$edge
+  meas tran pair_edge_$edge when v(xflash_i.clk_matched)=$&half rise=$edge
+  let skew_edge = lo_edge_$edge - pair_edge_$edge
   if abs(skew_edge) gt abs(skew)
     let skew = skew_edge
   end
+  let delay_edge = pair_edge_$edge - phase_edge_$edge
+  if delay_edge gt delay
+    let delay = delay_edge
+  end
 end
 let sample_skew_ps = skew*1e12
+let sample_delay_ps = delay*1e12
 echo "sample_skew_ps = $&sample_skew_ps"
+echo "sample_delay_ps = $&sample_delay_ps"
 
 * residue of the previous bit at each pair's gate, which is the data net itself in rx_flash
 foreach tap lo mid hi
@@ -98,10 +107,10 @@ foreach tap lo mid hi
     let t_high_after = lo_edge_8
     let t_low_after = lo_edge_9
   else
-    let t_low_run = phase_edge_4
-    let t_high_run = phase_edge_7
-    let t_high_after = phase_edge_8
-    let t_low_after = phase_edge_9
+    let t_low_run = pair_edge_4
+    let t_high_run = pair_edge_7
+    let t_high_after = pair_edge_8
+    let t_low_after = pair_edge_9
   end
   meas tran v_low_run find v(data) at=$&t_low_run
   meas tran v_high_run find v(data) at=$&t_high_run

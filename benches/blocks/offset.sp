@@ -39,7 +39,7 @@ Vtrim_lo3 trim_lo3 vss 0
 Vtrim_lo2 trim_lo2 vss 0
 Vtrim_lo1 trim_lo1 vss 0
 Vtrim_lo0 trim_lo0 vss 0
-Xcomparator_lo data_lo lo trim_lo5 trim_lo4 trim_lo3 trim_lo2 trim_lo1 trim_lo0 clock q_lo qb_lo vdd vss
+Xcomparator_lo data_lo lo trim_lo5 trim_lo4 trim_lo3 trim_lo2 trim_lo1 trim_lo0 clock clock_matched q_lo qb_lo vdd vss
 + rx_comparator_lo
 * threshold sweep source, joined to the line through 50 ohm only once the switch is off
 Vsweep_lo sweep_lo vss 0
@@ -60,7 +60,7 @@ Vtrim_mid3 trim_mid3 vss 0
 Vtrim_mid2 trim_mid2 vss 0
 Vtrim_mid1 trim_mid1 vss 0
 Vtrim_mid0 trim_mid0 vss 0
-Xcomparator_mid data_mid mid trim_mid5 trim_mid4 trim_mid3 trim_mid2 trim_mid1 trim_mid0 clock q_mid qb_mid vdd vss
+Xcomparator_mid data_mid mid trim_mid5 trim_mid4 trim_mid3 trim_mid2 trim_mid1 trim_mid0 clock_matched q_mid qb_mid vdd vss
 + rx_comparator_mid
 Vsweep_mid sweep_mid vss 0
 Rsweep_mid sweep_mid line_mid 1e12
@@ -80,7 +80,7 @@ Vtrim_hi3 trim_hi3 vss 0
 Vtrim_hi2 trim_hi2 vss 0
 Vtrim_hi1 trim_hi1 vss 0
 Vtrim_hi0 trim_hi0 vss 0
-Xcomparator_hi data_hi hi trim_hi5 trim_hi4 trim_hi3 trim_hi2 trim_hi1 trim_hi0 clock q_hi qb_hi vdd vss
+Xcomparator_hi data_hi hi trim_hi5 trim_hi4 trim_hi3 trim_hi2 trim_hi1 trim_hi0 clock_matched q_hi qb_hi vdd vss
 + rx_comparator_hi
 Vsweep_hi sweep_hi vss 0
 Rsweep_hi sweep_hi line_hi 1e12

@@ -348,6 +348,16 @@ foreach tap lo mid hi
     end
     let j = j + 1
   end
+
+  * codes of this tap as soon as they are found, so that a later stop keeps them
+  let j = 0
+  foreach phase i q ib qb
+    let value = code[$&j]
+    echo "found_{$phase}_{$tap} = $&value"
+    let value = failed[$&j]
+    echo "found_fail_{$phase}_{$tap} = $&value"
+    let j = j + 1
+  end
   let tap_index = tap_index + 1
 end
 

@@ -84,9 +84,9 @@ xclock rx_pad hold ck ckb vdd vss rx_clock
 
 * this lane's divider, each phase with its comparators, divider and wire
 .subckt phase_load clk data lo mid hi vdd vss
-xlo data lo vss vss vss vss vss vss clk q_lo qb_lo vdd vss rx_comparator_lo
-xmid data mid vss vss vss vss vss vss clk q_mid qb_mid vdd vss rx_comparator_mid
-xhi data hi vss vss vss vss vss vss clk q_hi qb_hi vdd vss rx_comparator_hi
+xlo data lo vss vss vss vss vss vss clk clk_matched q_lo qb_lo vdd vss rx_comparator_lo
+xmid data mid vss vss vss vss vss vss clk_matched q_mid qb_mid vdd vss rx_comparator_mid
+xhi data hi vss vss vss vss vss vss clk_matched q_hi qb_hi vdd vss rx_comparator_hi
 xwire clk vss cparasitic C=20f
 .ends phase_load
 

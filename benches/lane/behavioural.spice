@@ -71,8 +71,9 @@ Aff dcv dclk null null dq dqb lane_dff
 Adac [dq dqb] [q qb] lane_dac
 .ends
 
-.subckt rx_comparator_lo in ref trim5 trim4 trim3 trim2 trim1 trim0 clk q qb vdd vss
+.subckt rx_comparator_lo in ref trim5 trim4 trim3 trim2 trim1 trim0 clk clk_matched q qb vdd vss
 X1 in ref clk q qb vdd vss rx_comparator_core
+Rmatched clk clk_matched 1
 .ends
 
 .subckt rx_comparator_mid in ref trim5 trim4 trim3 trim2 trim1 trim0 clk q qb vdd vss
