@@ -173,8 +173,8 @@ again at slow and typical.
      - Series calibration switches put a tap-dependent resistance between the data node and each gate.
      - blocks prbs_corners
      - No series element. One shared rx_calswitch joins the data node to a tap while the driver is off.
-     - input_path bench (input_path_skew row, pending for the lo comparator's own clock inverter);
-       calswitch rows; the lane
+     - input_path bench (input_path_skew row, met after mid and hi were clocked through a gate that
+       matches the lo comparator's clock inverter); calswitch rows; the lane
    * - L5
      - The resolve benches judged the lo and hi comparators at the wrong taps and impedance.
      - rows judge the wrong point
@@ -185,7 +185,8 @@ again at slow and typical.
        comparators alone can pass the PRBS rows.
      - can hide a dead comparator
      - Comparators per L1 to L4; the lane counts decisions that contradict the input.
-     - flash_contradictions at every corner
+     - flash_contradictions at every corner (0 at typical and fast, 14 at slow on large falling
+       edges of the hi comparators, pending with its attempts)
    * - L7
      - The clock receiver was loaded by one lane's divider but counted as a sixteenth of the port.
      - blocks honest energy and quadrature
@@ -236,8 +237,10 @@ again at slow and typical.
    * - L15
      - The clock receiver's hold tie pulled the ladder's mid tap 80 to 97 mV low.
      - degrades wake margin
-     - The tie goes to a divider of the receiver's own.
-     - clkrx_stop prints the mid tap's deviation (4.2 mV at most)
+     - The tie goes to a divider of the receiver's own, and the filter resistor is cut off from the
+       reference while hold is high, so that the tie alone sets it.
+     - clkrx_stop prints the mid tap's deviation (4.2 mV at most); clkrx_start_duty_error at every
+       corner; the lane at slow
    * - L16
      - The divider's reset held only while ck was low, and at fast it made a spurious I edge.
      - blocks start-up
@@ -268,8 +271,10 @@ Review of the revised plan
      - tx_driver has a high-impedance state on en, enabled only once calibrated is high; one shared
        switch takes the data node to each tap in turn.
      - driver_off_current row; calswitch rows; the logic's calibration cases with the settling wait;
-       a whole-flash calibration on transistors was started at typical and not finished (about an hour
-       of one core), so it stays listed
+       a whole-flash calibration on transistors (make flash-calibration) searched every tap of one
+       mismatch sample at typical but stopped short in its threshold sweep, so no residual exists yet
+       and it stays listed. The driver's off current at ff and 125 C (1.19 uA) moves the calibration
+       about 12 mV (crossed corners)
    * - F2
      - The clock receiver's reference follows a stopped input while the idle detector decides.
      - blocks wake
@@ -292,3 +297,46 @@ Review of the revised plan
      - degrades the CI aim
      - One spine-load instance with m = 15; the offset bench stops a step once its majority is decided.
      - CI wall time in the closing note of each landing
+
+Findings in the lane with the logic and the model
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - With hold high and the clock stopped low, the clock receiver's reference sat at 0.25 V at slow,
+       and the lane's first 40 ns ran with ck high for 646 ps, so Q followed I by 330 ps.
+     - blocks start-up and wake
+     - The filter resistor reaches the reference through a gate that opens while hold is high.
+     - clkrx_start_duty_error at every corner; the lane at slow
+   * - N2
+     - The lane measured its margin from the phase edge and the model from the mid comparator's
+       sampling instant, so the two disagreed by 138.6 % at typical on the same picks.
+     - rows judge the wrong point
+     - The lane moves each pick by the mid comparator's characterised decision delay.
+     - model_agreement at every corner; tests/test_lane_measure.py
+   * - N3
+     - The characterisation took decision delays on a 150 mV step with a 40 ps clock edge, and the
+       fast lane's mid comparators decided on falling edges before their characterised instant.
+     - degrades the model and flash_contradictions
+     - The probes are clocked with the lane's 180 ps phase edge and stepped over the data's swing.
+     - flash_contradictions (0 at typical and fast, 14 at slow, pending)
+   * - N4
+     - The driver leaks 1.19 uA with en low at ff, 1.14 V and 125 C, which moves a calibration
+       through the shared switch about 12 mV.
+     - degrades calibration at hot fast corners
+     - none yet; listed
+     - crossed case fast_hot_low (doc, crossed corners)
+   * - N5
+     - The clock receiver's settled duty error is 11.5 ps at fs, where its output stage's P and N
+       move apart.
+     - degrades quadrature at a crossed corner
+     - none yet; listed
+     - crossed case fs

@@ -1,0 +1,163 @@
+Crossed corners
+===============
+
+The sign-off corners pair slow devices with a low supply and high temperature, and fast devices with a
+high supply and low temperature. Each block's shortest bench was also run once, outside CI, at the
+crossings that the specification's ranges allow. They are the corners of
+``benches/crossed/crossed.toml``, and ``make crossed`` runs them again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Devices
+     - vdd
+     - Temperature
+     - Resistors and capacitors
+     - vdd_tx
+   * - slow_cold
+     - ss
+     - 1.14 V
+     - -40 C
+     - wcs
+     - 1.26 V (driver and mux rows at 1.14 and 1.26 V)
+   * - fast_hot_low
+     - ff
+     - 1.14 V
+     - 125 C
+     - bcs
+     - 1.14 V (driver and mux rows at 1.14 and 1.26 V)
+   * - sf, fs
+     - sf, fs
+     - 1.2 V
+     - 27 C
+     - typical
+     - 1.2 V
+   * - slow_low_passives
+     - ss
+     - 1.14 V
+     - 125 C
+     - bcs
+     - 1.26 V
+   * - fast_high_passives
+     - ff
+     - 1.26 V
+     - -40 C
+     - wcs
+     - 1.14 V
+
+Results
+-------
+
+The runs were made on the schematic cells of the commit that adds this page. The comparator, pad,
+driver, mux and demux benches ran as ``signoff sim benches/crossed/crossed.toml pad driver mux
+comparator_lo comparator_mid comparator_hi demux_setup_hold`` at the six cases, and the clock benches
+as ``signoff sim benches/crossed/crossed.toml clkrx qdiv``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (limit)
+     - slow_cold
+     - fast_hot_low
+     - sf
+     - fs
+     - slow_low_passives
+     - fast_high_passives
+   * - pad_capacitance (180 to 220 fF)
+     - 212.6
+     - 187.8
+     - 199.9
+     - 199.9
+     - 186.9
+     - 211.9
+   * - driver_impedance (42.5 to 57.5 ohm), worst
+     - 55.5
+     - met
+     - met
+     - met
+     - met
+     - met
+   * - driver_off_current (100 nA), vdd_tx 1.14 / 1.26 V
+     - 0.01 / 0.01
+     - **1141 / 1186**
+     - 12.8 / 13.6
+     - 3.6 / 3.9
+     - 36.4 / 38.6
+     - 0.95 / 1.0
+   * - mux_duty_error (10 ps), worst
+     - 4.3
+     - met
+     - met
+     - met
+     - met
+     - met
+   * - comparator_lo_resolve (300 ps)
+     - **574.6**
+     - 274.1
+     - **340.5**
+     - **344.8**
+     - **497.4**
+     - 239.8
+   * - comparator_mid_resolve (300 ps)
+     - **846.6**
+     - 273.0
+     - **403.7**
+     - **336.4**
+     - **417.5**
+     - 215.1
+   * - comparator_hi_resolve (300 ps)
+     - **478.2**
+     - 214.1
+     - 272.1
+     - 272.9
+     - **378.3**
+     - 194.7
+   * - demux_window_errors (0)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - clkrx_duty_error (8 ps)
+     - 1.6
+     - 4.7
+     - 3.6
+     - **11.5**
+     - 2.2
+     - 7.0
+   * - clkrx_start_duty_error (25 ps)
+     - 15.4
+     - 5.0
+     - 4.9
+     - 12.3
+     - 20.3
+     - 20.8
+   * - qdiv_phase_error (25 ps) and order errors
+     - 3.5, 0
+     - 0.2, 0
+     - 2.5, 0
+     - 1.5, 0
+     - 8.0, 0
+     - 2.5, 0
+
+Figures in bold miss their limit. Every comparator decision of the resolve benches is right in every
+case, so the comparators are slow but not wrong there.
+
+Failures
+--------
+
+The driver's off current at fast_hot_low reaches 1.14 and 1.19 uA at the two vdd_tx values, against 100 nA. It is
+the leakage of the output pair at 125 C in the fast corner. Through the calibration switch's
+10 kohm it moves the data node about 12 mV off the tap being calibrated, which is the size of the
+offset that the trim must take out, so a calibration made hot on a fast die is off by that much. The
+driver has not been mended for it yet, and the case is listed in the pending list.
+
+The comparators' clk-to-q at 10 mV misses 300 ps in every slow case and at sf and fs, as it does at
+the slow sign-off corner, and by the most at slow_cold (847 ps for mid). The resolve rows are pending
+with their three recorded attempts, and these cases are added to their record.
+
+The clock receiver's settled duty error at fs is 11.5 ps against 8 ps. The output stage was trimmed
+15/11 um at the sign-off corners, where the P and N devices move together, and slow PMOS with fast
+NMOS skews its edges again. It is listed in the pending list.

@@ -29,35 +29,41 @@ calibrated is high.
 
 The figures below come from schematic simulations (no layout is drawn yet) and from the link model,
 each from the bench and run named. Lane and block figures are `signoff sim signoff/lane.toml BENCH
---corner C` runs on the cells of the commit that carries this README, except where a note says
-otherwise; the CI run of each landing prints all of them again. The transistor lane is silent
-(ngspice devices add no noise in a transient), so its error-free bits show that the lane carries data
-and say nothing about a low error rate.
+--corner C` runs on the cells of commit e920928, except where a note says otherwise, and the CI run of
+each landing prints all of them again. The transistor lane is silent (ngspice devices add no noise in a
+transient), so its error-free bits show that the lane carries data and say nothing about a low error
+rate.
 
 ### Transistor lane (bench lane, schematic)
 
 | Figure | Typical | Slow | Fast | Limit |
 |---|---|---|---|---|
-| PRBS7 bit errors through pads and channel | 0 of 144 | 0 of 128 | 0 of 144 | 0 |
-| worst sampling margin of the compared bits | 79.0 ps | 319.7 ps | 418.3 ps | 200 ps (stretch) |
-| model comparison pass, same bits and edge jitter | 188.6 ps | 457.2 ps | 448.4 ps | |
-| model against transistors on the margin | 138.6 % | 43.0 % | 7.2 % | 20 % |
-| flash decisions against the input by over 20 mV | 0 | 16 | 4 | 0 |
-| energy per bit, with a sixteenth of the port clock | 3.69 pJ | 3.60 pJ | 3.81 pJ | 5 pJ (stretch, typical) |
-| receive supply with every clock stopped | 153 uA | 65 uA | 739 uA | |
-| port clock supply with every clock stopped (shared by 16 lanes) | 1,125 uA | 1,222 uA | 2,750 uA | |
+| PRBS7 bit errors through pads and channel | 0 of 144 | 0 of 144 | 0 of 144 | 0 |
+| worst sampling margin of the compared bits | 227.6 ps | 463.2 ps | 404.6 ps | 200 ps (stretch) |
+| model comparison pass, same bits and edge jitter | 235.2 ps | 469.1 ps | 408.9 ps | |
+| model against transistors on the margin | 3.3 % | 1.3 % | 1.05 % | 20 % |
+| flash decisions against the input by over 20 mV | 0 | 14 | 0 | 0 |
+| energy per bit, with a sixteenth of the port clock | 3.67 pJ | 3.64 pJ | 3.75 pJ | 5 pJ (stretch, typical) |
+| receive supply at the operating point, every clock stopped | 79 uA | 103 uA | 69 uA | |
+| port clock supply at the operating point (shared by 16 lanes) | 1,979 uA | 1,379 uA | 2,950 uA | |
 
-The slow and fast lane runs were made before the clock receiver's last change (its 3:1 input
-dividers), the typical one after it. The trim codes in each run come from rx_offset_cal simulated in
-Icarus against the model's comparators, with the offsets and trim steps that the same run measured.
-The lane's own flash streams of the three corners are recovered bit-exact by the RTL in the logic bench.
-A typical lane run takes about 1,500 CPU seconds for 196 ns simulated, with the characterisation
-that feeds the model (about 5 CPU minutes).
+The figures are those of the CI run of commit e920928. The margin is taken from each picked sample's mid comparator sampling instant (the phase edge plus
+the mid comparator's decision delay from the characterisation of the same run) to the nearer crossing
+of the data at the mid tap, as the model's comparison pass takes it. The trim codes in each run come
+from rx_offset_cal simulated in Icarus against the model's comparators, with the offsets and trim steps
+that the same run measured. The port clock supply's operating-point current at typical is 0.85 mA
+above the 1.11 mA that clkrx_stop reads with the clock stopped and hold high at 300 ns; that
+difference has not been traced. The flash streams in `tests/cases/lane_streams/` were captured by the
+lane runs of commit 28f9a67 and are recovered bit-exact by the RTL in the logic bench. A typical lane
+run takes about 1,500 CPU seconds for 196 ns simulated (about 7.5 CPU seconds a UI), with the
+characterisation that feeds the model (about 5 CPU minutes).
 
 ![typical eye](doc/plots/eye_typical.png)
+![slow eye](doc/plots/eye_slow.png)
+![fast eye](doc/plots/eye_fast.png)
 
-The eye is the received data at the flash input of the typical lane run above, with the picked
-samples in red.
+The eyes are the received data at the flash input of the typical, slow and fast lane runs above, with
+the phase edges of the picked samples in red (each comparator samples its decision delay later).
 
 ### Link model (bench model, parameters from block simulations at each corner)
 
@@ -65,15 +71,15 @@ samples in red.
 |---|---|---|---|---|
 | bit errors over 10^6 UI in each drift direction, 1 UI per 10,000 UI | 0 | 0 | 0 | 0 |
 | bit errors over 16 lanes of 10^6 bits, up to 2 UI of skew, crosstalk | 0 | 0 | 0 | 0 |
-| worst margin with every assumed impairment | 117.6 ps | 128.8 ps | 117.0 ps | |
-| noise-free phase sweep over one UI, worst margin | 184.6 ps | 186.4 ps | 211.4 ps | |
-| log10 of the bit error rate at the pick, estimate | -28.2 | -29.6 | -30.6 | -12 (stretch) |
+| worst margin with every assumed impairment | 128.2 ps | 130.2 ps | 117.8 ps | |
+| noise-free phase sweep over one UI, worst margin | 189.6 ps | 202.1 ps | 214.6 ps | |
+| log10 of the bit error rate at the pick, estimate | -32.2 | -32.7 | -32.6 | -12 (stretch) |
 
-The model adds 15 ps rms random jitter, 50 ps peak-to-peak deterministic jitter and 5 mV rms input
-noise, and its error rate is an estimate from the bathtub of a drifting run with those impairments. The
-edge correction is 0.035 UI at every corner. The slow model run was made before the clock receiver's
-last change. The model runs 2.8 x 10^5 UI a CPU second on the built-in channel and 1.3 x 10^5 on
-characterised parameters (`make model-benchmark`, 19.1 x 10^6 UI in 69 CPU s).
+The model figures come from the CI run of commit e920928. The model adds 15 ps rms random jitter,
+50 ps peak-to-peak deterministic jitter and 5 mV rms input noise, and its error rate is an estimate
+from the bathtub of a drifting run with those impairments. The edge correction is 0.035 UI at every
+corner. The model runs 2.8 x 10^5 UI a CPU second on the built-in channel and 1.3 x 10^5 on
+characterised parameters (`make model-benchmark` on commit 28f9a67, 19.1 x 10^6 UI in 69 CPU s).
 
 ![margin scan](doc/plots/margin_scan.png)
 ![bathtub](doc/plots/bathtub.png)
@@ -87,35 +93,44 @@ characterised parameters (`make model-benchmark`, 19.1 x 10^6 UI in 69 CPU s).
 | mid | -0.8 mV | 6.3 mV | 1.88 mV | 2.75 mV |
 | hi | +0.6 mV | 10.6 mV | 1.54 mV | 6.46 mV |
 
-The residual row (12 mV) is met at 6.46 mV. The lo comparator's range covers its worst sample with
-12.5 mV to spare but not 4 sigma.
+These figures come from the offset run of commit 28f9a67, before the lo comparator's clock change; the
+CI run of commit e920928 reads a worst residual of 2.26 mV against the 12 mV row. The lo
+comparator's range covers its worst sample with 12.5 mV to spare but not 4 sigma. A calibration of a
+whole flash on transistors through rx_calswitch (`make flash-calibration`) searched every tap of one
+mismatch sample but stopped short in its threshold sweep, so no residual of it exists yet.
 
 ### Blocks (schematic)
 
 | Figure | Typical | Slow | Fast | Limit | Bench |
 |---|---|---|---|---|---|
-| quadrature error, forwarded clock through the channel | | 9.4 / 15.3 ps (vdd_tx 1.14 / 1.26 V) | | 25 ps | quadrature |
-| clock receiver duty error | 11.1 ps | 11.0 ps | 10.6 ps | 8 ps | clkrx |
+| quadrature error, forwarded clock through the channel | | 10.0 / 13.2 ps (vdd_tx 1.14 / 1.26 V) | | 25 ps | quadrature |
+| clock receiver duty error, settled | 4.0 ps | 0.8 ps | 5.7 ps | 8 ps | clkrx |
+| clock receiver duty error, first 16 cycles from a stopped clock | 4.6 ps | 15.7 ps | 18.6 ps | 25 ps | clkrx |
 | clock receiver false and missed edges | 0 / 0 | 0 / 0 | 0 / 0 | 0 | clkrx_stop |
+| divider phase error behind the port clock | 2.1 ps | 8.3 ps | 3.0 ps | 25 ps | qdiv |
 | driver source resistance at the bump, vdd_tx 1.14 / 1.26 V | 48.9-51.2 / 47.8-49.8 ohm | 53.6-56.8 / 52.2-55.0 ohm | 45.3-46.4 / 44.5-45.2 ohm | 42.5 to 57.5 ohm | driver |
 | driver off current at mid-rail | 2.4 / 2.5 nA | 36.4 / 38.6 nA | 0.95 / 1.0 nA | 100 nA | driver |
 | mux duty error at 1 Gb/s, vdd_tx 1.14 / 1.26 V | 1.1 / 0.92 ps | 0.20 / 0.44 ps | 1.5 / 1.2 ps | 10 ps | mux |
-| comparator clk to q at 10 mV, lo / mid / hi | 338 / 360 / 268 ps | 472 / 413 / 371 ps | 232 / 212 / 188 ps | 300 ps | comparator_lo, _mid, _hi |
-| comparator energy a decision, lo / mid / hi | 157 / 192 / 122 fJ | 140 / 127 / 109 fJ | 178 / 168 / 139 fJ | | comparator_lo, _mid, _hi |
-| ladder tap kick, four flashes on the four phases | 1.91 mV | 1.62 mV | 2.73 mV | 5 mV | ladder |
+| comparator clk to q at 10 mV, lo / mid / hi | 348 / 366 / 271 ps | 497 / 418 / 377 ps | 240 / 215 / 196 ps | 300 ps | comparator_lo, _mid, _hi |
+| lo against mid and hi sampling instant | -1.4 ps | -2.4 ps | -0.1 ps | 5 ps | input_path |
+| ladder tap kick, four flashes on the four phases | 1.94 mV | 1.49 mV | 2.43 mV | 5 mV | ladder |
 | calibration switch off capacitance | 5.49 fF | 5.91 fF | 5.25 fF | 10 fF | calswitch |
-| demux capture setup / hold behind the comparators | 300 / 858 ps | 252 / 782 ps | 359 / 897 ps | 150 ps | demux_capture |
+| demux capture setup / hold behind the comparators | 336 / 895 ps | 314 / 825 ps | 392 / 923 ps | 150 ps | demux_capture |
 
-The quadrature and clock receiver figures are those of the receiver's last change; the driver, mux and
-comparator figures come from the runs that sized those cells. Every comparator decision of the resolve
-benches is right at every corner; their clk-to-q misses 300 ps at typical and slow, and the lo
-comparator samples 24 to 46 ps after the other two through its own clock inverter. The channel model
-loses 3.00 dB at 500 MHz without pads, and its pulse response agrees with the inverse FFT of its S21
-within 0.3 % at the peak (tests/test_channel.py).
+The clock receiver, divider and quadrature figures are those of the receiver's last change and the
+flash figures those of the lo comparator's clock change, both in commit e920928; the driver and mux
+figures come from the runs that sized those cells. Every comparator decision of the resolve benches is
+right at every corner, and their clk-to-q misses 300 ps at typical and slow. The channel model loses
+3.00 dB at 500 MHz without pads, and its pulse response agrees with the inverse FFT of its S21 within
+0.3 % at the peak (tests/test_channel.py).
 
-Crossed cases are run once per block outside CI with `make crossed`. So far the hi comparator was
-run at slow and cold (472.5 ps, every decision right, against 300 ps) and at fast and hot at 1.14 V
-(218.5 ps); the other blocks' crossed runs are not made yet.
+### Crossed corners
+
+Each block's shortest bench was run once outside CI at slow and cold, fast and hot at 1.14 V, sf, fs
+and passives against transistors (`make crossed`, results and failures in doc/crossed_corners.rst).
+The driver leaks 1.19 uA with en low at ff and 125 C against 100 nA, the clock receiver's settled
+duty error reads 11.5 ps at fs against 8 ps, and the comparators' clk-to-q misses 300 ps in every slow
+case (847 ps for mid at slow and cold), every decision right. These stand in the pending list.
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -131,7 +146,7 @@ Two commands do all the set-up on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make model` | installs the Python packages and runs the link model at typical on the built-in channel: drift, 16 lanes, margin, phase sweep and bathtub figures, and `doc/plots/eye_model.png`, in about 70 CPU seconds |
-| `make test` | installs the packages, netlists every cell from its schematic, runs the project's tests and `signoff run signoff/lane.toml`, whole, followed by the pending list (about 45 minutes on 8 cores) |
+| `make test` | installs the packages, netlists every cell from its schematic, runs the project's tests and `signoff run signoff/lane.toml`, whole, followed by the pending list (62 minutes on 8 cores in the CI run of commit e920928, over the 45 minutes aimed at) |
 
 Other targets:
 
@@ -142,6 +157,7 @@ Other targets:
 | `make model-benchmark` | the model's speed, 16 lanes of 10^6 bits on the built-in channel |
 | `make model-plots` | margin scan, bathtub and training trace |
 | `make crossed` | each block's shortest bench at the crossed cases of `benches/crossed/crossed.toml` |
+| `make flash-calibration` | a whole flash calibrated through rx_calswitch on transistors, two mismatch samples at typical (hours of one core a sample) |
 | `make lane-behavioural` | the lane bench on the behavioural views of the cells (`benches/lane/behavioural.spice`) |
 
 The model also takes a user's channel: `python3 -m pecrel.model --touchstone FILE.s4p` with `--drift`,
@@ -157,7 +173,8 @@ The model also takes a user's channel: `python3 -m pecrel.model --touchstone FIL
 | `benches/channel/` | the channel generator, its netlist and the loss plot |
 | `benches/blocks/` | block testbenches, one deck each |
 | `benches/crossed/` | the crossed cases, a configuration run outside CI |
+| `benches/calibration/` | the whole-flash calibration, a configuration run outside CI |
 | `pecrel/` | the lane bench, the link model (modules named after the blocks they model), the characterisation, the calibration run in Icarus, the logic bench, stimulus, raw-file reader and channel measurements |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurement code and the model, cocotb cases in `tests/logic/`, the lane's captured flash streams in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | design review, design notes, the lane control reference and plots |
+| `doc/` | design review, design notes, crossed corners, the lane control reference and plots |
