@@ -118,8 +118,8 @@ mismatch sample but stopped short in its threshold sweep, so no residual of it e
 | demux capture setup / hold behind the comparators | 336 / 895 ps | 314 / 825 ps | 392 / 923 ps | 150 ps | demux_capture |
 
 The clock receiver, divider and quadrature figures are those of the receiver's last change and the
-flash figures those of the lo comparator's clock change, both in commit e920928; the driver and mux
-figures come from the runs that sized those cells. Every comparator decision of the resolve benches is
+flash figures those of the lo comparator's clock change, both in commit e920928. Every
+figure of this table was printed again, unchanged, by the CI run of e920928. Every comparator decision of the resolve benches is
 right at every corner, and their clk-to-q misses 300 ps at typical and slow. The channel model loses
 3.00 dB at 500 MHz without pads, and its pulse response agrees with the inverse FFT of its S21 within
 0.3 % at the peak (tests/test_channel.py).
