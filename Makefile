@@ -78,7 +78,7 @@ crossed: all
 	  --out build/crossed >build/crossed.log 2>&1; status=$$?; cat build/crossed.log; exit $$status
 
 # one calibration of a whole flash through rx_calswitch with the driver off, two mismatch samples
-# at typical, outside CI (about three hours of one core a sample)
+# at typical, outside CI (about three hours of one core a sample, one after the other)
 flash-calibration: all
-	signoff sim benches/calibration/flash.toml offset_flash --corner typical --samples 2 --seed 1 -j 2 \
+	signoff sim benches/calibration/flash.toml offset_flash --corner typical --samples 2 --seed 1 -j 1 \
 	  --out build/flash_calibration

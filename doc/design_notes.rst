@@ -309,3 +309,14 @@ Clock receiver reference while hold is high
    hold is asserted after a long stop, C1 shares its charge with the tie's 2 pF, so at the clkrx_stop
    restart 101 ns later ref is still 55 mV low at slow and ck is high for 533 to 536 ps. Every edge
    is still counted, and the wake case that comes with idle must allow for it.
+
+Whole-flash calibration aborted on the transmit pad's diode
+   The calibration of a whole flash through rx_calswitch (make flash-calibration) stopped with no
+   residual in both of its first samples. The deck read this as ngspice returning from a stop point
+   short of its stop time. Its log shows the cause: the transient aborted with a time step too small
+   in the transmit pad's vdd diode (sample 10002 at 14.4 ns, after the first stop), and the data then
+   ended short of the stop. With the driver off, its output and the pad behind it are held only by off
+   transistors and diodes. A 1 Tohm shunt on every node (option rshunt, as in the lane deck) carries
+   both samples past that point, and the deck now checks that its data reach each time it reads.
+   Resuming an aborted transient restarts it from zero in ngspice, so the deck never resumes after a
+   short stop; it stops with aborted = 1.

@@ -1,10 +1,13 @@
 import argparse
+import fcntl
+import hashlib
 import json
 import os
 import re
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from contextlib import contextmanager
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -16,6 +19,7 @@ from .stimulus import UI, EdgeJitter, clock_edges, data_edges, pwl_from_edges, s
 ROOT = Path(__file__).resolve().parent.parent
 CHANNEL = ROOT / "benches/channel/channel.spice"
 PARENTS = ROOT / "cells/parents"
+CACHE = ROOT / "build/characterised"
 LEVELS = ("lo", "mid", "hi")
 PHASES = ("i", "q", "ib", "qb")
 PERIOD = 2 * UI
@@ -886,12 +890,71 @@ def measure_clock(raw, corner):
             "phase_crosstalk_pp_s": [loud for loud, _ in movement], "quiet_pp_s": max(quiet for _, quiet in movement)}
 
 
-def characterise(folder, header, netlist, corner):
-    """Block simulations at one corner and the link model's parameter set from them."""
+def inputs_key(header, netlist, corner):
+    """Digest of everything a characterisation reads: the corner, the kit header, the cells (their
+    comment lines aside, which name the bench), the channel, the parent netlists and this package."""
+    digest = hashlib.sha256(repr(as_corner(corner)).encode())
+    sources = [Path(header), Path(netlist), CHANNEL, *sorted(PARENTS.glob("*.spice")),
+               *sorted((ROOT / "pecrel").glob("*.py"))]
+    for path in sources:
+        text = path.read_text()
+        if path == Path(netlist):
+            text = "\n".join(line for line in text.splitlines() if not line.lstrip().startswith("*"))
+        digest.update(path.name.encode() + b"\0" + text.encode() + b"\0")
+    return digest.hexdigest()[:20]
+
+
+@contextmanager
+def held(path):
+    """An exclusive lock on a file, held while a characterisation of the same inputs runs."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w") as handle:
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        try:
+            yield
+        finally:
+            fcntl.flock(handle, fcntl.LOCK_UN)
+
+
+def characterise(folder, header, netlist, corner, after_comparators=None):
+    """Block simulations at one corner and the link model's parameter set from them.
+
+    The parameters are kept in build/characterised under a digest of every input, so that the lane
+    and the model benches of one corner simulate the blocks once; a second bench waits for the first.
+    after_comparators, if given, runs on the parameters known once the data path and the comparators
+    are measured (every key but the clock's), beside the clock path's run, and its result is
+    returned with the parameters."""
     corner = as_corner(corner)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     start = cpu_seconds()
+    key = inputs_key(header, netlist, corner)
+    kept = CACHE / f"{key}.json"
+    pool = ThreadPoolExecutor(SIMULTANEOUS + 1)
+    extra_job = None
+    try:
+        with held(CACHE / f"{key}.lock"):
+            if kept.is_file():
+                stored = json.loads(kept.read_text())
+                params, details = stored["params"], stored["details"]
+                details["kept_from"] = str(kept.relative_to(ROOT))
+            else:
+                params, details, extra_job = measured(folder, header, netlist, corner, pool, after_comparators)
+                details["cpu_s"] = cpu_seconds() - start
+                temporary = kept.with_suffix(".part")
+                temporary.write_text(json.dumps({"params": params, "details": details}) + "\n")
+                temporary.replace(kept)
+        (folder / "params.json").write_text(json.dumps(params) + "\n")
+        (folder / "details.json").write_text(json.dumps(details, indent=1) + "\n")
+        if after_comparators is None:
+            return params
+        extra = extra_job.result() if extra_job else after_comparators(params)
+        return params, extra
+    finally:
+        pool.shutdown(wait=True)
+
+
+def measured(folder, header, netlist, corner, pool, after_comparators):
     runner = Runner(folder, header, netlist, corner)
 
     loads = load_runs(runner)
@@ -907,11 +970,8 @@ def characterise(folder, header, netlist, corner):
         data = measure_data(spice.read_raw(run_folder / "data.raw"), corner)
         return data, measure_comparators(runner, loads["thresholds"], received_step(data))
 
-    with ThreadPoolExecutor(SIMULTANEOUS) as pool:
-        clock_job = pool.submit(clock_path)
-        data_job = pool.submit(data_path_and_comparators)
-        clock = clock_job.result()
-        data, comparators = data_job.result()
+    clock_job = pool.submit(clock_path)
+    data, comparators = data_path_and_comparators()
 
     params = {"corner": corner.name, "vdd": corner.vdd, "vdd_tx": corner.vdd_tx, "temp": corner.temp, "step_s": STEP,
               "low_v": data["low_v"], "high_v": data["high_v"]}
@@ -920,6 +980,9 @@ def characterise(folder, header, netlist, corner):
     params["thresholds_v"] = loads["thresholds"]
     for key in ("comparator_offset_v", "trim_step_v", "decision_delay_s"):
         params[key] = {level: float(value) for level, value in comparators[key].items()}
+    extra_job = pool.submit(after_comparators, dict(params)) if after_comparators else None
+
+    clock = clock_job.result()
     params["phase_s"] = [float(value) for value in clock["phase_s"]]
     params["clock_to_data_s"] = clock["clock_to_data_s"]
     params["clock_crosstalk_pp_s"] = clock["clock_crosstalk_pp_s"]
@@ -937,11 +1000,8 @@ def characterise(folder, header, netlist, corner):
         "phase_error_s": float(np.max(np.abs(spacing))),
         "phase_crosstalk_pp_s": clock["phase_crosstalk_pp_s"],
         "clock_quiet_pp_s": clock["quiet_pp_s"],
-        "cpu_s": cpu_seconds() - start,
     }
-    (folder / "params.json").write_text(json.dumps(params) + "\n")
-    (folder / "details.json").write_text(json.dumps(details, indent=1) + "\n")
-    return params
+    return params, details, extra_job
 
 
 def main(argv=None):

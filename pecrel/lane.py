@@ -334,6 +334,14 @@ def model_margin(params, setup, raw, times, codes):
                              correction=EDGE_CORRECTION, skip_words=SKIP_WORDS), latency
 
 
+def run_lane(setup, header, netlist, folder):
+    """The transistor lane's deck written and simulated in folder."""
+    deck_path = folder / "lane.spice"
+    deck_path.write_text(deck(setup, header, netlist))
+    spice.run(deck_path.name, folder)
+    return setup
+
+
 def comparator_offsets(params):
     """Systematic offset of each of the twelve comparators, the same at every phase of one tap."""
     return {comparator: params["comparator_offset_v"][comparator.split("_")[1]] for comparator in COMPARATORS}
@@ -376,7 +384,7 @@ def eye_plot(raw, setup, times, taken, path):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="transistor lane: PRBS7 through pads and channel")
     parser.add_argument("--behavioural", action="store_true", help="behavioural views of the cells")
-    parser.add_argument("--words", type=int, default=11, help="words of 32 samples simulated")
+    parser.add_argument("--words", type=int, default=10, help="words of 32 samples simulated, the first two to lock the phase")
     parser.add_argument("--gain-shift", type=int, default=3)
     parser.add_argument("--eye", help="write the eye plot here")
     parser.add_argument("--streams", help="write the flash decisions here, one sample a line")
@@ -409,19 +417,23 @@ def main(argv=None):
         except KeyError:
             parser.error("run under signoff (SIGNOFF_HEADER and SIGNOFF_NETLIST), or with --behavioural")
 
-        # block runs for the model, then the logic's calibration on the model's comparators
-        params = characterise(folder / "blocks", header, netlist, Corner.from_environment())
-        codes, failed = calibrate(comparator_offsets(params), params["trim_step_v"], seed)
-        if any(failed.values()):
-            raise spice.SimulationError(f"calibration on the model failed for {sorted(k for k, v in failed.items() if v)}")
+        # block runs for the model; once the comparators are measured, the logic's calibration on the
+        # model's comparators and the lane run beside the clock path's block run
+        def calibrated_lane(measured):
+            found, failed = calibrate(comparator_offsets(measured), measured["trim_step_v"], seed)
+            if any(failed.values()):
+                raise spice.SimulationError(f"calibration on the model failed for "
+                                            f"{sorted(k for k, v in failed.items() if v)}")
+            return found, run_lane(LaneSetup(vdd, vdd_tx, seed, options.words, options.gain_shift, found),
+                                   header, netlist, folder)
+
+        params, (codes, setup) = characterise(folder / "blocks", header, netlist, Corner.from_environment(),
+                                              after_comparators=calibrated_lane)
         for comparator in COMPARATORS:
             print(f"code_{comparator} = {codes[comparator]}")
-
-    setup = LaneSetup(vdd, vdd_tx, seed, options.words, options.gain_shift, codes)
-
-    deck_path = folder / "lane.spice"
-    deck_path.write_text(deck(setup, header, netlist))
-    spice.run(deck_path.name, folder)
+    if params is None:
+        setup = run_lane(LaneSetup(vdd, vdd_tx, seed, options.words, options.gain_shift, codes),
+                         header, netlist, folder)
     raw = spice.read_raw(folder / "lane.raw")
     figures, detail = analyse(raw, setup, params and params["decision_delay_s"])
     if params is not None:

@@ -324,3 +324,52 @@ def test_received_step_takes_the_steepest_edge():
     step = ch.received_step({"low_v": 0.0, "high_v": 1.0, "rise_response_v": rise, "fall_response_v": fall})
     assert step.slope == pytest.approx(8e-3 / 1e-12, rel=1e-6)
     assert (step.low, step.high) == (0.0, 1.0)
+
+
+# parameters kept between the benches of one corner
+
+def kept_inputs(tmp_path, device="XM1 a b c c sg13_lv_nmos w=1u l=0.13u"):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text(".param vdd=1.2\n")
+    netlist.write_text(f"* The cells of bench lane\n.subckt one a b c\n{device}\n.ends\n")
+    return header, netlist
+
+
+def test_inputs_key_follows_devices_and_corner_but_not_comments(tmp_path):
+    corner = ch.Corner("typical", 1.2, 1.2, 27)
+    header, netlist = kept_inputs(tmp_path)
+    first = ch.inputs_key(header, netlist, corner)
+    netlist.write_text(netlist.read_text().replace("bench lane", "bench model"))
+    assert ch.inputs_key(header, netlist, corner) == first
+    assert ch.inputs_key(header, netlist, ch.Corner("typical", 1.2, 1.14, 27)) != first
+    header.write_text(".param vdd=1.08\n")
+    assert ch.inputs_key(header, netlist, corner) != first
+    header, netlist = kept_inputs(tmp_path, "XM1 a b c c sg13_lv_nmos w=2u l=0.13u")
+    assert ch.inputs_key(header, netlist, corner) != first
+
+
+def test_a_second_bench_takes_the_kept_parameters(tmp_path, monkeypatch):
+    corner = ch.Corner("typical", 1.2, 1.2, 27)
+    header, netlist = kept_inputs(tmp_path)
+    monkeypatch.setattr(ch, "CACHE", tmp_path / "kept")
+    monkeypatch.setattr(ch, "ROOT", tmp_path)
+    calls = []
+
+    def measured(folder, header, netlist, corner, pool, after):
+        calls.append(folder)
+        job = pool.submit(after, {"low_v": 0.0}) if after else None
+        return {"low_v": 0.0, "phase_s": [0.1]}, {"rounds": 3}, job
+
+    monkeypatch.setattr(ch, "measured", measured)
+    first = ch.characterise(tmp_path / "lane", header, netlist, corner, after_comparators=lambda p: sorted(p))
+    assert first == ({"low_v": 0.0, "phase_s": [0.1]}, ["low_v"])
+    second = ch.characterise(tmp_path / "model", header, netlist, corner)
+    assert second == {"low_v": 0.0, "phase_s": [0.1]}
+    assert calls == [tmp_path / "lane"]
+    # the hook of a bench that finds kept parameters runs on all of them
+    third = ch.characterise(tmp_path / "again", header, netlist, corner, after_comparators=lambda p: sorted(p))
+    assert third[1] == ["low_v", "phase_s"]
+    header.write_text(".param vdd=1.08\n")
+    ch.characterise(tmp_path / "changed", header, netlist, corner)
+    assert len(calls) == 2

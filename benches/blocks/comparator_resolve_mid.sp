@@ -113,7 +113,9 @@ foreach step 16 8 4 2 1 0
     let bit = bit + 1
   end
   if $step gt 0
-    tran 5p 9.2n
+    * only the three decisions are read here, so the maximum step is 50 ps (at typical the lo search
+    * found the code it found with 5 ps, and the mid search the code it found with 10 ps)
+    tran 5p 9.2n 0 50p
     meas tran decision_a find v(q) at=5.15n
     meas tran decision_b find v(q) at=7.15n
     meas tran decision_c find v(q) at=9.15n
@@ -129,7 +131,8 @@ end
 let trim_code = $code
 echo "trim_code = $&trim_code"
 
-tran 5p 55n
+* the lane's maximum step of 10 ps
+tran 5p 55n 0 10p
 
 * each I edge from the sixth is judged against the level that was applied at it
 let expected = vector(22)

@@ -98,7 +98,7 @@ meas tran first_i when v(phase_i)=$&half rise=1
 let start = first_i - 750e-12
 alterparam data_start = $&start
 reset
-tran 5p 30n
+tran 5p 30n 0 10p
 
 let full = v(vdd)[0]
 let half = 0.5*full

@@ -146,10 +146,16 @@ Vtrim_qb_hi0 trim_qb_hi0 vss 0
 
 .control
 set num_threads=1
+* a 1 Tohm shunt on every node: without it the transmit pad's diode lost its time step at 14.4 ns in
+* mismatch sample 10002, the driver's output and the pad behind it being held by nothing but
+* off transistors and diodes
+option rshunt=1e12
 save v(data) v(lo) v(mid) v(hi) v(phase_i) v(phase_q) v(phase_ib) v(phase_qb)
 save v(q_i_lo) v(q_q_lo) v(q_ib_lo) v(q_qb_lo) v(q_i_mid) v(q_q_mid) v(q_ib_mid) v(q_qb_mid) v(q_i_hi) v(q_q_hi) v(q_ib_hi) v(q_qb_hi)
 
 * decision n of a phase is taken on its edge first + n*period and read late in its low phase
+* each stop is set 10 ps past the latest time that is read, and a run whose data fall short of
+* that time (a transient that ngspice aborted) stops with aborted = 1 and prints no figure
 let half = supply/2
 let period = 2n
 let read_delay = 1.5n
@@ -201,6 +207,7 @@ let calibrated = 1
 let worst = 0
 let slot = 0
 let reached = 0
+let needed = 0
 let broken = 0
 
 * first edges of the four phases after the reset
@@ -237,17 +244,18 @@ foreach tap lo mid hi
   let done = vector(4)*0
   let failed = vector(4)*0
   let step_count = 0
-  let stop_time = first[0] + index*period - 20p
+  let needed = first[0] + index*period - 20p
+  let stop_time = needed + 10p
   delete all
   stop when time > $&stop_time
   resume
   let reached = time[length(time) - 1]
-  if reached lt stop_time
+  if reached lt needed
     let broken = 1
     break
   end
-  meas tran node find v(data) at=$&stop_time
-  meas tran reference find v($tap) at=$&stop_time
+  meas tran node find v(data) at=$&needed
+  meas tran reference find v($tap) at=$&needed
   let settle_error[$&tap_index] = (node - reference)*1e3
 
   while (done[0] + done[1] + done[2] + done[3] lt 4) and (step_count lt step_limit) and (broken eq 0)
