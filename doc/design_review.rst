@@ -340,3 +340,17 @@ Findings in the lane with the logic and the model
      - degrades quadrature at a crossed corner
      - none yet; listed
      - crossed case fs
+   * - N6
+     - The whole CI run took 62 minutes against the 45 aimed at: the lane and model benches each
+       simulated the same blocks at every corner, the lane waited for the clock path's block run
+       before its own deck, and several block benches ran at a 5 or 10 ps maximum step through
+       stretches where only a decision or a count is read.
+     - degrades the CI aim
+     - The lane and model benches of a corner share one characterisation, kept under a digest of
+       its inputs; the lane runs beside the clock path's block run on 128 bits; the comparators'
+       trim searches and clkrx_stop run at 50 ps and the resolve and demux runs at 10 ps. The
+       benches now take 2,765 s (with a whole-flash calibration on one core beside them) instead of
+       3,336 s (with three crossed-corner runs beside them for 12 minutes), but the new planted
+       fault on a model row reruns the model bench with its block runs at three corners (956 s),
+       so the whole run took 63 minutes (CI run of commit 31fdf79). Not met.
+     - CI wall time printed by every CI run; tests/test_characterise.py for the kept parameters

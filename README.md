@@ -29,8 +29,8 @@ calibrated is high.
 
 The figures below come from schematic simulations (no layout is drawn yet) and from the link model,
 each from the bench and run named. Lane and block figures are `signoff sim signoff/lane.toml BENCH
---corner C` runs on the cells of commit e920928, except where a note says otherwise, and the CI run of
-each landing prints all of them again. The transistor lane is silent (ngspice devices add no noise in a
+--corner C` runs on the cells of commit e920928 (unchanged since), except where a note says otherwise, and
+the CI run of each landing prints all of them again. The transistor lane is silent (ngspice devices add no noise in a
 transient), so its error-free bits show that the lane carries data and say nothing about a low error
 rate.
 
@@ -38,25 +38,27 @@ rate.
 
 | Figure | Typical | Slow | Fast | Limit |
 |---|---|---|---|---|
-| PRBS7 bit errors through pads and channel | 0 of 144 | 0 of 144 | 0 of 144 | 0 |
+| PRBS7 bit errors through pads and channel | 0 of 128 | 0 of 128 | 0 of 128 | 0 |
 | worst sampling margin of the compared bits | 227.6 ps | 463.2 ps | 404.6 ps | 200 ps (stretch) |
 | model comparison pass, same bits and edge jitter | 235.2 ps | 469.1 ps | 408.9 ps | |
 | model against transistors on the margin | 3.3 % | 1.3 % | 1.05 % | 20 % |
 | flash decisions against the input by over 20 mV | 0 | 14 | 0 | 0 |
-| energy per bit, with a sixteenth of the port clock | 3.67 pJ | 3.64 pJ | 3.75 pJ | 5 pJ (stretch, typical) |
+| energy per bit, with a sixteenth of the port clock | 3.64 pJ | 3.60 pJ | 3.71 pJ | 5 pJ (stretch, typical) |
 | receive supply at the operating point, every clock stopped | 79 uA | 103 uA | 69 uA | |
 | port clock supply at the operating point (shared by 16 lanes) | 1,979 uA | 1,379 uA | 2,950 uA | |
 
-The figures are those of the CI run of commit e920928. The margin is taken from each picked sample's mid comparator sampling instant (the phase edge plus
+The figures are those of the CI run of commit 31fdf79, which compares 128 bits after two words of
+phase lock (144 bits in the runs of e920928, with the same margins, agreement and contradictions). The margin is taken from each picked sample's mid comparator sampling instant (the phase edge plus
 the mid comparator's decision delay from the characterisation of the same run) to the nearer crossing
 of the data at the mid tap, as the model's comparison pass takes it. The trim codes in each run come
 from rx_offset_cal simulated in Icarus against the model's comparators, with the offsets and trim steps
 that the same run measured. The port clock supply's operating-point current at typical is 0.85 mA
 above the 1.11 mA that clkrx_stop reads with the clock stopped and hold high at 300 ns; that
 difference has not been traced. The flash streams in `tests/cases/lane_streams/` were captured by the
-lane runs of commit 28f9a67 and are recovered bit-exact by the RTL in the logic bench. A typical lane
-run takes about 1,500 CPU seconds for 196 ns simulated (about 7.5 CPU seconds a UI), with the
-characterisation that feeds the model (about 5 CPU minutes).
+lane runs of commit 28f9a67 and are recovered bit-exact by the RTL in the logic bench. The lane
+decks of the three corners took 1,418 to 1,548 s of ngspice each for 180 ns in that CI run (about 8 CPU seconds a UI), beside the
+block characterisation that feeds the model (about 390 CPU seconds a corner), which the model bench of
+the same corner then reads.
 
 ![typical eye](doc/plots/eye_typical.png)
 ![slow eye](doc/plots/eye_slow.png)
@@ -75,7 +77,7 @@ the phase edges of the picked samples in red (each comparator samples its decisi
 | noise-free phase sweep over one UI, worst margin | 189.6 ps | 202.1 ps | 214.6 ps | |
 | log10 of the bit error rate at the pick, estimate | -32.2 | -32.7 | -32.6 | -12 (stretch) |
 
-The model figures come from the CI run of commit e920928. The model adds 15 ps rms random jitter,
+The model figures come from the CI run of commit 31fdf79 (the same as in that of e920928). The model adds 15 ps rms random jitter,
 50 ps peak-to-peak deterministic jitter and 5 mV rms input noise, and its error rate is an estimate
 from the bathtub of a drifting run with those impairments. The edge correction is 0.035 UI at every
 corner. The model runs 2.8 x 10^5 UI a CPU second on the built-in channel and 1.3 x 10^5 on
@@ -94,7 +96,7 @@ characterised parameters (`make model-benchmark` on commit 28f9a67, 19.1 x 10^6 
 | hi | +0.6 mV | 10.6 mV | 1.54 mV | 6.46 mV |
 
 These figures come from the offset run of commit 28f9a67, before the lo comparator's clock change; the
-CI run of commit e920928 reads a worst residual of 2.26 mV against the 12 mV row. The lo
+CI runs of commits e920928 and 31fdf79 read a worst residual of 2.26 mV against the 12 mV row. The lo
 comparator's range covers its worst sample with 12.5 mV to spare but not 4 sigma. A calibration of a
 whole flash on transistors through rx_calswitch (`make flash-calibration`) searched every tap of one
 mismatch sample but stopped short in its threshold sweep, so no residual of it exists yet.
@@ -111,7 +113,7 @@ mismatch sample but stopped short in its threshold sweep, so no residual of it e
 | driver source resistance at the bump, vdd_tx 1.14 / 1.26 V | 48.9-51.2 / 47.8-49.8 ohm | 53.6-56.8 / 52.2-55.0 ohm | 45.3-46.4 / 44.5-45.2 ohm | 42.5 to 57.5 ohm | driver |
 | driver off current at mid-rail | 2.4 / 2.5 nA | 36.4 / 38.6 nA | 0.95 / 1.0 nA | 100 nA | driver |
 | mux duty error at 1 Gb/s, vdd_tx 1.14 / 1.26 V | 1.1 / 0.92 ps | 0.20 / 0.44 ps | 1.5 / 1.2 ps | 10 ps | mux |
-| comparator clk to q at 10 mV, lo / mid / hi | 348 / 366 / 271 ps | 497 / 418 / 377 ps | 240 / 215 / 196 ps | 300 ps | comparator_lo, _mid, _hi |
+| comparator clk to q at 10 mV, lo / mid / hi | 348 / 366 / 271 ps | 497 / 418 / 377 ps | 240 / 215 / 195 ps | 300 ps | comparator_lo, _mid, _hi |
 | lo against mid and hi sampling instant | -1.4 ps | -2.4 ps | -0.1 ps | 5 ps | input_path |
 | ladder tap kick, four flashes on the four phases | 1.94 mV | 1.49 mV | 2.43 mV | 5 mV | ladder |
 | calibration switch off capacitance | 5.49 fF | 5.91 fF | 5.25 fF | 10 fF | calswitch |
@@ -119,7 +121,10 @@ mismatch sample but stopped short in its threshold sweep, so no residual of it e
 
 The clock receiver, divider and quadrature figures are those of the receiver's last change and the
 flash figures those of the lo comparator's clock change, both in commit e920928. Every
-figure of this table was printed again, unchanged, by the CI run of e920928. Every comparator decision of the resolve benches is
+figure of this table was printed again by the CI runs of e920928 and 31fdf79; the latter takes the
+comparators' trim searches and clkrx_stop with a 50 ps maximum step, and the comparators' resolve runs
+and demux_capture with 10 ps instead of 5 ps, which moved no figure of this table by more than 1 ps (comparator_hi at
+fast: 195.3 against 195.7 ps). Every comparator decision of the resolve benches is
 right at every corner, and their clk-to-q misses 300 ps at typical and slow. The channel model loses
 3.00 dB at 500 MHz without pads, and its pulse response agrees with the inverse FFT of its S21 within
 0.3 % at the peak (tests/test_channel.py).
@@ -146,7 +151,7 @@ Two commands do all the set-up on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make model` | installs the Python packages and runs the link model at typical on the built-in channel: drift, 16 lanes, margin, phase sweep and bathtub figures, and `doc/plots/eye_model.png`, in about 70 CPU seconds |
-| `make test` | installs the packages, netlists every cell from its schematic, runs the project's tests and `signoff run signoff/lane.toml`, whole, followed by the pending list (62 minutes on 8 cores in the CI run of commit e920928, over the 45 minutes aimed at) |
+| `make test` | installs the packages, netlists every cell from its schematic, runs the project's tests and `signoff run signoff/lane.toml`, whole, followed by the pending list (63 minutes on 8 cores in the CI run of commit 31fdf79: the tests, 2,765 s of benches and 956 s of planted faults, over the 45 minutes aimed at; a whole-flash calibration shared the machine on one core) |
 
 Other targets:
 
@@ -157,8 +162,21 @@ Other targets:
 | `make model-benchmark` | the model's speed, 16 lanes of 10^6 bits on the built-in channel |
 | `make model-plots` | margin scan, bathtub and training trace |
 | `make crossed` | each block's shortest bench at the crossed cases of `benches/crossed/crossed.toml` |
-| `make flash-calibration` | a whole flash calibrated through rx_calswitch on transistors, two mismatch samples at typical (hours of one core a sample) |
+| `make flash-calibration` | a whole flash calibrated through rx_calswitch on transistors, two mismatch samples at typical, one after the other (about three hours of one core a sample) |
 | `make lane-behavioural` | the lane bench on the behavioural views of the cells (`benches/lane/behavioural.spice`) |
+
+In `signoff run`, the lane and model benches of one corner share one set of block simulations: the
+first of them to reach it simulates the blocks and keeps the parameters in `build/characterised`
+under a digest of everything they depend on (the kit header, the cells, the channel, the parent
+netlists and the `pecrel` package), and the other waits for it and reads them. The lane bench starts
+its transistor deck as soon as the comparators are measured, beside the clock path's block run.
+`signoff run` also plants each fault of `signoff/lane.toml` in a copy of the project and expects its
+row to fail: the pad metal sized as if the ESD diodes added nothing (pad_capacitance), the phase
+integrator's gain doubled in rx_phase (logic_failures), and tx_driver's series resistor placed from
+the kit's rhigh symbol instead of rppd (drift_errors of the model bench, whose block simulations then
+see the slower driver). A model bench run at typical on a copy with that last patch applied, outside
+CI, counted 500,504 drift errors and 27,737 errors over the 16 lanes, with the data's 20-80 % rise
+at the flash input taking 705 ps against 138 ps without it.
 
 The model also takes a user's channel: `python3 -m pecrel.model --touchstone FILE.s4p` with `--drift`,
 `--sj`, `--rj`, `--dj`, `--noise`, `--lanes`, `--bits` and `--seed`.
