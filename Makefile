@@ -71,7 +71,7 @@ sweep:
 	$(PYTHON) -m pecrel.lane --sweep $(LANE_RUN)/lane.raw
 
 # each block's shortest bench once at the crossed cases of benches/crossed/crossed.toml, outside CI
-CROSSED_BENCHES ?= pad driver mux clkrx qdiv comparator_lo comparator_mid comparator_hi demux_setup_hold
+CROSSED_BENCHES ?= pad driver mux clock comparator_lo comparator_mid comparator_hi demux_setup_hold
 CROSSED_CORNERS ?= slow_cold,fast_hot_low,sf,fs,slow_low_passives,fast_high_passives
 crossed: all
 	signoff sim benches/crossed/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) -j 4 \

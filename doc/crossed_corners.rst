@@ -52,7 +52,9 @@ Results
 The runs were made on the schematic cells of the commit that adds this page. The comparator, pad,
 driver, mux and demux benches ran as ``signoff sim benches/crossed/crossed.toml pad driver mux
 comparator_lo comparator_mid comparator_hi demux_setup_hold`` at the six cases, and the clock benches
-as ``signoff sim benches/crossed/crossed.toml clkrx qdiv``.
+as ``signoff sim benches/crossed/crossed.toml clkrx qdiv``. The receiver's and the divider's
+benches have since become one run of the clock path (bench clock, ``make crossed`` runs it), which
+reads the same figures within 0.02 ps at typical; the results below come from the two separate runs.
 
 .. list-table::
    :header-rows: 1

@@ -78,7 +78,7 @@ class Driver:
         for back in range(self.reach):
             index = np.maximum(last - back, 0)
             direction = np.where(index > oldest, directions[index], 0)
-            voltage += self.edges(times - launches[index], direction)
+            add_edges(voltage, self.edges, times, launches, index, direction)
         return voltage
 
 
@@ -97,8 +97,15 @@ class Coupling:
         for back in range(self.reach):
             index = last - back
             direction = np.where(index >= 0, directions[np.maximum(index, 0)], 0)
-            voltage += self.edges(times - launches[np.maximum(index, 0)], direction)
+            add_edges(voltage, self.edges, times, launches, np.maximum(index, 0), direction)
         return voltage
+
+
+def add_edges(voltage, edges, times, launches, index, direction):
+    """Adds to voltage the edge responses at times of the bits at index; a bit that launched no
+    edge adds exactly zero, so only the samples behind an edge are evaluated."""
+    moving = np.flatnonzero(direction)
+    voltage[moving] += edges(times[moving] - launches[index[moving]], direction[moving])
 
 
 def launch_times(count, start, unit=UI, deterministic_pp=0.0, random_rms=0.0, sinusoid_pp=0.0,

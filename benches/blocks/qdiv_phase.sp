@@ -1,131 +1,0 @@
-rx_qdiv behind the port clock: quadrature of I, Q, IB and QB and their order after reset
-
-.include $ROOT/cells/parents/rx_clock.spice
-
-vsupply vdd 0 {vdd}
-vground vss 0 0
-
-* forwarded clock from 10 ns, after the reset is released with the clock stopped low
-vclock clock_source 0 PULSE(0 {vdd_tx} 10n 40p 40p 460p 1n)
-rclock clock_source clock_mid 50
-cclock clock_mid 0 0.6p
-rpad clock_mid clock_pad 50
-
-vhold hold_source 0 PWL(0 {vdd} 20n {vdd} 20.04n 0)
-rhold hold_source hold 200
-vreset reset_source 0 PWL(0 {vdd} 6n {vdd} 6.04n 0)
-rreset reset_source rst 200
-
-xclock clock_pad hold ck ckb vdd vss rx_clock
-
-* each phase: three comparator clocks and the phase wire
-.subckt phase_load clk data lo mid hi vdd vss
-xlo data lo vss vss vss vss vss vss clk clk_matched q_lo qb_lo vdd vss rx_comparator_lo
-xmid data mid vss vss vss vss vss vss clk_matched q_mid qb_mid vdd vss rx_comparator_mid
-xhi data hi vss vss vss vss vss vss clk_matched q_hi qb_hi vdd vss rx_comparator_hi
-xwire clk vss cparasitic C=20f
-.ends phase_load
-
-* the divider on a supply of its own, so that its energy is read alone
-vsupply_divider vdd_divider 0 {vdd}
-xdut ck ckb rst i q ib qb vdd_divider vss rx_qdiv
-
-xladder vdd vss lo mid hi rx_ladder
-vdata data 0 {0.4*vdd}
-xload_i i data lo mid hi vdd vss phase_load
-xload_q q data lo mid hi vdd vss phase_load
-xload_ib ib data lo mid hi vdd vss phase_load
-xload_qb qb data lo mid hi vdd vss phase_load
-
-* I and IB clock the capture dividers, Q and QB equal dummies
-xdivider_i i rst pi0 pi1 vdd vss rx_div2
-xdivider_ib ib rst pib0 pib1 vdd vss rx_div2
-xdummy_q q rst pq0 pq1 vdd vss rx_div2
-xdummy_qb qb rst pqb0 pqb1 vdd vss rx_div2
-
-* six demux clocks and wire on each divider output (estimate)
-xdemux_pi0 pi0 vss cparasitic C=39f
-xdemux_pi1 pi1 vss cparasitic C=39f
-xdemux_pib0 pib0 vss cparasitic C=39f
-xdemux_pib1 pib1 vss cparasitic C=39f
-xdemux_pq0 pq0 vss cparasitic C=39f
-xdemux_pq1 pq1 vss cparasitic C=39f
-xdemux_pqb0 pqb0 vss cparasitic C=39f
-xdemux_pqb1 pqb1 vss cparasitic C=39f
-
-.control
-set num_threads=1
-tran 5p 150n 0 10p
-
-meas tran supply avg v(vdd) from=1n to=2n
-let vmid = supply/2
-
-* reset state and the first edges after release
-meas tran i_reset find v(i) at=5n
-meas tran q_reset find v(q) at=5n
-meas tran ib_reset find v(ib) at=5n
-meas tran qb_reset find v(qb) at=5n
-meas tran p0_reset find v(pi0) at=5n
-meas tran p1_reset find v(pi1) at=5n
-meas tran ck_first when v(ck)=$&vmid rise=1 from=7n
-meas tran i_first when v(i)=$&vmid rise=1 from=7n
-meas tran q_first when v(q)=$&vmid rise=1 from=7n
-meas tran ib_first when v(ib)=$&vmid rise=1 from=7n
-meas tran qb_first when v(qb)=$&vmid rise=1 from=7n
-meas tran pi0_first when v(pi0)=$&vmid rise=1 from=7n
-meas tran pib0_first when v(pib0)=$&vmid rise=1 from=7n
-let order_errors = (i_reset gt vmid) + (q_reset gt vmid) + (ib_reset lt vmid) + (qb_reset lt vmid)
-let order_errors = order_errors + (p0_reset gt vmid) + (p1_reset lt vmid)
-let order_errors = order_errors + (i_first lt ck_first) + (i_first - ck_first gt 0.8n)
-let order_errors = order_errors + (abs(q_first - i_first - 0.5n) gt 0.25n)
-let order_errors = order_errors + (abs(ib_first - q_first - 0.5n) gt 0.25n)
-let order_errors = order_errors + (abs(qb_first - ib_first - 0.5n) gt 0.25n)
-let order_errors = order_errors + (pi0_first lt i_first) + (pi0_first - i_first gt 0.8n)
-let order_errors = order_errors + (pib0_first lt ib_first) + (pib0_first - ib_first gt 0.8n)
-
-* spacing of the four rising edges over five periods of 2 ns, settled
-let worst = 0
-let gaps = vector(4)*0
-let start = 130n
-let k = 0
-while k lt 5
-  meas tran t_i when v(i)=$&vmid rise=1 from=$&start
-  meas tran t_q when v(q)=$&vmid rise=1 from=$&t_i
-  meas tran t_ib when v(ib)=$&vmid rise=1 from=$&t_q
-  meas tran t_qb when v(qb)=$&vmid rise=1 from=$&t_ib
-  meas tran t_next when v(i)=$&vmid rise=1 from=$&t_qb
-  let spacing = vector(4)
-  let spacing[0] = abs(t_q - t_i - 0.5n)
-  let spacing[1] = abs(t_ib - t_q - 0.5n)
-  let spacing[2] = abs(t_qb - t_ib - 0.5n)
-  let spacing[3] = abs(t_next - t_qb - 0.5n)
-  if vecmax(spacing) gt worst
-    let worst = vecmax(spacing)
-  end
-  let gaps[0] = gaps[0] + (t_q - t_i)/5
-  let gaps[1] = gaps[1] + (t_ib - t_q)/5
-  let gaps[2] = gaps[2] + (t_qb - t_ib)/5
-  let gaps[3] = gaps[3] + (t_next - t_qb)/5
-  let start = t_next - 0.1n
-  let k = k + 1
-end
-
-* divider energy over the same ten nanoseconds, phase loads included
-meas tran divider_charge integ i(vsupply_divider) from=130n to=140n
-let energy_fj_per_cycle = -1e15*divider_charge*supply/5
-
-let error_ps = worst*1e12
-let i_to_q_ps = gaps[0]*1e12
-let q_to_ib_ps = gaps[1]*1e12
-let ib_to_qb_ps = gaps[2]*1e12
-let qb_to_i_ps = gaps[3]*1e12
-echo "error_ps = $&error_ps"
-echo "i_to_q_ps = $&i_to_q_ps"
-echo "q_to_ib_ps = $&q_to_ib_ps"
-echo "ib_to_qb_ps = $&ib_to_qb_ps"
-echo "qb_to_i_ps = $&qb_to_i_ps"
-echo "order_errors = $&order_errors"
-echo "energy_fj_per_cycle = $&energy_fj_per_cycle"
-.endc
-
-.end

@@ -106,10 +106,10 @@ mismatch sample but stopped short in its threshold sweep, so no residual of it e
 | Figure | Typical | Slow | Fast | Limit | Bench |
 |---|---|---|---|---|---|
 | quadrature error, forwarded clock through the channel | | 10.0 / 13.2 ps (vdd_tx 1.14 / 1.26 V) | | 25 ps | quadrature |
-| clock receiver duty error, settled | 4.0 ps | 0.8 ps | 5.7 ps | 8 ps | clkrx |
-| clock receiver duty error, first 16 cycles from a stopped clock | 4.6 ps | 15.7 ps | 18.6 ps | 25 ps | clkrx |
+| clock receiver duty error, settled | 4.0 ps | 0.8 ps | 5.7 ps | 8 ps | clock |
+| clock receiver duty error, first 16 cycles from a stopped clock | 4.6 ps | 15.7 ps | 18.6 ps | 25 ps | clock |
 | clock receiver false and missed edges | 0 / 0 | 0 / 0 | 0 / 0 | 0 | clkrx_stop |
-| divider phase error behind the port clock | 2.1 ps | 8.3 ps | 3.0 ps | 25 ps | qdiv |
+| divider phase error behind the port clock | 2.1 ps | 8.3 ps | 3.0 ps | 25 ps | clock |
 | driver source resistance at the bump, vdd_tx 1.14 / 1.26 V | 48.9-51.2 / 47.8-49.8 ohm | 53.6-56.8 / 52.2-55.0 ohm | 45.3-46.4 / 44.5-45.2 ohm | 42.5 to 57.5 ohm | driver |
 | driver off current at mid-rail | 2.4 / 2.5 nA | 36.4 / 38.6 nA | 0.95 / 1.0 nA | 100 nA | driver |
 | mux duty error at 1 Gb/s, vdd_tx 1.14 / 1.26 V | 1.1 / 0.92 ps | 0.20 / 0.44 ps | 1.5 / 1.2 ps | 10 ps | mux |
