@@ -320,3 +320,19 @@ Whole-flash calibration aborted on the transmit pad's diode
    both samples past that point, and the deck now checks that its data reach each time it reads.
    Resuming an aborted transient restarts it from zero in ngspice, so the deck never resumes after a
    short stop; it stops with aborted = 1.
+
+Whole-flash threshold sweep aimed from a sample taken before its level
+   With the shunt, mismatch sample 10001 calibrated all twelve comparators, but its threshold sweep
+   did not converge: the lo and mid brackets were still 1.8 and 2.6 mV wide after 48 levels, and
+   after 29 levels every hi bracket had crossed (a 0 read 0.03 to 2.8 mV above a 1), so the hi
+   sweep stopped with no width left. The sweep source was set at the QB read of one period and
+   the decisions of the next period were read, but I, Q and IB sample that period 1.0, 0.5 and 0.01
+   ns before the source moves. In the log of the first hi level, I sampled the node at 0.595 V (the
+   mid sweep's last level, 425 mV below the hi tap) while QB saw 1.007 V. The aim, learnt from the
+   widest bracket's comparator (I), then took the source up by 425 mV, and the next levels drove the
+   node to 1.43 to 1.45 V, into the pad diodes. Each bracket took the node voltage 20 ps before its
+   own comparator's edge, which holds only for a settled node; QB sampled each level 0.49 ns after
+   steps of up to 0.4 V (about four time constants of the 50 ohm source on the line), and the
+   brackets crossed. This was read from the sample's log; the node's waveform was not kept. The
+   sweep now reads the decisions of the second period after each level, which every phase samples
+   at least 0.99 ns after the source moves.

@@ -271,9 +271,10 @@ Review of the revised plan
      - tx_driver has a high-impedance state on en, enabled only once calibrated is high; one shared
        switch takes the data node to each tap in turn.
      - driver_off_current row; calswitch rows; the logic's calibration cases with the settling wait;
-       a whole-flash calibration on transistors (make flash-calibration) searched every tap of one
-       mismatch sample at typical but stopped short in its threshold sweep, so no residual exists yet
-       and it stays listed. The driver's off current at ff and 125 C (1.19 uA) moves the calibration
+       a whole-flash calibration on transistors (make flash-calibration, run outside CI): mismatch
+       sample 10001 at typical calibrated all twelve comparators, residual offsets -3.26 to +4.22 mV
+       (README, Offset and trim); sample 10002 stops on a time step too small in the transmit pad's
+       diode (pending). The driver's off current at ff and 125 C (1.19 uA) moves the calibration
        about 12 mV (crossed corners)
    * - F2
      - The clock receiver's reference follows a stopped input while the idle detector decides.
@@ -352,5 +353,9 @@ Findings in the lane with the logic and the model
        benches now take 2,765 s (with a whole-flash calibration on one core beside them) instead of
        3,336 s (with three crossed-corner runs beside them for 12 minutes), but the new planted
        fault on a model row reruns the model bench with its block runs at three corners (956 s),
-       so the whole run took 63 minutes (CI run of commit 31fdf79). Not met.
+       so the whole run took 63 minutes (CI run of commit 31fdf79). The receiver's and the
+       divider's benches then became one run of the clock path (commit 22605fb), whose CI run took
+       72 minutes with the calibration on two cores beside it, every bench slower than in the run
+       before (lanes 20 %, offset samples 22 %, comparators about 30 % in the sum of their run
+       times). Not met.
      - CI wall time printed by every CI run; tests/test_characterise.py for the kept parameters

@@ -405,7 +405,9 @@ foreach tap lo mid hi
     let target = (low[$&chosen] + high[$&chosen])/2
     let value = reference + target + aim
     alter vsweep dc = $&value
-    let index = index + 1
+    * the level is applied at the last phase's read, after the first three phases have already
+    * sampled the next period, so the decisions of the period after that are the ones read
+    let index = index + 2
     let stop_time = first[3] + (index - 1)*period + read_delay + 10p
     delete all
     stop when time > $&stop_time

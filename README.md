@@ -47,7 +47,7 @@ rate.
 | receive supply at the operating point, every clock stopped | 79 uA | 103 uA | 69 uA | |
 | port clock supply at the operating point (shared by 16 lanes) | 1,979 uA | 1,379 uA | 2,950 uA | |
 
-The figures are those of the CI run of commit 31fdf79, which compares 128 bits after two words of
+The figures are those of the CI runs of commits 31fdf79 and 22605fb, which compare 128 bits after two words of
 phase lock (144 bits in the runs of e920928, with the same margins, agreement and contradictions). The margin is taken from each picked sample's mid comparator sampling instant (the phase edge plus
 the mid comparator's decision delay from the characterisation of the same run) to the nearer crossing
 of the data at the mid tap, as the model's comparison pass takes it. The trim codes in each run come
@@ -77,11 +77,13 @@ the phase edges of the picked samples in red (each comparator samples its decisi
 | noise-free phase sweep over one UI, worst margin | 189.6 ps | 202.1 ps | 214.6 ps | |
 | log10 of the bit error rate at the pick, estimate | -32.2 | -32.7 | -32.6 | -12 (stretch) |
 
-The model figures come from the CI run of commit 31fdf79 (the same as in that of e920928). The model adds 15 ps rms random jitter,
+The model figures come from the CI runs of commits 31fdf79 and 22605fb (the same as in that of e920928). The model adds 15 ps rms random jitter,
 50 ps peak-to-peak deterministic jitter and 5 mV rms input noise, and its error rate is an estimate
 from the bathtub of a drifting run with those impairments. The edge correction is 0.035 UI at every
-corner. The model runs 2.8 x 10^5 UI a CPU second on the built-in channel and 1.3 x 10^5 on
-characterised parameters (`make model-benchmark` on commit 28f9a67, 19.1 x 10^6 UI in 69 CPU s).
+corner. The model runs 1.6 x 10^5 UI a CPU second on the built-in channel (`make model-benchmark` on
+commit 22605fb, 19.1 x 10^6 UI in 118 CPU s, against 69 CPU s on commit 28f9a67, before each
+comparator took the data at its own decision delay) and 9.0 x 10^4 on characterised parameters (the
+model benches of the CI run of 22605fb).
 
 ![margin scan](doc/plots/margin_scan.png)
 ![bathtub](doc/plots/bathtub.png)
@@ -96,10 +98,26 @@ characterised parameters (`make model-benchmark` on commit 28f9a67, 19.1 x 10^6 
 | hi | +0.6 mV | 10.6 mV | 1.54 mV | 6.46 mV |
 
 These figures come from the offset run of commit 28f9a67, before the lo comparator's clock change; the
-CI runs of commits e920928 and 31fdf79 read a worst residual of 2.26 mV against the 12 mV row. The lo
-comparator's range covers its worst sample with 12.5 mV to spare but not 4 sigma. A calibration of a
-whole flash on transistors through rx_calswitch (`make flash-calibration`) searched every tap of one
-mismatch sample but stopped short in its threshold sweep, so no residual of it exists yet.
+CI runs of commits e920928, 31fdf79 and 22605fb read a worst residual of 2.26 mV against the 12 mV row. The lo
+comparator's range covers its worst sample with 12.5 mV to spare but not 4 sigma.
+
+A whole flash was calibrated on transistors through rx_calswitch with the data driver off (the
+configuration of `make flash-calibration`, run by hand with its two samples side by side, deck
+`benches/blocks/offset_flash.sp` as committed with this table, schematic cells of commit e920928,
+unchanged to 22605fb). Mismatch sample 10001 found all twelve codes in 2,376 ns of simulated time,
+and the threshold sweep that followed, with the switch off and the line driven through 50 ohm, read
+these residual offsets (brackets closed to within 0.1 mV):
+
+| Tap | I | Q | IB | QB | node against tap when its search began |
+|---|---|---|---|---|---|
+| lo (codes 2, -2, 13, -8) | +0.65 mV | +0.37 mV | +0.50 mV | +0.53 mV | +1.27 mV |
+| mid (codes -1, -4, 1, -1) | -3.26 mV | -1.81 mV | +0.06 mV | +0.37 mV | +0.45 mV |
+| hi (codes -1, 5, 5, -8) | +3.31 mV | +3.03 mV | +4.22 mV | +3.47 mV | +3.01 mV |
+
+The worst is 4.22 mV, within the 12 mV of the offset row. The four hi residuals sit on one side, near
+the 3.0 mV by which the node still stood above the hi tap when the hi search began; that link has not
+been traced further. Sample 10002 stops at 2.325 us, in the hi search, on a time step too small in
+the transmit pad's vdd diode, and prints no residual (listed in `signoff/pending`).
 
 ### Blocks (schematic)
 
@@ -107,7 +125,7 @@ mismatch sample but stopped short in its threshold sweep, so no residual of it e
 |---|---|---|---|---|---|
 | quadrature error, forwarded clock through the channel | | 10.0 / 13.2 ps (vdd_tx 1.14 / 1.26 V) | | 25 ps | quadrature |
 | clock receiver duty error, settled | 4.0 ps | 0.8 ps | 5.7 ps | 8 ps | clock |
-| clock receiver duty error, first 16 cycles from a stopped clock | 4.6 ps | 15.7 ps | 18.6 ps | 25 ps | clock |
+| clock receiver duty error, first 16 cycles from a stopped clock | 4.6 ps | 15.7 ps | 18.7 ps | 25 ps | clock |
 | clock receiver false and missed edges | 0 / 0 | 0 / 0 | 0 / 0 | 0 | clkrx_stop |
 | divider phase error behind the port clock | 2.1 ps | 8.3 ps | 3.0 ps | 25 ps | clock |
 | driver source resistance at the bump, vdd_tx 1.14 / 1.26 V | 48.9-51.2 / 47.8-49.8 ohm | 53.6-56.8 / 52.2-55.0 ohm | 45.3-46.4 / 44.5-45.2 ohm | 42.5 to 57.5 ohm | driver |
@@ -121,10 +139,12 @@ mismatch sample but stopped short in its threshold sweep, so no residual of it e
 
 The clock receiver, divider and quadrature figures are those of the receiver's last change and the
 flash figures those of the lo comparator's clock change, both in commit e920928. Every
-figure of this table was printed again by the CI runs of e920928 and 31fdf79; the latter takes the
+figure of this table was printed again by the CI runs of e920928, 31fdf79 and 22605fb; the last two take the
 comparators' trim searches and clkrx_stop with a 50 ps maximum step, and the comparators' resolve runs
 and demux_capture with 10 ps instead of 5 ps, which moved no figure of this table by more than 1 ps (comparator_hi at
-fast: 195.3 against 195.7 ps). Every comparator decision of the resolve benches is
+fast: 195.3 against 195.7 ps). In 22605fb the receiver's and the divider's benches became one run of
+the clock path (bench clock), whose start duty error reads 4.57 and 18.67 ps at typical and fast
+against 4.55 and 18.57 ps from the receiver's own bench, every other figure unchanged. Every comparator decision of the resolve benches is
 right at every corner, and their clk-to-q misses 300 ps at typical and slow. The channel model loses
 3.00 dB at 500 MHz without pads, and its pulse response agrees with the inverse FFT of its S21 within
 0.3 % at the peak (tests/test_channel.py).
@@ -151,7 +171,7 @@ Two commands do all the set-up on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make model` | installs the Python packages and runs the link model at typical on the built-in channel: drift, 16 lanes, margin, phase sweep and bathtub figures, and `doc/plots/eye_model.png`, in about 70 CPU seconds |
-| `make test` | installs the packages, netlists every cell from its schematic, runs the project's tests and `signoff run signoff/lane.toml`, whole, followed by the pending list (63 minutes on 8 cores in the CI run of commit 31fdf79: the tests, 2,765 s of benches and 956 s of planted faults, over the 45 minutes aimed at; a whole-flash calibration shared the machine on one core) |
+| `make test` | installs the packages, netlists every cell from its schematic, runs the project's tests and `signoff run signoff/lane.toml`, whole, followed by the pending list (63 minutes on 8 cores in the CI run of commit 31fdf79, with 2,765 s of benches and 956 s of planted faults and a whole-flash calibration on one core beside it; 72 minutes for commit 22605fb with that calibration on two cores beside it; both over the 45 minutes aimed at) |
 
 Other targets:
 
@@ -162,7 +182,7 @@ Other targets:
 | `make model-benchmark` | the model's speed, 16 lanes of 10^6 bits on the built-in channel |
 | `make model-plots` | margin scan, bathtub and training trace |
 | `make crossed` | each block's shortest bench at the crossed cases of `benches/crossed/crossed.toml` |
-| `make flash-calibration` | a whole flash calibrated through rx_calswitch on transistors, two mismatch samples at typical, one after the other (about three hours of one core a sample) |
+| `make flash-calibration` | a whole flash calibrated through rx_calswitch on transistors, two mismatch samples at typical, one after the other (about an hour of one core a sample); sample 10002 stops short (listed) and the target then fails |
 | `make lane-behavioural` | the lane bench on the behavioural views of the cells (`benches/lane/behavioural.spice`) |
 
 In `signoff run`, the lane and model benches of one corner share one set of block simulations: the
