@@ -56,7 +56,7 @@ that the same run measured. The port clock supply's operating-point current at t
 above the 1.11 mA that clkrx_stop reads with the clock stopped and hold high at 300 ns; that
 difference has not been traced. The flash streams in `tests/cases/lane_streams/` were captured by the
 lane runs of commit 28f9a67 and are recovered bit-exact by the RTL in the logic bench. The lane
-decks of the three corners took 1,418 to 1,548 s of ngspice each for 180 ns in that CI run (about 8 CPU seconds a UI), beside the
+decks of the three corners took 1,418 to 1,548 s of ngspice each for 180 ns in the CI run of 31fdf79 (about 8 CPU seconds a UI), beside the
 block characterisation that feeds the model (about 390 CPU seconds a corner), which the model bench of
 the same corner then reads.
 
