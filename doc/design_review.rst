@@ -359,3 +359,14 @@ Findings in the lane with the logic and the model
        before (lanes 20 %, offset samples 22 %, comparators about 30 % in the sum of their run
        times). Not met.
      - CI wall time printed by every CI run; tests/test_characterise.py for the kept parameters
+   * - N7
+     - Calibrating through rx_calswitch trims each comparator against the data node as the flash's
+       own clock kick leaves it behind the switch's resistance. At the hi tap, whose switch is one
+       PMOS 1 um wide, the node swings from -3.0 to +2.7 mV around the tap in every 500 ps
+       (mean -0.9 mV) and stands 2.5 mV above it 20 ps before each phase's edge. The threshold sweep
+       of the whole-flash calibration of sample 10001, which drives the line through 50 ohm as the
+       driver does in mission, then found the four hi comparators 3.0 to 4.2 mV high. The offset bench gives each comparator a
+       node of its own with the other eleven inputs as 100 fF, so it does not see this.
+     - degrades margin (offset after calibration)
+     - none yet
+     - whole-flash calibration (make flash-calibration, outside CI), hi tap run of the same sample

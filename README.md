@@ -114,9 +114,12 @@ these residual offsets (brackets closed to within 0.1 mV):
 | mid (codes -1, -4, 1, -1) | -3.26 mV | -1.81 mV | +0.06 mV | +0.37 mV | +0.45 mV |
 | hi (codes -1, 5, 5, -8) | +3.31 mV | +3.03 mV | +4.22 mV | +3.47 mV | +3.01 mV |
 
-The worst is 4.22 mV, within the 12 mV of the offset row. The four hi residuals sit on one side, near
-the 3.0 mV by which the node still stood above the hi tap when the hi search began; that link has not
-been traced further. Sample 10002 stops at 2.325 us, in the hi search, on a time step too small in
+The worst is 4.22 mV, within the 12 mV of the offset row. The four hi residuals sit on one side. A
+run of the hi tap alone (same sample, outside CI) shows why: behind the switch (one PMOS 1 um wide at
+the hi tap), the flash's own clock kick moves the node from -3.0 to +2.7 mV around the hi tap in every
+500 ps, with a mean of -0.9 mV, and 20 ps before each phase's edge it stands 2.5 mV above the tap, so
+each hi comparator is trimmed against a node about 2.5 mV high; the sweep drives the line through 50
+ohm, as the driver does in mission (design review N7). Sample 10002 stops at 2.325 us, in the hi search, on a time step too small in
 the transmit pad's vdd diode, and prints no residual (listed in `signoff/pending`).
 
 ### Blocks (schematic)
