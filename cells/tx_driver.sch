@@ -7,7 +7,10 @@ E {}
 T {The output devices are driven by separate gates, a NAND to the PMOS and a NOR to the NMOS.
 Each gate turns its device off through parallel transistors and on through a series pair,
 so the output stage breaks before it makes and draws little crowbar current.
-While en is low both output devices are off and nothing stands in series at the pad.} -400 -360 0 0 0.3 0.3 {}
+While en is low both output devices are off, M17 and M18 open their supply legs
+and M19 and M20 pull each leg to the opposite rail. With the pad at mid-rail each output device
+then has its gate half the supply past its source, which keeps its channel leakage at 125 C off the pad.
+The enable inverter is small, so allow about 25 ns after en changes for the legs to follow.} -400 -360 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -280 0 0 {name=p1 lab=a}
 C {ipin.sym} -400 -260 0 0 {name=p2 lab=en}
 C {opin.sym} -400 -240 0 0 {name=p3 lab=pad}
@@ -112,23 +115,48 @@ T {wire, estimated} 1630 1160 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1600 1140 0 1 {name=p168 lab=gn}
 C {lab_pin.sym} 1600 1200 0 1 {name=p169 lab=vss}
 T {output stage and series termination} 0 1320 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1430 0 0 {name=M15 l=0.13u w=220u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {with R1, 50 ohm at typical} 40 1420 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 1400 0 1 {name=p170 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1430 0 0 {name=M15 l=0.13u w=260u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {with M17 and R1, 49 ohm at typical} 40 1420 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1400 0 1 {name=p170 lab=pullup_source}
 C {lab_pin.sym} -20 1430 0 0 {name=p171 lab=gp}
 C {lab_pin.sym} 20 1460 0 1 {name=p172 lab=drv}
 C {lab_pin.sym} 20 1430 0 1 {name=p173 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1430 0 0 {name=M16 l=0.13u w=80u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1430 0 0 {name=M16 l=0.13u w=95u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {matched to M15} 440 1420 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 1400 0 1 {name=p174 lab=drv}
 C {lab_pin.sym} 380 1430 0 0 {name=p175 lab=gn}
-C {lab_pin.sym} 420 1460 0 1 {name=p176 lab=vss}
+C {lab_pin.sym} 420 1460 0 1 {name=p176 lab=pulldown_source}
 C {lab_pin.sym} 420 1430 0 1 {name=p177 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 800 1430 0 0 {name=C5 model=cparasitic C=20f spiceprefix=X}
 T {wire, estimated} 830 1420 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 1400 0 1 {name=p178 lab=drv}
 C {lab_pin.sym} 800 1460 0 1 {name=p179 lab=vss}
-C {sg13g2_pr/rppd.sym} 1200 1430 0 0 {name=R1 w=6e-6 l=0.66e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 1430 0 0 {name=R1 w=6e-6 l=0.62e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {series leg, steadies the impedance over corners} 1230 1420 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 1400 0 1 {name=p180 lab=pad}
 C {lab_pin.sym} 1200 1460 0 1 {name=p181 lab=drv}
+T {supply switches} 0 1580 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1690 0 0 {name=M17 l=0.13u w=880u ng=160 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {static, 2 ohm at typical} 40 1680 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1660 0 1 {name=p182 lab=vdd}
+C {lab_pin.sym} -20 1690 0 0 {name=p183 lab=enb}
+C {lab_pin.sym} 20 1720 0 1 {name=p184 lab=pullup_source}
+C {lab_pin.sym} 20 1690 0 1 {name=p185 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1690 0 0 {name=M18 l=0.13u w=320u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {static, 2 ohm at typical} 440 1680 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 1660 0 1 {name=p186 lab=pulldown_source}
+C {lab_pin.sym} 380 1690 0 0 {name=p187 lab=en}
+C {lab_pin.sym} 420 1720 0 1 {name=p188 lab=vss}
+C {lab_pin.sym} 420 1690 0 1 {name=p189 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1690 0 0 {name=M19 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {small, carries only the leakage of M17} 840 1680 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 1660 0 1 {name=p190 lab=pullup_source}
+C {lab_pin.sym} 780 1690 0 0 {name=p191 lab=enb}
+C {lab_pin.sym} 820 1720 0 1 {name=p192 lab=vss}
+C {lab_pin.sym} 820 1690 0 1 {name=p193 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1690 0 0 {name=M20 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {small, carries only the leakage of M18} 1240 1680 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 1660 0 1 {name=p194 lab=vdd}
+C {lab_pin.sym} 1180 1690 0 0 {name=p195 lab=en}
+C {lab_pin.sym} 1220 1720 0 1 {name=p196 lab=pulldown_source}
+C {lab_pin.sym} 1220 1690 0 1 {name=p197 lab=vdd}

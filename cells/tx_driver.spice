@@ -19,8 +19,12 @@ XM12 gn enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XM13 gn x gns vdd sg13_lv_pmos w=20u l=0.13u ng=4 m=1
 XM14 gns enb vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 m=1
 XC4 gn vss cparasitic C=6f
-XM15 drv gp vdd vdd sg13_lv_pmos w=220u l=0.13u ng=40 m=1
-XM16 drv gn vss vss sg13_lv_nmos w=80u l=0.13u ng=20 m=1
+XM15 drv gp pullup_source vdd sg13_lv_pmos w=260u l=0.13u ng=48 m=1
+XM16 drv gn pulldown_source vss sg13_lv_nmos w=95u l=0.13u ng=24 m=1
 XC5 drv vss cparasitic C=20f
-XR1 pad drv vss rppd w=6e-6 l=0.66e-6 m=1 b=0
+XR1 pad drv vss rppd w=6e-6 l=0.62e-6 m=1 b=0
+XM17 pullup_source enb vdd vdd sg13_lv_pmos w=880u l=0.13u ng=160 m=1
+XM18 pulldown_source en vss vss sg13_lv_nmos w=320u l=0.13u ng=80 m=1
+XM19 pullup_source enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XM20 pulldown_source en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 .ends

@@ -150,11 +150,15 @@ case, so the comparators are slow but not wrong there.
 Failures
 --------
 
-The driver's off current at fast_hot_low reaches 1.14 and 1.19 uA at the two vdd_tx values, against 100 nA. It is
-the leakage of the output pair at 125 C in the fast corner. Through the calibration switch's
-10 kohm it moves the data node about 12 mV off the tap being calibrated, which is the size of the
-offset that the trim must take out, so a calibration made hot on a fast die is off by that much. The
-driver has not been mended for it yet, and the case is listed in the pending list.
+The driver's off current at fast_hot_low reached 1.14 and 1.19 uA at the two vdd_tx values, against
+100 nA. It was the channel leakage of the output pair at 125 C in the fast corner (1.57 uA in M15
+and 0.45 uA in M16, their gates held at their sources, read from the operating point of the
+disabled driver). Through the calibration switch's 10 kohm it moved the data node about 12 mV off
+the tap being calibrated. The driver now has a switch in each supply leg (M17, M18) and, with en
+low, pulls each leg to the opposite rail (M19, M20), so each output device has its gate half the
+supply past its pad-side source. The driver bench at fast_hot_low then reads 17.4 and 19.1 nA,
+nearly all of it the drain junction of M15 (signoff sim of the driver bench on the schematic). The
+table above keeps the figures of the first runs.
 
 The comparators' clk-to-q at 10 mV misses 300 ps in every slow case and at sf and fs, as it does at
 the slow sign-off corner, and by the most at slow_cold (847 ps for mid). The resolve rows are pending

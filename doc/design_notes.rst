@@ -336,3 +336,34 @@ Whole-flash threshold sweep aimed from a sample taken before its level
    brackets crossed. This was read from the sample's log; the node's waveform was not kept. The
    sweep now reads the decisions of the second period after each level, which every phase samples
    at least 0.99 ns after the source moves.
+
+Driver off current at the hot fast crossing
+   With en low, M15 and M16 held their gates at their own sources, and at ff, 1.14 V and 125 C
+   their channels leaked 1.57 and 0.45 uA, so the pad carried their difference of 1.13 uA plus
+   14 nA from the drain junction of M15 (operating point of the disabled driver at the crossed case
+   fast_hot_low). A series switch in each supply leg alone cut this only to 1.00 and 1.03 uA at
+   vdd_tx of 1.14 and 1.26 V, because the node between two off devices rises by only about 40 mV at
+   125 C, and a longer channel leaks more in the NMOS for the same on-resistance. Each leg now has
+   its switch (M17, 880 um, and M18, 320 um), and while en is low M19 and M20 pull the leg to the
+   opposite rail, so each output device has its gate half the supply past its pad-side source.
+   M15 and M16 were widened to 260 and 95 um and R1 shortened to 0.62 um to hold the impedance. The
+   driver bench at fast_hot_low reads 17 and 19 nA, and the driver, driver_channel and pad benches
+   meet every row at typical, slow and fast. The cost is 4 % more driver energy a bit, 12 uA
+   through the switches of a disabled driver at fast_hot_low, and about 25 ns for the legs to follow
+   en, which changes only when calibration starts and ends.
+
+Clock kick on the data node during calibration
+   While a tap is selected, the data node carries about 2.4 pF of line and pads behind
+   rx_calswitch, and the clock edges of the four flashes move it in a 500 ps sawtooth whose mean
+   stays within 0.05 mV of the tap, because the kick is capacitive and draws no DC current through
+   the switch. In short transients of the whole flash on one tap (clocks running, no search, the
+   codes of the whole-flash calibration, mismatch sample 10001, typical), the node stands 2.70, 0.76
+   and 1.28 mV above the hi, mid and lo taps 20 ps before each phase's edge. At the hi tap most of
+   it comes from the four mid comparators, whose 10 um pair draws charge from the node when the
+   tail falls and returns it over about 600 ps, longer than the 500 ps between edges, as the 0.6
+   and 0.3 um reset devices pull the drains and the tail back up. With their inputs fed from a copy
+   of the node, the mid comparators leave -0.10 mV at the hi tap. An ideal resistor in place of the
+   switch leaves 2.77, 2.55, 1.27 and 0.19 mV at 1 kohm, 250, 50 and 10 ohm, and wider switches
+   (hi 5 um, lo 3 um, mid doubled) raised the off capacitance to 7.5 to 9.7 fF and moved no tap by
+   more than 0.12 mV. rx_calswitch is unchanged, and the fix is left to the mid comparator's reset
+   or a calibration that holds the node at low impedance.

@@ -274,8 +274,8 @@ Review of the revised plan
        a whole-flash calibration on transistors (make flash-calibration, run outside CI): mismatch
        sample 10001 at typical calibrated all twelve comparators, residual offsets -3.26 to +4.22 mV
        (README, Offset and trim); sample 10002 stops on a time step too small in the transmit pad's
-       diode (pending). The driver's off current at ff and 125 C (1.19 uA) moves the calibration
-       about 12 mV (crossed corners)
+       diode (pending). The driver's off current at ff and 125 C, 1.19 uA in the first cut, moved
+       the calibration about 12 mV; with its supply legs switched it is 19 nA (crossed corners)
    * - F2
      - The clock receiver's reference follows a stopped input while the idle detector decides.
      - blocks wake
@@ -361,12 +361,18 @@ Findings in the lane with the logic and the model
      - CI wall time printed by every CI run; tests/test_characterise.py for the kept parameters
    * - N7
      - Calibrating through rx_calswitch trims each comparator against the data node as the flash's
-       own clock kick leaves it behind the switch's resistance. At the hi tap, whose switch is one
-       PMOS 1 um wide, the node swings from -3.0 to +2.7 mV around the tap in every 500 ps
-       (mean -0.9 mV) and stands 2.5 mV above it 20 ps before each phase's edge. The threshold sweep
-       of the whole-flash calibration of sample 10001, which drives the line through 50 ohm as the
-       driver does in mission, then found the four hi comparators 3.0 to 4.2 mV high. The offset bench gives each comparator a
-       node of its own with the other eleven inputs as 100 fF, so it does not see this.
+       own clock kick leaves it behind the switch. At the hi tap, whose switch is one PMOS 1 um wide,
+       the node swings from -3.0 to +2.7 mV around the tap in every 500 ps and stands 2.5 mV above
+       it 20 ps before each phase's edge. The threshold sweep of the whole-flash calibration of
+       sample 10001, which drives the line through 50 ohm as the driver does in mission, then found
+       the four hi comparators 3.0 to 4.2 mV high. The offset bench gives each comparator a node of
+       its own with the other eleven inputs as 100 fF, so it does not see this.
      - degrades margin (offset after calibration)
-     - none yet
+     - none yet. Short runs of the whole flash on each tap put the node 2.70, 0.76 and 1.28 mV above
+       the hi, mid and lo taps before each edge, with its mean within 0.05 mV of the tap. The kick
+       is capacitive, mostly from the mid comparators' 10 um pairs returning their charge over about
+       600 ps, so the switch's resistance sets only the mean: an ideal 50 ohm in its place still
+       leaves 1.27 mV. Three wider switches (hi 5 um, lo 3 um, mid twice) moved no tap by more than
+       0.12 mV. The fix lies in the mid comparator's reset or in a calibration that holds the node
+       at low impedance
      - whole-flash calibration (make flash-calibration, outside CI), hi tap run of the same sample

@@ -177,6 +177,7 @@ class Link:
             self.flash.calibrate(self.impairments.noise_rms or 5e-3, np.random.default_rng([seed, 1]))
         self.delays = np.array([params["decision_delay_s"][level] for level in LEVELS])
         self.simulated_ui = 0
+        self.worker_cpu_s = 0.0
         self.mid = params["thresholds_v"]["mid"]
 
     def launches(self, count, rng, skew=0.0, drift=0.0, drift_from=0, quiet=False):

@@ -6,6 +6,7 @@ import re
 import subprocess
 import sys
 import xml.etree.ElementTree as ElementTree
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -18,6 +19,8 @@ RESET_CYCLES = 64
 # reset test clocks in ns: word and core clocks at 62.5 MHz, the others at 250 MHz
 WORD_CLOCK_PERIOD = 16
 FAST_CLOCK_PERIOD = 4
+# Yosys runs at once, one module each
+SYNTHESIS_WORKERS = 4
 
 
 class BenchError(Exception):
@@ -393,12 +396,19 @@ def main(argv=None):
         files = []
         failures += 1
         cases += 1
-    for path in files:
-        cases += 1
+
+    def synthesised(path):
         try:
-            result = synthesise(path.stem, files, build_root / "synth")
+            return synthesise(path.stem, files, build_root / "synth")
         except BenchError as error:
-            print(f"synthesis of {path.stem} failed: {error}")
+            return error
+
+    with ThreadPoolExecutor(SYNTHESIS_WORKERS) as pool:
+        results = list(pool.map(synthesised, files))
+    for path, result in zip(files, results):
+        cases += 1
+        if isinstance(result, BenchError):
+            print(f"synthesis of {path.stem} failed: {result}")
             failures += 1
             continue
         print(f"synthesis of {result.module}: {result.cells} cells, {result.latches} latches, "

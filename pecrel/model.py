@@ -1,8 +1,10 @@
 import argparse
 import json
+import multiprocessing
 import os
 import resource
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -29,6 +31,36 @@ SWEEP_BITS = 3000
 BATHTUB_BITS = 200_000
 # bits past the checked length, so that a lane delayed by drift or skew still has its full count
 SPARE_BITS = 400
+# processes for the drift and lane runs; every run draws from its own seeded generator, so the
+# figures do not depend on the count
+WORKERS = 4
+
+_spread = None
+
+
+def _run_one(index):
+    link, work = _spread
+    start_cpu, start_ui = time.process_time(), link.simulated_ui
+    result = work(index)
+    return result, time.process_time() - start_cpu, link.simulated_ui - start_ui
+
+
+def spread(link, work, count, workers=WORKERS):
+    """work(index) for each index in forked processes, in order; their UI and CPU go to the link."""
+    global _spread
+    _spread = (link, work)
+    try:
+        if workers <= 1 or count <= 1:
+            done = [_run_one(index) for index in range(count)]
+        else:
+            with multiprocessing.get_context("fork").Pool(min(workers, count)) as pool:
+                done = pool.map(_run_one, range(count), chunksize=1)
+    finally:
+        _spread = None
+    for _, cpu, ui in done:
+        link.simulated_ui += ui
+        link.worker_cpu_s += cpu
+    return [result for result, _, _ in done]
 
 
 def neighbour(link, count, seed, quiet=False):
@@ -68,8 +100,11 @@ def drift_run(link, direction, checked_ui, seed, rate=DRIFT_RATE):
             "slips": store.slips, "store": (store.lowest, store.highest)}
 
 
-def lanes_run(link, lanes, lane_bits, seed, max_skew=SKEW_UI):
-    """Lanes side by side, each between its two neighbours, on one forwarded clock, then deskew."""
+def lanes_run(link, lanes, lane_bits, seed, max_skew=SKEW_UI, beside=()):
+    """Lanes side by side, each between its two neighbours, on one forwarded clock, then deskew.
+
+    beside holds runs of other rows that share the lanes' processes; their results come back in
+    the run's "beside" entry."""
     rng = np.random.default_rng([seed, 50])
     skews = rng.uniform(0, max_skew, lanes)
     if lanes > 1:
@@ -83,18 +118,25 @@ def lanes_run(link, lanes, lane_bits, seed, max_skew=SKEW_UI):
     count = sample_count(length, max_skew)
     edges = link.edges(count, clock_neighbours=clock_neighbours(count // 2 + 2, seed * 100 + 70))
 
-    streams, worst, slips = [], [], 0
-    for index, lane in enumerate(ports):
+    def one_lane(index):
+        lane = ports[index]
         left = ports[index - 1] if index > 0 else outer[0]
         right = ports[index + 1] if index + 1 < lanes else outer[1]
         received = link.receive(lane, edges, (left, right), np.random.default_rng([seed, 52, index]))
         store = ElasticStore()
         store.run(received.written)
-        slips += store.slips
         crossings, _ = link.crossings(lane, (left, right))
         before, after, _ = link.margins(received, crossings, first_sample=2 * start)
-        worst.append(float(nearest(before, after).min()))
-        streams.append(received.bits)
+        return received.bits, float(nearest(before, after).min()), store.slips
+
+    def work(index):
+        return beside[index]() if index < len(beside) else one_lane(index - len(beside))
+
+    done = spread(link, work, len(beside) + lanes)
+    others, per_lane = done[:len(beside)], done[len(beside):]
+    streams = [bits for bits, _, _ in per_lane]
+    worst = [margin for _, margin, _ in per_lane]
+    slips = sum(lane_slips for _, _, lane_slips in per_lane)
 
     delays, aligned = deskew(streams, start=start // 2)
     errors, compared = slips, []
@@ -110,7 +152,7 @@ def lanes_run(link, lanes, lane_bits, seed, max_skew=SKEW_UI):
             errors += result[0]
             compared.append(result[1])
     return {"errors": errors, "lanes": lanes, "bits": min(compared), "skew": float(skews.max() - skews.min()),
-            "margin": min(worst), "delays": delays.tolist(), "lane_margins": worst}
+            "margin": min(worst), "delays": delays.tolist(), "lane_margins": worst, "beside": others}
 
 
 def phase_sweep(link, seed, step=SWEEP_STEP, bits=SWEEP_BITS):
@@ -210,13 +252,16 @@ def figures(link, seed, lanes=LANES, lane_bits=LANE_BITS, drift_ui=DRIFT_UI, dri
     """Every figure of the model at one parameter set, with the runs behind them."""
     results = {}
     runs = {}
+    drift = [lambda direction=direction: drift_run(link, direction, drift_ui, seed, drift_rate)
+             for direction in ((1, -1) if drift_ui else ())]
+    runs["lanes"] = lanes_run(link, lanes, lane_bits, seed, max_skew, beside=drift)
+    drift = runs["lanes"].pop("beside")
     if drift_ui:
-        runs["drift"] = [drift_run(link, direction, drift_ui, seed, drift_rate) for direction in (1, -1)]
+        runs["drift"] = drift
         results["drift_errors"] = sum(run["errors"] for run in runs["drift"])
         results["drift_ui"] = min(run["ui"] for run in runs["drift"])
         results["drift_total_ui"] = min(run["ui"] for run in runs["drift"]) * drift_rate
         results["drift_rate_ui_per_10k"] = drift_rate * 1e4
-    runs["lanes"] = lanes_run(link, lanes, lane_bits, seed, max_skew)
     results["lanes_errors"] = runs["lanes"]["errors"]
     results["lanes"] = runs["lanes"]["lanes"]
     results["lane_bits"] = runs["lanes"]["bits"]
@@ -381,8 +426,8 @@ def main(argv=None):
     print_figures(results)
     if options.eye:
         eye_plot(link, options.eye, options.seed, bathtub_run=runs["bathtub"])
-    own = cpu_seconds()
-    print(f"cpu_seconds = {own + cpu_seconds(resource.RUSAGE_CHILDREN):.1f}")
+    own = cpu_seconds() + link.worker_cpu_s
+    print(f"cpu_seconds = {cpu_seconds() + cpu_seconds(resource.RUSAGE_CHILDREN):.1f}")
     print(f"model_ui = {link.simulated_ui}")
     print(f"ui_per_cpu_second = {link.simulated_ui / own:.4g}")
     return 0

@@ -298,6 +298,35 @@ def test_builtin_lane_is_error_free_with_every_impairment(builtin):
     assert 150e-12 < result["margin"] < 500e-12
 
 
+def test_lanes_and_drift_read_the_same_in_worker_processes(builtin, monkeypatch):
+    runs = {}
+    for workers in (1, 3):
+        monkeypatch.setattr(model, "WORKERS", workers)
+        link = Link(builtin, seed=5)
+        drift = [lambda direction=direction: model.drift_run(link, direction, 8000, 5, rate=1e-3)
+                 for direction in (1, -1)]
+        result = model.lanes_run(link, 3, 8000, 5, beside=drift)
+        runs[workers] = (result, link.simulated_ui, link.worker_cpu_s)
+    (alone, alone_ui, alone_cpu), (spread, spread_ui, spread_cpu) = runs[1], runs[3]
+    assert [run["store"] for run in alone["beside"]] == [run["store"] for run in spread["beside"]]
+    assert alone["beside"][0]["store"] != alone["beside"][1]["store"]
+    assert alone["lane_margins"] == spread["lane_margins"] and alone["errors"] == spread["errors"] == 0
+    # five runs of at least 8,000 UI each with their training, counted once whichever process made them
+    assert alone_ui == spread_ui and 5 * 8000 < alone_ui < 5 * 30000
+    assert alone_cpu > 0 and spread_cpu > 0
+
+
+def test_spread_keeps_the_order_of_its_work():
+    link = type("Counter", (), {"simulated_ui": 0, "worker_cpu_s": 0.0})()
+
+    def work(index):
+        link.simulated_ui += index
+        return index * 10
+
+    assert model.spread(link, work, 5, workers=2) == [0, 10, 20, 30, 40]
+    assert link.simulated_ui == 10
+
+
 def test_drift_moves_the_store_by_the_slip(builtin):
     link = Link(builtin, seed=4)
     # 1 UI per 1,000 UI over 30,000 UI slips 30 bits, in opposite directions

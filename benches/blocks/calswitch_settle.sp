@@ -46,6 +46,7 @@ Xswitch switch_data lo mid hi sel_lo sel_mid sel_hi vdd vss rx_calswitch
 
 .control
 set num_threads=1
+option klu
 
 * off state: load and leakage on the data node with the line held high
 op

@@ -38,6 +38,7 @@ xload_qb qb data lo mid hi vdd_lane vss phase_load
 
 .control
 set num_threads=1
+option klu
 * a 50 ps maximum step: the rows here count edges and read levels, and the error control still
 * shortens the steps on every edge; against 10 ps it moved no figure at typical by more than
 * 0.005 mV, and the run took 294 s at typical where 10 ps took 593 to 632 s in the last whole CI run

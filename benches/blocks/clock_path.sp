@@ -57,6 +57,7 @@ xdemux_pqb1 pqb1 vss cparasitic C=39f
 
 .control
 set num_threads=1
+option klu reltol=3e-3
 tran 5p 170n 0 10p
 
 meas tran supply avg v(vdd) from=1n to=2n

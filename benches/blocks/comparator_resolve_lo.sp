@@ -95,6 +95,7 @@ Cdemux11 qb_hi vss 6f
 
 .control
 set num_threads=1
+option klu
 let half = supply/2
 
 * data input capacitance at 100 MHz with the divider held in reset, the clock low

@@ -89,6 +89,7 @@ Cw14 decision_q vss 5f
 
 .control
 set num_threads=1
+option klu
 
 * place the data around the first I edge
 tran 10p 5n

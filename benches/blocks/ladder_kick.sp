@@ -67,6 +67,7 @@ Cdemux12 qb_hi vss 6f
 
 .control
 set num_threads=1
+option klu
 tran 10p 42.5n
 
 * The taps take about two ladder time constants (2.5 kohm and 4 pF) to settle after the clocks start,

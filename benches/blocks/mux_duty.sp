@@ -71,6 +71,7 @@ cclkpad clkpad vss 200f
 
 .control
 set num_threads=1
+option klu
 tran 10p 134n
 
 meas tran vsupply avg v(vdd) from=1n to=2n

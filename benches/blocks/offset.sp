@@ -104,6 +104,7 @@ XMdemux_hi_n1 demux_hi1 q_hi vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 m=1
 Xdemux_hi_wire q_hi vss cparasitic C=2f
 .control
 set num_threads=1
+option klu
 save v(q_lo) v(q_mid) v(q_hi) v(data_lo) v(data_mid) v(data_hi) v(lo) v(mid) v(hi)
 
 * clock edges at start + n*period, decisions read late in the low phase

@@ -116,10 +116,14 @@ these residual offsets (brackets closed to within 0.1 mV):
 
 The worst is 4.22 mV, within the 12 mV of the offset row. The four hi residuals sit on one side. A
 run of the hi tap alone (same sample, outside CI) shows why: behind the switch (one PMOS 1 um wide at
-the hi tap), the flash's own clock kick moves the node from -3.0 to +2.7 mV around the hi tap in every
-500 ps, with a mean of -0.9 mV, and 20 ps before each phase's edge it stands 2.5 mV above the tap, so
-each hi comparator is trimmed against a node about 2.5 mV high; the sweep drives the line through 50
-ohm, as the driver does in mission (design review N7). Sample 10002 stops at 2.325 us, in the hi search, on a time step too small in
+the hi tap), the flash's own clock kick moves the node in a 500 ps sawtooth from -3.0 to +2.7 mV around
+the hi tap, and 20 ps before each phase's edge it stands 2.5 mV above the tap, so each hi comparator
+is trimmed against a node about 2.5 mV high; the sweep drives the line through 50 ohm, as the driver
+does in mission (design review N7). Short runs of the whole flash on one tap (same sample, outside CI)
+put the node 2.70, 0.76 and 1.28 mV above the hi, mid and lo taps before each edge, with a
+time-weighted mean within 0.05 mV of the tap: the kick is capacitive, so the switch holds only the
+mean, and most of it comes from the mid comparators' input pairs, which return the charge they draw
+over about 600 ps, longer than the 500 ps between edges. Sample 10002 stops at 2.325 us, in the hi search, on a time step too small in
 the transmit pad's vdd diode, and prints no residual (listed in `signoff/pending`).
 
 ### Blocks (schematic)
