@@ -12,7 +12,9 @@ and M5 and the tails are drawn wide for a low saturation voltage, so M6 holds it
 R4, R5 and R6 load ref like 4 x R3 to vdd/2. That bleed keeps ref about 0.1 V above a clock
 stopped low until hold is asserted. It also moves the threshold by a fifth of the gap between
 the clock's mean and vdd/2 (12 mV at a 120 mV supply split), a few ps of duty error.
-out and outb are cross-coupled at each buffer level so that their crossings line up.} -400 -620 0 0 0.3 0.3 {}
+out and outb are cross-coupled at each buffer level so that their crossings line up.
+A slow PMOS against a fast NMOS delays every rising edge. ck rises through M22 and M30 and falls through M38,
+so M38 and M40 are drawn small and their slow edge balances the skew of the other two stages.} -400 -620 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=in}
 C {ipin.sym} -400 -260 0 0 {name=p3 lab=hold}
 C {opin.sym} -400 -240 0 0 {name=p4 lab=out}
@@ -314,31 +316,32 @@ T {2 pF, 2.5 x C1, drops about 110 mV when hold is asserted after a long stop} 2
 C {lab_pin.sym} 2400 170 0 1 {name=p186 lab=tie}
 C {lab_pin.sym} 2400 230 0 1 {name=p187 lab=vss}
 T {spine pre-drivers, cross-coupled like the stages around them} 0 2390 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2500 0 0 {name=M38 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {taper of four into M30} 40 2460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2500 0 0 {name=M38 l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {small, so its slow edge into M30 offsets the skew of M22 and M30} 40 2460 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 2470 0 1 {name=p200 lab=vdd}
 C {lab_pin.sym} -20 2500 0 0 {name=p201 lab=x1}
 C {lab_pin.sym} 20 2530 0 1 {name=p202 lab=y2}
 C {lab_pin.sym} 20 2500 0 1 {name=p203 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2600 0 0 {name=M39 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2600 0 0 {name=M39 l=0.13u w=0.85u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {ratio to M38 near that of M22 to M23} 40 2560 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 2570 0 1 {name=p204 lab=y2}
 C {lab_pin.sym} -20 2600 0 0 {name=p205 lab=x1}
 C {lab_pin.sym} 20 2630 0 1 {name=p206 lab=vss}
 C {lab_pin.sym} 20 2600 0 1 {name=p207 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 2500 0 0 {name=M40 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 2500 0 0 {name=M40 l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {as M38} 440 2460 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 2470 0 1 {name=p208 lab=vdd}
 C {lab_pin.sym} 380 2500 0 0 {name=p209 lab=y1}
 C {lab_pin.sym} 420 2530 0 1 {name=p210 lab=x2}
 C {lab_pin.sym} 420 2500 0 1 {name=p211 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 2600 0 0 {name=M41 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2600 0 0 {name=M41 l=0.13u w=0.85u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {as M39} 440 2560 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 2570 0 1 {name=p212 lab=x2}
 C {lab_pin.sym} 380 2600 0 0 {name=p213 lab=y1}
 C {lab_pin.sym} 420 2630 0 1 {name=p214 lab=vss}
 C {lab_pin.sym} 420 2600 0 1 {name=p215 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 2500 0 0 {name=M42 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {cross-coupling, a third of M38} 840 2460 0 0 0.2 0.2 {}
+T {cross-coupling, three quarters of M38} 840 2460 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 2470 0 1 {name=p216 lab=vdd}
 C {lab_pin.sym} 780 2500 0 0 {name=p217 lab=x2}
 C {lab_pin.sym} 820 2530 0 1 {name=p218 lab=y2}

@@ -54,10 +54,10 @@ XM37 out outb vss vss sg13_lv_nmos w=2.25u l=0.13u ng=1 m=1
 XR12 vdd tie vss rppd w=0.5e-6 l=192e-6 m=1 b=0
 XR13 tie vss vss rppd w=0.5e-6 l=192e-6 m=1 b=0
 XC3 tie vss cap_cmim w=36e-6 l=36e-6 m=1
-XM38 y2 x1 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 m=1
-XM39 y2 x1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-XM40 x2 y1 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 m=1
-XM41 x2 y1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XM38 y2 x1 vdd vdd sg13_lv_pmos w=1.3u l=0.13u ng=1 m=1
+XM39 y2 x1 vss vss sg13_lv_nmos w=0.85u l=0.13u ng=1 m=1
+XM40 x2 y1 vdd vdd sg13_lv_pmos w=1.3u l=0.13u ng=1 m=1
+XM41 x2 y1 vss vss sg13_lv_nmos w=0.85u l=0.13u ng=1 m=1
 XM42 y2 x2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XM43 y2 x2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XM44 x2 y2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1

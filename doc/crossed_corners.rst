@@ -164,6 +164,10 @@ The comparators' clk-to-q at 10 mV misses 300 ps in every slow case and at sf an
 the slow sign-off corner, and by the most at slow_cold (847 ps for mid). The resolve rows are pending
 with their three recorded attempts, and these cases are added to their record.
 
-The clock receiver's settled duty error at fs is 11.5 ps against 8 ps. The output stage was trimmed
-15/11 um at the sign-off corners, where the P and N devices move together, and slow PMOS with fast
-NMOS skews its edges again. It is listed in the pending list.
+The clock receiver's settled duty error at fs was 11.5 ps against 8 ps. The crossing of ck and ckb
+stayed within 1.3 ps of 500 ps, and the error, common to both, came from the three inverter levels
+behind the comparator, which all rise late with a slow PMOS. The pre-driver (M38 to M41) is now
+1.3/0.85 um instead of 3/2 um, so its slower edge carries as much of the skew as the other two
+levels, and the clock bench reads 2.6 ps at fs and 0.7 ps at sf (signoff sim of the clock bench on
+the schematic). The table above keeps the figures of the first runs; the other crossed cases were
+not run again with the new pre-driver.

@@ -367,3 +367,19 @@ Clock kick on the data node during calibration
    (hi 5 um, lo 3 um, mid doubled) raised the off capacitance to 7.5 to 9.7 fF and moved no tap by
    more than 0.12 mV. rx_calswitch is unchanged, and the fix is left to the mid comparator's reset
    or a calibration that holds the node at low impedance.
+
+Clock receiver duty with a slow PMOS and a fast NMOS
+   At fs the clock bench read 11.5 ps of settled duty error, and a waveform run of the same netlist
+   showed x and y within 1.1 ps and the crossing of ck and ckb within 1.3 ps of 500 ps, while ck and
+   ckb were each high for only 488 and 486 ps and crossed each other at 0.534 V instead of vdd/2. The
+   error is common to both phases and comes from the three inverter levels behind x and y, which all
+   rise late when the PMOS is slow. The first inverter (M22) and the spine driver (M30) took 24 and
+   20 ps off the high time of ck, and the pre-driver (M38), which rises on the falling edge of ck,
+   gave back only 31 ps. M38 to M41 are now 1.3/0.85 um instead of 3/2 um, so the pre-driver's
+   slower edge carries as much of the skew as the other two levels, and the clock bench reads 2.6
+   and 0.7 ps at fs and sf and 0.4, 0.9 and 4.7 ps at typical, slow and fast, with every clock row,
+   clkrx_stop and quadrature_error at slow (12.3 and 15.1 ps) met. Stronger cross-coupling of out
+   and outb widened the spread between fs and sf in screening runs, because each cross-coupled pair
+   holds a rising node back with its NMOS and a falling node with its PMOS. The balance costs about
+   56 ps of receiver delay at typical and raises clkrx_start_duty_error at slow from 15.7 to
+   20.2 ps. The lane at typical then read 0 errors of 128 bits and a margin of 283.8 ps.

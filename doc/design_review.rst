@@ -333,13 +333,16 @@ Findings in the lane with the logic and the model
      - The driver leaks 1.19 uA with en low at ff, 1.14 V and 125 C, which moves a calibration
        through the shared switch about 12 mV.
      - degrades calibration at hot fast corners
-     - none yet; listed
+     - Each supply leg has a switch that en opens, and with en low the leg is pulled to the
+       opposite rail, so each output device sits with its gate past its source: 17 and 19 nA
      - crossed case fast_hot_low (doc, crossed corners)
    * - N5
      - The clock receiver's settled duty error is 11.5 ps at fs, where its output stage's P and N
        move apart.
      - degrades quadrature at a crossed corner
-     - none yet; listed
+     - The pre-driver is narrowed so that its edge carries as much of the P/N skew as the first
+       inverter and the spine driver: 2.6 ps at fs, 0.7 ps at sf, at the cost of about 56 ps of
+       receiver delay
      - crossed case fs
    * - N6
      - The whole CI run took 62 minutes against the 45 aimed at: the lane and model benches each

@@ -160,9 +160,10 @@ right at every corner, and their clk-to-q misses 300 ps at typical and slow. The
 
 Each block's shortest bench was run once outside CI at slow and cold, fast and hot at 1.14 V, sf, fs
 and passives against transistors (`make crossed`, results and failures in doc/crossed_corners.rst).
-The driver leaks 1.19 uA with en low at ff and 125 C against 100 nA, the clock receiver's settled
-duty error reads 11.5 ps at fs against 8 ps, and the comparators' clk-to-q misses 300 ps in every slow
-case (847 ps for mid at slow and cold), every decision right. These stand in the pending list.
+The driver leaked 1.19 uA with en low at ff and 125 C against 100 nA, and now reads 19 nA with its
+supply legs switched off; the clock receiver's settled duty error read 11.5 ps at fs against 8 ps,
+and now reads 2.6 ps with its pre-driver rebalanced. The comparators' clk-to-q misses 300 ps in every
+slow case (847 ps for mid at slow and cold), every decision right, and stands in the pending list.
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
