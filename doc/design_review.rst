@@ -185,8 +185,11 @@ again at slow and typical.
        comparators alone can pass the PRBS rows.
      - can hide a dead comparator
      - Comparators per L1 to L4; the lane counts decisions that contradict the input.
-     - flash_contradictions at every corner (0 at typical and fast, 14 at slow on large falling
-       edges of the hi comparators, pending with its attempts)
+     - flash_contradictions at every corner: 0 at typical, slow and fast in the CI run of
+       eb65176. Before it, slow read 14, all on large falling edges where a hi comparator read 0
+       while the input stood 150 to 200 mV above its tap at the characterised sampling instant. The
+       clock receiver's 56 to 72 ps of added delay moved the lane's picked samples off those edges;
+       the comparators themselves did not change, so the row watches for their return
    * - L7
      - The clock receiver was loaded by one lane's divider but counted as a sixteenth of the port.
      - blocks honest energy and quadrature
@@ -328,7 +331,7 @@ Findings in the lane with the logic and the model
        fast lane's mid comparators decided on falling edges before their characterised instant.
      - degrades the model and flash_contradictions
      - The probes are clocked with the lane's 180 ps phase edge and stepped over the data's swing.
-     - flash_contradictions (0 at typical and fast, 14 at slow, pending)
+     - flash_contradictions (0 at every corner in the CI run of eb65176; 14 at slow before it, see L6)
    * - N4
      - The driver leaks 1.19 uA with en low at ff, 1.14 V and 125 C, which moves a calibration
        through the shared switch about 12 mV.
