@@ -363,7 +363,15 @@ Findings in the lane with the logic and the model
        divider's benches then became one run of the clock path (commit 22605fb), whose CI run took
        72 minutes with the calibration on two cores beside it, every bench slower than in the run
        before (lanes 20 %, offset samples 22 %, comparators about 30 % in the sum of their run
-       times). Not met.
+       times). The model's drift and lane runs then went to four worker processes, the logic
+       bench's synthesis to four Yosys runs at once, and the longer block decks to the KLU solver,
+       the clock path and quadrature decks also to a relative tolerance of 3e-3. The CI run of
+       cf60f9b, with nothing else on the machine, took 60 minutes: 2,636 s of benches, every core
+       busy throughout (about 20,000 CPU seconds, of which the lanes take 5,400 and the 30 offset
+       samples 5,300), and 890 s of planted faults, where the driver fault's block runs at three
+       corners, two at a time, spend 340 s each in the clock deck and 90 s in the model. The new
+       driver's larger devices and the faulted driver's slow clock edges took back part of what
+       was saved. Not met.
      - CI wall time printed by every CI run; tests/test_characterise.py for the kept parameters
    * - N7
      - Calibrating through rx_calswitch trims each comparator against the data node as the flash's

@@ -28,9 +28,10 @@ calibrated is high.
 ## Results
 
 The figures below come from schematic simulations (no layout is drawn yet) and from the link model,
-each from the bench and run named. Lane and block figures are `signoff sim signoff/lane.toml BENCH
---corner C` runs on the cells of commit e920928 (unchanged since), except where a note says otherwise, and
-the CI run of each landing prints all of them again. The transistor lane is silent (ngspice devices add no noise in a
+each from the bench and run named. Lane, model and block figures come from the CI run of commit
+eb65176, the first with the driver's switched supply legs and the receiver's narrower pre-driver,
+except where a note says otherwise; the CI run of cf60f9b printed every one of them again, the same
+to the last digit, and the CI run of each landing prints all of them again. The transistor lane is silent (ngspice devices add no noise in a
 transient), so its error-free bits show that the lane carries data and say nothing about a low error
 rate.
 
@@ -39,16 +40,18 @@ rate.
 | Figure | Typical | Slow | Fast | Limit |
 |---|---|---|---|---|
 | PRBS7 bit errors through pads and channel | 0 of 128 | 0 of 128 | 0 of 128 | 0 |
-| worst sampling margin of the compared bits | 227.6 ps | 463.2 ps | 404.6 ps | 200 ps (stretch) |
-| model comparison pass, same bits and edge jitter | 235.2 ps | 469.1 ps | 408.9 ps | |
-| model against transistors on the margin | 3.3 % | 1.3 % | 1.05 % | 20 % |
-| flash decisions against the input by over 20 mV | 0 | 14 | 0 | 0 |
-| energy per bit, with a sixteenth of the port clock | 3.64 pJ | 3.60 pJ | 3.71 pJ | 5 pJ (stretch, typical) |
-| receive supply at the operating point, every clock stopped | 79 uA | 103 uA | 69 uA | |
-| port clock supply at the operating point (shared by 16 lanes) | 1,979 uA | 1,379 uA | 2,950 uA | |
+| worst sampling margin of the compared bits | 283.8 ps | 388.2 ps | 362.9 ps | 200 ps (stretch) |
+| model comparison pass, same bits and edge jitter | 293.3 ps | 393.7 ps | 366.5 ps | |
+| model against transistors on the margin | 3.3 % | 1.4 % | 0.99 % | 20 % |
+| flash decisions against the input by over 20 mV | 0 | 0 | 0 | 0 |
+| energy per bit, with a sixteenth of the port clock | 3.70 pJ | 3.66 pJ | 3.77 pJ | 5 pJ (stretch, typical) |
+| receive supply at the operating point, every clock stopped | 63 uA | 65 uA | 82 uA | |
+| port clock supply at the operating point (shared by 16 lanes) | 1,979 uA | 1,438 uA | 1,390 uA | |
 
-The figures are those of the CI runs of commits 31fdf79 and 22605fb, which compare 128 bits after two words of
-phase lock (144 bits in the runs of e920928, with the same margins, agreement and contradictions). The margin is taken from each picked sample's mid comparator sampling instant (the phase edge plus
+The lane compares 128 bits after two words of phase lock. Before eb65176 (CI runs of 31fdf79 and
+22605fb) the margins read 227.6, 463.2 and 404.6 ps and the slow lane counted 14 contradicting
+decisions, all on large falling edges; the receiver's added delay (56 ps at typical, 72 ps at slow)
+moved the picked samples, and the comparators are unchanged. The margin is taken from each picked sample's mid comparator sampling instant (the phase edge plus
 the mid comparator's decision delay from the characterisation of the same run) to the nearer crossing
 of the data at the mid tap, as the model's comparison pass takes it. The trim codes in each run come
 from rx_offset_cal simulated in Icarus against the model's comparators, with the offsets and trim steps
@@ -56,7 +59,8 @@ that the same run measured. The port clock supply's operating-point current at t
 above the 1.11 mA that clkrx_stop reads with the clock stopped and hold high at 300 ns; that
 difference has not been traced. The flash streams in `tests/cases/lane_streams/` were captured by the
 lane runs of commit 28f9a67 and are recovered bit-exact by the RTL in the logic bench. The lane
-decks of the three corners took 1,418 to 1,548 s of ngspice each for 180 ns in the CI run of 31fdf79 (about 8 CPU seconds a UI), beside the
+decks of the three corners took 1,478 to 1,595 s of ngspice each for 180 ns (176 UI) in the CI run of cf60f9b, about 8.4 to 9.1
+CPU seconds a UI on a machine whose eight cores were all busy, beside the
 block characterisation that feeds the model (about 390 CPU seconds a corner), which the model bench of
 the same corner then reads.
 
@@ -73,17 +77,20 @@ the phase edges of the picked samples in red (each comparator samples its decisi
 |---|---|---|---|---|
 | bit errors over 10^6 UI in each drift direction, 1 UI per 10,000 UI | 0 | 0 | 0 | 0 |
 | bit errors over 16 lanes of 10^6 bits, up to 2 UI of skew, crosstalk | 0 | 0 | 0 | 0 |
-| worst margin with every assumed impairment | 128.2 ps | 130.2 ps | 117.8 ps | |
-| noise-free phase sweep over one UI, worst margin | 189.6 ps | 202.1 ps | 214.6 ps | |
-| log10 of the bit error rate at the pick, estimate | -32.2 | -32.7 | -32.6 | -12 (stretch) |
+| worst margin with every assumed impairment | 121.2 ps | 111.5 ps | 118.8 ps | |
+| noise-free phase sweep over one UI, worst margin | 187.8 ps | 192.6 ps | 211.9 ps | |
+| log10 of the bit error rate at the pick, estimate | -30.0 | -32.7 | -29.6 | -12 (stretch) |
 
-The model figures come from the CI runs of commits 31fdf79 and 22605fb (the same as in that of e920928). The model adds 15 ps rms random jitter,
+The model figures come from the CI run of commit eb65176. The model adds 15 ps rms random jitter,
 50 ps peak-to-peak deterministic jitter and 5 mV rms input noise, and its error rate is an estimate
 from the bathtub of a drifting run with those impairments. The edge correction is 0.035 UI at every
 corner. The model runs 1.6 x 10^5 UI a CPU second on the built-in channel (`make model-benchmark` on
 commit 22605fb, 19.1 x 10^6 UI in 118 CPU s, against 69 CPU s on commit 28f9a67, before each
-comparator took the data at its own decision delay) and 9.0 x 10^4 on characterised parameters (the
-model benches of the CI run of 22605fb).
+comparator took the data at its own decision delay) and 1.08 to 1.11 x 10^5 on characterised
+parameters (the model benches of the CI run of cf60f9b, counting the workers' CPU). Since eb65176 the two drift runs and the 16
+lanes run in four worker processes, each on its own seeded generators, so the figures are the same
+as from one process (16 lanes of 2 x 10^5 bits on the built-in channel took 14.8 s of wall time
+against 36.5 s, with the same figures).
 
 ![margin scan](doc/plots/margin_scan.png)
 ![bathtub](doc/plots/bathtub.png)
@@ -93,13 +100,17 @@ model benches of the CI run of 22605fb).
 
 | Comparator | untrimmed mean | untrimmed sigma | trim step | worst residual |
 |---|---|---|---|---|
-| lo | -3.9 mV | 18.4 mV | 1.91 mV | 2.23 mV |
-| mid | -0.8 mV | 6.3 mV | 1.88 mV | 2.75 mV |
-| hi | +0.6 mV | 10.6 mV | 1.54 mV | 6.46 mV |
+| lo | +1.0 mV | 17.0 mV | 2.05 mV | 5.46 mV |
+| mid | +1.5 mV | 4.6 mV | 2.07 mV | 2.99 mV |
+| hi | -1.6 mV | 12.9 mV | 1.20 mV | 2.55 mV |
 
-These figures come from the offset run of commit 28f9a67, before the lo comparator's clock change; the
-CI runs of commits e920928, 31fdf79 and 22605fb read a worst residual of 2.26 mV against the 12 mV row. The lo
-comparator's range covers its worst sample with 12.5 mV to spare but not 4 sigma.
+These figures come from the offset bench of the CI run of commit eb65176 (trim step is the median
+over the samples). The driver's four new devices changed the order of the mismatch draws, so these
+are 30 other samples than in the CI runs of e920928 to 22605fb, which read a worst residual of
+2.26 mV. The worst, 5.46 mV in sample 5, is the lo comparator at code -1, where the step from code 0
+is 6.94 mV (design note "Trim step at the code boundary"): the search stops on the turn and keeps
+-1, whose threshold lies further from the tap than code 0's +1.48 mV. Every trim range reaches its
+tap, the closest with 6.4 mV to spare (hi, sample 2).
 
 A whole flash was calibrated on transistors through rx_calswitch with the data driver off (the
 configuration of `make flash-calibration`, run by hand with its two samples side by side, deck
@@ -130,28 +141,27 @@ the transmit pad's vdd diode, and prints no residual (listed in `signoff/pending
 
 | Figure | Typical | Slow | Fast | Limit | Bench |
 |---|---|---|---|---|---|
-| quadrature error, forwarded clock through the channel | | 10.0 / 13.2 ps (vdd_tx 1.14 / 1.26 V) | | 25 ps | quadrature |
-| clock receiver duty error, settled | 4.0 ps | 0.8 ps | 5.7 ps | 8 ps | clock |
-| clock receiver duty error, first 16 cycles from a stopped clock | 4.6 ps | 15.7 ps | 18.7 ps | 25 ps | clock |
+| quadrature error, forwarded clock through the channel | | 11.6 / 15.3 ps (vdd_tx 1.14 / 1.26 V) | | 25 ps | quadrature |
+| clock receiver duty error, settled | 0.4 ps | 0.9 ps | 4.7 ps | 8 ps | clock |
+| clock receiver duty error, first 16 cycles from a stopped clock | 1.4 ps | 20.2 ps | 17.7 ps | 25 ps | clock |
 | clock receiver false and missed edges | 0 / 0 | 0 / 0 | 0 / 0 | 0 | clkrx_stop |
-| divider phase error behind the port clock | 2.1 ps | 8.3 ps | 3.0 ps | 25 ps | clock |
-| driver source resistance at the bump, vdd_tx 1.14 / 1.26 V | 48.9-51.2 / 47.8-49.8 ohm | 53.6-56.8 / 52.2-55.0 ohm | 45.3-46.4 / 44.5-45.2 ohm | 42.5 to 57.5 ohm | driver |
-| driver off current at mid-rail | 2.4 / 2.5 nA | 36.4 / 38.6 nA | 0.95 / 1.0 nA | 100 nA | driver |
+| divider phase error behind the port clock | 2.2 ps | 9.5 ps | 2.8 ps | 25 ps | clock |
+| driver source resistance at the bump, vdd_tx 1.14 / 1.26 V | 48.0-50.6 / 46.8-49.0 ohm | 52.7-56.4 / 51.1-54.3 ohm | 44.4-45.7 / 43.6-44.4 ohm | 42.5 to 57.5 ohm | driver |
+| driver off current at mid-rail | 0.05 / 0.06 nA | 14.5 / 16.0 nA | 0.11 / 0.12 nA | 100 nA | driver |
 | mux duty error at 1 Gb/s, vdd_tx 1.14 / 1.26 V | 1.1 / 0.92 ps | 0.20 / 0.44 ps | 1.5 / 1.2 ps | 10 ps | mux |
 | comparator clk to q at 10 mV, lo / mid / hi | 348 / 366 / 271 ps | 497 / 418 / 377 ps | 240 / 215 / 195 ps | 300 ps | comparator_lo, _mid, _hi |
 | lo against mid and hi sampling instant | -1.4 ps | -2.4 ps | -0.1 ps | 5 ps | input_path |
 | ladder tap kick, four flashes on the four phases | 1.94 mV | 1.49 mV | 2.43 mV | 5 mV | ladder |
 | calibration switch off capacitance | 5.49 fF | 5.91 fF | 5.25 fF | 10 fF | calswitch |
-| demux capture setup / hold behind the comparators | 336 / 895 ps | 314 / 825 ps | 392 / 923 ps | 150 ps | demux_capture |
+| calibration switch settling, 200 ns after each select | 0.24 mV | 0.79 mV | 0.07 mV | 1 mV | calswitch |
+| demux capture setup / hold behind the comparators | 336 / 895 ps | 312 / 824 ps | 392 / 923 ps | 150 ps | demux_capture |
 
-The clock receiver, divider and quadrature figures are those of the receiver's last change and the
-flash figures those of the lo comparator's clock change, both in commit e920928. Every
-figure of this table was printed again by the CI runs of e920928, 31fdf79 and 22605fb; the last two take the
-comparators' trim searches and clkrx_stop with a 50 ps maximum step, and the comparators' resolve runs
-and demux_capture with 10 ps instead of 5 ps, which moved no figure of this table by more than 1 ps (comparator_hi at
-fast: 195.3 against 195.7 ps). In 22605fb the receiver's and the divider's benches became one run of
-the clock path (bench clock), whose start duty error reads 4.57 and 18.67 ps at typical and fast
-against 4.55 and 18.57 ps from the receiver's own bench, every other figure unchanged. Every comparator decision of the resolve benches is
+Every figure of this table comes from the CI run of eb65176. The longer block decks use ngspice's
+KLU solver, and the clock path and quadrature decks a relative tolerance of 3e-3, as the lane does;
+in single runs against the decks before (clock and comparators at typical, quadrature at slow) this
+moved the divider's phase error from 2.1 to 2.2 ps and no other figure. The receiver's narrower pre-driver moved its settled duty to 0.4,
+0.9 and 4.7 ps, its start duty at slow from 15.7 to 20.2 ps and the quadrature error at slow from
+10.0 and 13.2 ps to 11.6 and 15.3 ps. Every comparator decision of the resolve benches is
 right at every corner, and their clk-to-q misses 300 ps at typical and slow. The channel model loses
 3.00 dB at 500 MHz without pads, and its pulse response agrees with the inverse FFT of its S21 within
 0.3 % at the peak (tests/test_channel.py).
@@ -179,7 +189,7 @@ Two commands do all the set-up on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make model` | installs the Python packages and runs the link model at typical on the built-in channel: drift, 16 lanes, margin, phase sweep and bathtub figures, and `doc/plots/eye_model.png`, in about 70 CPU seconds |
-| `make test` | installs the packages, netlists every cell from its schematic, runs the project's tests and `signoff run signoff/lane.toml`, whole, followed by the pending list (63 minutes on 8 cores in the CI run of commit 31fdf79, with 2,765 s of benches and 956 s of planted faults and a whole-flash calibration on one core beside it; 72 minutes for commit 22605fb with that calibration on two cores beside it; both over the 45 minutes aimed at) |
+| `make test` | installs the packages, netlists every cell from its schematic, runs the project's tests and `signoff run signoff/lane.toml`, whole, followed by the pending list (60 minutes on 8 cores with nothing else running in the CI run of commit cf60f9b: 2,636 s of benches and 890 s of planted faults; over the 45 minutes aimed at) |
 
 Other targets:
 
