@@ -147,6 +147,59 @@ reads the same figures within 0.02 ps at typical; the results below come from th
 Figures in bold miss their limit. Every comparator decision of the resolve benches is right in every
 case, so the comparators are slow but not wrong there.
 
+The driver and the clock path were run again at the six cases on the cells of commit cf60f9b, with
+the driver's switched supply legs and the receiver's narrower pre-driver (``signoff sim
+benches/crossed/crossed.toml driver clock``, schematic). Every row is met:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (limit)
+     - slow_cold
+     - fast_hot_low
+     - sf
+     - fs
+     - slow_low_passives
+     - fast_high_passives
+   * - driver_impedance (42.5 to 57.5 ohm), range
+     - 49.3 to 54.9
+     - 43.8 to 47.8
+     - 46.9 to 49.7
+     - 46.8 to 51.8
+     - 45.7 to 51.2
+     - 48.9 to 50.8
+   * - driver_off_current (100 nA), vdd_tx 1.14 / 1.26 V
+     - 0.01 / 0.01
+     - 17.4 / 19.1
+     - 0.11 / 0.13
+     - 0.02 / 0.02
+     - 14.5 / 16.0
+     - 0.11 / 0.12
+   * - clkrx_duty_error (8 ps)
+     - 2.6
+     - 6.7
+     - 0.7
+     - 2.6
+     - 3.3
+     - 5.6
+   * - clkrx_start_duty_error (25 ps)
+     - 21.0
+     - 7.3
+     - 1.4
+     - 4.0
+     - 23.1
+     - 19.5
+   * - qdiv_phase_error (25 ps) and order errors
+     - 3.8, 0
+     - 0.3, 0
+     - 2.3, 0
+     - 1.4, 0
+     - 8.6, 0
+     - 2.7, 0
+
+The start duty error at slow_low_passives, 23.1 ps against 25 ps, is the closest to its limit. The
+pad, mux, comparator and demux benches were not run again, because their cells did not change.
+
 Failures
 --------
 
