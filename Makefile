@@ -6,7 +6,7 @@ LANE_RUN := build/signoff/lane.sim.lane/spec/lane/typical
 SCHEMATICS := $(wildcard cells/*.sch)
 CELLS := $(notdir $(SCHEMATICS:.sch=))
 
-.PHONY: all setup netlists update-netlists channel model model-benchmark model-plots logic lane lane-behavioural sweep test clean crossed flash-calibration
+.PHONY: all setup netlists update-netlists channel model model-benchmark model-plots logic lane lane-behavioural sweep test clean crossed flash-calibration correction-sweep
 
 all: netlists channel
 
@@ -82,3 +82,12 @@ crossed: all
 flash-calibration: all
 	signoff sim benches/calibration/flash.toml offset_flash --corner typical --samples 2 --seed 1 -j 1 \
 	  --out build/flash_calibration
+
+# edge correction from 0 to 0.08 UI in steps of 328 counts of 2^-16 UI on the link model, each corner's
+# blocks simulated in its own run folder, one corner after the other, then the table in doc/
+CORRECTION_RUN := build/correction_sweep
+correction-sweep: setup all
+	signoff sim benches/correction/correction.toml correction --corner typical,slow,fast -j 1 \
+	  --out $(CORRECTION_RUN) >build/correction_sweep.log 2>&1; status=$$?; cat build/correction_sweep.log; \
+	  test $$status -eq 0
+	$(PYTHON) -m pecrel.correction_sweep --join $(CORRECTION_RUN) --table doc/correction_sweep.rst

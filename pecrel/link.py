@@ -7,7 +7,7 @@ import numpy as np
 
 from . import pad_channel
 from .prbs import prbs7
-from .recovery import SAMPLES_PER_WORD, PhaseRecovery, signed_levels
+from .recovery import EDGE_CORRECTION, SAMPLES_PER_WORD, PhaseRecovery, signed_levels
 from .rx_deskew import MARKER, find_marker
 from .rx_flash import LEVELS, Flash
 from .rx_qdiv import PERIOD, PHASES, sampling_edges
@@ -22,9 +22,6 @@ RESPONSES = ("rise_response_v", "fall_response_v", "neighbour_rise_v", "neighbou
 NUMBERS = ("vdd", "vdd_tx", "temp", "step_s", "low_v", "high_v", "clock_to_data_s", "clock_crosstalk_pp_s")
 BY_LEVEL = ("thresholds_v", "comparator_offset_v", "trim_step_v", "decision_delay_s")
 
-# one correction serves every corner: typical favours a smaller one and fast a larger, and the worse
-# of their bathtubs at the pick is lowest here
-EDGE_CORRECTION = 0.035
 GAIN_SHIFT = 3
 TRAINING_WORDS = 1024
 WORD_BITS = SAMPLES_PER_WORD // 2

@@ -5,6 +5,7 @@ import os
 import resource
 import sys
 import time
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -12,10 +13,10 @@ from scipy.special import log_ndtr
 
 from . import link as linkmodel
 from . import pad_channel
-from .link import (EDGE_CORRECTION, GAIN_SHIFT, Impairments, Lane, Link, ParameterError, check_payload,
-                   framed, nearest, prbs_stream)
+from .link import (GAIN_SHIFT, Impairments, Lane, Link, ParameterError, check_payload, framed, nearest,
+                   prbs_stream)
 from .prbs import random_bits
-from .recovery import SAMPLES_PER_WORD
+from .recovery import EDGE_CORRECTION_COUNTS, SAMPLES_PER_WORD, correction_ui
 from .rx_deskew import deskew, find_marker
 from .rx_elastic import ElasticStore
 from .tx_driver import UI, launch_times
@@ -184,13 +185,31 @@ def log_error_rate(before, after, sigma_before, sigma_after, shift):
     return float((peak + np.log(np.exp(terms - peak).sum() / len(before))) / np.log(10))
 
 
-def bathtub(link, seed, bits=BATHTUB_BITS, points=201, bins=20):
-    """Error rate against a shift of the pick at the worst clock-to-data delay, an estimate.
+@dataclass
+class Bathtub:
+    shifts: np.ndarray
+    log_rate: np.ndarray
+    at_pick: float
+    delay: float
+    picks: int
 
-    One lane drifts at the drift row's rate with every impairment, so that the pick dithers as it does
-    in use. Its margins are taken to the crossings that the same edges would make without random
-    jitter, and random jitter with the input noise over each crossing's slope is added back as a
-    Gaussian on each side. The delay (one of bins over the UI) with the highest rate at the pick is kept.
+
+def worst_delay(offsets, worst):
+    """The clock-to-data delay at which the sweep's margin is worst, the first of equal ones."""
+    offsets, worst = np.asarray(offsets, dtype=float), np.asarray(worst, dtype=float)
+    if offsets.ndim != 1 or offsets.shape != worst.shape or not len(offsets):
+        raise ValueError("a phase sweep needs one margin for each delay")
+    if not np.all(np.isfinite(worst)):
+        raise ValueError("the phase sweep holds a margin that is not a number")
+    return float(offsets[np.argmin(worst)])
+
+
+def pick_margins(link, seed, delay, bits=BATHTUB_BITS):
+    """Margins of every pick to the jitter-free crossings at one clock-to-data delay, with each side's spread.
+
+    One lane runs at the delay with every impairment and no drift. Its margins are taken to the
+    crossings that the same edges would make without random jitter, and random jitter with the input
+    noise over each crossing's slope is the Gaussian spread of each side.
     """
     impairments = link.impairments
     sent, start = framed(bits, 0, training_words=64)
@@ -198,14 +217,14 @@ def bathtub(link, seed, bits=BATHTUB_BITS, points=201, bins=20):
     def launches(random_rms):
         return launch_times(len(sent), 0.0, deterministic_pp=impairments.deterministic_pp, random_rms=random_rms,
                             sinusoid_pp=impairments.sinusoid_pp, sinusoid_hz=impairments.sinusoid_hz,
-                            drift=DRIFT_RATE, drift_from=start, rng=np.random.default_rng([seed, 100]))
+                            rng=np.random.default_rng([seed, 100]))
 
     # the deterministic jitter is drawn first, so both launch sets share it
     lane = Lane(sent, launches(impairments.random_rms))
     steady = Lane(sent, launches(0.0))
     aggressors = [neighbour(link, len(sent), seed * 100 + 101 + side) for side in (0, 1)]
     count = sample_count(len(sent), 1.0)
-    edges = link.edges(count, clock_neighbours=clock_neighbours(count // 2 + 2, seed * 100 + 110))
+    edges = link.edges(count, delay, clock_neighbours(count // 2 + 2, seed * 100 + 110))
     received = link.receive(lane, edges, aggressors, np.random.default_rng([seed, 102]))
     crossings, slopes = link.crossings(steady, aggressors)
     before, after, position = link.margins(received, crossings, first_sample=2 * start)
@@ -214,21 +233,15 @@ def bathtub(link, seed, bits=BATHTUB_BITS, points=201, bins=20):
     noise = impairments.noise_rms
     sigma_before = np.maximum(np.hypot(impairments.random_rms, noise / np.abs(slopes[position - 1])), floor)
     sigma_after = np.maximum(np.hypot(impairments.random_rms, noise / np.abs(slopes[position])), floor)
-    picked = received.taken[received.taken >= 2 * start] // 2 - start
-    delay = (np.clip(picked, 0, None) * DRIFT_RATE * bins).astype(int) % bins
-    worst, worst_rate = 0, -np.inf
-    for index in range(bins):
-        inside = delay == index
-        if inside.sum() < 100:
-            continue
-        rate_here = log_error_rate(before[inside], after[inside], sigma_before[inside], sigma_after[inside], 0.0)
-        if rate_here > worst_rate:
-            worst, worst_rate = index, rate_here
-    inside = delay == worst
+    return before, after, sigma_before, sigma_after
+
+
+def bathtub(link, seed, delay, bits=BATHTUB_BITS, points=201):
+    """Error rate against a shift of the pick at one clock-to-data delay, an estimate."""
+    margins = pick_margins(link, seed, delay, bits)
     shifts = np.linspace(-UI / 2, UI / 2, points)
-    log_rate = np.array([log_error_rate(before[inside], after[inside], sigma_before[inside], sigma_after[inside],
-                                        shift) for shift in shifts])
-    return shifts, log_rate, worst_rate, (before[inside], after[inside])
+    log_rate = np.array([log_error_rate(*margins, shift) for shift in shifts])
+    return Bathtub(shifts, log_rate, log_error_rate(*margins, 0.0), float(delay), len(margins[0]))
 
 
 def training_trace(link, seed, words=400, offset=0.37 * UI):
@@ -270,9 +283,11 @@ def figures(link, seed, lanes=LANES, lane_bits=LANE_BITS, drift_ui=DRIFT_UI, dri
     results["margin_ps"] = min(worst) * 1e12
     runs["sweep"] = phase_sweep(link, seed, sweep_step)
     results["sweep_worst_ps"] = float(runs["sweep"][1].min()) * 1e12
-    results["edge_correction_ui"] = link.correction
-    runs["bathtub"] = bathtub(link, seed, bathtub_bits)
-    results["ber_log10"] = runs["bathtub"][2]
+    delay = worst_delay(*runs["sweep"])
+    results["sweep_worst_delay_ps"] = delay * 1e12
+    runs["bathtub"] = bathtub(link, seed, delay, bathtub_bits)
+    results["ber_log10"] = runs["bathtub"].at_pick
+    results["ber_picks"] = runs["bathtub"].picks
     return results, runs
 
 
@@ -310,15 +325,14 @@ def eye_plot(link, path, seed, bits=2000, bathtub_run=None):
     eye.set_ylabel("flash input (V)")
     eye.set_title(f"model, {link.params['corner']}: picks in red, taps in grey", fontsize=8)
     if bathtub_run is not None:
-        shifts, log_rate, at_pick, _ = bathtub_run
         tub = axes[0, 1]
-        tub.plot(shifts * 1e12, np.maximum(log_rate, -40), color="tab:blue")
+        tub.plot(bathtub_run.shifts * 1e12, np.maximum(bathtub_run.log_rate, -40), color="tab:blue")
         tub.axvline(0, color="tab:red", lw=0.8)
         tub.axhline(-12, color="grey", lw=0.5)
         tub.set_ylim(-40, 0)
         tub.set_xlabel("pick shift (ps)")
         tub.set_ylabel("log10 bit error rate, estimate")
-        tub.set_title(f"bathtub at the worst delay: {at_pick:.1f} at the pick", fontsize=8)
+        tub.set_title(f"bathtub at the worst delay: {bathtub_run.at_pick:.1f} at the pick", fontsize=8)
     figure.tight_layout()
     figure.savefig(path)
     plot.close(figure)
@@ -377,7 +391,8 @@ def main(argv=None):
     parser.add_argument("--skew", type=float, default=SKEW_UI, help="largest lane-to-lane skew, UI")
     parser.add_argument("--seed", type=int, default=int(os.environ.get("SIGNOFF_SEED") or 1))
     parser.add_argument("--gain-shift", type=int, default=GAIN_SHIFT, help="loop gain 2^-g")
-    parser.add_argument("--correction", type=float, default=EDGE_CORRECTION, help="edge correction, UI")
+    parser.add_argument("--correction", type=int, default=EDGE_CORRECTION_COUNTS,
+                        help="edge correction, counts of 2^-16 UI")
     parser.add_argument("--eye", metavar="PNG", help="write the eye and bathtub here")
     parser.add_argument("--write-params", metavar="JSON", help="write the parameter set used")
     options = parser.parse_args(argv)
@@ -387,6 +402,10 @@ def main(argv=None):
         parser.error("give --builtin, --touchstone or --params, or run as the model bench under signoff")
     if options.ports and not options.touchstone:
         parser.error("--ports goes with --touchstone")
+    try:
+        correction = correction_ui(options.correction)
+    except ValueError as error:
+        parser.error(str(error))
 
     try:
         if bench:
@@ -412,7 +431,9 @@ def main(argv=None):
     impairments = Impairments(random_rms=options.rj * 1e-12, deterministic_pp=options.dj * 1e-12,
                               noise_rms=options.noise * 1e-3, sinusoid_pp=options.sj * 1e-12,
                               sinusoid_hz=options.sj_frequency * 1e6)
-    link = Link(params, impairments, options.gain_shift, options.correction, options.seed)
+    link = Link(params, impairments, options.gain_shift, correction, options.seed)
+    print(f"edge correction: {options.correction} counts of 2^-16 UI ({correction:.5f} UI), "
+          f"loop gain 2^-{options.gain_shift}")
     if link.flash.failed.any():
         print(f"note: offset calibration failed on {int(link.flash.failed.sum())} comparators")
     if bench:

@@ -11,6 +11,7 @@ import numpy as np
 from . import link as linkmodel
 from . import model
 from .link import Impairments, Link
+from .recovery import EDGE_CORRECTION_COUNTS
 from .tx_driver import UI
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -29,41 +30,39 @@ def figure():
     return plot.subplots(figsize=(5.0, 3.0), dpi=80)
 
 
-def margin_scan(sets, seed, path):
+def margin_scan(sets, sweeps, seed, path):
     axes_figure, axes = figure()
-    for corner, params in sets.items():
-        link = Link(params, seed=seed)
-        offsets, worst = model.phase_sweep(link, seed)
+    for corner, (offsets, worst) in sweeps.items():
         axes.plot(offsets * 1e12, worst * 1e12, color=COLOURS.get(corner), label=f"{corner}, {worst.min() * 1e12:.0f} ps")
         if corner == "typical":
-            plain = Link(params, seed=seed, correction=0.0)
+            plain = Link(sets[corner], seed=seed, correction=0.0)
             offsets, worst = model.phase_sweep(plain, seed)
             axes.plot(offsets * 1e12, worst * 1e12, color=COLOURS[corner], ls=":", lw=0.8,
                       label=f"typical, no correction, {worst.min() * 1e12:.0f} ps")
     axes.set_xlabel("clock-to-data delay added (ps)")
     axes.set_ylabel("worst pick margin (ps)")
     axes.set_ylim(0, 520)
-    axes.set_title(f"phase sweep, no jitter or noise, correction {linkmodel.EDGE_CORRECTION} UI", fontsize=8)
+    axes.set_title(f"phase sweep, no jitter or noise, correction {EDGE_CORRECTION_COUNTS} x 2^-16 UI", fontsize=8)
     axes.legend(fontsize=7, loc="lower right")
     axes_figure.tight_layout()
     axes_figure.savefig(path)
     plot.close(axes_figure)
 
 
-def bathtubs(sets, seed, path):
+def bathtubs(sets, sweeps, seed, path):
     axes_figure, axes = figure()
-    for corner, params in sets.items():
-        link = Link(params, seed=seed)
-        shifts, log_rate, at_pick, _ = model.bathtub(link, seed)
-        axes.plot(shifts * 1e12, np.maximum(log_rate, -40), color=COLOURS.get(corner),
-                  label=f"{corner}, {at_pick:.1f} at the pick")
+    for corner, sweep in sweeps.items():
+        link = Link(sets[corner], seed=seed)
+        tub = model.bathtub(link, seed, model.worst_delay(*sweep))
+        axes.plot(tub.shifts * 1e12, np.maximum(tub.log_rate, -40), color=COLOURS.get(corner),
+                  label=f"{corner}: {tub.at_pick:.1f} at {tub.delay * 1e12:.0f} ps, {tub.picks} picks")
     axes.axvline(0, color="grey", lw=0.5)
     axes.axhline(-12, color="grey", lw=0.5, ls=":")
     axes.set_ylim(-40, 0)
     axes.set_xlabel("pick shift (ps)")
     axes.set_ylabel("log10 bit error rate, estimate")
-    axes.set_title("bathtub at the worst delay, 15 ps RJ, 50 ps DJ, 5 mV", fontsize=8)
-    axes.legend(fontsize=7, loc="lower left")
+    axes.set_title("bathtub at the phase sweep's worst delay, 15 ps RJ, 50 ps DJ, 5 mV", fontsize=8)
+    axes.legend(fontsize=6, loc="lower left")
     axes_figure.tight_layout()
     axes_figure.savefig(path)
     plot.close(axes_figure)
@@ -96,8 +95,9 @@ def main(argv=None):
     folder = Path(options.out)
     folder.mkdir(parents=True, exist_ok=True)
     sets = parameter_sets(options.params)
-    margin_scan(sets, options.seed, folder / "margin_scan.png")
-    bathtubs(sets, options.seed, folder / "bathtub.png")
+    sweeps = {corner: model.phase_sweep(Link(params, seed=options.seed), options.seed) for corner, params in sets.items()}
+    margin_scan(sets, sweeps, options.seed, folder / "margin_scan.png")
+    bathtubs(sets, sweeps, options.seed, folder / "bathtub.png")
     training(sets, options.seed, folder / "training_trace.png")
     return 0
 

@@ -3,6 +3,20 @@ import numpy as np
 SAMPLES_PER_WORD = 32
 MAGNITUDE = np.array([-3, -1, 1, 3])
 
+# edge correction in counts of 2^-16 UI, as phy_regs holds it from reset
+CORRECTION_FRACTION = 16
+EDGE_CORRECTION_COUNTS = 2294
+EDGE_CORRECTION = EDGE_CORRECTION_COUNTS / (1 << CORRECTION_FRACTION)
+
+
+def correction_ui(counts):
+    """An edge correction in counts of 2^-16 UI, in UI; the register holds a signed 16-bit count."""
+    if isinstance(counts, bool) or not isinstance(counts, (int, np.integer)):
+        raise ValueError(f"an edge correction is a whole number of counts, got {counts!r}")
+    if not -(1 << 15) <= counts < (1 << 15):
+        raise ValueError(f"an edge correction of {counts} counts does not fit the 16-bit register")
+    return int(counts) / (1 << CORRECTION_FRACTION)
+
 
 def signed_levels(lo, mid, hi):
     """Flash decisions to signed magnitudes -3, -1, +1, +3 (a bubble reads as its count)."""

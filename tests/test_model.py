@@ -356,11 +356,12 @@ def test_phase_sweep_finds_the_pick_quantisation(builtin):
 
 def test_bathtub_falls_towards_the_pick(builtin):
     link = Link(builtin, seed=1)
-    shifts, log_rate, at_pick, _ = model.bathtub(link, 1, bits=5000)
-    assert at_pick < -12
-    assert log_rate[0] > -3 and log_rate[-1] > -3
+    tub = model.bathtub(link, 1, 0.0, bits=5000)
+    assert tub.at_pick < -12
+    assert tub.log_rate[0] > -3 and tub.log_rate[-1] > -3
+    assert tub.log_rate[len(tub.log_rate) // 2] == tub.at_pick
     quieter = Link(builtin, Impairments(random_rms=7.5e-12), seed=1)
-    assert model.bathtub(quieter, 1, bits=5000)[2] < 2 * at_pick
+    assert model.bathtub(quieter, 1, 0.0, bits=5000).at_pick < 2 * tub.at_pick
 
 
 # bench and command line
