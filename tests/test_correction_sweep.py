@@ -190,3 +190,21 @@ def test_bathtub_at_a_delay_known_answer(delay, margin):
     assert tub.at_pick == pytest.approx(math.log10(share * norm.cdf(-margin / 20e-12)), abs=0.02)
     assert tub.delay == delay
     assert 2900 < tub.picks <= 3000
+
+
+# the model's command line
+
+def test_model_prints_the_correction_as_a_parameter(capsys):
+    assert model.main(["--builtin", "--bits", "3000", "--drift", "0", "--correction", "656"]) == 0
+    printed = capsys.readouterr().out
+    assert "edge correction: 656 counts of 2^-16 UI (0.01001 UI), loop gain 2^-3" in printed
+    figures = dict(line.split(" = ") for line in printed.splitlines() if " = " in line)
+    assert not [name for name in figures if "correction" in name]
+    assert 2900 < int(figures["ber_picks"]) <= 3000
+    assert 0 <= float(figures["sweep_worst_delay_ps"]) < 1000
+
+
+def test_model_takes_the_correction_in_whole_counts():
+    for bad in ("0.035", "40000"):
+        with pytest.raises(SystemExit):
+            model.main(["--builtin", "--correction", bad])

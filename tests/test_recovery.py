@@ -1,10 +1,14 @@
 import functools
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
 
+from pecrel import link
 from pecrel.prbs import align, prbs7
-from pecrel.recovery import MAGNITUDE, SAMPLES_PER_WORD, PhaseRecovery, crossings, signed_levels, stream_crossings
+from pecrel.recovery import (EDGE_CORRECTION, EDGE_CORRECTION_COUNTS, MAGNITUDE, SAMPLES_PER_WORD, PhaseRecovery,
+                             crossings, signed_levels, stream_crossings)
 
 EDGE = 0.2
 
@@ -270,3 +274,30 @@ def test_stream_crossings_agree_with_the_word_estimate():
         chunk = samples[index * SAMPLES_PER_WORD:(index + 1) * SAMPLES_PER_WORD]
         assert crossings(previous, chunk, 12) == list(estimate[word == index])
         previous = chunk[-1]
+
+
+def register_reset(text, name):
+    """The reset value of a register of phy_regs, from the reset branch of its write process."""
+    writes = text.index("end else if (write) begin")
+    branch = text[text.rindex("if (!rst_n) begin", 0, writes):writes]
+    found = re.findall(rf"^\s*{name}\s*<=\s*16'([dh])([0-9a-fA-F_]+)\s*;", branch, re.MULTILINE)
+    if len(found) != 1:
+        raise ValueError(f"expected one 16-bit reset value of {name}, found {len(found)}")
+    base, digits = found[0]
+    return int(digits.replace("_", ""), 10 if base == "d" else 16)
+
+
+def test_phy_regs_resets_to_the_model_correction():
+    text = (Path(__file__).resolve().parent.parent / "rtl/phy_regs.sv").read_text()
+    assert register_reset(text, "correction") == EDGE_CORRECTION_COUNTS
+    assert EDGE_CORRECTION == EDGE_CORRECTION_COUNTS / 65536
+    assert link.EDGE_CORRECTION == EDGE_CORRECTION
+
+
+def test_register_reset_reader_known_answer_and_garbled():
+    text = ("if (!rst_n) begin\n  gain <= 4'd3;\n  correction <= 16'h08_F6;\nend else if (write) begin\n"
+            "  correction <= write_data;\n")
+    assert register_reset(text, "correction") == 0x8F6
+    for garbled in (text.replace("16'h08_F6", "write_data"), text.replace("correction <= 16'h08_F6;", "")):
+        with pytest.raises(ValueError):
+            register_reset(garbled, "correction")

@@ -2,6 +2,8 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge, Timer
 
+from pecrel.recovery import EDGE_CORRECTION_COUNTS
+
 TOPLEVEL = "phy_regs"
 SOURCES = ["rtl/phy_regs.sv"]
 
@@ -15,7 +17,7 @@ CONFIGURATION = [
     (0x05, 1024, 0xFFFF),
     (0x06, 1024, 0xFFFF),
     (0x07, 3, 0x000F),
-    (0x08, 1311, 0xFFFF),
+    (0x08, EDGE_CORRECTION_COUNTS, 0xFFFF),
 ]
 
 
