@@ -43,8 +43,11 @@ model: setup
 model-benchmark: setup
 	$(PYTHON) -m pecrel.model --builtin --lanes 16 --bits 1000000
 
+# on the built-in parameter sets, or on parameter files such as a correction sweep's
+# (MODEL_PARAMS="build/correction_sweep/spec/correction/*/characterise/params.json")
+MODEL_PARAMS ?=
 model-plots: setup
-	$(PYTHON) -m pecrel.model_plots
+	$(PYTHON) -m pecrel.model_plots $(if $(MODEL_PARAMS),--params $(wildcard $(MODEL_PARAMS)))
 
 # cocotb cases, reset test and synthesis of the lane logic
 logic: setup

@@ -20,7 +20,8 @@ COUNTS = tuple(range(0, LAST_COUNTS + 1, STEP_COUNTS))
 COLUMN = "column.json"
 TABLE = ROOT / "doc" / "correction_sweep.rst"
 WIDTH = 100
-FIGURES = ("sweep_worst_ps", "sweep_worst_delay_ps", "ber_log10", "ber_picks")
+DRIFT_UI = 200_000
+FIGURES = ("drift_margin_ps", "drift_errors", "sweep_worst_ps", "sweep_worst_delay_ps", "ber_log10", "ber_picks")
 
 
 class SweepError(ValueError):
@@ -32,21 +33,25 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime
 
 
-def sweep_point(params, counts, seed, bits=model.BATHTUB_BITS):
-    """Noise-free phase sweep and the error rate at its worst delay, for one correction."""
+def sweep_point(params, counts, seed, bits=model.BATHTUB_BITS, drift_ui=DRIFT_UI):
+    """For one correction: drifting runs with every impairment, the noise-free phase sweep, and the
+    error rate at the sweep's worst delay."""
     link = Link(params, Impairments(), GAIN_SHIFT, correction_ui(counts), seed)
+    drift = [model.drift_run(link, direction, drift_ui, seed) for direction in (1, -1)]
     offsets, worst = model.phase_sweep(link, seed)
     delay = model.worst_delay(offsets, worst)
     margins = model.pick_margins(link, seed, delay, bits)
-    return {"counts": counts, "sweep_worst_ps": float(worst.min()) * 1e12, "sweep_worst_delay_ps": delay * 1e12,
-            "ber_log10": model.log_error_rate(*margins, 0.0), "ber_picks": len(margins[0])}
+    return {"counts": counts, "drift_margin_ps": min(run["margin"] for run in drift) * 1e12,
+            "drift_errors": sum(run["errors"] for run in drift), "sweep_worst_ps": float(worst.min()) * 1e12,
+            "sweep_worst_delay_ps": delay * 1e12, "ber_log10": model.log_error_rate(*margins, 0.0),
+            "ber_picks": len(margins[0])}
 
 
-def column(params, seed, counts=COUNTS, bits=model.BATHTUB_BITS):
+def column(params, seed, counts=COUNTS, bits=model.BATHTUB_BITS, drift_ui=DRIFT_UI):
     start = cpu_seconds()
-    points = [sweep_point(params, value, seed, bits) for value in counts]
-    return {"corner": params["corner"], "seed": seed, "gain_shift": GAIN_SHIFT, "points": points,
-            "model_cpu_s": cpu_seconds() - start}
+    points = [sweep_point(params, value, seed, bits, drift_ui) for value in counts]
+    return {"corner": params["corner"], "seed": seed, "gain_shift": GAIN_SHIFT, "drift_ui": drift_ui,
+            "points": points, "model_cpu_s": cpu_seconds() - start}
 
 
 def commit():
@@ -82,14 +87,14 @@ def read_column(path):
         raise SweepError(f"{path} is not JSON: {error}") from error
     if not isinstance(data, dict):
         raise SweepError(f"{path} must hold an object")
-    for key in ("corner", "commit", "seed", "gain_shift", "points", "model_cpu_s", "characterise_cpu_s"):
+    for key in ("corner", "commit", "seed", "gain_shift", "drift_ui", "points", "model_cpu_s", "characterise_cpu_s"):
         if key not in data:
             raise SweepError(f"{path} has no {key}")
     if data["corner"] not in CORNERS:
         raise SweepError(f"{path}: unknown corner {data['corner']!r}")
     if not isinstance(data["commit"], str) or not data["commit"]:
         raise SweepError(f"{path}: the commit must be named")
-    for key in ("seed", "gain_shift", "model_cpu_s", "characterise_cpu_s"):
+    for key in ("seed", "gain_shift", "drift_ui", "model_cpu_s", "characterise_cpu_s"):
         number(data[key], f"{path}: {key}")
     points = data["points"]
     if not isinstance(points, list) or not points:
@@ -101,8 +106,9 @@ def read_column(path):
             if key not in point:
                 raise SweepError(f"{path}: a point has no {key}")
             number(point[key], f"{path}: {key}")
-        if not isinstance(point["counts"], int):
-            raise SweepError(f"{path}: counts must be whole, got {point['counts']!r}")
+        for key in ("counts", "drift_errors", "ber_picks"):
+            if not isinstance(point[key], int):
+                raise SweepError(f"{path}: {key} must be whole, got {point[key]!r}")
         if point["ber_picks"] <= 0:
             raise SweepError(f"{path}: the bathtub at {point['counts']} counts has no picks")
     counts = [point["counts"] for point in points]
@@ -116,7 +122,7 @@ def check_columns(columns):
     found = [column["corner"] for column in columns]
     if sorted(found) != sorted(CORNERS):
         raise SweepError(f"expected one column each of {', '.join(CORNERS)}, got {', '.join(found) or 'none'}")
-    for key in ("commit", "seed", "gain_shift"):
+    for key in ("commit", "seed", "gain_shift", "drift_ui"):
         if len({column[key] for column in columns}) != 1:
             raise SweepError(f"the columns differ in {key}")
     counts = [[point["counts"] for point in column["points"]] for column in columns]
@@ -126,22 +132,26 @@ def check_columns(columns):
 
 
 def rows(columns):
-    """Per correction: counts, each corner's point, and the worst corner's margin and rate."""
+    """Per correction: counts, each corner's point, the worst corner's margins, and the worst drift margin
+    of the correction and its neighbours either side."""
     columns = check_columns(columns)
     table = []
     for index, point in enumerate(columns[0]["points"]):
         points = [column["points"][index] for column in columns]
         table.append({"counts": point["counts"], "points": points,
-                      "worst_margin_ps": min(each["sweep_worst_ps"] for each in points),
-                      "worst_ber_log10": max(each["ber_log10"] for each in points)})
+                      "worst_drift_ps": min(each["drift_margin_ps"] for each in points),
+                      "worst_margin_ps": min(each["sweep_worst_ps"] for each in points)})
+    for index, row in enumerate(table):
+        row["guarded_drift_ps"] = min(other["worst_drift_ps"] for other in table[max(index - 1, 0):index + 2])
     return table
 
 
 def choose(table):
-    """The largest worst-corner phase-sweep margin; then the lower worst-corner rate, then the smaller count."""
+    """The largest worst-corner drift margin over a correction and its neighbours; then the larger worst-corner
+    phase-sweep margin, then the smaller count."""
     if not table:
         raise SweepError("no corrections to choose from")
-    best = max(table, key=lambda row: (row["worst_margin_ps"], -row["worst_ber_log10"], -row["counts"]))
+    best = max(table, key=lambda row: (row["guarded_drift_ps"], row["worst_margin_ps"], -row["counts"]))
     return best["counts"]
 
 
@@ -160,13 +170,19 @@ def table_text(columns, chosen=None):
         "whole number of counts of 2^-16 UI, which phy_regs holds from reset and the link model uses.",
         f"The table below is generated by ``make correction-sweep`` on commit {first['commit']}. It is model "
         "output on parameters from schematic block simulations at each corner, each corner characterised in "
-        "its own run folder. The phase sweep moves the clock-to-data delay over one UI in 5 ps steps with no "
-        "jitter or noise and gives the worst pick margin. The error rate is an estimate from the bathtub at "
-        "the pick, taken at the delay where the sweep's margin is worst, with 15 ps rms random jitter, 50 ps "
-        f"peak-to-peak deterministic jitter and 5 mV rms input noise. The loop gain is 2^-{first['gain_shift']} "
-        f"and the seed is {first['seed']}.",
-        "The chosen value is the one with the largest phase-sweep margin at the worst corner. A tie would go "
-        "to the lower error rate at the worst corner, and then to the smaller count.",
+        "its own run folder. Two runs with 15 ps rms random jitter, 50 ps peak-to-peak deterministic jitter "
+        f"and 5 mV rms input noise drift the clock-to-data delay by 1 UI per 10,000 UI over {first['drift_ui']:,} "
+        "UI, one each way, and give the worst margin of any pick (drift), with their bit errors where there "
+        "are any. The phase sweep moves the delay over one UI in 5 ps steps with no jitter or noise and "
+        "gives the worst pick margin (sweep). The error rate is an estimate from the bathtub at the pick with "
+        "the same impairments, taken at the delay where the sweep's margin is worst. The loop gain is "
+        f"2^-{first['gain_shift']} and the seed is {first['seed']}, the same for every correction.",
+        "The chosen value has the largest drift margin at the worst corner, taken as the worst of the value "
+        "and its neighbours either side, so that it stays one step away from a correction at which the "
+        "margin collapses. A tie would go to the larger sweep margin at the worst corner, and then to the "
+        "smaller count. The noise-free sweep alone does not decide, because jitter and noise move the phase "
+        "average of the three-level estimate: at some delays the noisy pick lies nearer a crossing than the "
+        "sweep shows, and at others further.",
     ]
     lines = ["Edge correction sweep", "=====================", ""]
     for paragraph in paragraphs:
@@ -177,16 +193,20 @@ def table_text(columns, chosen=None):
         "",
         "   * - Counts",
         "     - UI",
-        *[f"     - {column['corner'].capitalize()} sweep, ps" for column in columns],
-        *[f"     - {column['corner'].capitalize()} log10 BER" for column in columns],
-        "     - Worst sweep, ps",
     ]
+    for column in columns:
+        name = column["corner"].capitalize()
+        lines += [f"     - {name} drift, ps", f"     - {name} sweep, ps", f"     - {name} log10 BER"]
+    lines += ["     - Worst drift, ps", "     - Worst drift with neighbours, ps", "     - Worst sweep, ps"]
     for row in table:
         mark = " (chosen)" if row["counts"] == chosen else ""
         lines += [f"   * - {row['counts']}{mark}", f"     - {row['counts'] / (1 << CORRECTION_FRACTION):.4f}"]
-        lines += [f"     - {point['sweep_worst_ps']:.1f}" for point in row["points"]]
-        lines += [f"     - {point['ber_log10']:.1f}" for point in row["points"]]
-        lines.append(f"     - {row['worst_margin_ps']:.1f}")
+        for point in row["points"]:
+            errors = f" ({point['drift_errors']} errors)" if point["drift_errors"] else ""
+            lines += [f"     - {point['drift_margin_ps']:.1f}{errors}", f"     - {point['sweep_worst_ps']:.1f}",
+                      f"     - {point['ber_log10']:.1f}"]
+        lines += [f"     - {row['worst_drift_ps']:.1f}", f"     - {row['guarded_drift_ps']:.1f}",
+                  f"     - {row['worst_margin_ps']:.1f}"]
     picks = sorted({point["ber_picks"] for row in table for point in row["points"]})
     counted = f"{picks[0]}" if len(picks) == 1 else f"{picks[0]} to {picks[-1]}"
     closing = (f"Each bathtub counts {counted} picks. The block simulations took {characterise} "

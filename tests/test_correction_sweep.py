@@ -7,59 +7,79 @@ import pytest
 from scipy.stats import norm
 
 from pecrel import correction_sweep as sweep
+from pecrel import link as linkmodel
 from pecrel import model
 from pecrel.link import Impairments, Link
 from pecrel.prbs import prbs7
 from test_model import sharp_parameters
 
 
-def point(counts, margin, rate, delay=300.0, picks=199000):
-    return {"counts": counts, "sweep_worst_ps": margin, "sweep_worst_delay_ps": delay, "ber_log10": rate,
-            "ber_picks": picks}
+def point(counts, drift, sweep_margin, rate=-30.0, errors=0, delay=300.0, picks=199000):
+    return {"counts": counts, "drift_margin_ps": drift, "drift_errors": errors, "sweep_worst_ps": sweep_margin,
+            "sweep_worst_delay_ps": delay, "ber_log10": rate, "ber_picks": picks}
 
 
 def columns(typical, slow, fast, counts=(0, 328, 656)):
-    """Three columns from (margin, rate) pairs, one pair for each correction."""
+    """Three columns from (drift margin, sweep margin) pairs, one pair for each correction."""
     made = []
     for corner, pairs in (("typical", typical), ("slow", slow), ("fast", fast)):
-        made.append({"corner": corner, "commit": "abc1234", "seed": 1, "gain_shift": 3, "model_cpu_s": 30.0,
-                     "characterise_cpu_s": 400.0,
-                     "points": [point(value, margin, rate) for value, (margin, rate) in zip(counts, pairs)]})
+        made.append({"corner": corner, "commit": "abc1234", "seed": 1, "gain_shift": 3, "drift_ui": 200000,
+                     "model_cpu_s": 30.0, "characterise_cpu_s": 400.0,
+                     "points": [point(value, *pair) for value, pair in zip(counts, pairs)]})
     return made
 
 
 # choosing a correction
 
-def test_the_largest_worst_corner_margin_is_chosen():
-    # the worst corner is slow at 0 and 328 counts and fast at 656
-    found = columns([(150, -30), (180, -35), (200, -40)],
-                    [(100, -20), (170, -30), (190, -25)],
-                    [(120, -25), (175, -33), (140, -20)])
+def test_the_largest_worst_corner_drift_margin_is_chosen():
+    # the worst drift corner is slow at 0, fast at 328, typical at 656 and slow at 984; the sweep alone
+    # would take 656
+    found = columns([(150, 150), (140, 180), (125, 200), (150, 150)],
+                    [(100, 100), (130, 170), (130, 190), (110, 150)],
+                    [(120, 120), (126, 175), (135, 200), (120, 150)], counts=(0, 328, 656, 984))
     table = sweep.rows(found)
-    assert [row["worst_margin_ps"] for row in table] == [100, 170, 140]
-    assert [row["worst_ber_log10"] for row in table] == [-20, -30, -20]
-    assert sweep.choose(table) == 328
+    assert [row["worst_drift_ps"] for row in table] == [100, 126, 125, 110]
+    assert [row["guarded_drift_ps"] for row in table] == [100, 100, 110, 110]
+    assert [row["worst_margin_ps"] for row in table] == [100, 170, 190, 150]
+    assert sweep.choose(table) == 656
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_correction_beside_a_collapse_is_not_chosen(order):
+    # the best drift margin lies next to a correction where it collapses, on either side
+    drift = [5, 140, 137, 116, 100][::order]
+    found = columns([(value, 190) for value in drift], [(value + 10, 190) for value in drift],
+                    [(value + 20, 190) for value in drift], counts=(0, 328, 656, 984, 1312))
+    table = sweep.rows(found)
+    assert [row["guarded_drift_ps"] for row in table] == [5, 5, 116, 100, 100][::order]
+    assert sweep.choose(table) == 656
 
 
 @pytest.mark.parametrize("best", [0, 2])
-def test_the_choice_follows_the_margin_in_either_order(best):
-    pairs = [(120, -20), (150, -20), (180, -20)]
+def test_the_choice_follows_the_drift_margin_in_either_order(best):
+    pairs = [(80, 200), (100, 200), (120, 200)]
     if best == 0:
         pairs = pairs[::-1]
-    found = columns(pairs, [(margin + 10, rate) for margin, rate in pairs], [(margin + 20, rate) for margin, rate in pairs])
+    found = columns(pairs, [(drift + 10, margin) for drift, margin in pairs],
+                    [(drift + 20, margin) for drift, margin in pairs])
     assert sweep.choose(sweep.rows(found)) == (0, 328, 656)[best]
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_a_tie_in_margin_goes_to_the_lower_worst_corner_rate(order):
-    rates = [-15, -25][::order]
-    found = columns([(150, rates[0]), (150, rates[1])], [(160, -40), (160, -40)], [(170, -40), (170, -40)],
+def test_a_tie_in_drift_margin_goes_to_the_larger_sweep_margin(order):
+    margins = [150, 170][::order]
+    found = columns([(120, margins[0]), (120, margins[1])], [(130, 200), (130, 200)], [(140, 200), (140, 200)],
                     counts=(0, 328))
-    assert sweep.choose(sweep.rows(found)) == (0, 328)[int(np.argmin(rates))]
+    assert sweep.choose(sweep.rows(found)) == (0, 328)[int(np.argmax(margins))]
+
+
+def test_a_full_tie_goes_to_the_smaller_count():
+    found = columns([(120, 150), (120, 150)], [(130, 200), (130, 200)], [(140, 200), (140, 200)], counts=(0, 328))
+    assert sweep.choose(sweep.rows(found)) == 0
 
 
 def test_the_corner_order_of_the_columns_does_not_matter():
-    found = columns([(150, -30), (180, -35)], [(100, -20), (170, -30)], [(120, -25), (175, -33)], counts=(0, 328))
+    found = columns([(150, 150), (140, 180)], [(100, 100), (130, 170)], [(120, 120), (125, 175)], counts=(0, 328))
     assert sweep.choose(sweep.rows(found[::-1])) == sweep.choose(sweep.rows(found)) == 328
     assert [column["corner"] for column in sweep.check_columns(found[::-1])] == ["typical", "slow", "fast"]
 
@@ -67,18 +87,22 @@ def test_the_corner_order_of_the_columns_does_not_matter():
 # the table
 
 def test_table_names_its_commit_target_and_choice():
-    found = columns([(150, -30), (180, -35)], [(100, -20), (170, -30)], [(120, -25), (175, -33)], counts=(0, 328))
+    found = columns([(150, 150), (140, 180)], [(100, 100), (130, 170)], [(120, 120), (125, 175)], counts=(0, 328))
+    found[2]["points"][0]["drift_errors"] = 3
     text = sweep.table_text(found)
     prose = " ".join(text.split())
     assert "generated by ``make correction-sweep`` on commit abc1234." in prose
+    assert "over 200,000 UI, one each way" in prose
     assert "Each bathtub counts 199000 picks." in prose
-    assert "   * - 328 (chosen)" in text
+    assert "the largest drift margin at the worst corner" in prose
     assert "   * - 0\n" in text
-    # counts, UI, three margins, three rates and the worst margin
-    row = text[text.index("   * - 328 (chosen)"):].splitlines()[1:10]
-    assert row == ["     - 0.0050", "     - 180.0", "     - 170.0", "     - 175.0", "     - -35.0", "     - -30.0",
-                   "     - -33.0", "     - 170.0", ""]
-    assert "the largest phase-sweep margin at the worst corner" in prose
+    assert "     - 120.0 (3 errors)\n" in text
+    # counts, UI, drift, sweep and rate of each corner, then the worst drift, alone and with its
+    # neighbours, and the worst sweep margin
+    row = text[text.index("   * - 328 (chosen)"):].splitlines()[1:15]
+    assert row == ["     - 0.0050", "     - 140.0", "     - 180.0", "     - -30.0", "     - 130.0", "     - 170.0",
+                   "     - -30.0", "     - 125.0", "     - 175.0", "     - -30.0", "     - 125.0", "     - 100.0",
+                   "     - 170.0", ""]
 
 
 def test_the_sweep_covers_0_to_0_08_ui_in_steps_of_328_counts():
@@ -95,7 +119,7 @@ def written(tmp_path, data, name="column.json"):
 
 
 def test_a_column_reads_back(tmp_path):
-    column = columns([(150, -30)], [(100, -20)], [(120, -25)], counts=(0,))[1]
+    column = columns([(150, 150)], [(100, 100)], [(120, 120)], counts=(0,))[1]
     assert sweep.read_column(written(tmp_path, column)) == column
 
 
@@ -108,12 +132,15 @@ def test_a_column_reads_back(tmp_path):
     lambda column: column["points"][0].update(sweep_worst_ps=math.nan),
     lambda column: column["points"][0].update(ber_log10="-20"),
     lambda column: column["points"][0].update(counts=1.5),
+    lambda column: column["points"][0].update(drift_errors=0.5),
+    lambda column: column["points"][0].pop("drift_margin_ps"),
+    lambda column: column.pop("drift_ui"),
     lambda column: column["points"][0].update(ber_picks=0),
     lambda column: column["points"].reverse(),
     lambda column: column.pop("characterise_cpu_s"),
 ])
 def test_a_garbled_column_fails(tmp_path, garble):
-    column = columns([(150, -30), (180, -35)], [(100, -20), (170, -30)], [(120, -25), (175, -33)],
+    column = columns([(150, 150), (140, 180)], [(100, 100), (130, 170)], [(120, 120), (125, 175)],
                      counts=(0, 328))[0]
     garble(column)
     with pytest.raises(sweep.SweepError):
@@ -135,17 +162,18 @@ def test_a_missing_or_unreadable_column_fails(tmp_path):
     lambda found: found[2].update(corner="slow"),
     lambda found: found[1].update(commit="def5678"),
     lambda found: found[1].update(seed=2),
+    lambda found: found[1].update(drift_ui=100000),
     lambda found: found[0]["points"][1].update(counts=656),
 ])
 def test_columns_that_do_not_match_fail(garble):
-    found = columns([(150, -30), (180, -35)], [(100, -20), (170, -30)], [(120, -25), (175, -33)], counts=(0, 328))
+    found = columns([(150, 150), (140, 180)], [(100, 100), (130, 170)], [(120, 120), (125, 175)], counts=(0, 328))
     garble(found)
     with pytest.raises(sweep.SweepError):
         sweep.table_text(found)
 
 
 def test_columns_are_found_in_the_run_folders(tmp_path):
-    found = columns([(150, -30)], [(100, -20)], [(120, -25)], counts=(0,))
+    found = columns([(150, 150)], [(100, 100)], [(120, 120)], counts=(0,))
     for column in found:
         folder = tmp_path / "spec" / "correction" / column["corner"]
         folder.mkdir(parents=True)
@@ -208,3 +236,18 @@ def test_model_takes_the_correction_in_whole_counts():
     for bad in ("0.035", "40000"):
         with pytest.raises(SystemExit):
             model.main(["--builtin", "--correction", bad])
+
+
+def test_a_sweep_point_reports_the_model_runs_in_picoseconds():
+    params = linkmodel.builtin_parameters("typical")
+    found = sweep.sweep_point(params, 656, 2, bits=3000, drift_ui=20000)
+    link = Link(params, seed=2, correction=656 / 65536)
+    drift = [model.drift_run(link, direction, 20000, 2) for direction in (1, -1)]
+    offsets, worst = model.phase_sweep(link, 2)
+    tub = model.bathtub(link, 2, model.worst_delay(offsets, worst), bits=3000)
+    assert found["drift_margin_ps"] == pytest.approx(min(run["margin"] for run in drift) * 1e12)
+    assert found["drift_errors"] == sum(run["errors"] for run in drift)
+    assert found["sweep_worst_ps"] == pytest.approx(worst.min() * 1e12)
+    assert found["sweep_worst_delay_ps"] == pytest.approx(tub.delay * 1e12)
+    assert found["ber_log10"] == pytest.approx(tub.at_pick)
+    assert found["ber_picks"] == tub.picks
