@@ -3,10 +3,10 @@ import numpy as np
 SAMPLES_PER_WORD = 32
 MAGNITUDE = np.array([-3, -1, 1, 3])
 
-# edge correction in counts of 2^-16 UI, as phy_regs holds it from reset, with the largest phase-sweep
-# margin at the worst corner in make correction-sweep
+# edge correction in counts of 2^-16 UI, as phy_regs holds it from reset, with the largest worst-corner
+# drift margin over itself and its neighbours in make correction-sweep
 CORRECTION_FRACTION = 16
-EDGE_CORRECTION_COUNTS = 984
+EDGE_CORRECTION_COUNTS = 2296
 EDGE_CORRECTION = EDGE_CORRECTION_COUNTS / (1 << CORRECTION_FRACTION)
 
 

@@ -105,7 +105,7 @@ module phy_regs (
       train_words    <= 16'd1024;
       deskew_timeout <= 16'd1024;
       gain_shift     <= 4'd3;
-      correction     <= 16'd984;
+      correction     <= 16'd2296;
       trim_manual    <= '0;
     end else if (write) begin
       case (address)
