@@ -383,3 +383,23 @@ Clock receiver duty with a slow PMOS and a fast NMOS
    holds a rising node back with its NMOS and a falling node with its PMOS. The balance costs about
    56 ps of receiver delay at typical and raises clkrx_start_duty_error at slow from 15.7 to
    20.2 ps. The lane at typical then read 0 errors of 128 bits and a margin of 283.8 ps.
+
+Edge correction from a recorded sweep
+   The model used an edge correction of 0.035 UI, chosen on the circuits of an earlier commit, while
+   phy_regs reset to 1311 counts (0.020 UI). 0.035 UI is no whole number of 2^-16 UI, so no register
+   value reproduced the model's recovery bit-exactly at g = 5 to 8, and the logic left reset running a
+   recovery that no row judged. The correction is now one count of 2^-16 UI, held in the model and as
+   the register's reset, and ``make correction-sweep`` chooses it over the three corners. A first
+   choice by the largest worst-corner margin of the noise-free phase sweep took 984 counts (197.5 ps at
+   typical against 187.8 ps at 2296 counts). The model bench on commit 05cbc3d then counted 6 drift
+   errors at fast and a worst margin with every impairment of 0.01 to 0.04 ps at every corner. A
+   drifting run at fast with every impairment put over 4,000 picks within 100 ps of a crossing, all
+   where the drift had added 150 to 250 ps or 650 to 750 ps of delay and all in one drift direction,
+   and none at 2296 counts. Jitter and noise move the phase average of the three-level estimate away
+   from its noise-free value, in either direction. With no correction, at typical and a delay of 160
+   ps, the noise-free average settles at 0.749 UI, where the pick meets a crossing (sweep margin 0.0
+   ps), while with every impairment it stays between 0.59 and 0.67 UI and no pick comes within 400 ps
+   of a crossing. The sweep therefore adds two drifting runs of 200,000 UI with every impairment at
+   each correction and chooses the largest worst-corner margin of those runs, taken over each
+   correction and its neighbours, because at fast the margin collapses between 1968 and 1640 counts.
+   That gives 2296 counts (0.0350 UI).

@@ -104,8 +104,8 @@ Second reading
      - degrades margin
      - Taps placed from the measured edge, and a fixed edge-asymmetry correction where the phase sweep
        shows a bias.
-     - typical lane eye and margin; model phase sweep at every corner, which sets the correction
-       (0.035 UI for every corner)
+     - typical lane eye and margin; the edge correction sweep's phase sweeps and drifting runs at every
+       corner, which set the correction (2296 counts of 2^-16 UI, 0.0350 UI, for every corner)
    * - S3
      - Starting from zero, the phase average can sit half a UI from its target, where the wrapped errors
        cancel, and stay there through training.

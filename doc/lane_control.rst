@@ -179,7 +179,7 @@ written while CONTROL.reset is set, because it is not synchronised.
      - CORRECTION
      - rw
      - [15:0] signed edge correction, 2^-16 UI a count
-     - 1311 (0.02 UI)
+     - 2296 (0.0350 UI)
    * - 0x09
      - STATUS
      - ro

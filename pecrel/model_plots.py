@@ -23,6 +23,8 @@ def parameter_sets(paths):
         sets = [linkmodel.load_parameters(path) for path in paths]
     else:
         sets = [linkmodel.builtin_parameters(corner) for corner in linkmodel.CORNERS]
+    order = list(linkmodel.CORNERS)
+    sets.sort(key=lambda params: order.index(params["corner"]) if params["corner"] in order else len(order))
     return {params["corner"]: params for params in sets}
 
 

@@ -79,12 +79,28 @@ the phase edges of the picked samples in red (each comparator samples its decisi
 | bit errors over 16 lanes of 10^6 bits, up to 2 UI of skew, crosstalk | 0 | 0 | 0 | 0 |
 | worst margin with every assumed impairment | 121.2 ps | 111.5 ps | 118.8 ps | |
 | noise-free phase sweep over one UI, worst margin | 187.8 ps | 192.6 ps | 211.9 ps | |
-| log10 of the bit error rate at the pick, estimate | -30.0 | -32.7 | -29.6 | -12 (stretch) |
+| delay added where the sweep's margin is worst | 365 ps | 585 ps | 620 ps | |
+| log10 of the bit error rate at the pick, estimate, at that delay | -31.8 | -32.6 | -37.1 | -12 (stretch) |
+| picks in the bathtub | 199,984 | 199,984 | 199,983 | |
 
-The model figures come from the CI run of commit eb65176. The model adds 15 ps rms random jitter,
-50 ps peak-to-peak deterministic jitter and 5 mV rms input noise, and its error rate is an estimate
-from the bathtub of a drifting run with those impairments. The edge correction is 0.035 UI at every
-corner. The model runs 1.6 x 10^5 UI a CPU second on the built-in channel (`make model-benchmark` on
+The model figures come from the model bench run by `signoff sim signoff/lane.toml model` at each
+corner on commit 1321a5d. The model adds 15 ps rms random jitter, 50 ps peak-to-peak deterministic
+jitter and 5 mV rms input noise. Its error rate is an estimate from the bathtub of one lane with
+those impairments at the clock-to-data delay where the noise-free phase sweep's margin is worst,
+and the count of picks behind it is printed beside it. The drift, lane and sweep figures read as in
+the CI run of eb65176 (edge correction 0.035 UI), whose bathtub came from the worst 50 ps bin of a
+drifting run (-30.0, -32.7 and -29.6).
+
+The edge correction, which every crossing estimate loses, is 2296 counts of 2^-16 UI (0.0350 UI)
+at every corner, the value that phy_regs holds from reset. The model bench prints it as a parameter.
+`make correction-sweep` chose it from 0 to 0.08 UI on commit 21681cd (table in `doc/correction_sweep.rst`) as
+the largest worst-corner margin of drifting runs with every impairment, taken over each value and
+its neighbours. Below 1968 counts that margin collapses at some corner, and at 984 counts, which has
+the largest worst-corner margin of the noise-free sweep, the model bench counted 6 drift errors at
+fast. The margin scan and bathtub below are model output on the parameters that the sweep's block
+simulations measured on commit 21681cd (`make model-plots` with `MODEL_PARAMS` naming them).
+
+The model runs 1.6 x 10^5 UI a CPU second on the built-in channel (`make model-benchmark` on
 commit 22605fb, 19.1 x 10^6 UI in 118 CPU s, against 69 CPU s on commit 28f9a67, before each
 comparator took the data at its own decision delay) and 1.08 to 1.11 x 10^5 on characterised
 parameters (the model benches of the CI run of cf60f9b, counting the workers' CPU). Since eb65176 the two drift runs and the 16
@@ -198,7 +214,8 @@ Other targets:
 | `make lane` | the transistor lane at typical, with its eye in `doc/plots/eye_typical.png` (about 25 CPU minutes) |
 | `make logic` | the logic bench: cocotb cases on Icarus, the reset test and Yosys on every module |
 | `make model-benchmark` | the model's speed, 16 lanes of 10^6 bits on the built-in channel |
-| `make model-plots` | margin scan, bathtub and training trace |
+| `make model-plots` | margin scan, bathtub and training trace, on the built-in parameter sets or on the files that `MODEL_PARAMS` names |
+| `make correction-sweep` | the edge correction from 0 to 0.08 UI in steps of 328 counts of 2^-16 UI on the link model, each corner's blocks simulated in its own run folder, then the table in `doc/correction_sweep.rst` (about 20 CPU minutes) |
 | `make crossed` | each block's shortest bench at the crossed cases of `benches/crossed/crossed.toml` |
 | `make flash-calibration` | a whole flash calibrated through rx_calswitch on transistors, two mismatch samples at typical, one after the other (about an hour of one core a sample); sample 10002 stops short (listed) and the target then fails |
 | `make lane-behavioural` | the lane bench on the behavioural views of the cells (`benches/lane/behavioural.spice`) |
@@ -217,7 +234,7 @@ CI, counted 500,504 drift errors and 27,737 errors over the 16 lanes, with the d
 at the flash input taking 705 ps against 138 ps without it.
 
 The model also takes a user's channel: `python3 -m pecrel.model --touchstone FILE.s4p` with `--drift`,
-`--sj`, `--rj`, `--dj`, `--noise`, `--lanes`, `--bits` and `--seed`.
+`--sj`, `--rj`, `--dj`, `--noise`, `--lanes`, `--bits`, `--seed` and `--correction` (counts of 2^-16 UI).
 
 ## Contents
 
@@ -229,8 +246,9 @@ The model also takes a user's channel: `python3 -m pecrel.model --touchstone FIL
 | `benches/channel/` | the channel generator, its netlist and the loss plot |
 | `benches/blocks/` | block testbenches, one deck each |
 | `benches/crossed/` | the crossed cases, a configuration run outside CI |
+| `benches/correction/` | the edge correction sweep, a configuration run outside CI |
 | `benches/calibration/` | the whole-flash calibration, a configuration run outside CI |
 | `pecrel/` | the lane bench, the link model (modules named after the blocks they model), the characterisation, the calibration run in Icarus, the logic bench, stimulus, raw-file reader and channel measurements |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurement code and the model, cocotb cases in `tests/logic/`, the lane's captured flash streams in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | design review, design notes, crossed corners, the lane control reference and plots |
+| `doc/` | design review, design notes, crossed corners, the edge correction sweep, the lane control reference and plots |
