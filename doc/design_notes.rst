@@ -383,3 +383,23 @@ Clock receiver duty with a slow PMOS and a fast NMOS
    holds a rising node back with its NMOS and a falling node with its PMOS. The balance costs about
    56 ps of receiver delay at typical and raises clkrx_start_duty_error at slow from 15.7 to
    20.2 ps. The lane at typical then read 0 errors of 128 bits and a margin of 283.8 ps.
+
+Divider outputs as each other's complement
+   Clocking each demux flip-flop by one rx_div2 output with the other as its complement would have
+   needed no clock inverter at all, but p1 falls 155, 224 and 108 ps after p0 rises at typical, slow
+   and fast (and p0 after p1 likewise), under six demuxes and 30 fF of route. Each output rises behind
+   a latch node that the write stack pulls down, and falls only when the other node rises through its
+   0.3 um keeper. Every flip-flop would then spend about 200 ps of each edge with both latches open
+   through one device type. rx_demux_clock now makes the complement of each capture clock once for
+   the six demuxes of a divider, one inverter later. In a sweep outside CI of one demux with its
+   complement moved against its clock from -400 to +400 ps (data changing 1 ns after each capture,
+   both polarities), neither output moved by more than 75 mV at typical, slow or fast, so the skew of
+   one shared inverter is far inside what the flip-flop tolerates.
+
+Load cell read with a 10 ps step
+   The first phase_load run compared rx_div2_load with the divider's clock input at a 10 ps maximum
+   step and read 1.38 % at fast (3.097 against 3.138 fF on a rising edge, and the reverse on a falling
+   one), with both cells' charge settled inside the window. The load cell's output carries only its
+   own drains and switches in a few ps, so its Miller current fell between time points and the
+   integral of the meter current missed part of it. At a 0.5 ps step the two cells read 3.1385 and
+   3.1382 fF. The bench now holds the step to 2 ps and reads at most 0.12 % at every corner.

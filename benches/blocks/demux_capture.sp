@@ -27,14 +27,19 @@ Xclock clock_pad hold ck ckb vdd vss rx_clock
 Xqdiv ck ckb rst phase_i phase_q phase_ib phase_qb vdd vss rx_qdiv
 Xdiv_i phase_i rst capture_i0 capture_i1 vdd vss rx_div2
 Xdiv_ib phase_ib rst capture_ib0 capture_ib1 vdd vss rx_div2
-Xdiv_q phase_q rst dummy_q0 dummy_q1 vdd vss rx_div2
-Xdiv_qb phase_qb rst dummy_qb0 dummy_qb1 vdd vss rx_div2
+Xload_q phase_q vdd vss rx_div2_load
+Xload_qb phase_qb vdd vss rx_div2_load
+Xdemux_clock_ib capture_ib0 capture_ib1 capture_ib0b capture_ib1b vdd vss rx_demux_clock
 Cw1 phase_i vss 20f
 Cw2 phase_q vss 20f
 Cw3 phase_ib vss 20f
 Cw4 phase_qb vss 20f
-Cw5 capture_ib0 vss 30f
-Cw6 capture_ib1 vss 30f
+Cw5 capture_ib0 vss 15f
+Cw6 capture_ib1 vss 15f
+Cw15 capture_ib0b vss 15f
+Cw16 capture_ib1b vss 15f
+
+* IB and QB demuxes left out: their clock gates, complement cell and route on the I divider
 Cw7 capture_i0 vss 30f
 Cw8 capture_i1 vss 30f
 
@@ -64,12 +69,12 @@ Xcomparator_qb_mid data mid vss vss vss vss vss vss matched_qb flash_qb_mid flas
 Xcomparator_qb_hi data hi vss vss vss vss vss vss matched_qb flash_qb_hi flash_qb_hib vdd vss rx_comparator_hi
 
 * demuxes on the divider clocked by IB
-Xdemux_i_mid decision_i capture_ib0 capture_ib1 i_mid0 i_mid1 vdd vss rx_demux2
-Xdemux_q_mid decision_q capture_ib0 capture_ib1 q_mid0 q_mid1 vdd vss rx_demux2
-Xdemux_i_lo flash_i_lo capture_ib0 capture_ib1 i_lo0 i_lo1 vdd vss rx_demux2
-Xdemux_i_hi flash_i_hi capture_ib0 capture_ib1 i_hi0 i_hi1 vdd vss rx_demux2
-Xdemux_q_lo flash_q_lo capture_ib0 capture_ib1 q_lo0 q_lo1 vdd vss rx_demux2
-Xdemux_q_hi flash_q_hi capture_ib0 capture_ib1 q_hi0 q_hi1 vdd vss rx_demux2
+Xdemux_i_mid decision_i capture_ib0 capture_ib0b capture_ib1 capture_ib1b i_mid0 i_mid1 vdd vss rx_demux2
+Xdemux_q_mid decision_q capture_ib0 capture_ib0b capture_ib1 capture_ib1b q_mid0 q_mid1 vdd vss rx_demux2
+Xdemux_i_lo flash_i_lo capture_ib0 capture_ib0b capture_ib1 capture_ib1b i_lo0 i_lo1 vdd vss rx_demux2
+Xdemux_i_hi flash_i_hi capture_ib0 capture_ib0b capture_ib1 capture_ib1b i_hi0 i_hi1 vdd vss rx_demux2
+Xdemux_q_lo flash_q_lo capture_ib0 capture_ib0b capture_ib1 capture_ib1b q_lo0 q_lo1 vdd vss rx_demux2
+Xdemux_q_hi flash_q_hi capture_ib0 capture_ib0b capture_ib1 capture_ib1b q_hi0 q_hi1 vdd vss rx_demux2
 
 * retiming flop inputs and routes
 XMload0n load0 i_mid0 vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
@@ -151,13 +156,28 @@ foreach side i q
       end
     end
 
+    * each bit must hold from 500 ps after its edge to the next edge of the same half, 4 ns on
     let look = taken + 2e-9
+    let held_from = taken + 0.5e-9
+    let held_to = taken + 4e-9
+    if held_to gt 29.9e-9
+      let held_to = 29.9e-9
+    end
+    let captured = -full
+    let held_high = 2*full
+    let held_low = -full
     if on_second eq 1
       meas tran captured find v({$side}_mid1) at=$&look
+      meas tran held_high max v({$side}_mid1) from=$&held_from to=$&held_to
+      meas tran held_low min v({$side}_mid1) from=$&held_from to=$&held_to
     else
       meas tran captured find v({$side}_mid0) at=$&look
+      meas tran held_high max v({$side}_mid0) from=$&held_from to=$&held_to
+      meas tran held_low min v({$side}_mid0) from=$&held_from to=$&held_to
     end
-    let errors = errors + (abs(captured - expected[k]*full) gt 0.1*full)
+    let wrong = abs(captured - expected[k]*full) gt 0.1*full
+    let wrong = wrong + (held_high - expected[k]*full gt 0.1*full) + (expected[k]*full - held_low gt 0.1*full)
+    let errors = errors + (wrong gt 0)
     let k = k + 1
   end
   let setup_{$side}_ps = setup_side

@@ -18,9 +18,17 @@ Vd d_source vss PWL(0 0 {5n+shift} 0 {5n+shift+edge} {vdd} {7n+shift} {vdd} {7n+
 + {15n+shift} 0 {15n+shift+edge} {vdd})
 Rd d_source d 100
 
+* clock complements as in the slice, with the other five demuxes' switch gates and the routes
+Vsupply_clock vdd_clock 0 {vdd}
+Xclock p0 p1 p0b p1b vdd_clock vss rx_demux_clock
+Cw3 p0 vss 22f
+Cw4 p1 vss 22f
+Cw5 p0b vss 22f
+Cw6 p1b vss 22f
+
 * the demux on a supply of its own, so that its energy is read alone
 Vsupply_demux vdd_demux 0 {vdd}
-Xdemux d p0 p1 q0 q1 vdd_demux vss rx_demux2
+Xdemux d p0 p0b p1 p1b q0 q1 vdd_demux vss rx_demux2
 
 * retiming flop inputs and routes
 XMload0n load0 q0 vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
@@ -92,9 +100,10 @@ while trial lt 16
   let trial = trial + 1
 end
 
-* energy of the last trial over two periods, four captures
+* energy of the last trial over two periods, four captures, with a sixth of the complement cell
 meas tran demux_charge integ i(vsupply_demux) from=5n to=13n
-let energy_fj_per_capture = -1e15*demux_charge*full/4
+meas tran clock_charge integ i(vsupply_clock) from=5n to=13n
+let energy_fj_per_capture = -1e15*(demux_charge + clock_charge/6)*full/4
 
 let ff_setup_ps = -1e12*setup_pass
 let ff_hold_ps = 1e12*hold_pass

@@ -84,7 +84,20 @@ X1 in ref clk q qb vdd vss rx_comparator_core
 X1 in ref clk q qb vdd vss rx_comparator_core
 .ends
 
-.subckt rx_demux2 d p0 p1 q0 q1 vdd vss
+.subckt rx_div2_load ck vdd vss
+Cin ck vss 3f
+.ends
+
+.subckt rx_demux_clock p0 p1 p0b p1b vdd vss
+Bp0b p0b_source vss V = v(p0,vss) > v(vdd,vss)/2 ? 0 : v(vdd,vss)
+Bp1b p1b_source vss V = v(p1,vss) > v(vdd,vss)/2 ? 0 : v(vdd,vss)
+R0 p0b_source p0b 1k
+C0 p0b vss 10f
+R1 p1b_source p1b 1k
+C1 p1b vss 10f
+.ends
+
+.subckt rx_demux2 d p0 p0b p1 p1b q0 q1 vdd vss
 Aadc [d p0 p1] [dd dp0 dp1] lane_adc
 Aff0 dd dp0 null null dq0 dq0b lane_dff
 Aff1 dd dp1 null null dq1 dq1b lane_dff

@@ -1,4 +1,4 @@
-* receive slice of one lane: data pad, ladder, calibration switch, divider, four flashes, two dividers, twelve demuxes
+* receive slice of one lane: data pad, ladder, calibration switch, divider, four flashes, two capture dividers with their clock complements, twelve demuxes
 * the demux outputs stay inside, probed by name, because ngspice loses a port of a subckt that has a hundred
 .subckt rx_slice data_pad ck ckb rst sel_lo sel_mid sel_hi
 + trim_i_lo5 trim_i_lo4 trim_i_lo3 trim_i_lo2 trim_i_lo1 trim_i_lo0 trim_i_mid5 trim_i_mid4 trim_i_mid3 trim_i_mid2 trim_i_mid1 trim_i_mid0
@@ -37,9 +37,21 @@ Xwire_phase_qb phase_qb_out phase_qb Rparasitic R=10
 Xcap_phase_qb phase_qb vss cparasitic C=15f
 Xdiv_i phase_i rst capture_i0 capture_i1 vdd vss rx_div2
 Xdiv_ib phase_ib rst capture_ib0 capture_ib1 vdd vss rx_div2
-* dummy dividers, so that the four phases carry equal loads
-Xdiv_q phase_q rst dummy_q0 dummy_q1 vdd vss rx_div2
-Xdiv_qb phase_qb rst dummy_qb0 dummy_qb1 vdd vss rx_div2
+* Q and QB carry the divider's clock input stage alone, so that the four phases see equal loads
+Xload_q phase_q vdd vss rx_div2_load
+Xload_qb phase_qb vdd vss rx_div2_load
+
+* capture clock complements, one set a divider, and the routes along six demuxes
+Xdemux_clock_i capture_i0 capture_i1 capture_i0b capture_i1b vdd vss rx_demux_clock
+Xdemux_clock_ib capture_ib0 capture_ib1 capture_ib0b capture_ib1b vdd vss rx_demux_clock
+Xcap_capture_i0 capture_i0 vss cparasitic C=15f
+Xcap_capture_i1 capture_i1 vss cparasitic C=15f
+Xcap_capture_i0b capture_i0b vss cparasitic C=15f
+Xcap_capture_i1b capture_i1b vss cparasitic C=15f
+Xcap_capture_ib0 capture_ib0 vss cparasitic C=15f
+Xcap_capture_ib1 capture_ib1 vss cparasitic C=15f
+Xcap_capture_ib0b capture_ib0b vss cparasitic C=15f
+Xcap_capture_ib1b capture_ib1b vss cparasitic C=15f
 
 * flashes
 Xflash_i data_flash lo mid hi phase_i
@@ -56,16 +68,16 @@ Xflash_qb data_flash lo mid hi phase_qb
 + flash_qb_lo flash_qb_lob flash_qb_mid flash_qb_midb flash_qb_hi flash_qb_hib vdd vss rx_flash
 
 * demuxes: I and Q are taken on the divider clocked by IB, IB and QB on the one clocked by I
-Xdemux_i_lo flash_i_lo capture_ib0 capture_ib1 i_lo0 i_lo1 vdd vss rx_demux2
-Xdemux_i_mid flash_i_mid capture_ib0 capture_ib1 i_mid0 i_mid1 vdd vss rx_demux2
-Xdemux_i_hi flash_i_hi capture_ib0 capture_ib1 i_hi0 i_hi1 vdd vss rx_demux2
-Xdemux_q_lo flash_q_lo capture_ib0 capture_ib1 q_lo0 q_lo1 vdd vss rx_demux2
-Xdemux_q_mid flash_q_mid capture_ib0 capture_ib1 q_mid0 q_mid1 vdd vss rx_demux2
-Xdemux_q_hi flash_q_hi capture_ib0 capture_ib1 q_hi0 q_hi1 vdd vss rx_demux2
-Xdemux_ib_lo flash_ib_lo capture_i0 capture_i1 ib_lo0 ib_lo1 vdd vss rx_demux2
-Xdemux_ib_mid flash_ib_mid capture_i0 capture_i1 ib_mid0 ib_mid1 vdd vss rx_demux2
-Xdemux_ib_hi flash_ib_hi capture_i0 capture_i1 ib_hi0 ib_hi1 vdd vss rx_demux2
-Xdemux_qb_lo flash_qb_lo capture_i0 capture_i1 qb_lo0 qb_lo1 vdd vss rx_demux2
-Xdemux_qb_mid flash_qb_mid capture_i0 capture_i1 qb_mid0 qb_mid1 vdd vss rx_demux2
-Xdemux_qb_hi flash_qb_hi capture_i0 capture_i1 qb_hi0 qb_hi1 vdd vss rx_demux2
+Xdemux_i_lo flash_i_lo capture_ib0 capture_ib0b capture_ib1 capture_ib1b i_lo0 i_lo1 vdd vss rx_demux2
+Xdemux_i_mid flash_i_mid capture_ib0 capture_ib0b capture_ib1 capture_ib1b i_mid0 i_mid1 vdd vss rx_demux2
+Xdemux_i_hi flash_i_hi capture_ib0 capture_ib0b capture_ib1 capture_ib1b i_hi0 i_hi1 vdd vss rx_demux2
+Xdemux_q_lo flash_q_lo capture_ib0 capture_ib0b capture_ib1 capture_ib1b q_lo0 q_lo1 vdd vss rx_demux2
+Xdemux_q_mid flash_q_mid capture_ib0 capture_ib0b capture_ib1 capture_ib1b q_mid0 q_mid1 vdd vss rx_demux2
+Xdemux_q_hi flash_q_hi capture_ib0 capture_ib0b capture_ib1 capture_ib1b q_hi0 q_hi1 vdd vss rx_demux2
+Xdemux_ib_lo flash_ib_lo capture_i0 capture_i0b capture_i1 capture_i1b ib_lo0 ib_lo1 vdd vss rx_demux2
+Xdemux_ib_mid flash_ib_mid capture_i0 capture_i0b capture_i1 capture_i1b ib_mid0 ib_mid1 vdd vss rx_demux2
+Xdemux_ib_hi flash_ib_hi capture_i0 capture_i0b capture_i1 capture_i1b ib_hi0 ib_hi1 vdd vss rx_demux2
+Xdemux_qb_lo flash_qb_lo capture_i0 capture_i0b capture_i1 capture_i1b qb_lo0 qb_lo1 vdd vss rx_demux2
+Xdemux_qb_mid flash_qb_mid capture_i0 capture_i0b capture_i1 capture_i1b qb_mid0 qb_mid1 vdd vss rx_demux2
+Xdemux_qb_hi flash_qb_hi capture_i0 capture_i0b capture_i1 capture_i1b qb_hi0 qb_hi1 vdd vss rx_demux2
 .ends rx_slice
