@@ -16,6 +16,7 @@ clock. The receiver samples blindly at twice the bit rate with a three-comparato
                                                                -> rx_qdiv (each lane) -> I Q IB QB 500 MHz   |
                                             rx_ladder (rppd) -> lo mid hi      rx_calswitch: data node to a tap while calibrating
                                             rx_div2 on I captures IB and QB, rx_div2 on IB captures I and Q
+                                            rx_demux_clock on each rx_div2 (clock complements), rx_div2_load on Q and QB
  logic (rtl/): tx_ser, tx_seq, rx_deser, rx_phase, rx_elastic, rx_deskew, rx_deskew_control, rx_offset_cal,
                prbs7_gen, prbs7_chk, phy_regs, phy_seq, phy_lane
 ```
@@ -63,6 +64,18 @@ decks of the three corners took 1,478 to 1,595 s of ngspice each for 180 ns (176
 CPU seconds a UI on a machine whose eight cores were all busy, beside the
 block characterisation that feeds the model (about 390 CPU seconds a corner), which the model bench of
 the same corner then reads.
+
+The receive slice holds 1,030 transistors, 208 fewer than before commit 519f0da: each of the twelve
+rx_demux2 has 36 instead of 48 (no clock inverters, and the output stage closes the slave's loop),
+two rx_div2_load cells of 2 stand on Q and QB in place of two dummy dividers of 38, and two
+rx_demux_clock cells of 4 make the capture clocks' complements. One lane run at typical on
+519f0da (`signoff sim signoff/lane.toml lane --corner typical`, schematic) read 0 errors of 128 bits,
+a margin of 283.9 ps (model pass 293.3 ps, 3.3 %), 3.53 pJ a bit and no contradictions. Its deck took
+912 CPU s, 5.2 CPU seconds a UI, against 1,372 s (7.8 CPU seconds a UI) for the same run of its parent
+06b00ac on this machine, with a load average between 5 and 10 during both. A deck of the receive slice
+alone (24 ns, outside CI), run three times each way in turn, took 0.75 to 0.80 of its former time, so
+part of the lane's difference comes from the machine's load. The slow and fast lanes have not been run
+on 519f0da.
 
 ![typical eye](doc/plots/eye_typical.png)
 ![slow eye](doc/plots/eye_slow.png)
@@ -154,9 +167,17 @@ the transmit pad's vdd diode, and prints no residual (listed in `signoff/pending
 | ladder tap kick, four flashes on the four phases | 1.94 mV | 1.49 mV | 2.43 mV | 5 mV | ladder |
 | calibration switch off capacitance | 5.49 fF | 5.91 fF | 5.25 fF | 10 fF | calswitch |
 | calibration switch settling, 200 ns after each select | 0.24 mV | 0.79 mV | 0.07 mV | 1 mV | calswitch |
-| demux capture setup / hold behind the comparators | 336 / 895 ps | 312 / 824 ps | 392 / 923 ps | 150 ps | demux_capture |
+| demux capture setup / hold behind the comparators | 322 / 909 ps | 292 / 844 ps | 382 / 933 ps | 150 ps | demux_capture |
+| rx_div2_load against rx_div2's clock input, input charge spread | 0.015 % | 0.12 % | 0.028 % | 1 % | phase_load |
 
-Every figure of this table comes from the CI run of eb65176. The longer block decks use ngspice's
+Every figure of this table comes from the CI run of eb65176, except the demux and phase load rows,
+which come from one run of each bench at each corner on commit 519f0da. There the flip-flop alone
+(demux_setup_hold) needs 68, 91 and 52 ps of setup and -24, -36 and -16 ps of hold from the capture
+clock at typical, slow and fast, and takes 21, 20 and 23 fJ a capture with a sixth of its complement
+cell, against 33, 47 and 25 ps, 4, 5 and 4 ps and 32, 31 and 36 fJ before. Its capture edge is now
+the divider's output itself, two inverters earlier than the former local clock. The four phases
+carry the same charge as before to within 0.07 fF at every corner (about 136 fF a phase at
+typical, in a deck of the receive slice alone outside CI). The longer block decks use ngspice's
 KLU solver, and the clock path and quadrature decks a relative tolerance of 3e-3, as the lane does;
 in single runs against the decks before (clock and comparators at typical, quadrature at slow) this
 moved the divider's phase error from 2.1 to 2.2 ps and no other figure. The receiver's narrower pre-driver moved its settled duty to 0.4,
