@@ -260,7 +260,7 @@ C {lab_pin.sym} 20 2120 0 1 {name=p150 lab=vdd}
 C {lab_pin.sym} -20 2150 0 0 {name=p151 lab=y2}
 C {lab_pin.sym} 20 2180 0 1 {name=p152 lab=out}
 C {lab_pin.sym} 20 2150 0 1 {name=p153 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2250 0 0 {name=M31 l=0.13u w=11u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2250 0 0 {name=M31 l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {the spine: 160 fF of wire and sixteen dividers} 40 2240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 2220 0 1 {name=p154 lab=out}
 C {lab_pin.sym} -20 2250 0 0 {name=p155 lab=y2}
@@ -272,7 +272,7 @@ C {lab_pin.sym} 420 2120 0 1 {name=p158 lab=vdd}
 C {lab_pin.sym} 380 2150 0 0 {name=p159 lab=x2}
 C {lab_pin.sym} 420 2180 0 1 {name=p160 lab=outb}
 C {lab_pin.sym} 420 2150 0 1 {name=p161 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 2250 0 0 {name=M33 l=0.13u w=11u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2250 0 0 {name=M33 l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {as M31} 440 2240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 2220 0 1 {name=p162 lab=outb}
 C {lab_pin.sym} 380 2250 0 0 {name=p163 lab=x2}

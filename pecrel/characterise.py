@@ -842,8 +842,8 @@ def clock_deck(runner, flash_clock, flash_input):
     for name, release in (("rst", RESET_RELEASE), ("hold", HOLD_RELEASE)):
         lines.append(pwl_from_edges(name, name, [0.0, release], [1, 0], corner.vdd))
     if runner.clock_parent:
-        lines.append(instance("receiver", "rx_clock", {"clock_pad": "far_c", "hold": "hold", "ck": "ck", "ckb": "ckb",
-                                                       "vdd": "vdd", "vss": "0"}, library))
+        lines.append(instance("receiver", "rx_clock", {"clock_pad": "far_c", "hold": "hold", "rst": "rst", "ck": "ck",
+                                                       "ckb": "ckb", "vdd": "vdd", "vss": "0"}, library))
     else:
         lines.append(instance("far_c", "pad_esd", {"pad": "far_c", "core": "clock", "vdd": "vdd", "vss": "0"}, library))
         lines.append(instance("receiver", "rx_clkrx", {"in": "clock", "hold": "hold", "out": "ck", "outb": "ckb",

@@ -16,7 +16,11 @@ rpad clock_mid clock_pad 50
 vhold hold_source 0 PWL(0 0 230n 0 230.04n {vdd} 340n {vdd} 340.04n 0)
 rhold hold_source hold 200
 
-xclock clock_pad hold ck ckb vdd vss rx_clock
+* the dividers leave reset before the first edge
+vreset reset_source 0 PWL(0 {vdd} 0.5n {vdd} 0.54n 0)
+rreset reset_source rst 200
+
+xclock clock_pad hold rst ck ckb vdd vss rx_clock
 
 .subckt phase_load clk data lo mid hi vdd vss
 xlo data lo vss vss vss vss vss vss clk clk_matched q_lo qb_lo vdd vss rx_comparator_lo
@@ -30,7 +34,7 @@ xwire clk vss cparasitic C=20f
 vsupply_lane vdd_lane 0 {vdd}
 xladder vdd_lane vss lo mid hi rx_ladder
 vdata data 0 {0.4*vdd}
-xdivider ck ckb vss i q ib qb vdd_lane vss rx_qdiv
+xdivider ck ckb rst i q ib qb vdd_lane vss rx_qdiv
 xload_i i data lo mid hi vdd_lane vss phase_load
 xload_q q data lo mid hi vdd_lane vss phase_load
 xload_ib ib data lo mid hi vdd_lane vss phase_load

@@ -23,7 +23,7 @@ Rhold hold_source hold 1k
 
 * clock path
 Xladder vdd vss lo mid hi rx_ladder
-Xclock clock_pad hold ck ckb vdd vss rx_clock
+Xclock clock_pad hold rst ck ckb vdd vss rx_clock
 Xqdiv ck ckb rst phase_i phase_q phase_ib phase_qb vdd vss rx_qdiv
 Xdiv_i phase_i rst capture_i0 capture_i1 vdd vss rx_div2
 Xdiv_ib phase_ib rst capture_ib0 capture_ib1 vdd vss rx_div2

@@ -80,7 +80,7 @@ rhold hold_source hold 200
 vreset reset_source 0 PWL(0 {vdd} 4n {vdd} 4.04n 0)
 rreset reset_source rst 200
 
-xclock rx_pad hold ck ckb vdd vss rx_clock
+xclock rx_pad hold rst ck ckb vdd vss rx_clock
 
 * this lane's divider, each phase with its comparators, divider and wire
 .subckt phase_load clk data lo mid hi vdd vss

@@ -21,7 +21,7 @@ Xclock_far_a clock_far_a clock_far_a_core vdd vss pad_esd
 Xclock_far_b clock_far_b clock_far_b_core vdd vss pad_esd
 
 * the port's clock receiver and spine, shared by sixteen lanes
-Xclock rx_clock hold ck ckb vdd_clock vss rx_clock
+Xclock rx_clock hold rst ck ckb vdd_clock vss rx_clock
 
 Xrx rx_data ck ckb rst sel_lo sel_mid sel_hi
 + trim_i_lo5 trim_i_lo4 trim_i_lo3 trim_i_lo2 trim_i_lo1 trim_i_lo0 trim_i_mid5 trim_i_mid4 trim_i_mid3 trim_i_mid2 trim_i_mid1 trim_i_mid0

@@ -1,5 +1,5 @@
 * port clock: clock pad, clock receiver and the ck/ckb spine past sixteen lanes, tapped at this lane
-.subckt rx_clock clock_pad hold ck ckb vdd vss
+.subckt rx_clock clock_pad hold rst ck ckb vdd vss
 
 Xpad clock_pad clock vdd vss pad_esd
 Xclkrx clock hold spine_ck0 spine_ckb0 vdd vss rx_clkrx
@@ -23,9 +23,9 @@ Xwire_ckb4 spine_ckb3 ckb Rparasitic R=8
 Xcap_ckb4 ckb vss cparasitic C=40f
 
 * the other fifteen lanes, tapped mid-spine, as one divider with m = 15
-* they run from the first edge, and each phase carries fifteen times a lane's
+* they leave reset with this lane, and each phase carries fifteen times a lane's
 * three comparator clocks, divider input and phase wire (about 135 fF, from the divider energy of qdiv_phase)
-Xothers spine_ck2 spine_ckb2 vss others_i others_q others_ib others_qb vdd vss rx_qdiv m=15
+Xothers spine_ck2 spine_ckb2 rst others_i others_q others_ib others_qb vdd vss rx_qdiv m=15
 Xload_i others_i vss cparasitic C=2p
 Xload_q others_q vss cparasitic C=2p
 Xload_ib others_ib vss cparasitic C=2p
