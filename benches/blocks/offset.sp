@@ -117,29 +117,38 @@ let decisions = 32
 let step_limit = 70
 let end_time = 20u
 
-* threshold sweeps, one decision a level
-let residual_bracket = 16m
-let untrimmed_bracket = 128m
-let range_bracket = 160m
-let sweep_levels = 10
-
-* codes of the threshold sweeps: final, untrimmed and the two ends of the range
-let pass_code = vector(4)*0
-let pass_code[1] = 0
+* threshold sweeps, one decision a level: untrimmed, past the sign boundary, both range ends, final
+let passes = 5
+let pass_code = vector(passes)*0
+let pass_code[1] = -1
 let pass_code[2] = -32
 let pass_code[3] = 31
-let pass_bracket = vector(4)
-let pass_bracket[0] = residual_bracket
-let pass_bracket[1] = untrimmed_bracket
-let pass_bracket[2] = range_bracket
-let pass_bracket[3] = range_bracket
+let pass_bracket = vector(passes)
+let pass_bracket[0] = 128m
+let pass_bracket[1] = 128m
+let pass_bracket[2] = 160m
+let pass_bracket[3] = 160m
+let pass_bracket[4] = 16m
+let pass_levels = vector(passes)
+let pass_levels[0] = 12
+let pass_levels[1] = 12
+let pass_levels[2] = 10
+let pass_levels[3] = 10
+let pass_levels[4] = 10
+let search_pass = 4
 
 let code = vector(3)*0
+let sweep_code = vector(3)*0
+let start_code = vector(3)*0
+let expected = vector(3)*0
+let retreat = vector(3)*0
 let previous = vector(3)*0
 let done = vector(3)*0
-let failed = vector(3)*0
+let range_end = vector(3)*0
+let undecided = vector(3)*0
 let ones = vector(3)*0
 let untrimmed = vector(3)*0
+let boundary = vector(3)*0
 let residual = vector(3)*0
 let kick = vector(3)*0
 let low = vector(3)*0
@@ -147,14 +156,13 @@ let high = vector(3)*0
 let width = vector(3)*0
 let range_low = vector(3)*0
 let range_high = vector(3)*0
-let margin = 1000
 let aim = vector(3)*0
 let middle = vector(3)*0
+let range_margin = 1000
 let conflicts = 0
 let worst_width = 0
 let step_count = 0
 let index = warmup
-let started = 0
 let taken = 0
 let counted = 0
 let decided = 0
@@ -165,6 +173,9 @@ let bracket = 0
 let k = 0
 let n = 0
 let value = 0
+let slope = 0
+let crossing = 0
+let turn = 0
 let weight = 0
 let bit = 0
 let level_voltage = 0
@@ -177,92 +188,221 @@ let target = 0
 let reached = 0
 let broken = 0
 
-* trim search with each switch on its tap, the three comparators at once
-* The trim sources are altered at stops of one transient rather than by alterparam and reset,
-* because the node behind the switch takes about 25 ns to settle and the logic never restarts it.
-while (done[0] + done[1] + done[2] lt 3) and (step_count lt step_limit) and (broken eq 0)
-  let ones = vector(3)*0
-  let taken = 0
+* warmup at code 0 with each switch on its tap, then the kick that the search will see
+let stop_time = start + (index - 1)*period + read_delay + 10p
+stop when time > $&stop_time
+* a 100 ps maximum step lost two of eight samples to a time step too small in the pad diodes
+tran 50p $&end_time 0 50p
+let reached = time[length(time) - 1]
+if reached lt stop_time
+  let broken = 1
+end
+let edge_time = start + (index - 1)*period - 20p
+let k = 0
+foreach name lo mid hi
+  meas tran node find v(data_$name) at=$&edge_time
+  meas tran tap find v($name) at=$&edge_time
+  let kick[$&k] = node - tap
+  let k = k + 1
+end
 
-  * 17 decisions settle a majority of 32 unless they are split
-  let counted = 17
-  while (taken lt counted) and (broken eq 0)
-    let stop_time = start + (index + counted - 1)*period + read_delay + 10p
+while (pass lt passes) and (broken eq 0)
+
+  * trim search from the turn that the untrimmed sweeps predict
+  if pass eq search_pass
+
+    * The search starts two codes short of the predicted turn and, where the turn lies behind
+    * that code, walks back toward 0, so it ends on the code that a search from 0 would reach.
+    let k = 0
+    while k lt 3
+      let slope = (range_high[$&k] - untrimmed[$&k])/31
+      let direction = 1
+      let crossing = (kick[$&k] - untrimmed[$&k])/slope
+      if untrimmed[$&k] ge kick[$&k]
+        let direction = -1
+        let slope = (boundary[$&k] - range_low[$&k])/31
+        let crossing = -1 + (kick[$&k] - boundary[$&k])/slope
+      end
+      if slope gt 0
+        let turn = floor(crossing) + 1
+        if direction lt 0
+          let turn = ceil(crossing) - 1
+        end
+        let value = turn - 2*direction
+        if value*direction gt 0
+          let start_code[$&k] = value
+          let expected[$&k] = direction
+        end
+      end
+      if start_code[$&k] gt 31
+        let start_code[$&k] = 31
+      end
+      if start_code[$&k] lt -32
+        let start_code[$&k] = -32
+      end
+      let code[$&k] = start_code[$&k]
+      let k = k + 1
+    end
+
+    * The trim sources are altered at stops of one transient rather than by alterparam and reset,
+    * because the node behind the switch takes about 25 ns to settle and the logic never restarts it.
+    * The line is first brought back to the tap through 50 ohm, then each switch closes on its tap.
+    let read_time = start + (index - 1)*period + read_delay
+    foreach name lo mid hi
+      meas tran tap find v($name) at=$&read_time
+      alter vsweep_$name dc = $&tap
+    end
+    let index = index + 1
+    let stop_time = start + (index - 1)*period + read_delay
     delete all
     stop when time > $&stop_time
-    * a 100 ps maximum step lost two of eight samples to a time step too small in the pad diodes
-    if started eq 0
-      tran 50p $&end_time 0 50p
-      let started = 1
-    else
-      resume
-    end
+    resume
     let reached = time[length(time) - 1]
     if reached lt stop_time
       let broken = 1
       break
     end
-    let k = 0
     foreach name lo mid hi
-      let n = taken
-      while n lt counted
-        let read_time = start + (index + n)*period + read_delay
-        meas tran decision find v(q_$name) at=$&read_time
-        if decision gt half
-          let ones[$&k] = ones[$&k] + 1
-        end
-        let n = n + 1
-      end
-      if step_count eq 0
-        let edge_time = start + (index + counted - 1)*period - 20p
-        meas tran node find v(data_$name) at=$&edge_time
-        meas tran tap find v($name) at=$&edge_time
-        let kick[$&k] = (node - tap)*1e3
-      end
-      let k = k + 1
+      alter vselect_$name dc = $&supply
+      alter rsweep_$name = 1e12
     end
-    let taken = counted
-    let decided = 1
+    let index = index + warmup
+
+    while (done[0] + done[1] + done[2] lt 3) and (step_count lt step_limit) and (broken eq 0)
+
+      * new trim levels
+      let k = 0
+      foreach name lo mid hi
+        let value = code[$&k]
+        if value lt 0
+          let value = value + 64
+        end
+        let weight = 32
+        foreach bit 5 4 3 2 1 0
+          let level_voltage = floor(value/weight)*supply
+          let value = value - floor(value/weight)*weight
+          alter vtrim_{$name}$bit dc = $&level_voltage
+          let weight = weight/2
+        end
+        let k = k + 1
+      end
+
+      * 17 decisions settle a majority of 32 unless they are split
+      let ones = vector(3)*0
+      let taken = 0
+      let counted = 17
+      while (taken lt counted) and (broken eq 0)
+        let stop_time = start + (index + counted - 1)*period + read_delay + 10p
+        delete all
+        stop when time > $&stop_time
+        resume
+        let reached = time[length(time) - 1]
+        if reached lt stop_time
+          let broken = 1
+          break
+        end
+        let k = 0
+        foreach name lo mid hi
+          let n = taken
+          while n lt counted
+            let read_time = start + (index + n)*period + read_delay
+            meas tran decision find v(q_$name) at=$&read_time
+            if decision gt half
+              let ones[$&k] = ones[$&k] + 1
+            end
+            let n = n + 1
+          end
+          let k = k + 1
+        end
+        let taken = counted
+        let decided = 1
+        let k = 0
+        while k lt 3
+          if (done[$&k] eq 0) and (ones[$&k] le decisions/2) and (counted - ones[$&k] lt decisions/2)
+            let decided = 0
+          end
+          let k = k + 1
+        end
+        if decided eq 0
+          let counted = decisions
+        end
+      end
+      let index = index + counted
+
+      let k = 0
+      while k lt 3
+        if done[$&k] eq 0
+          let direction = -1
+          if ones[$&k] gt decisions/2
+            let direction = 1
+          end
+          if retreat[$&k] eq 1
+            * behind the start code: the first code found on the near side ends the search one code out
+            if direction eq expected[$&k]
+              let code[$&k] = code[$&k] + direction
+              let done[$&k] = 1
+            else
+              if code[$&k] eq 0
+                let retreat[$&k] = 0
+                let code[$&k] = direction
+                let previous[$&k] = direction
+              else
+                let code[$&k] = code[$&k] - expected[$&k]
+              end
+            end
+          else
+            if (previous[$&k] eq 0) and (expected[$&k] ne 0) and (direction ne expected[$&k])
+              let retreat[$&k] = 1
+              let code[$&k] = code[$&k] - expected[$&k]
+            else
+              if (previous[$&k] ne 0) and (direction ne previous[$&k])
+                let done[$&k] = 1
+              else
+                let next = code[$&k] + direction
+                if (next gt 31) or (next lt -32)
+                  let done[$&k] = 1
+                  let range_end[$&k] = 1
+                else
+                  let code[$&k] = next
+                  let previous[$&k] = direction
+                end
+              end
+            end
+          end
+        end
+        let k = k + 1
+      end
+      let step_count = step_count + 1
+    end
+
+    * a search still running at the step limit has not found its turn
     let k = 0
     while k lt 3
-      if (done[$&k] eq 0) and (ones[$&k] le decisions/2) and (counted - ones[$&k] lt decisions/2)
-        let decided = 0
+      if done[$&k] eq 0
+        let undecided[$&k] = 1
       end
+      let sweep_code[$&k] = code[$&k]
       let k = k + 1
     end
-    if decided eq 0
-      let counted = decisions
-    end
-  end
-  let index = index + counted
 
-  let k = 0
-  while k lt 3
-    if done[$&k] eq 0
-      let direction = -1
-      if ones[$&k] gt decisions/2
-        let direction = 1
-      end
-      if (previous[$&k] ne 0) and (direction ne previous[$&k])
-        let done[$&k] = 1
-      else
-        let next = code[$&k] + direction
-        if (next gt 31) or (next lt -32)
-          let done[$&k] = 1
-          let failed[$&k] = 1
-        else
-          let code[$&k] = next
-          let previous[$&k] = direction
-        end
+    * thresholds as in mission: switch off, line driven through 50 ohm
+    foreach name lo mid hi
+      alter vselect_$name dc = 0
+      alter rsweep_$name = 50
+    end
+  else
+    let sweep_code = vector(3)*0 + pass_code[$&pass]
+    if pass eq 0
+      foreach name lo mid hi
+        alter vselect_$name dc = 0
+        alter rsweep_$name = 50
       end
     end
-    let k = k + 1
   end
 
-  * new trim levels for the next step
   let k = 0
   foreach name lo mid hi
-    let value = code[$&k]
+    let value = sweep_code[$&k]
     if value lt 0
       let value = value + 64
     end
@@ -275,51 +415,15 @@ while (done[0] + done[1] + done[2] lt 3) and (step_count lt step_limit) and (bro
     end
     let k = k + 1
   end
-  let step_count = step_count + 1
-end
-
-* a search still running at the step limit has timed out
-let k = 0
-while k lt 3
-  if done[$&k] eq 0
-    let failed[$&k] = 1
-  end
-  let k = k + 1
-end
-
-* thresholds as in mission: switch off, line driven through 50 ohm
-foreach name lo mid hi
-  alter vselect_$name dc = 0
-  alter rsweep_$name = 50
-end
-
-* at the final code, at code 0 and at both ends of the range
-while (pass lt 4) and (broken eq 0)
-  if pass gt 0
-    let k = 0
-    foreach name lo mid hi
-      let value = pass_code[$&pass]
-      if value lt 0
-        let value = value + 64
-      end
-      let weight = 32
-      foreach bit 5 4 3 2 1 0
-        let level_voltage = floor(value/weight)*supply
-        let value = value - floor(value/weight)*weight
-        alter vtrim_{$name}$bit dc = $&level_voltage
-        let weight = weight/2
-      end
-      let k = k + 1
-    end
-  end
   let bracket = pass_bracket[$&pass]
   let low = vector(3)*0 - bracket
   let high = vector(3)*0 + bracket
 
   * each level aims the node at the middle of the bracket, learning the kick offset between
   * the sweep source and the node, and the bracket takes the node voltage found at the sampling edge
+  let levels = pass_levels[$&pass]
   let level = 0
-  while (level lt sweep_levels) and (broken eq 0)
+  while (level lt levels) and (broken eq 0)
     let read_time = start + (index - 1)*period + read_delay
     let k = 0
     foreach name lo mid hi
@@ -369,22 +473,25 @@ while (pass lt 4) and (broken eq 0)
 
   let k = 0
   while k lt 3
-    let value = (low[$&k] + high[$&k])/2*1e3
+    let value = (low[$&k] + high[$&k])/2
     if pass eq 0
-      let residual[$&k] = value
-      let width[$&k] = (high[$&k] - low[$&k])*1e3
-      if width[$&k] gt worst_width
-        let worst_width = width[$&k]
-      end
+      let untrimmed[$&k] = value
     end
     if pass eq 1
-      let untrimmed[$&k] = value
+      let boundary[$&k] = value
     end
     if pass eq 2
       let range_low[$&k] = value
     end
     if pass eq 3
       let range_high[$&k] = value
+    end
+    if pass eq search_pass
+      let residual[$&k] = value
+      let width[$&k] = high[$&k] - low[$&k]
+      if width[$&k] gt worst_width
+        let worst_width = width[$&k]
+      end
     end
     let k = k + 1
   end
@@ -397,42 +504,60 @@ if broken eq 1
   quit
 end
 let worst = 0
-let fail = 0
+let end_count = 0
+let unfinished = 0
 let k = 0
 foreach name lo mid hi
-  let value = untrimmed[$&k]
+  let value = untrimmed[$&k]*1e3
   echo "untrimmed_{$name}_mv = $&value"
+  let value = start_code[$&k]
+  echo "start_code_{$name} = $&value"
   let value = code[$&k]
   echo "code_{$name} = $&value"
-  let value = residual[$&k]
+  let value = residual[$&k]*1e3
   echo "residual_{$name}_mv = $&value"
-  let value = kick[$&k]
+  let value = kick[$&k]*1e3
   echo "kick_{$name}_mv = $&value"
-  if code[$&k] ne 0
-    let value = (residual[$&k] - untrimmed[$&k])/code[$&k]
-    echo "step_{$name}_mv = $&value"
-  end
-  let value = range_low[$&k]
+  let value = (range_high[$&k] - range_low[$&k])/63*1e3
+  echo "step_{$name}_mv = $&value"
+  let value = (untrimmed[$&k] - boundary[$&k])*1e3
+  echo "boundary_step_{$name}_mv = $&value"
+  let value = (untrimmed[$&k] - boundary[$&k])/(range_high[$&k] - range_low[$&k])*63
+  echo "boundary_ratio_{$name} = $&value"
+  let value = range_low[$&k]*1e3
   echo "range_low_{$name}_mv = $&value"
-  let value = range_high[$&k]
+  let value = range_high[$&k]*1e3
   echo "range_high_{$name}_mv = $&value"
-  if -range_low[$&k] lt margin
-    let margin = -range_low[$&k]
+  let value = -range_low[$&k]
+  if range_high[$&k] lt value
+    let value = range_high[$&k]
   end
-  if range_high[$&k] lt margin
-    let margin = range_high[$&k]
+  if value lt range_margin
+    let range_margin = value
   end
+  let value = value*1e3
+  echo "range_margin_{$name}_mv = $&value"
+  let value = 31 - code[$&k]
+  if code[$&k] + 32 lt value
+    let value = code[$&k] + 32
+  end
+  echo "range_margin_{$name}_codes = $&value"
+  let value = range_end[$&k]
+  echo "range_end_{$name} = $&value"
   if abs(residual[$&k]) gt worst
     let worst = abs(residual[$&k])
   end
-  if failed[$&k] eq 1
-    let fail = 1
-  end
+  let end_count = end_count + range_end[$&k]
+  let unfinished = unfinished + undecided[$&k]
   let k = k + 1
 end
+let worst = worst*1e3
+let range_margin = range_margin*1e3
+let worst_width = worst_width*1e3
 echo "residual_mv = $&worst"
-echo "range_margin_mv = $&margin"
-echo "fail = $&fail"
+echo "range_margin_mv = $&range_margin"
+echo "range_ends = $&end_count"
+echo "searches_undecided = $&unfinished"
 echo "search_steps = $&step_count"
 echo "sweep_width_mv = $&worst_width"
 echo "sweep_conflicts = $&conflicts"
