@@ -18,8 +18,9 @@ C {opin.sym} -1200 -500 0 0 {name=p11 lab=qb}
 C {iopin.sym} -1200 -480 0 0 {name=p12 lab=vdd}
 C {iopin.sym} -1200 -460 0 0 {name=p13 lab=vss}
 T {NMOS-input StrongARM for the hi tap. While clk is low every internal node (tail, pa, pb, xa, xb)
-is pulled to vdd, so no charge of the last decision is left when clk rises. x drives one small
-inverter only, because a larger gate on x loads it by an amount that follows the held output.
+is pulled to vdd, and pa is shorted to pb and xa to xb, so no charge of the last decision is left
+when clk rises. x drives one small inverter only, because a larger gate on x loads it by an amount
+that follows the held output.
 Trim is binary MOS capacitance on pa and pb, switched by the level on its source and drain.
 A bit at vdd removes its capacitance. Bits 0 to 4 sit on pb and bit 5 (weight 32) on pa, so a
 larger two's complement code raises the threshold.} -1200 -1000 0 0 0.3 0.3 {}
@@ -85,12 +86,12 @@ C {lab_pin.sym} -780 970 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} -820 1000 0 0 {name=l42 lab=clk}
 C {lab_pin.sym} -780 1030 0 1 {name=l43 lab=pb}
 C {lab_pin.sym} -780 1000 0 1 {name=l44 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -800 1160 0 0 {name=Mreset_tail l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -800 1160 0 0 {name=Mreset_tail l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -780 1130 0 1 {name=l45 lab=vdd}
 C {lab_pin.sym} -820 1160 0 0 {name=l46 lab=clk}
 C {lab_pin.sym} -780 1190 0 1 {name=l47 lab=tail}
 C {lab_pin.sym} -780 1160 0 1 {name=l48 lab=vdd}
-T {tail starts from vdd every cycle, whatever the last input} -700 1150 0 0 0.2 0.2 {}
+T {tail starts from vdd every cycle, whatever the last input, also with the input at the rail} -700 1150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -600 0 0 {name=Mtrim0 l=0.18u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -630 0 1 {name=l49 lab=trim0}
 C {lab_pin.sym} 80 -600 0 0 {name=l50 lab=pb}
@@ -241,3 +242,15 @@ C {capa.sym} 1900 200 0 0 {name=Cw7 m=1 value=1f footprint=1206 device="ceramic 
 C {lab_pin.sym} 1900 170 0 1 {name=l153 lab=qb}
 C {lab_pin.sym} 1900 230 0 1 {name=l154 lab=vss}
 T {wire estimate} 2000 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -600 0 0 {name=Mequal_p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 -630 0 1 {name=l155 lab=pb}
+C {lab_pin.sym} 2780 -600 0 0 {name=l156 lab=clk}
+C {lab_pin.sym} 2820 -570 0 1 {name=l157 lab=pa}
+C {lab_pin.sym} 2820 -600 0 1 {name=l158 lab=vdd}
+T {shorts pa to pb through the reset, so an input step late in it leaves no difference} 2900 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -440 0 0 {name=Mequal_x l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 -470 0 1 {name=l159 lab=xb}
+C {lab_pin.sym} 2780 -440 0 0 {name=l160 lab=clk}
+C {lab_pin.sym} 2820 -410 0 1 {name=l161 lab=xa}
+C {lab_pin.sym} 2820 -440 0 1 {name=l162 lab=vdd}
+T {shorts xa to xb, as pa to pb} 2900 -450 0 0 0.2 0.2 {}

@@ -12,7 +12,7 @@ XMreset_xa xa clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 XMreset_xb xb clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 XMreset_pa pa clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 XMreset_pb pb clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XMreset_tail tail clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XMreset_tail tail clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 XMtrim0 trim0 pb trim0 vss sg13_lv_nmos w=0.15u l=0.18u ng=1 m=1
 XMtrim1 trim1 pb trim1 vss sg13_lv_nmos w=0.15u l=0.18u ng=1 m=2
 XMtrim2 trim2 pb trim2 vss sg13_lv_nmos w=0.15u l=0.18u ng=1 m=4
@@ -43,4 +43,6 @@ Cw4 pb vss 0.5f m=1
 Cw5 clk vss 2f m=1
 Cw6 q vss 1f m=1
 Cw7 qb vss 1f m=1
+XMequal_p pa clk pb vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XMequal_x xa clk xb vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 .ends

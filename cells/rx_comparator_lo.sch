@@ -19,13 +19,14 @@ C {opin.sym} -1200 -480 0 0 {name=p11 lab=qb}
 C {iopin.sym} -1200 -460 0 0 {name=p12 lab=vdd}
 C {iopin.sym} -1200 -440 0 0 {name=p13 lab=vss}
 T {PMOS-input StrongARM for the lo tap, evaluated while clk is high through an internal inverter.
-While clk is low every internal node (tail, pa, pb, xa, xb) is pulled to vss, so no charge of the
-last decision is left. The mid and hi comparators of the flash take their clock from clk_matched,
-through an always-on transmission gate whose delay matches that inverter, so that the three tails
-switch together. x drives one small inverter only, because a larger gate on x loads it by
-an amount that follows the held output. Trim is binary PMOS capacitance on pa and pb, switched by
-the level on its source and drain. A bit at vdd adds its capacitance. Bits 0 to 4 sit on pb and
-bit 5 (weight 32) on pa, so a larger two's complement code raises the threshold.} -1200 -1000 0 0 0.3 0.3 {}
+While clk is low every internal node (tail, pa, pb, xa, xb) is pulled to vss, and pa is shorted to
+pb and xa to xb, so no charge of the last decision is left. The mid and hi comparators of the flash
+take their clock from clk_matched, through an always-on transmission gate whose delay matches that
+inverter, so that the three tails switch together. x drives one small inverter only, because a
+larger gate on x loads it by an amount that follows the held output. Trim is binary PMOS
+capacitance on pa and pb, switched by the level on its source and drain. A bit at vdd adds its
+capacitance. Bits 0 to 4 sit on pb and bit 5 (weight 32) on pa, so a larger two's complement code
+raises the threshold.} -1200 -1000 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -800 -600 0 0 {name=Mclock_p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -780 -630 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -820 -600 0 0 {name=l2 lab=clk}
@@ -88,23 +89,23 @@ C {lab_pin.sym} -780 970 0 1 {name=l41 lab=xb}
 C {lab_pin.sym} -820 1000 0 0 {name=l42 lab=clkb}
 C {lab_pin.sym} -780 1030 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} -780 1000 0 1 {name=l44 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -800 1160 0 0 {name=Mreset_pa l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -800 1160 0 0 {name=Mreset_pa l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -780 1130 0 1 {name=l45 lab=pa}
 C {lab_pin.sym} -820 1160 0 0 {name=l46 lab=clkb}
 C {lab_pin.sym} -780 1190 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} -780 1160 0 1 {name=l48 lab=vss}
-T {discharges the integration node, as x} -700 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -600 0 0 {name=Mreset_pb l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {discharges the integration node well within the shortest low time at slow} -700 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -600 0 0 {name=Mreset_pb l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -630 0 1 {name=l49 lab=pb}
 C {lab_pin.sym} 80 -600 0 0 {name=l50 lab=clkb}
 C {lab_pin.sym} 120 -570 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 120 -600 0 1 {name=l52 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -440 0 0 {name=Mreset_tail l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -440 0 0 {name=Mreset_tail l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -470 0 1 {name=l53 lab=tail}
 C {lab_pin.sym} 80 -440 0 0 {name=l54 lab=clkb}
 C {lab_pin.sym} 120 -410 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 120 -440 0 1 {name=l56 lab=vss}
-T {tail starts from vss every cycle, whatever the last input} 200 -450 0 0 0.2 0.2 {}
+T {tail starts from vss every cycle, whatever the last input, also with the input at the rail} 200 -450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -280 0 0 {name=Mtrim0 l=0.18u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -310 0 1 {name=l57 lab=trim0}
 C {lab_pin.sym} 80 -280 0 0 {name=l58 lab=pb}
@@ -267,3 +268,15 @@ C {lab_pin.sym} 1880 840 0 0 {name=l168 lab=vss}
 C {lab_pin.sym} 1920 870 0 1 {name=l169 lab=clk_matched}
 C {lab_pin.sym} 1920 840 0 1 {name=l170 lab=vdd}
 T {twice the nmos, so the gate conducts evenly across the swing} 2000 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -600 0 0 {name=Mequal_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 -630 0 1 {name=l171 lab=pa}
+C {lab_pin.sym} 2780 -600 0 0 {name=l172 lab=clkb}
+C {lab_pin.sym} 2820 -570 0 1 {name=l173 lab=pb}
+C {lab_pin.sym} 2820 -600 0 1 {name=l174 lab=vss}
+T {shorts pa to pb through the reset, so an input step late in it leaves no difference} 2900 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -440 0 0 {name=Mequal_x l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 -470 0 1 {name=l175 lab=xa}
+C {lab_pin.sym} 2780 -440 0 0 {name=l176 lab=clkb}
+C {lab_pin.sym} 2820 -410 0 1 {name=l177 lab=xb}
+C {lab_pin.sym} 2820 -440 0 1 {name=l178 lab=vss}
+T {shorts xa to xb, as pa to pb} 2900 -450 0 0 0.2 0.2 {}

@@ -12,9 +12,9 @@ XMlatch_na xa xb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
 XMlatch_nb xb xa vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
 XMreset_xa xa clkb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMreset_xb xb clkb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMreset_pa pa clkb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMreset_pb pb clkb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMreset_tail tail clkb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMreset_pa pa clkb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XMreset_pb pb clkb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XMreset_tail tail clkb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XMtrim0 trim0 pb trim0 vdd sg13_lv_pmos w=0.15u l=0.18u ng=1 m=1
 XMtrim1 trim1 pb trim1 vdd sg13_lv_pmos w=0.15u l=0.18u ng=1 m=2
 XMtrim2 trim2 pb trim2 vdd sg13_lv_pmos w=0.15u l=0.18u ng=1 m=4
@@ -47,4 +47,6 @@ Cw6 q vss 1f m=1
 Cw7 qb vss 1f m=1
 XMmatch_n clk_matched vdd clk vss sg13_lv_nmos w=6u l=0.13u ng=1 m=1
 XMmatch_p clk_matched vss clk vdd sg13_lv_pmos w=12u l=0.13u ng=1 m=1
+XMequal_p pa clkb pb vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XMequal_x xa clkb xb vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
 .ends

@@ -20,7 +20,7 @@ C {iopin.sym} -1200 -460 0 0 {name=p13 lab=vss}
 T {StrongARM for the mid tap with complementary pairs. The NMOS pair integrates on pa and pb, and
 the PMOS pair feeds the sources of the PMOS latch devices, so both pairs push x the same way
 and never drive one node against each other. While clk is low every internal node (tail, pa, pb,
-ua, ub, xa, xb) is pulled to vdd. x drives one small inverter only. Trim is binary MOS
+ua, ub, xa, xb) is pulled to vdd, and pa is shorted to pb and xa to xb. x drives one small inverter only. Trim is binary MOS
 capacitance on pa and pb as in rx_comparator_hi.} -1200 -1000 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -800 -600 0 0 {name=Mtail l=0.13u w=14u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -780 -630 0 1 {name=l1 lab=tail}
@@ -73,12 +73,12 @@ C {lab_pin.sym} -780 650 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} -820 680 0 0 {name=l34 lab=clk}
 C {lab_pin.sym} -780 710 0 1 {name=l35 lab=pb}
 C {lab_pin.sym} -780 680 0 1 {name=l36 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -800 840 0 0 {name=Mreset_tail l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -800 840 0 0 {name=Mreset_tail l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -780 810 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} -820 840 0 0 {name=l38 lab=clk}
 C {lab_pin.sym} -780 870 0 1 {name=l39 lab=tail}
 C {lab_pin.sym} -780 840 0 1 {name=l40 lab=vdd}
-T {tail starts from vdd every cycle, whatever the last input} -700 830 0 0 0.2 0.2 {}
+T {tail starts from vdd every cycle, whatever the last input, also with the input at the rail} -700 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -800 1000 0 0 {name=Mtrim0 l=0.45u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -780 970 0 1 {name=l41 lab=trim0}
 C {lab_pin.sym} -820 1000 0 0 {name=l42 lab=pb}
@@ -262,3 +262,15 @@ C {capa.sym} 1900 840 0 0 {name=Cw7 m=1 value=1f footprint=1206 device="ceramic 
 C {lab_pin.sym} 1900 810 0 1 {name=l169 lab=qb}
 C {lab_pin.sym} 1900 870 0 1 {name=l170 lab=vss}
 T {wire estimate} 2000 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -600 0 0 {name=Mequal_p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 -630 0 1 {name=l171 lab=pb}
+C {lab_pin.sym} 2780 -600 0 0 {name=l172 lab=clk}
+C {lab_pin.sym} 2820 -570 0 1 {name=l173 lab=pa}
+C {lab_pin.sym} 2820 -600 0 1 {name=l174 lab=vdd}
+T {shorts pa to pb through the reset, so an input step late in it leaves no difference} 2900 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -440 0 0 {name=Mequal_x l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 -470 0 1 {name=l175 lab=xb}
+C {lab_pin.sym} 2780 -440 0 0 {name=l176 lab=clk}
+C {lab_pin.sym} 2820 -410 0 1 {name=l177 lab=xa}
+C {lab_pin.sym} 2820 -440 0 1 {name=l178 lab=vdd}
+T {shorts xa to xb, as pa to pb} 2900 -450 0 0 0.2 0.2 {}

@@ -10,6 +10,8 @@ rx_comparator_hi resolve time at the hi tap of rx_ladder
 .param low={max(tap-large, 0)}
 .csparam supply={vdd}
 .csparam tap_level={tap}
+.csparam transmit={vdd_tx}
+.csparam small_step={small}
 
 .include $ROOT/cells/parents/rx_flash.spice
 
@@ -135,20 +137,24 @@ echo "trim_code = $&trim_code"
 * the lane's maximum step of 10 ps
 tran 5p 55n 0 10p
 
-* each I edge from the sixth is judged against the level that was applied at it
+* each I edge from the sixth is judged against the level that was applied at it, and timed from it
 let expected = vector(22)
 compose expected values 0 1 0 1 0 0 1 1 0 0 1 1 1 0 0 1 1 0 0 0 1 1
+let small_input = vector(22)
+compose small_input values 0 1 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 1 1 1
 let first_change = 10.25e-9
 let decision_errors = 0
 let setup_short = 0
 let changes = 0
 let resolve = 0
+let slowest_small = 0
+let slowest_edge = 0
 let previous = -1
 let worst_setup = 2e-9
 let cycle = 0
 while cycle < 22
   let edge_count = cycle + 6
-  meas tran edge when v(clock)=$&half rise=$&edge_count
+  meas tran edge when v(phase_i)=$&half rise=$&edge_count
   let level = floor((edge - first_change)/2e-9)
   let setup = edge - first_change - 2e-9*level
   if setup lt worst_setup
@@ -165,9 +171,15 @@ while cycle < 22
   if previous ge 0
     if expected[cycle] ne previous
       let changes = changes + 1
-      meas tran delay trig v(clock) val=$&half rise=$&edge_count targ v(q) val=$&half td=$&edge cross=1
+      meas tran delay trig v(phase_i) val=$&half rise=$&edge_count targ v(q) val=$&half td=$&edge cross=1
       if delay gt resolve
         let resolve = delay
+      end
+      if small_input[cycle] gt 0
+        if delay gt slowest_small
+          let slowest_small = delay
+          let slowest_edge = edge
+        end
       end
     end
   end
@@ -176,7 +188,7 @@ while cycle < 22
 end
 
 * q and qb may each cross mid-rail once per change of decision, from the first judged edge on
-meas tran first_edge when v(clock)=$&half rise=6
+meas tran first_edge when v(phase_i)=$&half rise=6
 let judged = time gt first_edge
 meas tran q_start find v(q) at=$&first_edge
 let start_high = q_start gt half
@@ -202,9 +214,37 @@ echo "decision_errors = $&decision_errors"
 echo "glitches = $&glitches"
 echo "setup_ps = $&setup_ps"
 
+* stage timeline of the slowest 10 mV change, from its phase edge
+let from = slowest_edge - 150e-12
+let settled = slowest_edge + 700e-12
+let latch_90 = 0.1*supply
+meas tran stage_clock when v(clock)=$&half rise=1 td=$&from
+meas tran stage_tail when v(xcomparator.tail)=$&half fall=1 td=$&from
+meas tran stage_pa when v(xcomparator.pa)=$&half fall=1 td=$&from
+meas tran stage_pb when v(xcomparator.pb)=$&half fall=1 td=$&from
+meas tran latch_a find v(xcomparator.xa) at=$&settled
+meas tran latch_b find v(xcomparator.xb) at=$&settled
+if latch_a lt latch_b
+  meas tran stage_latch_50 when v(xcomparator.xa)=$&half fall=1 td=$&from
+  meas tran stage_latch_90 when v(xcomparator.xa)=$&latch_90 fall=1 td=$&from
+  meas tran stage_buffer when v(xcomparator.ya)=$&half rise=1 td=$&from
+  meas tran stage_drive when v(xcomparator.za)=$&half fall=1 td=$&from
+else
+  meas tran stage_latch_50 when v(xcomparator.xb)=$&half fall=1 td=$&from
+  meas tran stage_latch_90 when v(xcomparator.xb)=$&latch_90 fall=1 td=$&from
+  meas tran stage_buffer when v(xcomparator.yb)=$&half rise=1 td=$&from
+  meas tran stage_drive when v(xcomparator.zb)=$&half fall=1 td=$&from
+end
+meas tran stage_q when v(q)=$&half cross=1 td=$&from
+meas tran stage_qb when v(qb)=$&half cross=1 td=$&from
+foreach stage clock tail pa pb latch_50 latch_90 buffer drive q qb
+  let stage_ps = (stage_$stage - slowest_edge)*1e12
+  echo "timeline_{$stage}_ps = $&stage_ps"
+end
+
 * energy per decision from the comparator's own supply over ten periods
-meas tran edge_from when v(clock)=$&half rise=10
-meas tran edge_to when v(clock)=$&half rise=20
+meas tran edge_from when v(phase_i)=$&half rise=10
+meas tran edge_to when v(phase_i)=$&half rise=20
 meas tran charge integ i(Vcomparator) from=$&edge_from to=$&edge_to
 let energy_fj = -charge*supply/10*1e15
 echo "energy_fj = $&energy_fj"
@@ -220,4 +260,132 @@ echo "clock_cap_ff = $&clock_cap_ff"
 meas tran tap_mean avg v(hi) from=$&edge_from to=$&edge_to
 let tap_shift_mv = (tap_mean - tap_level)*1e3
 echo "tap_shift_mv = $&tap_shift_mv"
+
+* memory: the threshold at the tap after a 0 and after a 1, each from a rail-to-rail and from a 10 mV
+* history, by a bisection of seven steps over 8 mV either side of the tap, the four thresholds in one run
+* each level is held from 300 ps before one I edge to 300 ps before the next, so that the history stands
+* at the input all through the reset, as in a received stream, and the test level has settled at its edge
+* the divider starts as in the transient above, so its I edges fall at the same times
+set edge_sixth = "$&first_edge"
+setplot const
+let edge_one = $edge_sixth - 10e-9
+let span = 8e-3
+let test = unitvec(4)*0
+let test_0 = 0
+let test_1 = 0
+let test_2 = 0
+let test_3 = 0
+let pair = 0
+let history_0 = 0
+let history_1 = transmit
+let history_2 = tap_level - small_step
+let history_3 = tap_level + small_step
+let history_high = vector(4)
+compose history_high values 0 1 0 1
+let switch = edge_one + 2e-9*vector(9) - 0.32e-9
+let switch_2 = switch[1]
+let switch_3 = switch[2]
+let switch_4 = switch[3]
+let switch_5 = switch[4]
+let switch_6 = switch[5]
+let switch_7 = switch[6]
+let switch_8 = switch[7]
+let switch_9 = switch[8]
+let settle_2 = switch_2 + 40e-12
+let settle_3 = switch_3 + 40e-12
+let settle_4 = switch_4 + 40e-12
+let settle_5 = switch_5 + 40e-12
+let settle_6 = switch_6 + 40e-12
+let settle_7 = switch_7 + 40e-12
+let settle_8 = switch_8 + 40e-12
+let settle_9 = switch_9 + 40e-12
+let memory_stop = edge_one + 17.6e-9
+let lower = unitvec(4)*(-span)
+let upper = unitvec(4)*span
+let history_errors = 0
+let memory_setup_short = 0
+let step = 0
+while step < 7
+  let test = tap_level + (lower + upper)/2
+  let test_0 = test[0]
+  let test_1 = test[1]
+  let test_2 = test[2]
+  let test_3 = test[3]
+  compose wave values 0 $&tap_level $&switch_2 $&tap_level
++ $&settle_2 $&history_0 $&switch_3 $&history_0 $&settle_3 $&test_0 $&switch_4 $&test_0
++ $&settle_4 $&history_1 $&switch_5 $&history_1 $&settle_5 $&test_1 $&switch_6 $&test_1
++ $&settle_6 $&history_2 $&switch_7 $&history_2 $&settle_7 $&test_2 $&switch_8 $&test_2
++ $&settle_8 $&history_3 $&switch_9 $&history_3 $&settle_9 $&test_3 $&memory_stop $&test_3
+  alter @vdata[pwl] = wave
+  tran 5p $&memory_stop 0 10p
+  let pair = 0
+  foreach case zero_rail one_rail zero_small one_small
+    let history_count = 2*pair + 2
+    let test_count = history_count + 1
+    meas tran history_edge when v(phase_i)=$&half rise=$&history_count
+    meas tran test_edge when v(phase_i)=$&half rise=$&test_count
+    let index = test_count - 1
+    let lead = test_edge - switch[index]
+    if (lead lt 0.2e-9) + (lead gt 0.4e-9) + (test_edge - history_edge lt 1.9e-9) gt 0
+      let memory_setup_short = memory_setup_short + 1
+    end
+    let history_read = history_edge + 1.5e-9
+    let test_read = test_edge + 1.5e-9
+    meas tran history_q find v(q) at=$&history_read
+    meas tran test_q find v(q) at=$&test_read
+    if (history_q gt half) ne history_high[pair]
+      let history_errors = history_errors + 1
+    end
+    if test_q gt half
+      let upper[pair] = test[pair] - tap_level
+    else
+      let lower[pair] = test[pair] - tap_level
+    end
+
+    * every internal node, the input and the tap 50 ps before the test edge, in the last step
+    if step eq 6
+      let rest_time = test_edge - 50e-12
+      foreach node tail pa pb xa xb ya yb za zb
+        meas tran rest find v(xcomparator.$node) at=$&rest_time
+        echo "rest_{$case}_{$node}_v = $&rest"
+      end
+      meas tran rest find v(q) at=$&rest_time
+      echo "rest_{$case}_q_v = $&rest"
+      meas tran rest find v(input) at=$&rest_time
+      echo "rest_{$case}_input_v = $&rest"
+      meas tran rest find v(hi) at=$&rest_time
+      echo "rest_{$case}_tap_v = $&rest"
+    end
+    let pair = pair + 1
+  end
+  let step = step + 1
+end
+
+* a threshold that never left its end of the span, a wrong history decision or a level applied late
+* leaves the search undecided
+let open = 0
+let pair = 0
+foreach case zero_rail one_rail zero_small one_small
+  if (lower[pair] le -0.999*span) + (upper[pair] ge 0.999*span) gt 0
+    let open = open + 1
+  end
+  let threshold_mv = (lower[pair] + upper[pair])/2*1e3
+  echo "threshold_{$case}_mv = $&threshold_mv"
+  let pair = pair + 1
+end
+let memory_rail_mv = (lower[1] + upper[1] - lower[0] - upper[0])/2*1e3
+let memory_small_mv = (lower[3] + upper[3] - lower[2] - upper[2])/2*1e3
+let memory_mv = abs(memory_rail_mv)
+if abs(memory_small_mv) gt memory_mv
+  let memory_mv = abs(memory_small_mv)
+end
+if open + history_errors + memory_setup_short gt 0
+  let memory_mv = 1000
+end
+echo "memory_rail_mv = $&memory_rail_mv"
+echo "memory_small_mv = $&memory_small_mv"
+echo "memory_open = $&open"
+echo "memory_history_errors = $&history_errors"
+echo "memory_setup_short = $&memory_setup_short"
+echo "memory_mv = $&memory_mv"
 .endc

@@ -1,0 +1,112 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+BLOCKS = ROOT / "benches" / "blocks"
+FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|\bfailed\b")
+
+# a sampled comparator whose threshold moves by shift with the decision it holds
+STAND_IN = """memory search on a stand-in comparator
+.param vdd=1.2 vdd_tx=1.2 tap=0.6 small=10m offset={offset} shift={shift}
+.csparam supply={{vdd}}
+.csparam tap_level={{tap}}
+.csparam transmit={{vdd_tx}}
+.csparam small_step={{small}}
+Vphase phase_i 0 PULSE(0 {{vdd}} 1.4n 40p 40p 960p 2n)
+Vdata input 0 PWL(0 {{tap}})
+Vlo lo 0 {{tap}}
+Vmid mid 0 {{tap}}
+Vhi hi 0 {{tap}}
+{instance}
+.subckt stand_in in clk q
+Rtail tail 0 1k
+Bdecide decide 0 V = v(in) > tap + offset + shift*(v(q)/vdd - 0.5) ? 1 : 0
+Aadc [decide clk] [decide_digital clk_digital] bridge
+Aflop decide_digital clk_digital null null q_digital q_digital_b flop
+Adac [q_digital] [q] dac
+.model bridge adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1e-12 fall_delay=1e-12)
+.model flop d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
+.model dac dac_bridge(out_low=0 out_high={{vdd}} t_rise=20e-12 t_fall=20e-12)
+.ends
+"""
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def memory_search(deck):
+    """The memory search of a resolve deck, with its node list cut to the stand-in's one inner node."""
+    text = (BLOCKS / deck).read_text()
+    start = text.index("* memory: the threshold")
+    end = text.index(".endc", start)
+    return re.sub(r"(?m)^(\s*foreach node) .*$", r"\1 tail", text[start:end])
+
+
+def run_search(deck, folder, offset="0", shift="0", instance="Xcomparator input phase_i q stand_in", first_edge="11.42e-9"):
+    netlist = STAND_IN.format(offset=offset, shift=shift, instance=instance)
+    # the resolve transient before the search leaves the sixth I edge in first_edge
+    control = ["set num_threads=1", "let half = supply/2", f"let first_edge = {first_edge}", memory_search(deck)]
+    (folder / "deck.sp").write_text("\n".join([netlist, ".control", *control, ".endc", ".end", ""]))
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                          env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
+    log = done.stdout + done.stderr
+    found = FAILURE.search(log)
+    if done.returncode or found:
+        raise BenchError(f"{deck}: ngspice exit {done.returncode}" + (f", {found[0]!r} in its log" if found else ""))
+    values = {}
+    for name, number in re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+]?\d[\d.]*(?:e[-+]?\d+)?)\s*$", log, re.I):
+        values.setdefault(name.lower(), []).append(float(number))
+    return values
+
+
+DECKS = ["comparator_resolve_lo.sp", "comparator_resolve_mid.sp", "comparator_resolve_hi.sp"]
+
+
+@pytest.mark.parametrize("deck", DECKS)
+def test_memory_reads_a_known_threshold_shift(tmp_path, deck):
+    values = run_search(deck, tmp_path, offset="1.5m", shift="3m")
+    assert values["threshold_zero_rail_mv"] == pytest.approx([0.0], abs=0.13)
+    assert values["threshold_one_rail_mv"] == pytest.approx([3.0], abs=0.13)
+    assert values["threshold_zero_small_mv"] == pytest.approx([0.0], abs=0.13)
+    assert values["threshold_one_small_mv"] == pytest.approx([3.0], abs=0.13)
+    assert values["memory_rail_mv"] == pytest.approx([3.0], abs=0.13)
+    assert values["memory_mv"] == pytest.approx([3.0], abs=0.13)
+    assert values["rest_one_rail_q_v"] == pytest.approx([1.2], abs=0.01)
+    assert values["rest_zero_rail_q_v"] == pytest.approx([0.0], abs=0.01)
+
+
+def test_memory_keeps_the_sign_and_takes_the_larger(tmp_path):
+    values = run_search("comparator_resolve_mid.sp", tmp_path, offset="-3m", shift="-2m")
+    assert values["threshold_zero_rail_mv"] == pytest.approx([-2.0], abs=0.13)
+    assert values["threshold_one_rail_mv"] == pytest.approx([-4.0], abs=0.13)
+    assert values["memory_small_mv"] == pytest.approx([-2.0], abs=0.13)
+    assert values["memory_mv"] == pytest.approx([2.0], abs=0.13)
+
+
+def test_memory_fails_when_a_threshold_leaves_the_span(tmp_path):
+    values = run_search("comparator_resolve_mid.sp", tmp_path, offset="7.5m", shift="2m")
+    assert values["threshold_zero_rail_mv"] == pytest.approx([6.5], abs=0.13)
+    assert values["memory_open"] == [2.0]
+    assert values["memory_mv"] == [1000.0]
+
+
+def test_memory_fails_on_a_comparator_that_never_switches(tmp_path):
+    values = run_search("comparator_resolve_mid.sp", tmp_path, offset="0.5")
+    assert values["memory_history_errors"] == [7.0]
+    assert values["memory_mv"] == [1000.0]
+
+
+def test_memory_fails_when_the_levels_miss_the_edges(tmp_path):
+    values = run_search("comparator_resolve_mid.sp", tmp_path, offset="1m", first_edge="11.62e-9")
+    assert values["memory_setup_short"][0] > 0
+    assert values["memory_mv"] == [1000.0]
+
+
+def test_memory_search_fails_without_the_comparator(tmp_path):
+    with pytest.raises(BenchError):
+        run_search("comparator_resolve_mid.sp", tmp_path, instance="")
