@@ -24,8 +24,9 @@ last decision is left. The mid and hi comparators of the flash take their clock 
 through an always-on transmission gate whose delay matches that inverter, so that the three tails
 switch together. x drives one small inverter only, because a larger gate on x loads it by
 an amount that follows the held output. Trim is binary PMOS capacitance on pa and pb, switched by
-the level on its source and drain. A bit at vdd adds its capacitance. Bits 0 to 4 sit on pb and
-bit 5 (weight 32) on pa, so a larger two's complement code raises the threshold.} -1200 -1000 0 0 0.3 0.3 {}
+the level on its source and drain. A bit at vdd adds its capacitance. Bits 0 to 2 sit on pb, and
+bits 3 to 5 put half their weight on each node, one half through an inverter, so that every code
+holds about the same capacitance and a larger two's complement code raises the threshold.} -1200 -1000 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -800 -600 0 0 {name=Mclock_p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -780 -630 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -820 -600 0 0 {name=l2 lab=clk}
@@ -105,44 +106,108 @@ C {lab_pin.sym} 80 -440 0 0 {name=l54 lab=clkb}
 C {lab_pin.sym} 120 -410 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 120 -440 0 1 {name=l56 lab=vss}
 T {tail starts from vss every cycle, whatever the last input} 200 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -280 0 0 {name=Mtrim0 l=0.18u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -280 0 0 {name=Mtrim0 l=0.6u w=0.165u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -310 0 1 {name=l57 lab=trim0}
 C {lab_pin.sym} 80 -280 0 0 {name=l58 lab=pb}
 C {lab_pin.sym} 120 -250 0 1 {name=l59 lab=trim0}
 C {lab_pin.sym} 120 -280 0 1 {name=l60 lab=vdd}
-T {unit pmos capacitor, about 1.7 mV a code} 200 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -120 0 0 {name=Mtrim1 l=0.18u w=0.15u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+T {unit: 0.15 um plus the 15 nm a narrow pmos loses, 0.6 um long so that code -1 steps about one code} 200 -290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -120 0 0 {name=Mtrim1 l=0.6u w=0.315u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -150 0 1 {name=l61 lab=trim1}
 C {lab_pin.sym} 80 -120 0 0 {name=l62 lab=pb}
 C {lab_pin.sym} 120 -90 0 1 {name=l63 lab=trim1}
 C {lab_pin.sym} 120 -120 0 1 {name=l64 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 40 0 0 {name=Mtrim2 l=0.18u w=0.15u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+T {weight 2} 200 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 40 0 0 {name=Mtrim2 l=0.6u w=0.615u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 10 0 1 {name=l65 lab=trim2}
 C {lab_pin.sym} 80 40 0 0 {name=l66 lab=pb}
 C {lab_pin.sym} 120 70 0 1 {name=l67 lab=trim2}
 C {lab_pin.sym} 120 40 0 1 {name=l68 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 200 0 0 {name=Mtrim3 l=0.18u w=0.15u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+T {weight 4} 200 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 200 0 0 {name=Mtrim3 l=0.6u w=0.615u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 170 0 1 {name=l69 lab=trim3}
 C {lab_pin.sym} 80 200 0 0 {name=l70 lab=pb}
 C {lab_pin.sym} 120 230 0 1 {name=l71 lab=trim3}
 C {lab_pin.sym} 120 200 0 1 {name=l72 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 360 0 0 {name=Mtrim4 l=0.18u w=0.15u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+T {bits 3 to 5 put half their weight on each node, so code -1 adds only bits 0 to 2} 200 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 360 0 0 {name=Mtrim4 l=0.6u w=1.215u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 330 0 1 {name=l73 lab=trim4}
 C {lab_pin.sym} 80 360 0 0 {name=l74 lab=pb}
 C {lab_pin.sym} 120 390 0 1 {name=l75 lab=trim4}
 C {lab_pin.sym} 120 360 0 1 {name=l76 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 520 0 0 {name=Mtrim5 l=0.18u w=0.15u ng=1 m=32 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 490 0 1 {name=l77 lab=trim5}
-C {lab_pin.sym} 80 520 0 0 {name=l78 lab=pa}
-C {lab_pin.sym} 120 550 0 1 {name=l79 lab=trim5}
+T {half of weight 16} 200 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 520 0 0 {name=Mtrim5 l=0.6u w=2.415u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 490 0 1 {name=l77 lab=trim5_b}
+C {lab_pin.sym} 80 520 0 0 {name=l78 lab=pb}
+C {lab_pin.sym} 120 550 0 1 {name=l79 lab=trim5_b}
 C {lab_pin.sym} 120 520 0 1 {name=l80 lab=vdd}
-T {sign bit, 32 units on the input side} 200 510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 680 0 0 {name=Mtrim_dummy l=0.18u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {half of the sign bit, on pb while trim5 is low} 200 510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 680 0 0 {name=Mtrim_dummy l=0.6u w=0.465u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 650 0 1 {name=l81 lab=vss}
-C {lab_pin.sym} 80 680 0 0 {name=l82 lab=pb}
+C {lab_pin.sym} 80 680 0 0 {name=l82 lab=pa}
 C {lab_pin.sym} 120 710 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 120 680 0 1 {name=l84 lab=vdd}
-T {balances bit 5 at code 0} 200 670 0 0 0.2 0.2 {}
+T {off, as bits 0 to 2 stand on pb} 200 670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -600 0 0 {name=Mtrim3_pa l=0.6u w=0.615u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 -630 0 1 {name=ltrim_3ad lab=trim3_b}
+C {lab_pin.sym} 2980 -600 0 0 {name=ltrim_3ag lab=pa}
+C {lab_pin.sym} 3020 -570 0 1 {name=ltrim_3as lab=trim3_b}
+C {lab_pin.sym} 3020 -600 0 1 {name=ltrim_3ab lab=vdd}
+T {other half of bit 3, through its inverter} 3100 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -440 0 0 {name=Mtrim4_pa l=0.6u w=1.215u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 -470 0 1 {name=ltrim_4ad lab=trim4_b}
+C {lab_pin.sym} 2980 -440 0 0 {name=ltrim_4ag lab=pa}
+C {lab_pin.sym} 3020 -410 0 1 {name=ltrim_4as lab=trim4_b}
+C {lab_pin.sym} 3020 -440 0 1 {name=ltrim_4ab lab=vdd}
+T {other half of bit 4} 3100 -450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -280 0 0 {name=Mtrim5_pa l=0.6u w=2.415u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 -310 0 1 {name=ltrim_5ad lab=trim5}
+C {lab_pin.sym} 2980 -280 0 0 {name=ltrim_5ag lab=pa}
+C {lab_pin.sym} 3020 -250 0 1 {name=ltrim_5as lab=trim5}
+C {lab_pin.sym} 3020 -280 0 1 {name=ltrim_5ab lab=vdd}
+T {other half of the sign bit, on pa while trim5 is high} 3100 -290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -120 0 0 {name=Mtrim_reference l=0.6u w=0.615u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 -150 0 1 {name=ltrim_rd lab=vdd}
+C {lab_pin.sym} 2980 -120 0 0 {name=ltrim_rg lab=pa}
+C {lab_pin.sym} 3020 -90 0 1 {name=ltrim_rs lab=vdd}
+C {lab_pin.sym} 3020 -120 0 1 {name=ltrim_rb lab=vdd}
+T {4 units centre the range on code 0} 3100 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 40 0 0 {name=Mtrim_invert3_p l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 10 0 1 {name=ltrim_3pd lab=vdd}
+C {lab_pin.sym} 2980 40 0 0 {name=ltrim_3pg lab=trim3}
+C {lab_pin.sym} 3020 70 0 1 {name=ltrim_3ps lab=trim3_b}
+C {lab_pin.sym} 3020 40 0 1 {name=ltrim_3pb lab=vdd}
+T {8 um, so that the line holds while pa swings under the bit} 3100 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 200 0 0 {name=Mtrim_invert3_n l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 170 0 1 {name=ltrim_3nd lab=trim3_b}
+C {lab_pin.sym} 2980 200 0 0 {name=ltrim_3ng lab=trim3}
+C {lab_pin.sym} 3020 230 0 1 {name=ltrim_3ns lab=vss}
+C {lab_pin.sym} 3020 200 0 1 {name=ltrim_3nb lab=vss}
+T {as the pmos} 3100 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 360 0 0 {name=Mtrim_invert4_p l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 330 0 1 {name=ltrim_4pd lab=vdd}
+C {lab_pin.sym} 2980 360 0 0 {name=ltrim_4pg lab=trim4}
+C {lab_pin.sym} 3020 390 0 1 {name=ltrim_4ps lab=trim4_b}
+C {lab_pin.sym} 3020 360 0 1 {name=ltrim_4pb lab=vdd}
+T {as bit 3} 3100 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 520 0 0 {name=Mtrim_invert4_n l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 490 0 1 {name=ltrim_4nd lab=trim4_b}
+C {lab_pin.sym} 2980 520 0 0 {name=ltrim_4ng lab=trim4}
+C {lab_pin.sym} 3020 550 0 1 {name=ltrim_4ns lab=vss}
+C {lab_pin.sym} 3020 520 0 1 {name=ltrim_4nb lab=vss}
+T {as bit 3} 3100 510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 680 0 0 {name=Mtrim_invert5_p l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 650 0 1 {name=ltrim_5pd lab=vdd}
+C {lab_pin.sym} 2980 680 0 0 {name=ltrim_5pg lab=trim5}
+C {lab_pin.sym} 3020 710 0 1 {name=ltrim_5ps lab=trim5_b}
+C {lab_pin.sym} 3020 680 0 1 {name=ltrim_5pb lab=vdd}
+T {as bit 3} 3100 670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 840 0 0 {name=Mtrim_invert5_n l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 810 0 1 {name=ltrim_5nd lab=trim5_b}
+C {lab_pin.sym} 2980 840 0 0 {name=ltrim_5ng lab=trim5}
+C {lab_pin.sym} 3020 870 0 1 {name=ltrim_5ns lab=vss}
+C {lab_pin.sym} 3020 840 0 1 {name=ltrim_5nb lab=vss}
+T {as bit 3} 3100 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 840 0 0 {name=Mbuffer_ap l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 810 0 1 {name=l85 lab=vdd}
 C {lab_pin.sym} 80 840 0 0 {name=l86 lab=xa}

@@ -79,44 +79,108 @@ C {lab_pin.sym} -820 840 0 0 {name=l38 lab=clk}
 C {lab_pin.sym} -780 870 0 1 {name=l39 lab=tail}
 C {lab_pin.sym} -780 840 0 1 {name=l40 lab=vdd}
 T {tail starts from vdd every cycle, whatever the last input} -700 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -800 1000 0 0 {name=Mtrim0 l=0.45u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -800 1000 0 0 {name=Mtrim0 l=0.6u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -780 970 0 1 {name=l41 lab=trim0}
 C {lab_pin.sym} -820 1000 0 0 {name=l42 lab=pb}
 C {lab_pin.sym} -780 1030 0 1 {name=l43 lab=trim0}
 C {lab_pin.sym} -780 1000 0 1 {name=l44 lab=vss}
-T {unit capacitor, longer than in hi for the heavier node} -700 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -800 1160 0 0 {name=Mtrim1 l=0.45u w=0.15u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+T {unit: 0.16 um less the 10 nm a narrow nmos gains, 0.6 um long so that code -1 steps about one code} -700 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -800 1160 0 0 {name=Mtrim1 l=0.6u w=0.31u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -780 1130 0 1 {name=l45 lab=trim1}
 C {lab_pin.sym} -820 1160 0 0 {name=l46 lab=pb}
 C {lab_pin.sym} -780 1190 0 1 {name=l47 lab=trim1}
 C {lab_pin.sym} -780 1160 0 1 {name=l48 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -600 0 0 {name=Mtrim2 l=0.45u w=0.15u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+T {weight 2} -700 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -600 0 0 {name=Mtrim2 l=0.6u w=0.63u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -630 0 1 {name=l49 lab=trim2}
 C {lab_pin.sym} 80 -600 0 0 {name=l50 lab=pb}
 C {lab_pin.sym} 120 -570 0 1 {name=l51 lab=trim2}
 C {lab_pin.sym} 120 -600 0 1 {name=l52 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -440 0 0 {name=Mtrim3 l=0.45u w=0.15u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+T {weight 4} 200 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -440 0 0 {name=Mtrim3 l=0.6u w=0.63u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -470 0 1 {name=l53 lab=trim3}
 C {lab_pin.sym} 80 -440 0 0 {name=l54 lab=pb}
 C {lab_pin.sym} 120 -410 0 1 {name=l55 lab=trim3}
 C {lab_pin.sym} 120 -440 0 1 {name=l56 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -280 0 0 {name=Mtrim4 l=0.45u w=0.15u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+T {bits 3 to 5 put half their weight on each node, so code -1 adds only bits 0 to 2} 200 -450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -280 0 0 {name=Mtrim4 l=0.6u w=1.27u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -310 0 1 {name=l57 lab=trim4}
 C {lab_pin.sym} 80 -280 0 0 {name=l58 lab=pb}
 C {lab_pin.sym} 120 -250 0 1 {name=l59 lab=trim4}
 C {lab_pin.sym} 120 -280 0 1 {name=l60 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -120 0 0 {name=Mtrim5 l=0.45u w=0.15u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 -150 0 1 {name=l61 lab=trim5}
-C {lab_pin.sym} 80 -120 0 0 {name=l62 lab=pa}
-C {lab_pin.sym} 120 -90 0 1 {name=l63 lab=trim5}
+T {half of weight 16} 200 -290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -120 0 0 {name=Mtrim5 l=0.6u w=2.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 -150 0 1 {name=l61 lab=trim5_b}
+C {lab_pin.sym} 80 -120 0 0 {name=l62 lab=pb}
+C {lab_pin.sym} 120 -90 0 1 {name=l63 lab=trim5_b}
 C {lab_pin.sym} 120 -120 0 1 {name=l64 lab=vss}
-T {sign bit, 32 units on the input side} 200 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 40 0 0 {name=Mtrim_dummy l=0.45u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 10 0 1 {name=l65 lab=vss}
-C {lab_pin.sym} 80 40 0 0 {name=l66 lab=pb}
-C {lab_pin.sym} 120 70 0 1 {name=l67 lab=vss}
+T {half of the sign bit, on pb while trim5 is high} 200 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 40 0 0 {name=Mtrim_dummy l=0.6u w=0.63u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 10 0 1 {name=l65 lab=vdd}
+C {lab_pin.sym} 80 40 0 0 {name=l66 lab=pa}
+C {lab_pin.sym} 120 70 0 1 {name=l67 lab=vdd}
 C {lab_pin.sym} 120 40 0 1 {name=l68 lab=vss}
-T {balances bit 5 at code 0} 200 30 0 0 0.2 0.2 {}
+T {off, as bits 0 to 2 stand on pb} 200 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -600 0 0 {name=Mtrim3_pa l=0.6u w=0.63u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 -630 0 1 {name=ltrim_3ad lab=trim3_b}
+C {lab_pin.sym} 2980 -600 0 0 {name=ltrim_3ag lab=pa}
+C {lab_pin.sym} 3020 -570 0 1 {name=ltrim_3as lab=trim3_b}
+C {lab_pin.sym} 3020 -600 0 1 {name=ltrim_3ab lab=vss}
+T {other half of bit 3, through its inverter} 3100 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -440 0 0 {name=Mtrim4_pa l=0.6u w=1.27u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 -470 0 1 {name=ltrim_4ad lab=trim4_b}
+C {lab_pin.sym} 2980 -440 0 0 {name=ltrim_4ag lab=pa}
+C {lab_pin.sym} 3020 -410 0 1 {name=ltrim_4as lab=trim4_b}
+C {lab_pin.sym} 3020 -440 0 1 {name=ltrim_4ab lab=vss}
+T {other half of bit 4} 3100 -450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -280 0 0 {name=Mtrim5_pa l=0.6u w=2.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 -310 0 1 {name=ltrim_5ad lab=trim5}
+C {lab_pin.sym} 2980 -280 0 0 {name=ltrim_5ag lab=pa}
+C {lab_pin.sym} 3020 -250 0 1 {name=ltrim_5as lab=trim5}
+C {lab_pin.sym} 3020 -280 0 1 {name=ltrim_5ab lab=vss}
+T {other half of the sign bit, on pa while trim5 is low} 3100 -290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -120 0 0 {name=Mtrim_reference l=0.6u w=0.47u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 -150 0 1 {name=ltrim_rd lab=vss}
+C {lab_pin.sym} 2980 -120 0 0 {name=ltrim_rg lab=pa}
+C {lab_pin.sym} 3020 -90 0 1 {name=ltrim_rs lab=vss}
+C {lab_pin.sym} 3020 -120 0 1 {name=ltrim_rb lab=vss}
+T {3 units centre the range on code 0} 3100 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 40 0 0 {name=Mtrim_invert3_p l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 10 0 1 {name=ltrim_3pd lab=vdd}
+C {lab_pin.sym} 2980 40 0 0 {name=ltrim_3pg lab=trim3}
+C {lab_pin.sym} 3020 70 0 1 {name=ltrim_3ps lab=trim3_b}
+C {lab_pin.sym} 3020 40 0 1 {name=ltrim_3pb lab=vdd}
+T {8 um, so that the line holds while pa swings under the bit} 3100 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 200 0 0 {name=Mtrim_invert3_n l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 170 0 1 {name=ltrim_3nd lab=trim3_b}
+C {lab_pin.sym} 2980 200 0 0 {name=ltrim_3ng lab=trim3}
+C {lab_pin.sym} 3020 230 0 1 {name=ltrim_3ns lab=vss}
+C {lab_pin.sym} 3020 200 0 1 {name=ltrim_3nb lab=vss}
+T {as the pmos} 3100 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 360 0 0 {name=Mtrim_invert4_p l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 330 0 1 {name=ltrim_4pd lab=vdd}
+C {lab_pin.sym} 2980 360 0 0 {name=ltrim_4pg lab=trim4}
+C {lab_pin.sym} 3020 390 0 1 {name=ltrim_4ps lab=trim4_b}
+C {lab_pin.sym} 3020 360 0 1 {name=ltrim_4pb lab=vdd}
+T {as bit 3} 3100 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 520 0 0 {name=Mtrim_invert4_n l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 490 0 1 {name=ltrim_4nd lab=trim4_b}
+C {lab_pin.sym} 2980 520 0 0 {name=ltrim_4ng lab=trim4}
+C {lab_pin.sym} 3020 550 0 1 {name=ltrim_4ns lab=vss}
+C {lab_pin.sym} 3020 520 0 1 {name=ltrim_4nb lab=vss}
+T {as bit 3} 3100 510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 680 0 0 {name=Mtrim_invert5_p l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 650 0 1 {name=ltrim_5pd lab=vdd}
+C {lab_pin.sym} 2980 680 0 0 {name=ltrim_5pg lab=trim5}
+C {lab_pin.sym} 3020 710 0 1 {name=ltrim_5ps lab=trim5_b}
+C {lab_pin.sym} 3020 680 0 1 {name=ltrim_5pb lab=vdd}
+T {as bit 3} 3100 670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 840 0 0 {name=Mtrim_invert5_n l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 810 0 1 {name=ltrim_5nd lab=trim5_b}
+C {lab_pin.sym} 2980 840 0 0 {name=ltrim_5ng lab=trim5}
+C {lab_pin.sym} 3020 870 0 1 {name=ltrim_5ns lab=vss}
+C {lab_pin.sym} 3020 840 0 1 {name=ltrim_5nb lab=vss}
+T {as bit 3} 3100 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 200 0 0 {name=Mbuffer_ap l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 170 0 1 {name=l69 lab=vdd}
 C {lab_pin.sym} 80 200 0 0 {name=l70 lab=xa}
