@@ -126,14 +126,14 @@ let pass_code[3] = 31
 let pass_bracket = vector(passes)
 let pass_bracket[0] = 128m
 let pass_bracket[1] = 128m
-let pass_bracket[2] = 160m
-let pass_bracket[3] = 160m
+let pass_bracket[2] = 320m
+let pass_bracket[3] = 320m
 let pass_bracket[4] = 16m
 let pass_levels = vector(passes)
 let pass_levels[0] = 12
 let pass_levels[1] = 12
-let pass_levels[2] = 10
-let pass_levels[3] = 10
+let pass_levels[2] = 12
+let pass_levels[3] = 12
 let pass_levels[4] = 10
 let search_pass = 4
 
@@ -160,6 +160,7 @@ let aim = vector(3)*0
 let middle = vector(3)*0
 let range_margin = 1000
 let conflicts = 0
+let clipped = 0
 let worst_width = 0
 let step_count = 0
 let index = warmup
@@ -419,6 +420,26 @@ while (pass lt passes) and (broken eq 0)
   let low = vector(3)*0 - bracket
   let high = vector(3)*0 + bracket
 
+  * The line first settles for a period at the middle of the new bracket, because after a jump
+  * from the last pass's threshold it is still moving at the next edge and the first decision is wrong.
+  let read_time = start + (index - 1)*period + read_delay
+  let k = 0
+  foreach name lo mid hi
+    meas tran tap find v($name) at=$&read_time
+    let target = tap + aim[$&k]
+    alter vsweep_$name dc = $&target
+    let k = k + 1
+  end
+  let index = index + 1
+  let stop_time = start + (index - 1)*period + read_delay
+  delete all
+  stop when time > $&stop_time
+  resume
+  let reached = time[length(time) - 1]
+  if reached lt stop_time
+    let broken = 1
+  end
+
   * each level aims the node at the middle of the bracket, learning the kick offset between
   * the sweep source and the node, and the bracket takes the node voltage found at the sampling edge
   let levels = pass_levels[$&pass]
@@ -471,8 +492,12 @@ while (pass lt passes) and (broken eq 0)
     let level = level + 1
   end
 
+  * a bound that never moved leaves the threshold outside the bracket
   let k = 0
   while k lt 3
+    if (low[$&k] le -bracket) or (high[$&k] ge bracket)
+      let clipped = clipped + 1
+    end
     let value = (low[$&k] + high[$&k])/2
     if pass eq 0
       let untrimmed[$&k] = value
@@ -561,6 +586,7 @@ echo "searches_undecided = $&unfinished"
 echo "search_steps = $&step_count"
 echo "sweep_width_mv = $&worst_width"
 echo "sweep_conflicts = $&conflicts"
+echo "sweeps_clipped = $&clipped"
 .endc
 
 .end
