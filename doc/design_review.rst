@@ -64,7 +64,7 @@ Plan review
      - Both read the same seeded PWL edge jitter, and the comparison pass has the model's random jitter and
        noise off.
      - model_agreement at every corner, where the model's comparison pass reads the lane's own launch
-       jitter and sampling edges
+       jitter and neighbours and samples on the model's own clock path
    * - R8
      - Ten fraction bits truncate the phase update to zero at high gain shifts, and the drift lag fails the
        drift row.
@@ -324,7 +324,9 @@ Findings in the lane with the logic and the model
      - The lane measured its margin from the phase edge and the model from the mid comparator's
        sampling instant, so the two disagreed by 138.6 % at typical on the same picks.
      - rows judge the wrong point
-     - The lane moves each pick by the mid comparator's characterised decision delay.
+     - The lane moves each pick by the mid comparator's sampling delay. That delay was first taken
+       from the characterisation, and is now measured from the lane run's own decisions near
+       crossings, so the characterised delay enters only the model's pass.
      - model_agreement at every corner; tests/test_lane_measure.py
    * - N3
      - The characterisation took decision delays on a 150 mV step with a 40 ps clock edge, and the
@@ -371,8 +373,11 @@ Findings in the lane with the logic and the model
        samples 5,300), and 890 s of planted faults, where the driver fault's block runs at three
        corners, two at a time, spend 340 s each in the clock deck and 90 s in the model. The new
        driver's larger devices and the faulted driver's slow clock edges took back part of what
-       was saved. Not met.
-     - CI wall time printed by every CI run; tests/test_characterise.py for the kept parameters
+       was saved. Not met. The shared characterisation was later removed, because a kept result can
+       outlive the kit files or the simulator that made it: each bench now simulates its own blocks
+       in its own run folder.
+     - CI wall time printed by every CI run; tests/test_characterise.py for two characterisations
+       that each simulate and write only in their own folders
    * - N7
      - Calibrating through rx_calswitch trims each comparator against the data node as the flash's
        own clock kick leaves it behind the switch. At the hi tap, whose switch is one PMOS 1 um wide,

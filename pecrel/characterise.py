@@ -1,13 +1,10 @@
 import argparse
-import fcntl
-import hashlib
 import json
 import os
 import re
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from contextlib import contextmanager
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -19,7 +16,6 @@ from .stimulus import UI, EdgeJitter, clock_edges, data_edges, pwl_from_edges, s
 ROOT = Path(__file__).resolve().parent.parent
 CHANNEL = ROOT / "benches/channel/channel.spice"
 PARENTS = ROOT / "cells/parents"
-CACHE = ROOT / "build/characterised"
 LEVELS = ("lo", "mid", "hi")
 PHASES = ("i", "q", "ib", "qb")
 PERIOD = 2 * UI
@@ -252,12 +248,9 @@ def periodic_offset(times, period=PERIOD):
     return float((times[0] + np.mean(residual)) % period)
 
 
-def edge_movement(times, quiet, loud, period=PERIOD):
-    """Peak-to-peak movement of periodic edges in the loud window from the trend of the quiet one.
-
-    A straight line fitted to the quiet edges carries the slow settling of the clock path into
-    the loud window. Returns the loud and the quiet peak-to-peak.
-    """
+def trend_residual(times, quiet, loud, period=PERIOD):
+    """The loud window's periodic edges and their residuals from a straight line fitted to the
+    quiet window's, which carries the slow settling of the clock path into the loud window."""
     times = np.asarray(times, dtype=float)
     parts = []
     for start, stop in (quiet, loud):
@@ -269,9 +262,46 @@ def edge_movement(times, quiet, loud, period=PERIOD):
     index = [np.round((part - origin) / period) for part in parts]
     fit = np.polyfit(index[0], parts[0], 1)
     residual = [part - np.polyval(fit, count) for part, count in zip(parts, index)]
-    if np.ptp(residual[1]) > period / 4:
-        raise CharacteriseError(f"the edges jump by {np.ptp(residual[1]):.3e} s")
-    return float(np.ptp(residual[1])), float(np.ptp(residual[0]))
+    return parts[1], residual[1], residual[0]
+
+
+def edge_movement(times, quiet, loud, period=PERIOD):
+    """Peak-to-peak movement of periodic edges in the loud window from the trend of the quiet one.
+
+    Returns the loud and the quiet peak-to-peak.
+    """
+    _, loud_residual, quiet_residual = trend_residual(times, quiet, loud, period)
+    if np.ptp(loud_residual) > period / 4:
+        raise CharacteriseError(f"the edges jump by {np.ptp(loud_residual):.3e} s")
+    return float(np.ptp(loud_residual)), float(np.ptp(quiet_residual))
+
+
+def crosstalk_timing(times, directions, quiet, loud, period=PERIOD, unit=UI, longest=6 * UI):
+    """Delay from an aggressor edge's launch to the phase edge that it moves, and the move per edge.
+
+    directions holds the aggressors' edges, one a UI from zero. Each loud edge is assigned the
+    aggressor bit launched a trial delay before it, on a grid of a quarter UI, and the delay whose
+    assignment matches the residuals best is kept. Returns the mean delay from the assigned bits'
+    launches and the least-squares move per aggressor edge, signed as the aggressor's direction.
+    """
+    loud_times, residual, _ = trend_residual(times, quiet, loud, period)
+    directions = np.asarray(directions, dtype=float)
+    best = None
+    for trial in np.arange(0.0, longest, unit / 4):
+        bit = np.round((loud_times - trial) / unit).astype(int)
+        if bit.min() < 0 or bit.max() >= len(directions):
+            continue
+        pushed = directions[bit]
+        score = abs(float(np.dot(residual, pushed)))
+        if np.any(pushed) and (best is None or score > best[0] * (1 + 1e-9)):
+            best = (score, bit, pushed)
+    if best is None:
+        raise CharacteriseError("no aggressor edge lies within reach of the loud edges")
+    _, bit, pushed = best
+    moved = pushed != 0
+    shift = float(np.dot(residual, pushed) / np.dot(pushed, pushed))
+    steady = loud_times - residual
+    return float(np.mean(steady[moved] - bit[moved] * unit)), shift
 
 
 class Bracket:
@@ -567,6 +597,8 @@ def measure_data(raw, corner):
                round(neighbour_rise / UI) - NEIGHBOUR_HIGH[0], round(neighbour_fall / UI) - NEIGHBOUR_HIGH[1]}
     if len(latency) != 1:
         raise CharacteriseError(f"the mux outputs' edges do not keep one latency from their bits: {sorted(latency)} UI")
+    mux_delay = [float(spice.crossing_times(time, raw["v(mux_a)"], half, rising)[0] - launch)
+                 for rising, launch in ((True, neighbour_rise), (False, neighbour_fall))]
 
     swing = corner.vdd_tx
     low = settled_level(time, data, rise - UI, rise, swing)
@@ -578,6 +610,8 @@ def measure_data(raw, corner):
     result = {
         "low_v": low,
         "high_v": high,
+        "latency_bits": latency.pop(),
+        "mux_delay_s": float(np.mean(mux_delay)),
         "rise_response_v": edge_response(time, data, rise, low, high),
         "fall_response_v": edge_response(time, data, fall, high, low),
     }
@@ -820,7 +854,7 @@ def clock_deck(runner, flash_clock, flash_input):
 
     # transmit: mux replica on the 1 GHz bench clock, neighbours on their own 500 MHz muxes
     lines += bench_clocks(corner, "", stop, clocks=(("clk1g", UI, CLOCK_START),))
-    lines.append(instance("replica", "tx_mux2", {"d0": "vdd_tx", "d1": "0", "clk": "clk1g", "clkb": "clk1gb",
+    lines.append(instance("replica", "tx_mux2", {"d0": "0", "d1": "vdd_tx", "clk": "clk1g", "clkb": "clk1gb",
                                                  "y": "clock_mux", "vdd": "vdd_tx", "vss": "0"}, library))
     lines += driver(library, "c", "clock_mux", "core_c", "pad_c")
     streams = half_rate_streams(aggressor_bits(int(stop / UI) + 4, AGGRESSORS[0]))
@@ -886,41 +920,18 @@ def measure_clock(raw, corner):
         if np.count_nonzero(crossings < AGGRESSORS[0]) or np.count_nonzero(crossings >= AGGRESSORS[0]) < 8:
             raise CharacteriseError(f"the clock lane's neighbour {neighbour} is not quiet and then busy")
     movement = [edge_movement(edges[phase], QUIET, AGGRESSORS) for phase in PHASES]
+    directions = np.diff(aggressor_bits(int(AGGRESSORS[1] / UI) + 4, AGGRESSORS[0]), prepend=0)
+    timing = [crosstalk_timing(edges[phase], directions, QUIET, AGGRESSORS) for phase in PHASES]
     return {"phase_s": phases, "clock_to_data_s": clock_to_data, "clock_crosstalk_pp_s": movement[0][0],
-            "phase_crosstalk_pp_s": [loud for loud, _ in movement], "quiet_pp_s": max(quiet for _, quiet in movement)}
-
-
-def inputs_key(header, netlist, corner):
-    """Digest of everything a characterisation reads: the corner, the kit header, the cells (their
-    comment lines aside, which name the bench), the channel, the parent netlists and this package."""
-    digest = hashlib.sha256(repr(as_corner(corner)).encode())
-    sources = [Path(header), Path(netlist), CHANNEL, *sorted(PARENTS.glob("*.spice")),
-               *sorted((ROOT / "pecrel").glob("*.py"))]
-    for path in sources:
-        text = path.read_text()
-        if path == Path(netlist):
-            text = "\n".join(line for line in text.splitlines() if not line.lstrip().startswith("*"))
-        digest.update(path.name.encode() + b"\0" + text.encode() + b"\0")
-    return digest.hexdigest()[:20]
-
-
-@contextmanager
-def held(path):
-    """An exclusive lock on a file, held while a characterisation of the same inputs runs."""
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with open(path, "w") as handle:
-        fcntl.flock(handle, fcntl.LOCK_EX)
-        try:
-            yield
-        finally:
-            fcntl.flock(handle, fcntl.LOCK_UN)
+            "clock_crosstalk_lag_s": timing[0][0],
+            "phase_crosstalk_pp_s": [loud for loud, _ in movement], "quiet_pp_s": max(quiet for _, quiet in movement),
+            "phase_crosstalk_lag_s": [lag for lag, _ in timing], "phase_crosstalk_shift_s": [shift for _, shift in timing]}
 
 
 def characterise(folder, header, netlist, corner, after_comparators=None):
-    """Block simulations at one corner and the link model's parameter set from them.
+    """Block simulations at one corner, each in a folder of its own under folder, and the link
+    model's parameter set from them.
 
-    The parameters are kept in build/characterised under a digest of every input, so that the lane
-    and the model benches of one corner simulate the blocks once; a second bench waits for the first.
     after_comparators, if given, runs on the parameters known once the data path and the comparators
     are measured (every key but the clock's), beside the clock path's run, and its result is
     returned with the parameters."""
@@ -928,30 +939,14 @@ def characterise(folder, header, netlist, corner, after_comparators=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     start = cpu_seconds()
-    key = inputs_key(header, netlist, corner)
-    kept = CACHE / f"{key}.json"
-    pool = ThreadPoolExecutor(SIMULTANEOUS + 1)
-    extra_job = None
-    try:
-        with held(CACHE / f"{key}.lock"):
-            if kept.is_file():
-                stored = json.loads(kept.read_text())
-                params, details = stored["params"], stored["details"]
-                details["kept_from"] = str(kept.relative_to(ROOT))
-            else:
-                params, details, extra_job = measured(folder, header, netlist, corner, pool, after_comparators)
-                details["cpu_s"] = cpu_seconds() - start
-                temporary = kept.with_suffix(".part")
-                temporary.write_text(json.dumps({"params": params, "details": details}) + "\n")
-                temporary.replace(kept)
+    with ThreadPoolExecutor(SIMULTANEOUS + 1) as pool:
+        params, details, extra_job = measured(folder, header, netlist, corner, pool, after_comparators)
+        details["cpu_s"] = cpu_seconds() - start
         (folder / "params.json").write_text(json.dumps(params) + "\n")
         (folder / "details.json").write_text(json.dumps(details, indent=1) + "\n")
         if after_comparators is None:
             return params
-        extra = extra_job.result() if extra_job else after_comparators(params)
-        return params, extra
-    finally:
-        pool.shutdown(wait=True)
+        return params, extra_job.result()
 
 
 def measured(folder, header, netlist, corner, pool, after_comparators):
@@ -974,7 +969,8 @@ def measured(folder, header, netlist, corner, pool, after_comparators):
     data, comparators = data_path_and_comparators()
 
     params = {"corner": corner.name, "vdd": corner.vdd, "vdd_tx": corner.vdd_tx, "temp": corner.temp, "step_s": STEP,
-              "low_v": data["low_v"], "high_v": data["high_v"]}
+              "low_v": data["low_v"], "high_v": data["high_v"], "mux_latency_bits": data["latency_bits"],
+              "mux_delay_s": data["mux_delay_s"]}
     for key in ("rise_response_v", "fall_response_v", "neighbour_rise_v", "neighbour_fall_v"):
         params[key] = [round(float(value), 6) for value in data[key]]
     params["thresholds_v"] = loads["thresholds"]
@@ -986,6 +982,7 @@ def measured(folder, header, netlist, corner, pool, after_comparators):
     params["phase_s"] = [float(value) for value in clock["phase_s"]]
     params["clock_to_data_s"] = clock["clock_to_data_s"]
     params["clock_crosstalk_pp_s"] = clock["clock_crosstalk_pp_s"]
+    params["clock_crosstalk_lag_s"] = clock["clock_crosstalk_lag_s"]
 
     spacing = np.diff(np.append(clock["phase_s"], PERIOD)) - PERIOD / 4
     rise = edge_times(data["rise_response_v"], data["low_v"], data["high_v"])
@@ -999,6 +996,8 @@ def measured(folder, header, netlist, corner, pool, after_comparators):
         "comparator_runs": comparators["rounds"],
         "phase_error_s": float(np.max(np.abs(spacing))),
         "phase_crosstalk_pp_s": clock["phase_crosstalk_pp_s"],
+        "phase_crosstalk_lag_s": clock["phase_crosstalk_lag_s"],
+        "phase_crosstalk_shift_s": clock["phase_crosstalk_shift_s"],
         "clock_quiet_pp_s": clock["quiet_pp_s"],
     }
     return params, details, extra_job
@@ -1038,6 +1037,10 @@ def main(argv=None):
     print(f"clock_crosstalk_pp_ps = {params['clock_crosstalk_pp_s'] * 1e12:.2f}")
     for phase, value in zip(PHASES[1:], details["phase_crosstalk_pp_s"][1:]):
         print(f"clock_crosstalk_{phase}_pp_ps = {value * 1e12:.2f}")
+    for phase, lag, shift in zip(PHASES, details["phase_crosstalk_lag_s"], details["phase_crosstalk_shift_s"]):
+        print(f"clock_crosstalk_{phase}_lag_ps = {lag * 1e12:.1f}")
+        print(f"clock_crosstalk_{phase}_shift_ps = {shift * 1e12:.2f}")
+    print(f"mux_delay_ps = {params['mux_delay_s'] * 1e12:.1f}")
     print(f"cpu_s = {details['cpu_s']:.0f}")
     return 0
 

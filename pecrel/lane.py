@@ -1,17 +1,20 @@
 import argparse
 import os
+import resource
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from . import spice
 from .calibrate import calibrate
-from .link import EDGE_CORRECTION, comparison_margin
-from .characterise import Corner, characterise
-from .prbs import align, prbs7, random_bits
+from .characterise import Corner, characterise, periodic_offset, phase_spacing
+from .link import EDGE_CORRECTION, Lane, comparison_pass, own_edges
+from .prbs import align, prbs7
 from .recovery import PhaseRecovery, SAMPLES_PER_WORD, signed_levels
-from .stimulus import UI, EdgeJitter, clock_edges, data_edges, pwl_from_edges, serialiser_lanes
+from .rx_qdiv import PERIOD
+from .stimulus import UI, EdgeJitter, clock_edges, data_edges, neighbour_stimulus, pwl_from_edges, serialiser_lanes
 
 ROOT = Path(__file__).resolve().parent.parent
 PHASES = ("i", "q", "ib", "qb")
@@ -34,50 +37,65 @@ DATA_NODE = "v(xlane.xrx.data)"
 SUPPLIES = ("tx", "tx_clock", "rx", "rx_clock")
 CONTRADICTION = 20e-3
 APERTURE = 20e-12
+SLIDE_WORDS = 2
+SLIDE = UI / 2
+SAMPLING_SPAN = (-0.1e-9, 0.4e-9)
+SAMPLING_STEP = 1e-12
+SAMPLING_DECISIONS = 8
+SAMPLING_DISAGREEING = 0.05
 
 
 class LaneSetup:
-    def __init__(self, vdd, vdd_tx, seed, words, gain_shift, codes=None):
+    def __init__(self, vdd, vdd_tx, seed, words, gain_shift, codes=None, clock_delay=0.0):
         self.codes = codes or {comparator: 0 for comparator in COMPARATORS}
         self.vdd = vdd
         self.vdd_tx = vdd_tx
         self.seed = seed
         self.words = words
         self.gain_shift = gain_shift
-        self.stop = CLOCK_START + (words + 1) * SAMPLES_PER_WORD / 2 * UI
+        self.clock_delay = clock_delay
+        self.slide_start = CLOCK_START + (words + 1) * SAMPLES_PER_WORD / 2 * UI
+        self.stop = self.slide_start + SLIDE_WORDS * SAMPLES_PER_WORD / 2 * UI
         bits = int(self.stop / UI) + 8
         self.pattern = prbs7(127)
         self.sent = np.resize(self.pattern, bits)
+        self.jitter = EdgeJitter(EDGE_JITTER, self.stop, seed)
+        self.neighbours = neighbour_stimulus(bits, seed, self.jitter)
+
+
+def slide(setup, times):
+    """Delay of the forwarded clock's edges in the last words, rising evenly to SLIDE.
+
+    The compared words end before it. In them every crossing keeps its place between two samples,
+    so no decision is taken near a crossing of its tap and the comparators' sampling instant cannot
+    be read; the slide carries the crossings past every sample.
+    """
+    return SLIDE * np.clip((np.asarray(times) - setup.slide_start) / (setup.stop - setup.slide_start), 0, 1)
 
 
 def sources(setup):
-    rng = np.random.default_rng(setup.seed)
-    jitter = EdgeJitter(EDGE_JITTER, setup.stop, setup.seed)
     lines = []
 
     # transmit bench clocks, coherent, with seeded edge jitter
     for name, period, start in (("clk250", 4 * UI, 0.0), ("clk500", 2 * UI, 0.0), ("clk1g", UI, CLOCK_START)):
-        times, levels = clock_edges(period, start, setup.stop, jitter)
+        times, levels = clock_edges(period, start, setup.stop, setup.jitter)
         if name == "clk1g":
-            # one whole cycle while the divider is held in reset sets the replica's latches
-            times = np.concatenate(([0.0], PRESET_CYCLE, times[1:]))
+            # the forwarded clock moves as a whole, each edge keeping its own jitter, and one whole
+            # cycle while the divider is held in reset sets the replica's latches
+            times = np.concatenate(([0.0], PRESET_CYCLE, times[1:] + setup.clock_delay + slide(setup, times[1:])))
             levels = np.concatenate(([0, 1, 0], levels[1:]))
         lines.append(pwl_from_edges(name, name, times, levels, setup.vdd_tx))
         lines.append(pwl_from_edges(name + "b", name + "b", times, 1 - levels, setup.vdd_tx))
 
     # serialiser outputs, launched after each 250 MHz edge
     for index, stream in enumerate(serialiser_lanes(setup.sent)):
-        times, levels = data_edges(stream, LAUNCH, 4 * UI, jitter)
+        times, levels = data_edges(stream, LAUNCH, 4 * UI, setup.jitter)
         lines.append(pwl_from_edges(f"b{index}", f"b{index}", times, levels, setup.vdd_tx))
 
-    # neighbours on their own seeded patterns
-    count = len(setup.sent)
-    neighbours = (("neighbour_a_in", 1), ("neighbour_b_in", 2), ("clock_neighbour_a_in", 3), ("clock_neighbour_b_in", 4))
-    for name, offset_seed in neighbours:
-        seed = setup.seed * 7 + offset_seed
-        offset = rng.uniform(0, UI)
-        times, levels = data_edges(random_bits(count, seed), offset, UI)
-        lines.append(pwl_from_edges(name, name, times, levels, setup.vdd_tx))
+    # neighbours of the data and clock lines at their drivers' inputs
+    for name, (bits, instants) in setup.neighbours.items():
+        times, levels = np.concatenate(([0.0], instants)), np.concatenate(([0], bits))
+        lines.append(pwl_from_edges(f"{name}_in", f"{name}_in", times, levels, setup.vdd_tx))
 
     # receive controls: divider reset released while the clock is stopped, then the reference tie
     for name, release in (("rst", RESET_RELEASE), ("hold", HOLD_RELEASE)):
@@ -145,18 +163,24 @@ def rising(raw, name, level):
     return spice.crossing_times(raw["time"], raw[name], level, rising=True)
 
 
-def read_flash(raw, vdd):
-    """Flash decisions (lo, mid, hi) read from the demux outputs, with the time of the edge that sampled each."""
-    time = raw["time"]
-    half = vdd / 2
-    records = []
-    edges = {phase: rising(raw, f"v(xlane.xrx.phase_{phase})", half) for phase in PHASES}
+def phase_edges(raw, vdd):
+    edges = {phase: rising(raw, f"v(xlane.xrx.phase_{phase})", vdd / 2) for phase in PHASES}
     for phase, sampling in edges.items():
         if len(sampling) < 4:
             raise spice.SimulationError(f"phase {phase} has {len(sampling)} edges")
+    return edges
+
+
+def read_flash(raw, vdd):
+    """Flash decisions (lo, mid, hi) read from the demux outputs, with the time of the edge that
+    sampled each and its phase (0 to 3 for I Q IB QB)."""
+    time = raw["time"]
+    half = vdd / 2
+    records = []
+    edges = phase_edges(raw, vdd)
     # the stream starts once every phase runs, so that an edge at the reset release is left out
     running = max(sampling[0] for sampling in edges.values())
-    for phase in PHASES:
+    for index, phase in enumerate(PHASES):
         sampling = edges[phase][edges[phase] >= running]
         for word_half in (0, 1):
             captures = rising(raw, f"v(xlane.xrx.{CAPTURE[phase]}{word_half})", half)
@@ -166,18 +190,21 @@ def read_flash(raw, vdd):
                     continue
                 read = [spice.value_at(time, raw[f"v(xlane.xrx.{phase}_{level}{word_half})"], capture + 1.5e-9) > half
                         for level in LEVELS]
-                records.append((earlier[-1], *read))
+                records.append((earlier[-1], index, *read))
     records.sort()
     table = np.array(records, dtype=float)
     spacing = np.diff(table[:, 0])
     if len(table) < 2 * SAMPLES_PER_WORD or spacing.min() < 0.3 * UI or spacing.max() > 0.7 * UI:
         raise spice.SimulationError(
             f"sample stream is not 2x: {len(table)} samples, spacing {spacing.min():.3e} to {spacing.max():.3e} s")
-    return table[:, 0], table[:, 1:].astype(bool)
+    phases = table[:, 1].astype(int)
+    if np.any((np.diff(phases) - 1) % len(PHASES)):
+        raise spice.SimulationError("the samples do not take the phases in turn")
+    return table[:, 0], table[:, 2:].astype(bool), phases
 
 
 def samples(raw, vdd):
-    times, decisions = read_flash(raw, vdd)
+    times, decisions, _ = read_flash(raw, vdd)
     return times, signed_levels(decisions[:, 0], decisions[:, 1], decisions[:, 2])
 
 
@@ -205,12 +232,8 @@ def static_currents(raw):
 
 
 def margin(times, raw, taken, delay=0.0):
-    """Worst time from a picked sample to the nearer crossing of the data at the mid threshold.
-
-    The mid comparator takes its input delay after the phase clock's 50 % crossing (its decision
-    delay from the characterisation at the same corner), so the picked instant is moved by it, as
-    the model's margin is.
-    """
+    """Worst time from a picked sample's sampling instant, delay after its phase edge, to the nearer
+    crossing of the data at the mid threshold."""
     level = float(np.mean(raw["v(xlane.xrx.mid)"]))
     edges = spice.all_crossings(raw["time"], raw["v(xlane.xrx.data)"], level)
     if not len(edges):
@@ -219,6 +242,51 @@ def margin(times, raw, taken, delay=0.0):
     position = np.clip(np.searchsorted(edges, picked), 1, len(edges) - 1)
     nearest = np.minimum(np.abs(picked - edges[position - 1]), np.abs(edges[position] - picked))
     return float(nearest.min())
+
+
+@dataclass
+class SamplingInstant:
+    delay: float
+    low: float
+    high: float
+    decisions: int
+    disagreeing: int
+
+
+def sampling_instant(times, decisions, time, inputs, span=SAMPLING_SPAN, step=SAMPLING_STEP):
+    """Delay after each sample's phase edge at which the decisions agree best with the input.
+
+    inputs holds, for each column of decisions, the input less that comparator's tap over time.
+    Only decisions whose agreement changes within span count, those taken near a crossing of their
+    tap. The delays at which the fewest of them disagree must form one interval inside span, and
+    its middle is returned with its ends.
+    """
+    times = np.asarray(times, dtype=float)
+    decisions = np.asarray(decisions, dtype=bool).reshape(len(times), -1)
+    if decisions.shape[1] != len(inputs):
+        raise spice.SimulationError(f"{decisions.shape[1]} decision columns for {len(inputs)} inputs")
+    delays = np.arange(span[0], span[1] + step / 2, step)
+    disagreeing = np.zeros(len(delays), dtype=int)
+    counted = 0
+    for column, wave in enumerate(inputs):
+        above = np.interp(times[:, None] + delays[None, :], time, wave) > 0
+        agree = above == decisions[:, column][:, None]
+        changing = agree.any(axis=1) & ~agree.all(axis=1)
+        counted += int(np.count_nonzero(changing))
+        disagreeing += np.count_nonzero(~agree[changing], axis=0)
+    if counted < SAMPLING_DECISIONS:
+        raise spice.SimulationError(f"only {counted} decisions near a crossing of their tap")
+    fewest = int(disagreeing.min())
+    if fewest > SAMPLING_DISAGREEING * counted:
+        raise spice.SimulationError(f"{fewest} of {counted} decisions near a crossing disagree with the input "
+                                    "at every delay")
+    best = np.flatnonzero(disagreeing == fewest)
+    if np.any(np.diff(best) != 1):
+        raise spice.SimulationError("the decisions agree best at delays that form no single interval")
+    if best[0] == 0 or best[-1] == len(delays) - 1:
+        raise spice.SimulationError(f"the decisions agree best at the end of {span[0]:.3e} to {span[1]:.3e} s")
+    low, high = float(delays[best[0]]), float(delays[best[-1]])
+    return SamplingInstant((low + high) / 2, low, high, counted, fewest)
 
 
 def phase_sweep(raw, vdd, tap, correction, gain_shift=3, step=25e-12, start=30e-9):
@@ -256,8 +324,10 @@ def energy(raw, start, stop, vdd, vdd_tx):
     return own + shared / 16
 
 
-def analyse(raw, setup, delays=None):
-    times, decisions = read_flash(raw, setup.vdd)
+def analyse(raw, setup):
+    every_time, every_decision, every_phase = read_flash(raw, setup.vdd)
+    compared = every_time < setup.slide_start
+    times, decisions, phases = every_time[compared], every_decision[compared], every_phase[compared]
     levels = signed_levels(decisions[:, 0], decisions[:, 1], decisions[:, 2])
     recovery = PhaseRecovery(setup.gain_shift, correction=EDGE_CORRECTION)
     bits, taken = recovery.run(levels)
@@ -267,7 +337,11 @@ def analyse(raw, setup, delays=None):
     if len(bits) < 127:
         raise spice.SimulationError(f"only {len(bits)} bits recovered after the preamble")
     shift, errors = align(bits, setup.pattern)
-    worst = margin(times, raw, taken, delays["mid"] if delays else 0.0)
+    time, data = raw["time"], raw[DATA_NODE]
+    instants = {level: sampling_instant(every_time, every_decision[:, column], time,
+                                        [data - raw[f"v(xlane.xrx.{level})"]])
+                for column, level in enumerate(LEVELS)}
+    worst = margin(times, raw, taken, instants["mid"].delay)
     start, stop = times[taken[0]], times[taken[-1]]
     joules = energy(raw, start, stop, setup.vdd, setup.vdd_tx)
     figures = {
@@ -275,63 +349,97 @@ def analyse(raw, setup, delays=None):
         "bits": len(bits),
         "margin_ps": worst * 1e12,
         "energy_pj_per_bit": joules / len(bits) * 1e12,
-        "contradictions": contradictions(raw, times, decisions, delays),
+        "contradictions": contradictions(raw, every_time, every_decision,
+                                         {level: instant.delay for level, instant in instants.items()}),
     }
+    for level, instant in instants.items():
+        figures[f"sampling_delay_{level}_ps"] = instant.delay * 1e12
+        figures[f"sampling_window_{level}_ps"] = (instant.high - instant.low) * 1e12
+        figures[f"sampling_decisions_{level}"] = instant.decisions
+        figures[f"sampling_disagreeing_{level}"] = instant.disagreeing
     for supply, current in static_currents(raw).items():
         figures[f"static_{supply}_ua"] = current * 1e6
-    return figures, (times, levels, bits, taken, recovery, decisions)
+    return figures, Analysis(times, decisions, phases, levels, bits, taken, recovery)
 
 
-def half_crossing(response, low, high, step):
-    """Time at which an edge response first passes halfway between its levels."""
-    response = np.asarray(response, dtype=float)
-    above = (response - (low + high) / 2) * np.sign(response[-1] - response[0]) >= 0
-    if not above.any() or above[0]:
-        raise spice.SimulationError("an edge response never passes its midpoint")
-    index = int(np.argmax(above))
-    before, after = response[index - 1], response[index]
-    return (index - 1 + ((low + high) / 2 - before) / (after - before)) * step
+@dataclass
+class Analysis:
+    times: np.ndarray
+    decisions: np.ndarray
+    phases: np.ndarray
+    levels: np.ndarray
+    bits: np.ndarray
+    taken: np.ndarray
+    recovery: PhaseRecovery
 
 
-def launch_latency(sent, launches, crossings, rise_delay, fall_delay, longest=16):
-    """Bits between a bit's index and its launching edge, chosen so that the predicted edges meet the received ones."""
-    sent = np.asarray(sent, dtype=int)
-    changes = np.flatnonzero(np.diff(sent)) + 1
-    delays = np.where(sent[changes] > 0, rise_delay, fall_delay)
-    best, best_error = None, np.inf
-    for latency in range(longest):
-        index = changes + latency
-        keep = index < len(launches)
-        predicted = launches[index[keep]] + delays[keep]
-        predicted = predicted[(predicted > crossings[0]) & (predicted < crossings[-1])]
-        if len(predicted) < 8:
-            continue
-        position = np.clip(np.searchsorted(crossings, predicted), 1, len(crossings) - 1)
-        error = np.median(np.minimum(np.abs(predicted - crossings[position - 1]),
-                                     np.abs(crossings[position] - predicted)))
-        if error < best_error:
-            best, best_error = latency, error
-    if best is None or best_error > 0.1 * UI:
-        raise spice.SimulationError(f"no launch latency puts the predicted edges on the received ones "
-                                    f"(best {best_error * 1e12:.0f} ps)")
-    return best
+def clock_figures(raw, setup, times, skip=SKIP_WORDS * SAMPLES_PER_WORD):
+    """Phase spacing from I and the I edges' place within a period, less the bench's clock delay,
+    over the compared samples of the lane run."""
+    edges = phase_edges(raw, setup.vdd)
+    start, stop = times[skip], times[-1]
+    spacing = phase_spacing(edges, start, stop)
+    place = edges["i"][(edges["i"] >= start) & (edges["i"] < stop)]
+    return spacing, (periodic_offset(place) - setup.clock_delay) % PERIOD
 
 
-def model_margin(params, setup, raw, times, codes):
-    """Worst margin of the model's comparison pass over the same bits, samples and edge jitter."""
-    step = params["step_s"]
-    low, high = params["low_v"], params["high_v"]
-    rise = half_crossing(params["rise_response_v"], low, high, step)
-    fall = half_crossing(params["fall_response_v"], high, low, step)
-    jitter = EdgeJitter(EDGE_JITTER, setup.stop, setup.seed)
-    grid = jitter(np.arange(len(setup.sent) + 16) * UI)
-    level = float(np.mean(raw["v(xlane.xrx.mid)"]))
-    crossings = spice.all_crossings(raw["time"], raw[DATA_NODE], level)
-    latency = launch_latency(setup.sent, grid, crossings, rise, fall)
-    launches = grid[latency:latency + len(setup.sent)]
-    table = {comparator: codes[comparator] for comparator in COMPARATORS}
-    return comparison_margin(params, setup.sent, launches, times, table, gain_shift=setup.gain_shift,
-                             correction=EDGE_CORRECTION, skip_words=SKIP_WORDS), latency
+def sent_lanes(params, setup):
+    """The victim and its data neighbours as the model's lanes, on the bench's jittered clock edges.
+
+    The neighbours' drivers take their input straight from the bench, so their launches are moved
+    back by the mux delay to the clock edge that the coupled response is taken from.
+    """
+    latency = params["mux_latency_bits"]
+    count = len(setup.sent)
+    victim = Lane(setup.sent, setup.jitter(np.arange(latency, latency + count) * UI))
+    data = [Lane(setup.neighbours[name][0], setup.neighbours[name][1] - params["mux_delay_s"])
+            for name in ("neighbour_a", "neighbour_b")]
+    return victim, data
+
+
+def clock_neighbour_bits(params, setup, start, count):
+    """Bits of the clock lane's two neighbours on the model's sample grid from the I edge at start.
+
+    Bit k is the level after the neighbour's edge nearest to the launch that moves the I edge k UI
+    after start, which the characterisation places the clock crosstalk lag before it.
+    """
+    slots = start + np.arange(count // 2 + 2) * UI - params["clock_crosstalk_lag_s"]
+    bits = []
+    for name in ("clock_neighbour_a", "clock_neighbour_b"):
+        line, instants = setup.neighbours[name]
+        launched = np.searchsorted(instants - params["mux_delay_s"], slots + UI / 2, side="right") - 1
+        bits.append(np.where(launched >= 0, line[np.maximum(launched, 0)], 0).astype(np.uint8))
+    return bits
+
+
+def model_clock(params, setup, times, phases):
+    """The model's own phase edges for the lane's samples: characterised phases, clock-to-data
+    delay and clock crosstalk from the clock lane's neighbours, moved by the bench's clock delay.
+
+    Only the period of the first sample is taken from the lane run.
+    """
+    first = int(phases[0])
+    place = params["clock_to_data_s"] + setup.clock_delay + params["phase_s"][first] - params["phase_s"][0]
+    period_index = int(np.round((times[0] - place) / PERIOD))
+    start = params["clock_to_data_s"] + setup.clock_delay + period_index * PERIOD
+    clock_bits = clock_neighbour_bits(params, setup, start, len(times) + first)
+    return own_edges(params, len(times), first, period_index, clock_bits, setup.clock_delay)
+
+
+def comparison(params, setup, codes, times, phases, edges=None):
+    """The model's comparison pass over the lane's bits and neighbours, on the model's own clock
+    or on the given phase edges."""
+    victim, data = sent_lanes(params, setup)
+    if edges is None:
+        edges = model_clock(params, setup, times, phases)
+    return comparison_pass(params, victim, edges, codes, neighbours=data, first_phase=int(phases[0]),
+                           gain_shift=setup.gain_shift, correction=EDGE_CORRECTION, skip_words=SKIP_WORDS)
+
+
+def differing(modelled, decisions, skip=SKIP_WORDS * SAMPLES_PER_WORD):
+    """Flash decisions of the compared samples that differ between the model's pass and the lane."""
+    count = len(modelled)
+    return int(np.count_nonzero(np.asarray(modelled)[skip:] != np.asarray(decisions)[skip:count]))
 
 
 def run_lane(setup, header, netlist, folder):
@@ -381,11 +489,19 @@ def eye_plot(raw, setup, times, taken, path):
     plot.close(figure)
 
 
+def cpu_seconds():
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(part.ru_utime + part.ru_stime for part in usage)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="transistor lane: PRBS7 through pads and channel")
     parser.add_argument("--behavioural", action="store_true", help="behavioural views of the cells")
     parser.add_argument("--words", type=int, default=10, help="words of 32 samples simulated, the first two to lock the phase")
     parser.add_argument("--gain-shift", type=int, default=3)
+    parser.add_argument("--clock-delay", type=float, default=float(os.environ.get("SIGNOFF_CLOCK_DELAY_PS") or 0),
+                        metavar="PS", help="start the forwarded clock this much later (negative: earlier), ps; "
+                        "under signoff, --at clock_delay_ps=PS")
     parser.add_argument("--eye", help="write the eye plot here")
     parser.add_argument("--streams", help="write the flash decisions here, one sample a line")
     parser.add_argument("--sweep", metavar="RAW", help="phase sweep of the data in a lane raw file, then stop")
@@ -405,6 +521,7 @@ def main(argv=None):
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     vdd_tx = float(os.environ.get("SIGNOFF_VDD_TX", "1.2"))
     seed = int(os.environ.get("SIGNOFF_SEED") or "1")
+    clock_delay = options.clock_delay * 1e-12
     params, codes = None, None
 
     if options.behavioural:
@@ -417,36 +534,57 @@ def main(argv=None):
         except KeyError:
             parser.error("run under signoff (SIGNOFF_HEADER and SIGNOFF_NETLIST), or with --behavioural")
 
-        # block runs for the model; once the comparators are measured, the logic's calibration on the
-        # model's comparators and the lane run beside the clock path's block run
+        # the block runs that the comparison needs; once the comparators are measured, the logic's
+        # calibration on the model's comparators and the lane run beside the clock path's block run
         def calibrated_lane(measured):
             found, failed = calibrate(comparator_offsets(measured), measured["trim_step_v"], seed)
             if any(failed.values()):
                 raise spice.SimulationError(f"calibration on the model failed for "
                                             f"{sorted(k for k, v in failed.items() if v)}")
-            return found, run_lane(LaneSetup(vdd, vdd_tx, seed, options.words, options.gain_shift, found),
-                                   header, netlist, folder)
+            return found, run_lane(LaneSetup(vdd, vdd_tx, seed, options.words, options.gain_shift, found,
+                                             clock_delay), header, netlist, folder)
 
         params, (codes, setup) = characterise(folder / "blocks", header, netlist, Corner.from_environment(),
                                               after_comparators=calibrated_lane)
         for comparator in COMPARATORS:
             print(f"code_{comparator} = {codes[comparator]}")
     if params is None:
-        setup = run_lane(LaneSetup(vdd, vdd_tx, seed, options.words, options.gain_shift, codes),
+        setup = run_lane(LaneSetup(vdd, vdd_tx, seed, options.words, options.gain_shift, codes, clock_delay),
                          header, netlist, folder)
     raw = spice.read_raw(folder / "lane.raw")
-    figures, detail = analyse(raw, setup, params and params["decision_delay_s"])
+    figures, analysis = analyse(raw, setup)
     if params is not None:
-        modelled, latency = model_margin(params, setup, raw, detail[0], codes)
-        figures["model_margin_ps"] = modelled * 1e12
-        figures["margin_error_pct"] = abs(modelled * 1e12 - figures["margin_ps"]) / figures["margin_ps"] * 100
+        figures.update(comparison_figures(params, setup, codes, raw, analysis, figures["margin_ps"]))
+    figures["cpu_s"] = cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    times, _, _, taken, _, decisions = detail
-    write_streams(options.streams or folder / "streams.txt", times, decisions,
+    write_streams(options.streams or folder / "streams.txt", analysis.times, analysis.decisions,
                   os.environ.get("SIGNOFF_CORNER", "typical"))
-    eye_plot(raw, setup, times, taken, options.eye or folder / "eye.png")
+    eye_plot(raw, setup, analysis.times, analysis.taken, options.eye or folder / "eye.png")
     return 0
+
+
+def comparison_figures(params, setup, codes, raw, analysis, margin_ps):
+    """The judged pass on the model's own clock path, and beside it the pass on the lane's own
+    phase edges with the clock figures of both."""
+    figures = {}
+    passes = {"model": comparison(params, setup, codes, analysis.times, analysis.phases),
+              "lane_edges": comparison(params, setup, codes, analysis.times, analysis.phases, analysis.times)}
+    for name, result in passes.items():
+        prefix = "model" if name == "model" else "model_on_lane_edges"
+        figures[f"{prefix}_margin_ps"] = result.margin * 1e12
+        error = abs(result.margin * 1e12 - margin_ps) / margin_ps * 100
+        figures["margin_error_pct" if name == "model" else "margin_error_on_lane_edges_pct"] = error
+        figures[f"{prefix}_differing_decisions"] = differing(result.received.decisions, analysis.decisions)
+    for level in LEVELS:
+        figures[f"decision_delay_{level}_ps"] = params["decision_delay_s"][level] * 1e12
+    spacing, place = clock_figures(raw, setup, analysis.times)
+    for phase, lane_value, model_value in zip(PHASES[1:], spacing[1:], params["phase_s"][1:]):
+        figures[f"phase_{phase}_ps"] = lane_value * 1e12
+        figures[f"phase_{phase}_model_ps"] = (model_value - params["phase_s"][0]) * 1e12
+    figures["clock_to_data_ps"] = place * 1e12
+    figures["clock_to_data_model_ps"] = params["clock_to_data_s"] * 1e12
+    return figures
 
 
 if __name__ == "__main__":

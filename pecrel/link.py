@@ -151,6 +151,7 @@ class Received:
     bits: np.ndarray
     taken: np.ndarray
     recovery: PhaseRecovery
+    decisions: np.ndarray = None
 
     @property
     def written(self):
@@ -198,20 +199,22 @@ class Link:
                 voltage = voltage + self.coupling.wave(times, neighbour.launches, neighbour.bits)
         return voltage
 
-    def receive(self, lane, edges, neighbours=(), rng=None):
-        """Flash samples at each phase edge plus each comparator's decision delay, then the recovery."""
+    def receive(self, lane, edges, neighbours=(), rng=None, first_phase=0):
+        """Flash samples at each phase edge plus each comparator's decision delay, then the recovery.
+
+        The edges run I Q IB QB in time order from first_phase."""
         waves = {}
         for delay in self.delays:
             if delay not in waves:
                 waves[delay] = self.wave(edges + delay, lane, neighbours)
         voltages = np.stack([waves[delay] for delay in self.delays], axis=1)
-        phase = np.arange(len(edges)) % 4
+        phase = (np.arange(len(edges)) + first_phase) % 4
         decisions = self.flash.decide(voltages, phase, self.impairments.noise_rms, rng)
         levels = signed_levels(decisions[:, 0], decisions[:, 1], decisions[:, 2])
         recovery = PhaseRecovery(self.gain_shift, correction=self.correction)
         bits, taken = recovery.run(levels)
         self.simulated_ui += len(edges) // 2
-        return Received(edges, levels, bits, taken, recovery)
+        return Received(edges, levels, bits, taken, recovery, decisions)
 
     def crossings(self, lane, neighbours=(), level=None, window=150e-12, rounds=9):
         """Times at which the data crosses the mid tap, one per edge that crosses it, found by bisection."""
@@ -300,41 +303,57 @@ def code_table(codes):
     return table.astype(int)
 
 
-def comparison_margin(params, sent_bits, tx_edge_times, sample_times_or_phase_offset, codes, *,
-                      neighbours=(), gain_shift=GAIN_SHIFT, correction=EDGE_CORRECTION, skip_words=2):
-    """Worst sampling margin (s) of the bits that the transistor lane compares, on the same stimulus.
+def own_edges(params, count, first_phase, period_index, clock_neighbours=None, delay=0.0):
+    """The parameter set's phase edges for count samples from first_phase of one period on.
 
-    Random jitter, deterministic jitter and noise are off; the launch instants carry the bench's own
-    edge jitter. The samples are either the lane's phase clock edges in time order (I Q IB QB) or a
-    shift of the parameter set's clock-to-data delay. neighbours holds (bits, launch instants) of each
-    data neighbour of the victim.
+    The period starts with the I edge at the clock-to-data delay plus delay and period_index periods.
+    clock_neighbours holds the clock lane's two neighbours' bits on the samples' grid (bit k beside
+    samples 2k and 2k + 1 from that I edge), or None for a clock without crosstalk.
     """
-    sent_bits = np.asarray(sent_bits, dtype=np.uint8)
-    launches = np.asarray(tx_edge_times, dtype=float)
+    if not 0 <= first_phase < len(PHASES):
+        raise ValueError(f"first phase {first_phase} is not one of I Q IB QB")
+    crosstalk = params["clock_crosstalk_pp_s"] if clock_neighbours is not None else 0.0
+    start = params["clock_to_data_s"] + delay + period_index * PERIOD
+    return sampling_edges(count + first_phase, params["phase_s"], start, clock_neighbours, crosstalk)[first_phase:]
+
+
+@dataclass
+class Comparison:
+    margin: float
+    received: Received
+    picked: np.ndarray
+
+
+def comparison_pass(params, lane, edges, codes, *, neighbours=(), first_phase=0, gain_shift=GAIN_SHIFT,
+                    correction=EDGE_CORRECTION, skip_words=2):
+    """The parameter set's flash and recovery on given sampling edges, with random jitter,
+    deterministic jitter and noise off, and the worst sampling margin (s) of the bits taken from
+    skip_words on.
+
+    lane holds the sent bits and their launch instants with the bench's own edge jitter, and
+    neighbours the data neighbours' lanes. edges are the phase clock edges in time order from
+    first_phase.
+    """
+    sent_bits = np.asarray(lane.bits, dtype=np.uint8)
+    launches = np.asarray(lane.launches, dtype=float)
     if sent_bits.ndim != 1 or launches.shape != sent_bits.shape or len(sent_bits) < 4 * SAMPLES_PER_WORD:
         raise ValueError("sent bits and their launch instants must be two equal runs of at least 128")
     if np.any(np.diff(launches) <= 0):
         raise ValueError("launch instants must rise")
-    quiet = Impairments(random_rms=0.0, deterministic_pp=0.0, noise_rms=0.0, clock_crosstalk=False)
-    link = Link(params, quiet, gain_shift, correction, codes=code_table(codes))
-    if np.ndim(sample_times_or_phase_offset) == 0:
-        offset = float(sample_times_or_phase_offset)
-        count = 2 * (int((launches[-1] - launches[0]) / UI) - 8) // SAMPLES_PER_WORD * SAMPLES_PER_WORD
-        edges = link.edges(count, offset + launches[0])
-    else:
-        edges = np.asarray(sample_times_or_phase_offset, dtype=float)
-        edges = edges[:len(edges) // SAMPLES_PER_WORD * SAMPLES_PER_WORD]
-        if np.any(np.diff(edges) <= 0):
-            raise ValueError("sample instants must rise")
+    edges = np.asarray(edges, dtype=float)
+    edges = edges[:len(edges) // SAMPLES_PER_WORD * SAMPLES_PER_WORD]
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError("sample instants must rise")
     if len(edges) <= skip_words * SAMPLES_PER_WORD:
         raise ValueError(f"{len(edges)} samples leave nothing to compare after {skip_words} words")
+    quiet = Impairments(random_rms=0.0, deterministic_pp=0.0, noise_rms=0.0)
+    link = Link(params, quiet, gain_shift, correction, codes=code_table(codes))
     lane = Lane(sent_bits, launches)
-    others = [Lane(np.asarray(bits, dtype=np.uint8), np.asarray(times, dtype=float)) for bits, times in neighbours]
-    received = link.receive(lane, edges, others)
-    crossings, _ = link.crossings(lane, others)
+    received = link.receive(lane, edges, neighbours, first_phase=first_phase)
+    crossings, _ = link.crossings(lane, neighbours)
     if len(crossings) < 2:
         raise ValueError("the data never crosses the mid tap")
     before, after, _ = link.margins(received, crossings, first_sample=skip_words * SAMPLES_PER_WORD)
     if not len(before):
         raise ValueError("no bit was taken after the skipped words")
-    return float(nearest(before, after).min())
+    return Comparison(float(nearest(before, after).min()), received, link.picked_times(received))

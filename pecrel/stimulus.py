@@ -1,5 +1,7 @@
 import numpy as np
 
+from .prbs import random_bits
+
 UI = 1e-9
 
 
@@ -50,3 +52,23 @@ def serialiser_lanes(bits):
     words = len(bits) // 4
     grouped = np.asarray(bits[:words * 4]).reshape(words, 4)
     return [grouped[:, index] for index in range(4)]
+
+
+NEIGHBOURS = ("neighbour_a", "neighbour_b", "clock_neighbour_a", "clock_neighbour_b")
+
+
+def neighbour_stimulus(count, seed, jitter):
+    """Bits and driver-input instants of the data and clock lines' neighbours, one a UI each.
+
+    Each line has its own seeded pattern and a skew of up to one UI, and its edges carry the
+    bench's edge jitter of the clock edge it follows, since the whole transmit die runs on one
+    clock. The lane deck and the model's comparison pass both take their neighbours from here.
+    """
+    rng = np.random.default_rng(seed)
+    lines = {}
+    for index, name in enumerate(NEIGHBOURS):
+        skew = rng.uniform(0, UI)
+        bits = random_bits(count, seed * 7 + index + 1)
+        nominal = np.arange(count) * UI
+        lines[name] = (bits, jitter(nominal) + skew)
+    return lines

@@ -1,3 +1,7 @@
+import os
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -98,6 +102,10 @@ def test_data_path_measurement():
     rise, fall = result["neighbour_rise_v"], result["neighbour_fall_v"]
     assert rise.max() == pytest.approx(0.03, abs=1e-4) and np.argmax(rise) == 400
     assert fall.min() == pytest.approx(-0.03, abs=1e-4) and np.argmin(fall) == 400
+    assert result["latency_bits"] == 3
+    # the mux output's ramp starts 80 ps after its clock edge and takes 40 ps
+    assert result["mux_delay_s"] == pytest.approx(100 * PS, abs=0.1 * PS)
+    assert ch.measure_data(synthetic_data(latency=5, neighbour_latency=5), corner)["latency_bits"] == 5
 
 
 def test_data_path_with_a_lost_bit_fails():
@@ -299,6 +307,27 @@ def test_clock_measurement():
     assert result["phase_crosstalk_pp_s"] == pytest.approx([5 * PS, 0, 5 * PS, 0], abs=0.05 * PS)
 
 
+def test_crosstalk_timing_finds_the_aggressor_bit_and_the_sign():
+    directions = np.diff(ch.aggressor_bits(160, ch.AGGRESSORS[0]), prepend=0)
+    trend = np.arange(27) * 0.05 * PS
+    for first, lag, shift in ((100.65e-9, 1.65e-9, -3.5 * PS), (100.15e-9, 1.15e-9, 8.2 * PS),
+                              (100.65e-9, 2.65e-9, 5.0 * PS)):
+        edges = first + np.arange(27) * ch.PERIOD
+        moved = np.where(edges >= ch.AGGRESSORS[0], shift * directions[np.round((edges - lag) / UI).astype(int)], 0.0)
+        found_lag, found_shift = ch.crosstalk_timing(edges + trend + moved, directions, (100e-9, 126e-9),
+                                                     ch.AGGRESSORS)
+        assert found_lag == pytest.approx(lag, abs=1.5 * PS)
+        assert found_shift == pytest.approx(shift, rel=1e-3)
+
+
+def test_crosstalk_timing_without_aggressor_edges_fails():
+    edges = 100.65e-9 + np.arange(27) * ch.PERIOD
+    with pytest.raises(ch.CharacteriseError):
+        ch.crosstalk_timing(edges, np.zeros(160), (100e-9, 126e-9), ch.AGGRESSORS)
+    with pytest.raises(ch.CharacteriseError):
+        ch.crosstalk_timing(edges[:12], np.zeros(160), (100e-9, 126e-9), ch.AGGRESSORS)
+
+
 def test_clock_neighbours_busy_in_the_quiet_window_fail():
     with pytest.raises(ch.CharacteriseError):
         ch.measure_clock(synthetic_clock(busy_from=ch.QUIET[0]), ch.Corner("typical", 1.2, 1.2, 27))
@@ -326,50 +355,76 @@ def test_received_step_takes_the_steepest_edge():
     assert (step.low, step.high) == (0.0, 1.0)
 
 
-# parameters kept between the benches of one corner
+# each characterisation in its own folder
 
-def kept_inputs(tmp_path, device="XM1 a b c c sg13_lv_nmos w=1u l=0.13u"):
-    header = tmp_path / "header.spice"
-    netlist = tmp_path / "cells.spice"
+FAKE_NGSPICE = """#!/bin/sh
+echo "tap_lo = 0.18"; echo "tap_mid = 0.6"; echo "tap_hi = 1.02"
+for state in low high; do for index in 0 1 2 3; do echo "cap_${state}_$index = 2.5e-14"; done; done
+echo "clock_cap = 1.1e-13"
+"""
+
+WRITES = ("open", "os.mkdir", "os.rename", "os.replace", "os.remove", "os.rmdir", "os.symlink", "os.link",
+          "shutil.copyfile", "shutil.move", "subprocess.Popen")
+_recording = []
+
+
+def _audit(event, args):
+    if _recording and event in WRITES:
+        if event == "open":
+            path, mode, flags = args
+            writing = any(letter in mode for letter in "wax+") if isinstance(mode, str) \
+                else bool(flags & (os.O_WRONLY | os.O_RDWR | os.O_CREAT))
+            if not writing or isinstance(path, int):
+                return
+            _recording[-1].append(("write", Path(os.fsdecode(path)).resolve()))
+        elif event == "subprocess.Popen":
+            _recording[-1].append(("run in", Path(os.fsdecode(args[2] or os.getcwd())).resolve()))
+        else:
+            _recording[-1].append((event, Path(os.fsdecode(args[0])).resolve()))
+
+
+sys.addaudithook(_audit)
+
+
+def test_two_characterisations_each_simulate_and_write_only_in_their_folders(tmp_path, monkeypatch):
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    (bin_folder / "ngspice").write_text(FAKE_NGSPICE)
+    (bin_folder / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_folder}{os.pathsep}{os.environ['PATH']}")
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
     header.write_text(".param vdd=1.2\n")
-    netlist.write_text(f"* The cells of bench lane\n.subckt one a b c\n{device}\n.ends\n")
-    return header, netlist
+    netlist.write_text(".subckt rx_ladder vdd vss lo mid hi\n.ends\n")
+    runs = []
 
-
-def test_inputs_key_follows_devices_and_corner_but_not_comments(tmp_path):
-    corner = ch.Corner("typical", 1.2, 1.2, 27)
-    header, netlist = kept_inputs(tmp_path)
-    first = ch.inputs_key(header, netlist, corner)
-    netlist.write_text(netlist.read_text().replace("bench lane", "bench model"))
-    assert ch.inputs_key(header, netlist, corner) == first
-    assert ch.inputs_key(header, netlist, ch.Corner("typical", 1.2, 1.14, 27)) != first
-    header.write_text(".param vdd=1.08\n")
-    assert ch.inputs_key(header, netlist, corner) != first
-    header, netlist = kept_inputs(tmp_path, "XM1 a b c c sg13_lv_nmos w=2u l=0.13u")
-    assert ch.inputs_key(header, netlist, corner) != first
-
-
-def test_a_second_bench_takes_the_kept_parameters(tmp_path, monkeypatch):
-    corner = ch.Corner("typical", 1.2, 1.2, 27)
-    header, netlist = kept_inputs(tmp_path)
-    monkeypatch.setattr(ch, "CACHE", tmp_path / "kept")
-    monkeypatch.setattr(ch, "ROOT", tmp_path)
-    calls = []
-
+    # the load runs go through the real runner and ngspice's place; the rest is not simulated here
     def measured(folder, header, netlist, corner, pool, after):
-        calls.append(folder)
-        job = pool.submit(after, {"low_v": 0.0}) if after else None
-        return {"low_v": 0.0, "phase_s": [0.1]}, {"rounds": 3}, job
+        runs.append(folder)
+        loads = ch.load_runs(ch.Runner(folder, header, netlist, corner))
+        params = {"thresholds_v": loads["thresholds"], "flash_clock_f": loads["flash_clock"]}
+        return params, {"rounds": 0}, pool.submit(after, dict(params)) if after else None
 
     monkeypatch.setattr(ch, "measured", measured)
-    first = ch.characterise(tmp_path / "lane", header, netlist, corner, after_comparators=lambda p: sorted(p))
-    assert first == ({"low_v": 0.0, "phase_s": [0.1]}, ["low_v"])
-    second = ch.characterise(tmp_path / "model", header, netlist, corner)
-    assert second == {"low_v": 0.0, "phase_s": [0.1]}
-    assert calls == [tmp_path / "lane"]
-    # the hook of a bench that finds kept parameters runs on all of them
-    third = ch.characterise(tmp_path / "again", header, netlist, corner, after_comparators=lambda p: sorted(p))
-    assert third[1] == ["low_v", "phase_s"]
-    header.write_text(".param vdd=1.08\n")
-    ch.characterise(tmp_path / "changed", header, netlist, corner)
-    assert len(calls) == 2
+    monkeypatch.chdir(tmp_path)
+    corner = ch.Corner("typical", 1.2, 1.2, 27)
+    folders = [tmp_path / "lane" / "blocks", tmp_path / "model" / "characterise"]
+    for folder in folders:
+        folder.parent.mkdir()
+    writes = []
+    _recording.append(writes)
+    try:
+        first = ch.characterise(folders[0], header, netlist, corner, after_comparators=lambda params: sorted(params))
+        second = ch.characterise(folders[1], header, netlist, corner)
+    finally:
+        _recording.pop()
+
+    assert runs == folders
+    assert first == (second, ["flash_clock_f", "thresholds_v"])
+    assert second["thresholds_v"] == {"lo": 0.18, "mid": 0.6, "hi": 1.02}
+    for folder in folders:
+        assert (folder / "params.json").is_file() and (folder / "details.json").is_file()
+        assert sorted(path.name for path in folder.glob("*/ngspice.log")) == ["ngspice.log"] * 2
+    assert writes
+    outside = [(kind, path) for kind, path in writes if not any(path.is_relative_to(folder) for folder in folders)]
+    assert outside == []
+    assert {kind for kind, _ in writes} >= {"write", "run in", "os.mkdir"}

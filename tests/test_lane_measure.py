@@ -94,6 +94,8 @@ def test_samples_follow_the_capture_plan():
     order = np.round((times - 0.25 * UI) / (0.5 * UI)).astype(int)
     assert np.all(np.diff(order) == 1)
     assert np.array_equal(levels > 0, bits[order % len(bits)] == 1)
+    _, _, phases = lane.read_flash(raw, 1.2)
+    assert np.array_equal(phases, order % 4)
 
 
 def test_samples_with_a_missing_phase_fail():
@@ -251,31 +253,209 @@ def test_trim_levels_refuse_a_code_out_of_range():
         lane.trim_levels(codes)
 
 
-def test_half_crossing_of_a_ramp_and_its_fall():
-    step = 1e-12
-    ramp = np.clip((np.arange(1000) - 200) / 400, 0, 1) * 1.2
-    assert lane.half_crossing(ramp, 0.0, 1.2, step) == pytest.approx(400e-12, abs=0.5e-12)
-    assert lane.half_crossing(1.2 - ramp, 1.2, 0.0, step) == pytest.approx(400e-12, abs=0.5e-12)
-    # a slower ramp crosses later, not at the same time
-    slow = np.clip((np.arange(2000) - 200) / 800, 0, 1) * 1.2
-    assert lane.half_crossing(slow, 0.0, 1.2, step) == pytest.approx(600e-12, abs=0.5e-12)
-    with pytest.raises(spice.SimulationError):
-        lane.half_crossing(np.zeros(100), 0.0, 1.2, step)
-
-
-def test_launch_latency_finds_the_shift_of_the_edges():
-    sent = np.resize(prbs7_bits(), 300)
-    launches = np.arange(len(sent) + 16) * UI
-    rise, fall = 450e-12, 420e-12
-    changes = np.flatnonzero(np.diff(sent)) + 1
-    crossings = np.sort(launches[changes + 5] + np.where(sent[changes] > 0, rise, fall))
-    assert lane.launch_latency(sent, launches, crossings, rise, fall) == 5
-    crossings = np.sort(launches[changes + 2] + np.where(sent[changes] > 0, rise, fall))
-    assert lane.launch_latency(sent, launches, crossings, rise, fall) == 2
-    with pytest.raises(spice.SimulationError):
-        lane.launch_latency(sent, launches, crossings + 0.4 * UI, rise, fall)
-
-
 def prbs7_bits():
     from pecrel.prbs import prbs7
     return prbs7(127)
+
+
+# the comparator's sampling instant, measured from the run's own decisions
+
+def wandering_data(count=600, seed=3, rise=150e-12):
+    """Random bits whose edges wander over a whole UI, so that crossings fall everywhere between samples."""
+    rng = np.random.default_rng(seed)
+    bits = rng.integers(0, 2, count)
+    launches = np.arange(count) * UI + rng.uniform(0, UI, count) * 0.9
+    time = np.arange(0, count * UI, 2e-12)
+    edges = launches[1:][np.diff(bits) != 0]
+    first = 1.2 * bits[0]
+    return time, square(time, edges, first=first, rise=rise)
+
+
+def comparator(time, data, tap, delay, times):
+    return np.interp(times + delay, time, data) > tap
+
+
+def test_sampling_instant_finds_a_known_delay():
+    time, data = wandering_data()
+    times = 3e-9 + np.arange(1100) * UI / 2
+    for delay in (70e-12, -30e-12, 180e-12):
+        decisions = comparator(time, data, 0.6, delay, times)
+        found = lane.sampling_instant(times, decisions, time, [data - 0.6])
+        assert found.low - 1e-12 <= delay <= found.high + 1e-12
+        assert found.delay == pytest.approx(delay, abs=3e-12)
+        assert found.high - found.low < 8e-12 and found.disagreeing == 0
+    # three comparators at their own taps, sampled alike, tie the instant down together
+    decisions = np.stack([comparator(time, data, tap, 70e-12, times) for tap in (0.18, 0.6, 1.02)], axis=1)
+    found = lane.sampling_instant(times, decisions, time, [data - tap for tap in (0.18, 0.6, 1.02)])
+    assert found.delay == pytest.approx(70e-12, abs=3e-12)
+
+
+def test_sampling_instant_tolerates_a_few_stray_decisions():
+    time, data = wandering_data()
+    times = 3e-9 + np.arange(1100) * UI / 2
+    decisions = comparator(time, data, 0.6, 70e-12, times)
+    near = np.flatnonzero(decisions != comparator(time, data, 0.6, 90e-12, times))
+    decisions[near[:1]] = ~decisions[near[:1]]
+    found = lane.sampling_instant(times, decisions, time, [data - 0.6])
+    assert found.disagreeing == 1 and found.delay == pytest.approx(70e-12, abs=10e-12)
+
+
+def test_sampling_instant_fails_on_garbled_or_missing_decisions():
+    time, data = wandering_data()
+    times = 3e-9 + np.arange(1100) * UI / 2
+    garbled = np.random.default_rng(5).integers(0, 2, len(times)).astype(bool)
+    with pytest.raises(spice.SimulationError):
+        lane.sampling_instant(times, garbled, time, [data - 0.6])
+    # inverted decisions agree nowhere
+    with pytest.raises(spice.SimulationError):
+        lane.sampling_instant(times, ~comparator(time, data, 0.6, 70e-12, times), time, [data - 0.6])
+    # a flat input gives no decision near a crossing
+    flat = np.full_like(time, 0.9)
+    with pytest.raises(spice.SimulationError):
+        lane.sampling_instant(times, np.ones(len(times), dtype=bool), time, [flat - 0.6])
+    # a delay outside the span meets its end
+    with pytest.raises(spice.SimulationError):
+        lane.sampling_instant(times, comparator(time, data, 0.6, 450e-12, times), time, [data - 0.6])
+    with pytest.raises(spice.SimulationError):
+        lane.sampling_instant(times, comparator(time, data, 0.6, 70e-12, times), time, [])
+
+
+# the model's comparison pass on the lane's stimulus
+
+STEP = 1e-12
+
+
+def ramp(start, width, low, high, length=1200):
+    time = np.arange(length) * STEP
+    return low + (high - low) * np.clip((time - start) / width, 0, 1)
+
+
+def comparison_parameters():
+    """Straight 300 ps edges and a broad coupled bump, with the clock placed so that Q and QB are picked."""
+    bump = 0.05 * np.clip(1 - np.abs(np.arange(1200) * STEP - 500e-12) / 400e-12, 0, 1)
+    return {
+        "corner": "typical", "vdd": 1.2, "vdd_tx": 1.2, "temp": 27, "step_s": STEP, "low_v": 0.0, "high_v": 1.2,
+        "rise_response_v": ramp(200e-12, 300e-12, 0.0, 1.2).tolist(),
+        "fall_response_v": ramp(200e-12, 300e-12, 1.2, 0.0).tolist(),
+        "neighbour_rise_v": bump.tolist(), "neighbour_fall_v": (-bump).tolist(),
+        "thresholds_v": {"lo": 0.18, "mid": 0.6, "hi": 1.02},
+        "comparator_offset_v": {"lo": 0.0, "mid": 0.0, "hi": 0.0},
+        "trim_step_v": {"lo": 2e-3, "mid": 2e-3, "hi": 2e-3},
+        "decision_delay_s": {"lo": 30e-12, "mid": 30e-12, "hi": 30e-12},
+        "phase_s": [0.0, 0.5e-9, 1.0e-9, 1.5e-9], "clock_to_data_s": 0.3e-9, "clock_crosstalk_pp_s": 40e-12,
+        "mux_latency_bits": 3, "mux_delay_s": 80e-12, "clock_crosstalk_lag_s": 1.65e-9,
+    }
+
+
+def comparison_lane(first=1, count=340):
+    """A lane run's phase edges from Q, as square phase clocks, and its samples."""
+    params = comparison_parameters()
+    times = lane.own_edges(params, count, first, 3)
+    phases = (np.arange(count) + first) % 4
+    time = np.arange(0, times[-1] + 3e-9, 5e-12)
+    raw = {"time": time}
+    for index, phase in enumerate(lane.PHASES):
+        rises = times[phases == index]
+        raw[f"v(xlane.xrx.phase_{phase})"] = square(time, np.sort(np.r_[rises, rises + UI]))
+    decisions = np.zeros((count, 3), dtype=bool)
+    return lane.Analysis(times, decisions, phases, None, None, None, None), raw
+
+
+def judged(params, margin_ps=450.0):
+    analysis, raw = comparison_lane()
+    setup = lane.LaneSetup(1.2, 1.2, 1, 10, 3)
+    codes = {comparator: 0 for comparator in lane.COMPARATORS}
+    return lane.comparison_figures(params, setup, codes, raw, analysis, margin_ps)
+
+
+def test_judged_pass_follows_the_models_clock_path():
+    base = judged(comparison_parameters())
+    assert base["model_margin_ps"] == pytest.approx(450.6, abs=0.5)
+    assert base["margin_error_pct"] == pytest.approx(abs(base["model_margin_ps"] - 450.0) / 4.5, rel=1e-9)
+    assert base["phase_q_ps"] == pytest.approx(500.0, abs=0.5) and base["phase_q_model_ps"] == pytest.approx(500.0)
+    assert base["clock_to_data_ps"] == pytest.approx(300.0, abs=0.5)
+
+    # Q late by 60 ps and no clock crosstalk: the pass on the lane's own edges cannot see either
+    for change in ("q", "crosstalk"):
+        params = comparison_parameters()
+        if change == "q":
+            params["phase_s"][1] += 60e-12
+        else:
+            params["clock_crosstalk_pp_s"] = 0.0
+        moved = judged(params)
+        assert abs(moved["model_margin_ps"] - base["model_margin_ps"]) > 10, change
+        assert abs(moved["margin_error_pct"] - base["margin_error_pct"]) > 2, change
+        assert moved["model_on_lane_edges_margin_ps"] == base["model_on_lane_edges_margin_ps"], change
+
+    # the mid comparator's delay moved in the model's parameters only, and no coupling: both passes move
+    params = comparison_parameters()
+    params["decision_delay_s"]["mid"] += 100e-12
+    later = judged(params)
+    assert later["model_margin_ps"] == pytest.approx(base["model_margin_ps"] - 65.2, abs=1)
+    assert later["margin_error_pct"] > base["margin_error_pct"] + 10
+    params = comparison_parameters()
+    params["neighbour_rise_v"] = params["neighbour_fall_v"] = [0.0] * 1200
+    uncoupled = judged(params)
+    assert abs(uncoupled["model_margin_ps"] - base["model_margin_ps"]) > 5
+    assert abs(uncoupled["margin_error_pct"] - base["margin_error_pct"]) > 1
+
+
+def test_pass_and_deck_take_the_same_neighbours():
+    setup = lane.LaneSetup(1.2, 1.2, 7, 4, 3)
+    text = lane.sources(setup)
+    params = comparison_parameters()
+    victim, data = lane.sent_lanes(params, setup)
+    for name, line in zip(("neighbour_a", "neighbour_b"), data):
+        bits, instants = setup.neighbours[name]
+        source = next(row for row in text.splitlines() if row.startswith(f"V{name}_in "))
+        values = np.array([float(value) for value in source.split("PWL(")[1].rstrip(")").split()])
+        ramps = values[0::2][1::2]
+        # each PWL ramp of 40 ps starts 20 ps before a change of the neighbour's bits
+        changes = instants[np.flatnonzero(np.diff(np.r_[0, bits]))]
+        assert ramps + 20e-12 == pytest.approx(changes, abs=1e-13)
+        assert np.array_equal(line.bits, bits)
+        assert line.launches == pytest.approx(instants - 80e-12)
+    assert victim.launches[:3] == pytest.approx(setup.jitter(np.arange(3, 6) * UI))
+    # every edge carries the bench's jitter, the same draw as the clock edge it follows
+    bits, instants = setup.neighbours["clock_neighbour_a"]
+    skew = instants - setup.jitter(np.arange(len(bits)) * UI)
+    assert np.ptp(skew) < 1e-18 and 0 < skew[0] < UI
+    assert np.std(np.diff(instants)) > 1e-12
+    assert not np.array_equal(setup.neighbours["neighbour_a"][0], setup.neighbours["clock_neighbour_a"][0])
+
+
+def test_clock_neighbours_land_on_the_samples_they_move():
+    setup = lane.LaneSetup(1.2, 1.2, 1, 4, 3)
+    params = comparison_parameters()
+    bits = np.zeros(40, dtype=np.uint8)
+    bits[20:] = 1
+    # a rising edge at the driver input at 20.3 ns is launched at 20.22 ns and moves the I edge 1.65 ns
+    # later, 21.87 ns, which is slot 3 after an I edge at 18.87 ns; the other neighbour falls a UI later
+    setup.neighbours["clock_neighbour_a"] = (bits, np.arange(40) * UI + 0.3e-9)
+    setup.neighbours["clock_neighbour_b"] = (1 - bits, np.arange(40) * UI + 1.3e-9)
+    first, second = lane.clock_neighbour_bits(params, setup, 18.87e-9, 16)
+    assert np.flatnonzero(np.diff(first.astype(int))).tolist() == [2]
+    assert np.flatnonzero(np.diff(second.astype(int))).tolist() == [3]
+    assert first[3] == 1 and second[4] == 0
+
+
+def pwl_times(text, name):
+    source = next(row for row in text.splitlines() if row.startswith(f"V{name} "))
+    return np.array([float(value) for value in source.split("PWL(")[1].rstrip(")").split()])[0::2]
+
+
+def test_forwarded_clock_moves_by_the_delay_and_slides_after_the_compared_words():
+    plain = lane.LaneSetup(1.2, 1.2, 1, 4, 3)
+    early = lane.LaneSetup(1.2, 1.2, 1, 4, 3, clock_delay=-72e-12)
+    first, second = pwl_times(lane.sources(plain), "clk1g"), pwl_times(lane.sources(early), "clk1g")
+    moved = second - first
+    before = (first > lane.CLOCK_START - 1e-9) & (first < plain.slide_start)
+    assert moved[before] == pytest.approx(-72e-12, abs=0.2e-12)
+    # the preset cycle stays where it is, while the divider is held in reset
+    assert moved[first < 1e-9] == pytest.approx(0.0, abs=1e-15)
+    # the slide: none before its start, half a UI at the end
+    ramp = lane.slide(plain, first[1:])
+    assert ramp[first[1:] < plain.slide_start] == pytest.approx(0.0)
+    assert ramp[-1] == pytest.approx(lane.SLIDE, rel=0.05) and np.all(np.diff(ramp) >= 0)
+    assert plain.stop - plain.slide_start == pytest.approx(lane.SLIDE_WORDS * 16 * UI)
+    assert pwl_times(lane.sources(plain), "clk500") == pytest.approx(pwl_times(lane.sources(early), "clk500"))

@@ -5,7 +5,7 @@ import pytest
 
 from pecrel import link as linkmodel
 from pecrel import model
-from pecrel.link import Impairments, Lane, Link, ParameterError, comparison_margin, validate
+from pecrel.link import Impairments, Lane, Link, ParameterError, comparison_pass, own_edges, validate
 from pecrel.rx_deskew import MARKER, deskew, find_marker
 from pecrel.rx_elastic import ElasticStore
 from pecrel.rx_flash import Flash, calibrate
@@ -222,6 +222,10 @@ def test_crossings_of_straight_edges_lie_at_their_middle():
     assert np.abs(slopes) == pytest.approx(np.where(rising, 1.2 / 20e-12, 1.2 / 60e-12), rel=1e-3)
 
 
+def comparison_margin(params, bits, launches, edges, codes, **options):
+    return comparison_pass(params, Lane(bits, launches), edges, codes, **options).margin
+
+
 def test_comparison_margin_known_answer():
     # crossings 10 ps after each launch and samples 140 ps and 640 ps after them: mu is always 1/2, so the
     # estimate lies 390 ps past a crossing, a little less after the correction, and the pick takes the
@@ -230,13 +234,29 @@ def test_comparison_margin_known_answer():
     bits = np.resize(np.array([1, 1, 0, 1, 0, 0, 0, 1, 1, 1, 0, 1]), 1200).astype(np.uint8)
     launches = np.arange(len(bits)) * UI
     codes = {f"{phase}_{level}": 0 for phase in ("i", "q", "ib", "qb") for level in ("lo", "mid", "hi")}
-    by_offset = comparison_margin(params, bits, launches, 0.0, codes)
-    edges = 150e-12 + np.arange(2000) * 0.5e-9
-    by_times = comparison_margin(params, bits, launches, edges, codes)
-    assert by_offset == pytest.approx(140e-12, abs=1e-12)
-    assert by_times == pytest.approx(140e-12, abs=1e-12)
-    assert comparison_margin(params, bits, launches, 0.0, codes, correction=-0.02) == pytest.approx(360e-12, abs=1e-12)
-    assert comparison_margin(params, bits, launches, 100e-12, codes) == pytest.approx(240e-12, abs=1e-12)
+    own = own_edges(params, 2304, 0, 0)
+    assert own[:5] == pytest.approx(150e-12 + np.arange(5) * 0.5e-9)
+    edges = 150e-12 + np.arange(2304) * 0.5e-9
+    assert comparison_margin(params, bits, launches, own, codes) == pytest.approx(140e-12, abs=1e-12)
+    assert comparison_margin(params, bits, launches, edges, codes) == pytest.approx(140e-12, abs=1e-12)
+    assert comparison_margin(params, bits, launches, own, codes, correction=-0.02) == pytest.approx(360e-12, abs=1e-12)
+    later = own_edges(params, 2304, 0, 0, delay=100e-12)
+    assert comparison_margin(params, bits, launches, later, codes) == pytest.approx(240e-12, abs=1e-12)
+
+
+def test_own_edges_start_at_their_phase_and_period():
+    params = sharp_parameters()
+    params["phase_s"] = [0.0, 0.46e-9, 1.0e-9, 1.52e-9]
+    # from Q of the third period: Q IB QB I ...
+    edges = own_edges(params, 5, 1, 2)
+    assert edges == pytest.approx(150e-12 + np.array([4.46, 5.0, 5.52, 6.0, 6.46]) * 1e-9)
+    # the clock neighbours' edges move samples 2k and 2k + 1 by a quarter of the crosstalk each
+    params["clock_crosstalk_pp_s"] = 40e-12
+    rising = [np.array([0, 0, 1, 1, 1]), np.array([0, 0, 1, 1, 1])]
+    moved = own_edges(params, 6, 0, 0, rising) - own_edges(params, 6, 0, 0)
+    assert moved == pytest.approx([0, 0, 0, 0, 20e-12, 20e-12])
+    with pytest.raises(ValueError):
+        own_edges(params, 4, 4, 0)
 
 
 def test_comparison_margin_times_the_mid_comparator_after_its_clock():
@@ -245,8 +265,23 @@ def test_comparison_margin_times_the_mid_comparator_after_its_clock():
     params["decision_delay_s"] = {"lo": 40e-12, "mid": 40e-12, "hi": 40e-12}
     bits = np.resize(np.array([1, 1, 0, 1, 0, 0, 0, 1, 1, 1, 0, 1]), 1200).astype(np.uint8)
     launches = np.arange(len(bits)) * UI
-    assert comparison_margin(params, bits, launches, 0.0, np.zeros((4, 3), dtype=int)) == pytest.approx(
-        180e-12, abs=1e-12)
+    assert comparison_margin(params, bits, launches, own_edges(params, 2304, 0, 0),
+                             np.zeros((4, 3), dtype=int)) == pytest.approx(180e-12, abs=1e-12)
+
+
+def test_comparison_takes_its_trims_by_the_first_phase():
+    # only the Q mid comparator's trim is far off: read from Q it holds every Q decision low
+    params = sharp_parameters()
+    bits = np.resize(np.array([1, 1, 0, 1, 0, 0, 0, 1, 1, 1, 0, 1]), 1200).astype(np.uint8)
+    launches = np.arange(len(bits)) * UI
+    codes = np.zeros((4, 3), dtype=int)
+    codes[1, 1] = 31
+    params["trim_step_v"] = {"lo": 2e-3, "mid": 0.03, "hi": 2e-3}
+    edges = own_edges(params, 2304, 1, 0)
+    from_q = comparison_pass(params, Lane(bits, launches), edges, codes, first_phase=1).received.decisions
+    from_i = comparison_pass(params, Lane(bits, launches), edges, codes, first_phase=0).received.decisions
+    assert not from_q[0::4, 1].any() and from_q[1::4, 1].any()
+    assert from_i[0::4, 1].any() and not from_i[1::4, 1].any()
 
 
 def test_each_comparator_samples_its_own_delay_after_the_clock():
@@ -267,14 +302,19 @@ def test_comparison_margin_rejects_a_garbled_stimulus():
     bits = np.resize(np.array([1, 0, 0, 1], dtype=np.uint8), 400)
     launches = np.arange(400) * UI
     codes = np.zeros((4, 3), dtype=int)
+    edges = own_edges(params, 768, 0, 0)
     with pytest.raises(ValueError):
-        comparison_margin(params, bits, launches[:-1], 0.0, codes)
+        comparison_margin(params, bits, launches[:-1], edges, codes)
     with pytest.raises(ValueError):
-        comparison_margin(params, bits, launches[::-1], 0.0, codes)
+        comparison_margin(params, bits, launches[::-1], edges, codes)
+    with pytest.raises(ValueError):
+        comparison_margin(params, bits, launches, edges[::-1], codes)
+    with pytest.raises(ValueError):
+        comparison_margin(params, bits, launches, edges[:64], codes)
     with pytest.raises(ParameterError):
-        comparison_margin(params, bits, launches, 0.0, {"i_lo": 0})
+        comparison_margin(params, bits, launches, edges, {"i_lo": 0})
     with pytest.raises(ParameterError):
-        comparison_margin(params, bits, launches, 0.0, np.full((4, 3), 40))
+        comparison_margin(params, bits, launches, edges, np.full((4, 3), 40))
 
 
 def test_margin_is_to_the_nearer_crossing_on_either_side():

@@ -203,11 +203,14 @@ Other targets:
 | `make flash-calibration` | a whole flash calibrated through rx_calswitch on transistors, two mismatch samples at typical, one after the other (about an hour of one core a sample); sample 10002 stops short (listed) and the target then fails |
 | `make lane-behavioural` | the lane bench on the behavioural views of the cells (`benches/lane/behavioural.spice`) |
 
-In `signoff run`, the lane and model benches of one corner share one set of block simulations: the
-first of them to reach it simulates the blocks and keeps the parameters in `build/characterised`
-under a digest of everything they depend on (the kit header, the cells, the channel, the parent
-netlists and the `pecrel` package), and the other waits for it and reads them. The lane bench starts
-its transistor deck as soon as the comparators are measured, beside the clock path's block run.
+In `signoff run`, the lane and model benches of a corner each simulate their blocks in their own run
+folder, and neither reads the other's results or anything left from an earlier run. The lane bench
+needs every block run that the model bench makes: the flash's input load and the ladder taps, the data
+path's edge and coupled responses, the comparators' offsets, trim steps and decision delays (for the
+calibration on the model and for the comparison pass) and the clock path's phases, clock-to-data delay
+and crosstalk (for the comparison pass on the model's own clock). It starts its transistor deck as
+soon as the comparators are measured, beside the clock path's block run.
+
 `signoff run` also plants each fault of `signoff/lane.toml` in a copy of the project and expects its
 row to fail: the pad metal sized as if the ESD diodes added nothing (pad_capacitance), the phase
 integrator's gain doubled in rx_phase (logic_failures), and tx_driver's series resistor placed from
@@ -215,6 +218,11 @@ the kit's rhigh symbol instead of rppd (drift_errors of the model bench, whose b
 see the slower driver). A model bench run at typical on a copy with that last patch applied, outside
 CI, counted 500,504 drift errors and 27,737 errors over the 16 lanes, with the data's 20-80 % rise
 at the flash input taking 705 ps against 138 ps without it.
+
+The lane bench can start the forwarded clock later or earlier than the data by a given delay, every
+edge keeping its own jitter, and its comparison pass moves the model's clock by the same delay:
+`signoff sim signoff/lane.toml lane --corner slow --at clock_delay_ps=-72` (or `python3 -m pecrel.lane
+--clock-delay -72` under signoff's environment). CI runs it at zero.
 
 The model also takes a user's channel: `python3 -m pecrel.model --touchstone FILE.s4p` with `--drift`,
 `--sj`, `--rj`, `--dj`, `--noise`, `--lanes`, `--bits` and `--seed`.
