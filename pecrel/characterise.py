@@ -976,6 +976,8 @@ def measured(folder, header, netlist, corner, pool, after_comparators):
     params["thresholds_v"] = loads["thresholds"]
     for key in ("comparator_offset_v", "trim_step_v", "decision_delay_s"):
         params[key] = {level: float(value) for level, value in comparators[key].items()}
+    params["decision_delay_rise_fall_s"] = {level: [float(value) for value in values]
+                                            for level, values in comparators["decision_delay_split_s"].items()}
     extra_job = pool.submit(after_comparators, dict(params)) if after_comparators else None
 
     clock = clock_job.result()

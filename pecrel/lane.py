@@ -253,13 +253,14 @@ class SamplingInstant:
     disagreeing: int
 
 
-def sampling_instant(times, decisions, time, inputs, span=SAMPLING_SPAN, step=SAMPLING_STEP):
+def sampling_instant(times, decisions, time, inputs, span=SAMPLING_SPAN, step=SAMPLING_STEP, direction=0):
     """Delay after each sample's phase edge at which the decisions agree best with the input.
 
     inputs holds, for each column of decisions, the input less that comparator's tap over time.
     Only decisions whose agreement changes within span count, those taken near a crossing of their
-    tap. The delays at which the fewest of them disagree must form one interval inside span, and
-    its middle is returned with its ends.
+    tap, and with direction +1 or -1 only those near a rising or a falling one. The delays at which
+    the fewest of them disagree must form one interval inside span, and its middle is returned with
+    its ends.
     """
     times = np.asarray(times, dtype=float)
     decisions = np.asarray(decisions, dtype=bool).reshape(len(times), -1)
@@ -272,6 +273,8 @@ def sampling_instant(times, decisions, time, inputs, span=SAMPLING_SPAN, step=SA
         above = np.interp(times[:, None] + delays[None, :], time, wave) > 0
         agree = above == decisions[:, column][:, None]
         changing = agree.any(axis=1) & ~agree.all(axis=1)
+        if direction:
+            changing &= (above[:, -1] & ~above[:, 0]) if direction > 0 else (above[:, 0] & ~above[:, -1])
         counted += int(np.count_nonzero(changing))
         disagreeing += np.count_nonzero(~agree[changing], axis=0)
     if counted < SAMPLING_DECISIONS:
@@ -352,11 +355,16 @@ def analyse(raw, setup):
         "contradictions": contradictions(raw, every_time, every_decision,
                                          {level: instant.delay for level, instant in instants.items()}),
     }
-    for level, instant in instants.items():
+    for column, (level, instant) in enumerate(instants.items()):
         figures[f"sampling_delay_{level}_ps"] = instant.delay * 1e12
         figures[f"sampling_window_{level}_ps"] = (instant.high - instant.low) * 1e12
         figures[f"sampling_decisions_{level}"] = instant.decisions
         figures[f"sampling_disagreeing_{level}"] = instant.disagreeing
+        for name, direction in (("rise", 1), ("fall", -1)):
+            alone = sampling_instant(every_time, every_decision[:, column], time,
+                                     [data - raw[f"v(xlane.xrx.{level})"]], direction=direction)
+            figures[f"sampling_delay_{level}_{name}_ps"] = alone.delay * 1e12
+            figures[f"sampling_window_{level}_{name}_ps"] = (alone.high - alone.low) * 1e12
     for supply, current in static_currents(raw).items():
         figures[f"static_{supply}_ua"] = current * 1e6
     return figures, Analysis(times, decisions, phases, levels, bits, taken, recovery)
@@ -578,6 +586,8 @@ def comparison_figures(params, setup, codes, raw, analysis, margin_ps):
         figures[f"{prefix}_differing_decisions"] = differing(result.received.decisions, analysis.decisions)
     for level in LEVELS:
         figures[f"decision_delay_{level}_ps"] = params["decision_delay_s"][level] * 1e12
+        for name, value in zip(("rise", "fall"), params["decision_delay_rise_fall_s"][level]):
+            figures[f"decision_delay_{level}_{name}_ps"] = value * 1e12
     spacing, place = clock_figures(raw, setup, analysis.times)
     for phase, lane_value, model_value in zip(PHASES[1:], spacing[1:], params["phase_s"][1:]):
         figures[f"phase_{phase}_ps"] = lane_value * 1e12

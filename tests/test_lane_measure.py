@@ -290,6 +290,21 @@ def test_sampling_instant_finds_a_known_delay():
     assert found.delay == pytest.approx(70e-12, abs=3e-12)
 
 
+def test_sampling_instant_of_each_direction_alone():
+    # a comparator that takes rising inputs 150 ps and falling ones 60 ps after its clock
+    time, data = wandering_data()
+    times = 3e-9 + np.arange(1100) * UI / 2
+    early, late = comparator(time, data, 0.6, 60e-12, times), comparator(time, data, 0.6, 150e-12, times)
+    rising_next = np.interp(times + 150e-12, time, data) > 0.6
+    decisions = np.where(rising_next & ~(np.interp(times - 100e-12, time, data) > 0.6), late, early)
+    rise = lane.sampling_instant(times, decisions, time, [data - 0.6], direction=1)
+    fall = lane.sampling_instant(times, decisions, time, [data - 0.6], direction=-1)
+    assert rise.delay == pytest.approx(150e-12, abs=3e-12) and rise.disagreeing == 0
+    assert fall.delay == pytest.approx(60e-12, abs=3e-12) and fall.disagreeing == 0
+    with pytest.raises(spice.SimulationError):
+        lane.sampling_instant(times, decisions, time, [data - 0.6])
+
+
 def test_sampling_instant_tolerates_a_few_stray_decisions():
     time, data = wandering_data()
     times = 3e-9 + np.arange(1100) * UI / 2
@@ -342,6 +357,7 @@ def comparison_parameters():
         "comparator_offset_v": {"lo": 0.0, "mid": 0.0, "hi": 0.0},
         "trim_step_v": {"lo": 2e-3, "mid": 2e-3, "hi": 2e-3},
         "decision_delay_s": {"lo": 30e-12, "mid": 30e-12, "hi": 30e-12},
+        "decision_delay_rise_fall_s": {"lo": [30e-12, 30e-12], "mid": [30e-12, 30e-12], "hi": [30e-12, 30e-12]},
         "phase_s": [0.0, 0.5e-9, 1.0e-9, 1.5e-9], "clock_to_data_s": 0.3e-9, "clock_crosstalk_pp_s": 40e-12,
         "mux_latency_bits": 3, "mux_delay_s": 80e-12, "clock_crosstalk_lag_s": 1.65e-9,
     }
