@@ -53,14 +53,16 @@ PHASE_EDGE = 180e-12
 COMPARATOR_MAX_STEP = 5e-12
 CHECK_STEPS = 8
 
-# estimates: each comparator output drives one demux input, each phase runs 20 fF of wire,
-# and a divider output drives six demux clocks on 15 fF of wire
+# estimates: each comparator output drives one demux input, each phase runs 10 ohm and 15 fF of
+# wire as in rx_slice, and a divider output drives six demux clocks on 15 fF of wire
 OUTPUT_LOAD = 3e-15
-PHASE_WIRE = 20e-15
+PHASE_WIRE = 15e-15
+PHASE_WIRE_OHMS = 10
 DEMUX_CLOCKS = 24e-15
 DIVIDER_WIRE = 15e-15
 SPINE_WIRE = 10e-15
 CAPACITANCE_LEVELS = (0.2, 0.4, 0.6, 0.8)
+FLASH_LEVEL = 0.68
 SIMULTANEOUS = 2
 
 
@@ -843,11 +845,11 @@ def half_rate_streams(serial):
     return streams
 
 
-def clock_deck(runner, flash_clock, flash_input):
+def clock_deck(runner, flash_input):
     corner = runner.corner
     library = runner.library
     stop = AGGRESSORS[1]
-    includes = [CHANNEL] + ([runner.parents["rx_clock"]] if runner.clock_parent else [])
+    includes = [CHANNEL, runner.parents["rx_flash"]] + ([runner.parents["rx_clock"]] if runner.clock_parent else [])
     lines = preamble("* forwarded clock through the channel into the quadrature divider, neighbours quiet then loud",
                      runner.header, runner.netlist, includes)
     lines += ["Vtx vdd_tx 0 {vdd_tx}", "Vrx vdd 0 {vdd}"]
@@ -884,12 +886,24 @@ def clock_deck(runner, flash_clock, flash_input):
                                                        "vdd": "vdd", "vss": "0"}, library))
         lines += [capacitor("spine_ck", "ck", SPINE_WIRE), capacitor("spine_ckb", "ckb", SPINE_WIRE)]
     phases = {phase: f"phase_{phase}" for phase in PHASES}
-    lines.append(instance("qdiv", "rx_qdiv", {"ck": "ck", "ckb": "ckb", "rst": "rst", **phases, "vdd": "vdd",
-                                              "vss": "0"}, library))
+    lines.append(instance("qdiv", "rx_qdiv", {"ck": "ck", "ckb": "ckb", "rst": "rst",
+                                              **{phase: f"{net}_out" for phase, net in phases.items()},
+                                              "vdd": "vdd", "vss": "0"}, library))
 
-    # each phase clocks one flash and one divider; the I and IB dividers drive the demux clocks
+    # each phase clocks its own flash and one divider behind its wire, as in rx_slice, because a
+    # capacitor of the flash's clock charge put the I edge 29 ps late at typical; the flashes sit
+    # between the mid and hi taps, so that every comparator resolves
+    lines.append(instance("ladder", "rx_ladder", {"vdd": "vdd", "vss": "0", "lo": "lo", "mid": "mid", "hi": "hi"},
+                          library))
+    lines.append(f"Vflash_in flash_in 0 {FLASH_LEVEL * corner.vdd:.4f}")
     for phase, net in phases.items():
-        lines += [capacitor(f"flash_{phase}", net, flash_clock), capacitor(f"wire_{phase}", net, PHASE_WIRE)]
+        lines += [f"Xwire_{phase} {net}_out {net} Rparasitic R={PHASE_WIRE_OHMS}",
+                  capacitor(f"wire_{phase}", net, PHASE_WIRE)]
+        nets = flash_nets("flash_in", net)
+        nets.update({f"{kind}_{level}": f"{kind}_{level}_{phase}" for kind in ("q", "qb") for level in LEVELS})
+        lines.append(instance(f"flash_{phase}", "rx_flash", nets, library))
+        lines += [capacitor(f"{kind}_{level}_{phase}", f"{kind}_{level}_{phase}", OUTPUT_LOAD)
+                  for kind in ("q", "qb") for level in LEVELS]
         lines.append(instance(f"divider_{phase}", "rx_div2", {"ck": net, "rst": "rst", "p0": f"{net}_p0",
                                                               "p1": f"{net}_p1", "vdd": "vdd", "vss": "0"}, library))
         if phase in ("i", "ib"):
@@ -957,7 +971,7 @@ def measured(folder, header, netlist, corner, pool, after_comparators):
     flash_input = 4 * loads["flash_input"]
 
     def clock_path():
-        run_folder, _ = runner.run("clock", clock_deck(runner, loads["flash_clock"], flash_input))
+        run_folder, _ = runner.run("clock", clock_deck(runner, flash_input))
         return measure_clock(spice.read_raw(run_folder / "clock.raw"), corner)
 
     def data_path_and_comparators():
