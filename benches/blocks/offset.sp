@@ -105,6 +105,9 @@ Xdemux_hi_wire q_hi vss cparasitic C=2f
 .control
 set num_threads=1
 option klu
+* a 1 Tohm shunt on every node: without it the transmit pad's vdd diode lost its time step in the
+* last sweep of one fast sample (sample 10, 264 ns), with and without KLU
+option rshunt=1e12
 save v(q_lo) v(q_mid) v(q_hi) v(data_lo) v(data_mid) v(data_hi) v(lo) v(mid) v(hi)
 
 * clock edges at start + n*period, decisions read late in the low phase
