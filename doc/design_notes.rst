@@ -423,3 +423,58 @@ Load cell read with a 10 ps step
    own drains and switches in a few ps, so its Miller current fell between time points and the
    integral of the meter current missed part of it. At a 0.5 ps step the two cells read 3.1385 and
    3.1382 fF. The bench now holds the step to 2 ps and reads at most 0.12 % at every corner.
+
+Trim range and the step at code -1
+   With bits 0 to 4 on pb and the sign bit's 32 units on pa, code -1 switched 63 units at once.
+   The comparator's own offset depends on the capacitance of pa and pb (hi read 1.6 times its
+   code-0 offset at code -1), so the step from 0 to -1 carried a random share of each sample's
+   offset: 8.6 and 14.5 mV against a 1.4 mV mean step in hi in two samples of the offset bench, and
+   up to 6.9 times the mean step in lo in ten samples of threshold sweeps, all at typical. The lo and
+   hi arrays covered only 1.9 to 3.5 sigma of the untrimmed offset, hi at slow the least. Scaling
+   the bits by width alone left the jump as it was. Moving the sign bit to pb behind an inverter,
+   with a fixed 32 units on pa, made the step smooth but left flat the end of the range where pb is
+   heavy, and hi would have reached about 60 mV at slow once centred, against the 72 mV that
+   4.5 sigma needs. The array now keeps bits 0 to 2 on pb and splits bits 3 to 5 into halves on pa
+   and pb, one half driven through an inverter, so code -1 adds 7 units, the full range moves 63
+   units from one node to the other, and a fixed reference on pa centres the range on code 0.
+   Every bit is one device whose width carries its weight, because the PDK draws one width and
+   length error for each instance and 32 parallel units of 0.15 um would carry one 4 nm width error
+   32 times. The steps show the narrow PMOS devices about 15 nm short of their drawn width and the
+   NMOS devices about 10 nm over it, which put the lo step at code -1 at 1.75 times its neighbours
+   until every width was corrected by that amount. What is left at code -1 is mostly the mismatch
+   of the trim devices themselves (with it switched off, two of the three samples that showed a
+   large step came back to one step), and a longer unit (lo and mid 0.6 um) holds its spread to
+   about a quarter of a step (one sigma).
+
+Sign bit through a weak inverter
+   With the sign bit's 32 units on pb behind a 0.3/0.15 um inverter, the step from code 0 to -1 in
+   lo was -22 mV, the wrong sign. The capacitor couples pb's swing into the inverter's output, which
+   the small devices could not hold during the integration, so the bit worked at a fraction of its
+   size. Each trim inverter is now 8 um, and an ideal inverter in its place moved the step by no more
+   than 0.3 mV at typical.
+
+Threshold sweep started after a jump
+   A threshold sweep that began right after a sweep 100 mV away took its first decision while the
+   line behind 50 ohm was still settling, decided on the wrong side and closed on a threshold 5 mV
+   off. Each sweep now starts with one period at the middle of its bracket whose decision is not
+   used.
+
+Range end outside the sweep
+   After the resize the lo range end at code -32 lies beyond -160 mV, and the sweep at that code
+   read -159.9 mV in both samples of a short run, the edge of its bracket. The range sweeps now span
+   320 mV, and a sweep whose bound never moved is counted in sweeps_clipped, which is held at 0.
+
+Step at code -1 at slow
+   In the offset bench at slow (10 samples) the step from code 0 to -1 reached 4.93 mV in hi against
+   a 3.20 mV median step (sample 3) and 3.83 mV in mid against 1.74 mV (sample 4), while every step at
+   code -1 stayed within 1.49 median steps at typical (30 samples) and 1.04 at fast. Thresholds swept
+   three times at codes 0 and -1 in one run of each sample moved by up to 2.0 mV in mid, because at
+   slow the comparators keep part of their last decision (design review C1), so the mid figure is
+   mostly the measurement. The hi step repeated within 0.1 mV. It comes from the mismatch of the trim
+   devices that switch at code -1, which at slow, where the step is smaller, amounts to half a step
+   in one sample of ten. A longer hi unit would narrow it as the square root of its area, and has
+   not been tried. The attempts on the step at code -1 were: binary widths with the sign bit on pa
+   (8.3 and 13.6 mV in hi at typical), the sign bit on pb behind an inverter (smooth, but hi's range
+   at slow short), bits 3 to 5 split with 0.36 um units (lo up to 1.64 steps at typical), and the
+   present array. The figures of the first and third come from threshold sweeps outside the bench
+   (two and ten samples).

@@ -125,21 +125,65 @@ against 36.5 s, with the same figures).
 ![bathtub](doc/plots/bathtub.png)
 ![training trace](doc/plots/training_trace.png)
 
-### Offset and trim (bench offset, 30 mismatch samples at typical, schematic)
+### Offset and trim (bench offset, mismatch samples, schematic)
 
-| Comparator | untrimmed mean | untrimmed sigma | trim step | worst residual |
-|---|---|---|---|---|
-| lo | +1.0 mV | 17.0 mV | 2.05 mV | 5.46 mV |
-| mid | +1.5 mV | 4.6 mV | 2.07 mV | 2.99 mV |
-| hi | -1.6 mV | 12.9 mV | 1.20 mV | 2.55 mV |
+Each comparator is trimmed by binary MOS capacitance on its integration nodes pa and pb, set by the
+signed 6-bit code on trim5 to trim0. Bits 0 to 2 sit on pb. Bits 3 to 5 put half their weight on
+each node, one half driven through an inverter inside the cell, so every code loads the two nodes
+with about the same capacitance and code -1 adds only the 7 units of bits 0 to 2 (design note "Trim
+range and the step at code -1"). The offset bench measures each comparator's threshold at codes 0,
+-1, -32 and 31 with the calibration switch off and the line driven through 50 ohm, runs the trim
+search through the switch from two codes short of the turn that those thresholds predict, and then
+reads the threshold at the final code.
 
-These figures come from the offset bench of the CI run of commit eb65176 (trim step is the median
-over the samples). The driver's four new devices changed the order of the mismatch draws, so these
-are 30 other samples than in the CI runs of e920928 to 22605fb, which read a worst residual of
-2.26 mV. The worst, 5.46 mV in sample 5, is the lo comparator at code -1, where the step from code 0
-is 6.94 mV (design note "Trim step at the code boundary"): the search stops on the turn and keeps
--1, whose threshold lies further from the tap than code 0's +1.48 mV. Every trim range reaches its
-tap, the closest with 6.4 mV to spare (hi, sample 2).
+| Comparator | Corner | Samples | Untrimmed mean | Untrimmed sigma | Step | Step at code -1, median and largest (x step) | Range (x sigma) | Worst residual | Range ends | Closest range margin |
+|---|---|---|---|---|---|---|---|---|---|---|
+| lo | typical | 30 | -1.8 mV | 12.7 mV | 5.62 mV | 4.52 mV, 6.36 mV (1.13) | 145 mV (11.4) | 5.37 mV | 0 | 127 mV, 25 codes |
+| lo | slow | 10 | +0.7 mV | 11.0 mV | 4.32 mV | 3.88 mV, 5.24 mV (1.21) | 119 mV (10.8) | 5.34 mV | 0 | 107 mV, 26 codes |
+| lo | fast | 10 | -0.4 mV | 20.8 mV | 6.78 mV | 4.90 mV, 7.03 mV (1.04) | 170 mV (8.2) | 6.99 mV | 0 | 144 mV, 25 codes |
+| mid | typical | 30 | -1.6 mV | 6.3 mV | 2.11 mV | 2.33 mV, 3.14 mV (1.49) | 62 mV (9.8) | 2.39 mV | 0 | 46 mV, 24 codes |
+| mid | slow | 10 | +1.0 mV | 5.7 mV | 1.74 mV | 2.11 mV, 3.83 mV (2.20) | 49 mV (8.6) | 2.97 mV | 0 | 35 mV, 23 codes |
+| mid | fast | 10 | +0.3 mV | 5.7 mV | 2.52 mV | 2.18 mV, 2.44 mV (0.97) | 70 mV (12.4) | 2.56 mV | 0 | 58 mV, 26 codes |
+| hi | typical | 30 | +2.7 mV | 9.7 mV | 3.75 mV | 3.63 mV, 5.47 mV (1.46) | 108 mV (11.1) | 3.47 mV | 0 | 93 mV, 26 codes |
+| hi | slow | 10 | +0.2 mV | 7.9 mV | 3.20 mV | 3.36 mV, 4.93 mV (1.54) | 94 mV (11.9) | 2.50 mV | 0 | 82 mV, 27 codes |
+| hi | fast | 10 | -1.0 mV | 9.5 mV | 4.44 mV | 3.15 mV, 4.58 mV (1.03) | 131 mV (13.7) | 3.81 mV | 0 | 119 mV, 27 codes |
+
+Step is the median over the samples of each sample's mean step from code -32 to 31. Range is the
+smaller of the mean thresholds at codes 31 and -32, measured from the tap, and in brackets as a
+multiple of the untrimmed sigma. The closest range margin is the smallest over the samples of the
+distance from the tap to the nearer range-end threshold, and of the codes left between the final
+code and the nearer range end. The figures come from `signoff sim signoff/lane.toml offset` at
+commit 772a636: 30 samples at typical (the samples that CI runs) and 10 samples each at slow and
+fast, which CI does not run. No search ended at a range end, and no sweep left its
+bracket. The row offset_residual is judged at typical only.
+
+At slow the step at code -1 reaches 2.2 steps in mid and 1.54 in hi, against 1.5 at most. The mid
+figure is mostly noise of the measurement: at slow the comparators keep part of their last decision
+(design review C1), and thresholds swept three times at one code in one run (samples 3 and 4,
+outside the bench) moved by up to 2.0 mV in mid, more than its 1.74 mV step. The hi step in
+sample 3 (4.6 mV against a 3.2 mV median) repeated within 0.1 mV and is the array's own, from the
+mismatch of the trim devices that switch at code -1.
+
+Before this array, with bits 0 to 4 on pb and the sign bit's 32 units on pa, the untrimmed sigma
+and the range in sigma were these (offset bench of commit 81de96f with the cells of 06b00ac, 10
+samples each, outside CI):
+
+| Comparator | slow | fast |
+|---|---|---|
+| lo | 14.9 mV, 3.1 | 26.3 mV, 2.8 |
+| mid | 4.8 mV, 9.7 | 4.5 mV, 14.3 |
+| hi | 16.1 mV, 1.9 | 15.3 mV, 3.5 |
+
+At typical the CI run of eb65176 read sigma 17.0, 4.6 and 12.9 mV, and the hi range covered 2.9
+sigma (design review C4). The step from code 0 to -1 reached 6.94 mV in lo against a 2.05 mV median
+step in that run, and 8.6 and 14.5 mV in hi against about 1.3 mV in samples 1 and 2 at 81de96f.
+
+The bench took 177 CPU s a sample at typical in the CI run of eb65176 (5,300 s for 30 samples, a
+linear search from code 0). On this machine, two runs at a time beside other work, the same deck
+took 200 s a sample over samples 1 and 2 (searches of 13 and 27 steps). Started two codes short of
+the predicted turn, the search took 81 s a sample on the same cells and samples (4 and 3 steps) and
+ended on the same codes, and the bench at 772a636 took 53 s a sample over its 30 samples (1,601 CPU
+s, 3 or 4 steps each).
 
 A whole flash was calibrated on transistors through rx_calswitch with the data driver off (the
 configuration of `make flash-calibration`, run by hand with its two samples side by side, deck
