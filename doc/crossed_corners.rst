@@ -200,6 +200,53 @@ benches/crossed/crossed.toml driver clock``, schematic). Every row is met:
 The start duty error at slow_low_passives, 23.1 ps against 25 ps, is the closest to its limit. The
 pad, mux, comparator and demux benches were not run again, because their cells did not change.
 
+The clock path was run again at the six cases after rx_qdiv's latches were given clocked PMOS stacks,
+so that each phase is driven on both edges (``signoff sim benches/crossed/crossed.toml clock``,
+schematic, with the divider and receiver of commit c497deb and the comparators of the commit before
+it as the phase loads). Every row is met, and no case lies within 2 ps of its limit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (limit)
+     - slow_cold
+     - fast_hot_low
+     - sf
+     - fs
+     - slow_low_passives
+     - fast_high_passives
+   * - clkrx_duty_error (8 ps)
+     - 4.7
+     - 5.5
+     - 0.5
+     - 5.4
+     - 1.4
+     - 5.6
+   * - clkrx_start_duty_error (25 ps)
+     - 18.3
+     - 5.9
+     - 1.7
+     - 6.4
+     - 20.8
+     - 19.2
+   * - qdiv_phase_error (25 ps) and order errors
+     - 8.3, 0
+     - 0.4, 0
+     - 2.4, 0
+     - 1.3, 0
+     - 9.3, 0
+     - 2.5, 0
+   * - qdiv_high_time_error (50 ps)
+     - 19.5
+     - 2.1
+     - 12.2
+     - 6.3
+     - 14.3
+     - 3.5
+
+The comparators' memory rows were not run at the crossed cases yet, and neither were the comparator
+benches with the new reset and trim arrays.
+
 Failures
 --------
 

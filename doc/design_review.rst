@@ -395,3 +395,95 @@ Findings in the lane with the logic and the model
        0.12 mV. The fix lies in the mid comparator's reset or in a calibration that holds the node
        at low impedance
      - whole-flash calibration (make flash-calibration, outside CI), hi tap run of the same sample
+
+Review of the corners
+---------------------
+
+The landing that carried the lane through slow and fast was read again with every leaf netlist, block
+deck, parent, the lane and model benches, the RTL and its cases, and single runs of the review's own.
+C12 to C15 belong with the port, idle and wake, and are listed there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - At slow each divider phase was high for 1,249 ps and low for 751 ps, because each phase's
+       rising edge came from a 0.3 um latch pull-up, so the mid comparator's reset did not finish and
+       its threshold moved 8.75 mV with the last decision.
+     - degrades offset and margin at slow
+     - rx_qdiv's latches are also written by clocked PMOS stacks, so every phase is driven on both
+       edges and is high 1,000 ps within 20 ps at every corner and crossed case. Each comparator
+       shorts pa to pb and xa to xb through its reset. The memory is not yet within 1 mV (lo 3.0,
+       2.4 and 4.0 mV at typical, slow and fast), and the rows are pending.
+     - qdiv_high_time_error in the clock bench; comparator memory rows in the resolve decks
+   * - C2
+     - The lo resolve row's recorded cause was wrong, and its three attempts resized one stack.
+     - the resolve rows cannot be called out of reach
+     - Each resolve deck prints the stage timeline of its slowest 10 mV change. The attempt with
+       another topology is not made yet.
+     - resolve rows (pending)
+   * - C3
+     - The fifteen-lane spine load was never reset and sat metastable at the operating point, so the
+       port clock current read 1.98 mA at typical against 1.11 mA once reset.
+     - wrong figure
+     - rx_clock takes the lane's reset to its spine load.
+     - the lane's static port clock current
+   * - C4
+     - The hi trim range covered about 2.9 sigma, and code -1 stepped 7 to 11 mV.
+     - blocks calibration on silicon
+     - Bits 0 to 2 sit on pb, and bits 3 to 5 are split in halves on pa and pb with the pa half
+       driven through an inverter, so the sign boundary switches only bits 0 to 2. The range covers
+       more than 10 sigma at every corner. The mid boundary step reaches 2.2 times the median step
+       in one sample at slow, against 1.5, and is pending.
+     - offset_range_ends, offset_search_undecided and offset_sweeps_clipped (30 samples); 10 samples
+       at slow and fast outside CI
+   * - C5
+     - The mid and hi resolve rows were timed from the lo cell's matching gate, 28 to 54 ps after the
+       phase edge.
+     - rows measured at the wrong point
+     - Every comparator is timed from its phase edge.
+     - resolve rows
+   * - C6
+     - The lane and model benches shared one characterisation kept in build/characterised.
+     - breaks the rule that benches share no results
+     - Each bench simulates its blocks in its own run folder.
+     - tests/test_characterise.py
+   * - C7, C8, P2
+     - The comparison pass had no data neighbours, sampled on the transistor lane's own phase edges
+       and added the characterised decision delay on both sides.
+     - model_agreement agrees partly by construction
+     - One function builds the neighbour bits and launch instants for the deck and the pass. The
+       judged pass samples on the model's own clock path, and the transistor sampling instant is
+       measured from the lane run's own decisions near crossings. The pass on the lane's edges is
+       printed beside it.
+     - model_agreement at every corner; tests/test_lane_measure.py (Q moved 60 ps, clock crosstalk
+       zeroed, mid delay moved 100 ps, coupled response zeroed, a synthetic comparator of known
+       delay)
+   * - C9
+     - The model used 0.035 UI of edge correction, which no sweep had chosen, and phy_regs reset to
+       0.020 UI.
+     - the logic's default was unjudged
+     - ``make correction-sweep`` chose 2296 counts of 2^-16 UI over the three corners, held in the
+       model and as phy_regs' reset.
+     - tests/test_recovery.py ties the two; a cocotb case through the register path at g = 2 to 8
+   * - C10
+     - CI took 60 minutes on 8 cores, twice the specification's aim of 30.
+     - threatens every landing
+     - The receive slice lost 208 transistors (demux clock inverters shared, dummy dividers replaced
+       by their input stage), and the offset bench starts its trim search two codes before the turn
+       that an untrimmed sweep predicts. The clock decks still settle the receiver's reference for
+       100 ns. The aim stays pending with its best figure.
+     - CI wall and CPU seconds of each bench in the README
+   * - C11
+     - The slow lane's 14 flash contradictions moved with a clock change and were never explained.
+     - can hide a comparator fault
+     - The lane prints each comparator's sampling instant for rising and falling inputs and takes
+       an option that moves the forwarded clock. The runs at slow with the clock 72 ps earlier and a
+       quarter UI later are not made yet.
+     - pending

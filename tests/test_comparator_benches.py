@@ -1,13 +1,12 @@
-import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from deck_run import BenchError, run_deck
+
 ROOT = Path(__file__).resolve().parents[1]
 BLOCKS = ROOT / "benches" / "blocks"
-FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|\bfailed\b")
 
 # a sampled comparator whose threshold moves by shift with the decision it holds
 STAND_IN = """memory search on a stand-in comparator
@@ -35,10 +34,6 @@ Adac [q_digital] [q] dac
 """
 
 
-class BenchError(RuntimeError):
-    pass
-
-
 def memory_search(deck):
     """The memory search of a resolve deck, with its node list cut to the stand-in's one inner node."""
     text = (BLOCKS / deck).read_text()
@@ -52,16 +47,7 @@ def run_search(deck, folder, offset="0", shift="0", instance="Xcomparator input 
     # the resolve transient before the search leaves the sixth I edge in first_edge
     control = ["set num_threads=1", "let half = supply/2", f"let first_edge = {first_edge}", memory_search(deck)]
     (folder / "deck.sp").write_text("\n".join([netlist, ".control", *control, ".endc", ".end", ""]))
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                          env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
-    log = done.stdout + done.stderr
-    found = FAILURE.search(log)
-    if done.returncode or found:
-        raise BenchError(f"{deck}: ngspice exit {done.returncode}" + (f", {found[0]!r} in its log" if found else ""))
-    values = {}
-    for name, number in re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+]?\d[\d.]*(?:e[-+]?\d+)?)\s*$", log, re.I):
-        values.setdefault(name.lower(), []).append(float(number))
-    return values
+    return run_deck(deck, folder, whole_line=True)
 
 
 DECKS = ["comparator_resolve_lo.sp", "comparator_resolve_mid.sp", "comparator_resolve_hi.sp"]

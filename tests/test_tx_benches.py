@@ -1,19 +1,15 @@
 import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from deck_run import BenchError, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 BLOCKS = ROOT / "benches" / "blocks"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
 CORNER = [("cornerMOSlv.lib", "mos_tt"), ("cornerRES.lib", "res_typ"), ("cornerCAP.lib", "cap_typ"), ("cornerDIO.lib", "dio_tt")]
-FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|\bfailed\b")
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 def simulate(deck, cells, folder):
@@ -24,16 +20,7 @@ def simulate(deck, cells, folder):
     osdi = [f"osdi {path}" for path in sorted((KIT / "osdi").glob("*.osdi"))]
     (folder / ".spiceinit").write_text("\n".join(["set num_threads=1", *osdi]) + "\n")
     (folder / "deck.sp").write_text("\n".join([title, *header, cells, body, ".end", ""]))
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                          env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
-    log = done.stdout + done.stderr
-    found = FAILURE.search(log)
-    if done.returncode or found:
-        raise BenchError(f"{deck}: ngspice exit {done.returncode}" + (f", {found[0]!r} in its log" if found else ""))
-    values = {}
-    for name, number in re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+]?\d[\d.]*(?:e[-+]?\d+)?)", log, re.I):
-        values.setdefault(name.lower(), []).append(float(number))
-    return values
+    return run_deck(deck, folder)
 
 
 def ideal_pad(farads):

@@ -44,15 +44,8 @@ class PhaseRun:
         self.zeros.append(int(dut.zeros.value))
 
 
-async def run_phase(dut, lo, mid, hi, gain_shift, correction_ui=0.0):
-    """Feeds whole words of decisions to rx_phase from reset, and returns its run and the model's."""
-    model = PhaseRecovery(gain_shift, correction=correction_ui)
-    dut.gain_shift.value = gain_shift
-    dut.correction.value = round(correction_ui * (1 << 24))
-    dut.hold.value = 0
-    dut.valid.value = 0
-    await reset(dut, dut.clk)
-
+async def feed_words(dut, lo, mid, hi):
+    """Whole words of decisions into rx_phase, each recorded, then two idle words."""
     run = PhaseRun()
     words = (pack(lo), pack(mid), pack(hi))
     for word_lo, word_mid, word_hi in zip(*words):
@@ -64,7 +57,19 @@ async def run_phase(dut, lo, mid, hi, gain_shift, correction_ui=0.0):
     for _ in range(2):
         await FallingEdge(dut.clk)
         run.record(dut)
+    return run, words
 
+
+async def run_phase(dut, lo, mid, hi, gain_shift, correction_ui=0.0):
+    """Feeds whole words of decisions to rx_phase from reset, and returns its run and the model's."""
+    model = PhaseRecovery(gain_shift, correction=correction_ui)
+    dut.gain_shift.value = gain_shift
+    dut.correction.value = round(correction_ui * (1 << 24))
+    dut.hold.value = 0
+    dut.valid.value = 0
+    await reset(dut, dut.clk)
+
+    run, words = await feed_words(dut, lo, mid, hi)
     used = len(words[0]) * SAMPLES_PER_WORD
     levels = np.asarray(lo[:used], dtype=int) + np.asarray(mid[:used]) + np.asarray(hi[:used])
     model_bits, taken = model.run(np.array([-3, -1, 1, 3])[levels])

@@ -9,7 +9,7 @@ from pecrel.link import GAIN_SHIFT
 from pecrel.prbs import prbs7
 from pecrel.recovery import EDGE_CORRECTION_COUNTS, MAGNITUDE, PhaseRecovery, correction_ui
 
-from drivers import PhaseRun, mismatches
+from drivers import feed_words, mismatches
 from streams import link_model_stream, pack, read_lane_stream
 
 TOPLEVEL = "phase_registers"
@@ -61,18 +61,7 @@ async def recover(dut, lo, mid, hi, gain_shift, counts):
     dut.word_rst_n.value = 1
     await FallingEdge(dut.clk)
 
-    run = PhaseRun()
-    words = (pack(lo), pack(mid), pack(hi))
-    for word_lo, word_mid, word_hi in zip(*words):
-        dut.lo.value, dut.mid.value, dut.hi.value = word_lo, word_mid, word_hi
-        dut.valid.value = 1
-        await FallingEdge(dut.clk)
-        run.record(dut)
-    dut.valid.value = 0
-    for _ in range(2):
-        await FallingEdge(dut.clk)
-        run.record(dut)
-
+    run, words = await feed_words(dut, lo, mid, hi)
     used = len(words[0]) * 32
     levels = np.asarray(lo[:used], dtype=int) + np.asarray(mid[:used]) + np.asarray(hi[:used])
     model = PhaseRecovery(gain_shift, correction=correction_ui(counts))
