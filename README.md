@@ -185,6 +185,12 @@ the predicted turn, the search took 81 s a sample on the same cells and samples 
 ended on the same codes, and the bench at 772a636 took 53 s a sample over its 30 samples (1,601 CPU
 s, 3 or 4 steps each).
 
+The array loads pa and pb more at the codes that calibration finds, and the resolve benches (clock
+edge to q at 10 mV, nominal devices) read lo, mid and hi at 392, 365 and 280 ps at typical and 502,
+450 and 397 ps at slow, against 348, 366 and 271 ps and 497, 418 and 377 ps with the earlier array.
+The typical figures come from netlists with the same trim devices in another order, the slow ones
+from the cells of 772a636. Fast was not run.
+
 A whole flash was calibrated on transistors through rx_calswitch with the data driver off (the
 configuration of `make flash-calibration`, run by hand with its two samples side by side, deck
 `benches/blocks/offset_flash.sp` as committed with this table, schematic cells of commit e920928,
