@@ -115,7 +115,9 @@ every tap takes under 2,000 core clocks, well inside the default time-out.
 With 5 mV rms input noise and a 2 mV trim step, the 32-decision majority leaves a comparator two
 steps from its ideal code in about 2 % of cases. This was measured on 20 seeded RTL calibrations
 (240 comparators, 4 of them two steps off) and on the link model's calibration of 60,000 comparators
-(2.2 %), both with the built-in offsets of the link model.
+(2.2 %), both with the built-in offsets of the link model. The 2 mV step is the link model's built-in
+value. The comparators' own steps measure 1.7 to 6.8 mV over the corners (offset bench), and the
+lane and model benches take each corner's measured step.
 
 Registers
 ---------
