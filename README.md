@@ -29,41 +29,57 @@ calibrated is high.
 ## Results
 
 The figures below come from schematic simulations (no layout is drawn yet) and from the link model,
-each from the bench and run named. Lane, model and block figures come from the CI run of commit
-eb65176, the first with the driver's switched supply legs and the receiver's narrower pre-driver,
-except where a note says otherwise; the CI run of cf60f9b printed every one of them again, the same
-to the last digit, and the CI run of each landing prints all of them again. The transistor lane is silent (ngspice devices add no noise in a
-transient), so its error-free bits show that the lane carries data and say nothing about a low error
-rate.
+each from the bench and run named. Lane, model and clock figures come from the run of `.ci/run` on a
+clean clone of commit f6ef421 (the CI run of f6ef421), the first with the divider driven on both
+edges, the comparators' new reset and trim arrays and the lighter receive slice, except where a note
+says otherwise. The transistor lane is silent (ngspice devices add no noise in a transient), so its
+error-free bits show that the lane carries data and say nothing about a low error rate.
 
 ### Transistor lane (bench lane, schematic)
 
 | Figure | Typical | Slow | Fast | Limit |
 |---|---|---|---|---|
 | PRBS7 bit errors through pads and channel | 0 of 128 | 0 of 128 | 0 of 128 | 0 |
-| worst sampling margin of the compared bits | 283.8 ps | 388.2 ps | 362.9 ps | 200 ps (stretch) |
-| model comparison pass, same bits and edge jitter | 293.3 ps | 393.7 ps | 366.5 ps | |
-| model against transistors on the margin | 3.3 % | 1.4 % | 0.99 % | 20 % |
+| worst sampling margin of the compared bits | 315.8 ps | 321.7 ps | 338.4 ps | 200 ps (stretch) |
+| model comparison pass on the model's own clock path | 323.6 ps | 333.4 ps | 105.8 ps | |
+| model against transistors on the margin (judged) | 2.5 % | 3.6 % | 68.7 % | 20 % |
+| model pass on the lane's own phase edges (diagnostic) | 322.5 ps (2.1 %) | 334.8 ps (4.1 %) | 338.4 ps (0.02 %) | |
+| flash decisions that differ between model and transistors | 0 | 20 | 9 | |
 | flash decisions against the input by over 20 mV | 0 | 0 | 0 | 0 |
-| energy per bit, with a sixteenth of the port clock | 3.70 pJ | 3.66 pJ | 3.77 pJ | 5 pJ (stretch, typical) |
-| receive supply at the operating point, every clock stopped | 63 uA | 65 uA | 82 uA | |
-| port clock supply at the operating point (shared by 16 lanes) | 1,979 uA | 1,438 uA | 1,390 uA | |
+| energy per bit, with a sixteenth of the port clock | 3.82 pJ | 3.76 pJ | 3.89 pJ | 5 pJ (stretch, typical) |
+| receive supply at the operating point, every clock stopped | 76 uA | 341 uA | 701 uA | |
+| port clock supply at the operating point (shared by 16 lanes) | 1,107 uA | 871 uA | 1,390 uA | |
+| CPU that the bench prints (block runs, calibration on the model, lane deck, comparison) | 1,851 s | 1,793 s | 1,922 s | |
 
-The lane compares 128 bits after two words of phase lock. Before eb65176 (CI runs of 31fdf79 and
-22605fb) the margins read 227.6, 463.2 and 404.6 ps and the slow lane counted 14 contradicting
-decisions, all on large falling edges; the receiver's added delay (56 ps at typical, 72 ps at slow)
-moved the picked samples, and the comparators are unchanged. The margin is taken from each picked sample's mid comparator sampling instant (the phase edge plus
-the mid comparator's decision delay from the characterisation of the same run) to the nearer crossing
-of the data at the mid tap, as the model's comparison pass takes it. The trim codes in each run come
-from rx_offset_cal simulated in Icarus against the model's comparators, with the offsets and trim steps
-that the same run measured. The port clock supply's operating-point current at typical is 0.85 mA
-above the 1.11 mA that clkrx_stop reads with the clock stopped and hold high at 300 ns; that
-difference has not been traced. The flash streams in `tests/cases/lane_streams/` were captured by the
-lane runs of commit 28f9a67 and are recovered bit-exact by the RTL in the logic bench. The lane
-decks of the three corners took 1,478 to 1,595 s of ngspice each for 180 ns (176 UI) in the CI run of cf60f9b, about 8.4 to 9.1
-CPU seconds a UI on a machine whose eight cores were all busy, beside the
-block characterisation that feeds the model (about 390 CPU seconds a corner), which the model bench of
-the same corner then reads.
+The lane compares 128 bits after two words of phase lock. The transistor margin is taken from each
+picked sample's sampling instant to the nearer crossing of the data at the mid tap. The sampling
+instant is measured from the lane run itself: for each comparator, the delay after its phase edge
+within which its own decisions agree with the input near crossings (mid at 142, 195 and 109 ps at
+typical, slow and fast, against characterised decision delays of 145, 183 and 108 ps). The model's
+comparison pass runs on the model's own clock path (the characterised phases, clock-to-data delay and
+clock crosstalk from the clock lane's neighbour bits) with the lane's seeded TX edge jitter and data
+neighbours, and adds the characterised decision delays. The lane measured its phases Q, IB and QB at
+500.6, 1001.6 and 1500.6 ps after I at typical against 499.3, 999.9 and 1499.2 ps characterised, and
+its clock-to-data delay at 1155.3 ps against 1156.8 ps.
+
+At fast the judged agreement misses the 20 % row: the model's pass picks, for the first three words
+(the two that the comparison skips and the first compared one), the sample 500 to 532 ps earlier than
+the pass on the lane's own edges, and the same samples from then on (the pass rerun outside CI on the
+fast lane's raw file and parameters). Its 105.8 ps lies in the first compared word. The
+clock-to-data delay at fast, 0.95 UI, puts the phase average near the boundary between two samples.
+Why the model's first estimates fall on the other side has not been read yet, and the row stands in
+`signoff/pending`. Before this landing the row was judged on the lane's own edges with the
+characterised decision delay on both sides (design review C8) and read 3.3, 1.4 and 0.99 %.
+
+The port clock supply's operating-point current now agrees with clkrx_stop's static figure within
+0.1 % at every corner (1,106.6, 870.8 and 1,388.9 uA), since the fifteen-lane spine load leaves reset
+with the lane (design review C3); before, it sat metastable and read 1,979 uA at typical. The receive
+supply's operating-point current rose from 63, 65 and 82 uA to 76, 341 and 701 uA with this landing's
+cells, against 60, 53 and 69 uA that clkrx_stop reads for a lane's divider and ladder; where the rest
+is drawn at slow and fast has not been traced. The trim codes in each run come from rx_offset_cal
+simulated in Icarus against the model's comparators, with the offsets and trim steps that the same
+run measured. The flash streams in `tests/cases/lane_streams/` were captured by the lane runs of
+commit 28f9a67 and are recovered bit-exact by the RTL in the logic bench.
 
 The receive slice holds 1,030 transistors, 208 fewer than before commit 519f0da: each of the twelve
 rx_demux2 has 36 instead of 48 (no clock inverters, and the output stage closes the slave's loop),
@@ -74,8 +90,8 @@ a margin of 283.9 ps (model pass 293.3 ps, 3.3 %), 3.53 pJ a bit and no contradi
 912 CPU s, 5.2 CPU seconds a UI, against 1,372 s (7.8 CPU seconds a UI) for the same run of its parent
 06b00ac on this machine, with a load average between 5 and 10 during both. A deck of the receive slice
 alone (24 ns, outside CI), run three times each way in turn, took 0.75 to 0.80 of its former time, so
-part of the lane's difference comes from the machine's load. The slow and fast lanes have not been run
-on 519f0da.
+part of the lane's difference comes from the machine's load. The CI run of f6ef421, with every
+other change of this landing, ran all three corners on it (table above).
 
 ![typical eye](doc/plots/eye_typical.png)
 ![slow eye](doc/plots/eye_slow.png)
@@ -90,19 +106,20 @@ the phase edges of the picked samples in red (each comparator samples its decisi
 |---|---|---|---|---|
 | bit errors over 10^6 UI in each drift direction, 1 UI per 10,000 UI | 0 | 0 | 0 | 0 |
 | bit errors over 16 lanes of 10^6 bits, up to 2 UI of skew, crosstalk | 0 | 0 | 0 | 0 |
-| worst margin with every assumed impairment | 121.2 ps | 111.5 ps | 118.8 ps | |
-| noise-free phase sweep over one UI, worst margin | 187.8 ps | 192.6 ps | 211.9 ps | |
-| delay added where the sweep's margin is worst | 365 ps | 585 ps | 620 ps | |
-| log10 of the bit error rate at the pick, estimate, at that delay | -31.8 | -32.6 | -37.1 | -12 (stretch) |
-| picks in the bathtub | 199,984 | 199,984 | 199,983 | |
+| worst margin with every assumed impairment | 99.9 ps | 93.0 ps | 112.2 ps | |
+| noise-free phase sweep over one UI, worst margin | 166.5 ps | 151.0 ps | 195.3 ps | |
+| delay added where the sweep's margin is worst | 840 ps | 540 ps | 590 ps | |
+| log10 of the bit error rate at the pick, estimate, at that delay | -24.0 | -21.7 | -31.9 | -12 (stretch) |
+| picks in the bathtub | 199,984 | 199,984 | 199,984 | |
+| CPU that the bench prints (block runs and model) | 765 s | 743 s | 820 s | |
 
-The model figures come from the model bench run by `signoff sim signoff/lane.toml model` at each
-corner on commit 1321a5d. The model adds 15 ps rms random jitter, 50 ps peak-to-peak deterministic
-jitter and 5 mV rms input noise. Its error rate is an estimate from the bathtub of one lane with
-those impairments at the clock-to-data delay where the noise-free phase sweep's margin is worst,
-and the count of picks behind it is printed beside it. The drift, lane and sweep figures read as in
-the CI run of eb65176 (edge correction 0.035 UI), whose bathtub came from the worst 50 ps bin of a
-drifting run (-30.0, -32.7 and -29.6).
+The model figures come from the model benches of the CI run of f6ef421, each on its own block runs.
+The model adds 15 ps rms random jitter, 50 ps peak-to-peak deterministic jitter and 5 mV rms input
+noise. Its error rate is an estimate from the bathtub of one lane with those impairments at the
+clock-to-data delay where the noise-free phase sweep's margin is worst, and the count of picks behind
+it is printed beside it. With the cells of 1321a5d (before the divider, comparator and receive changes)
+the same benches read margins of 121.2, 111.5 and 118.8 ps and phase sweeps of 187.8, 192.6 and
+211.9 ps. Which of this landing's block parameters moved them has not been read yet.
 
 The edge correction, which every crossing estimate loses, is 2296 counts of 2^-16 UI (0.0350 UI)
 at every corner, the value that phy_regs holds from reset. The model bench prints it as a parameter.
@@ -220,15 +237,17 @@ the transmit pad's vdd diode, and prints no residual (listed in `signoff/pending
 
 | Figure | Typical | Slow | Fast | Limit | Bench |
 |---|---|---|---|---|---|
-| quadrature error, forwarded clock through the channel | | 11.6 / 15.3 ps (vdd_tx 1.14 / 1.26 V) | | 25 ps | quadrature |
-| clock receiver duty error, settled | 0.4 ps | 0.9 ps | 4.7 ps | 8 ps | clock |
-| clock receiver duty error, first 16 cycles from a stopped clock | 1.4 ps | 20.2 ps | 17.7 ps | 25 ps | clock |
+| quadrature error, forwarded clock through the channel | | 12.0 / 15.7 ps (vdd_tx 1.14 / 1.26 V) | | 25 ps | quadrature |
+| clock receiver duty error, settled | 1.5 ps | 0.9 ps | 4.9 ps | 8 ps | clock |
+| clock receiver duty error, first 16 cycles from a stopped clock | 2.2 ps | 18.3 ps | 17.7 ps | 25 ps | clock |
 | clock receiver false and missed edges | 0 / 0 | 0 / 0 | 0 / 0 | 0 | clkrx_stop |
-| divider phase error behind the port clock | 2.2 ps | 9.5 ps | 2.8 ps | 25 ps | clock |
+| divider phase error behind the port clock | 1.9 ps | 9.8 ps | 3.0 ps | 25 ps | clock |
+| divider phase high time, error from 1,000 ps | 8.2 ps | 7.6 ps | 3.7 ps | 50 ps | clock |
 | driver source resistance at the bump, vdd_tx 1.14 / 1.26 V | 48.0-50.6 / 46.8-49.0 ohm | 52.7-56.4 / 51.1-54.3 ohm | 44.4-45.7 / 43.6-44.4 ohm | 42.5 to 57.5 ohm | driver |
 | driver off current at mid-rail | 0.05 / 0.06 nA | 14.5 / 16.0 nA | 0.11 / 0.12 nA | 100 nA | driver |
 | mux duty error at 1 Gb/s, vdd_tx 1.14 / 1.26 V | 1.1 / 0.92 ps | 0.20 / 0.44 ps | 1.5 / 1.2 ps | 10 ps | mux |
-| comparator clk to q at 10 mV, lo / mid / hi | 348 / 366 / 271 ps | 497 / 418 / 377 ps | 240 / 215 / 195 ps | 300 ps | comparator_lo, _mid, _hi |
+| comparator clk to q at 10 mV from the phase edge, lo / mid / hi | 388 / 407 / 327 ps | 537 / 558 / 446 ps | 273 / 288 / 239 ps | 300 ps | comparator_lo, _mid, _hi |
+| comparator threshold after a 0 against after a 1, lo / mid / hi | 3.0 / 1.1 / 1.1 mV | 2.4 / 1.25 / 0.9 mV | 4.0 / 0.75 / not read | 1 mV | comparator_lo, _mid, _hi |
 | lo against mid and hi sampling instant | -1.4 ps | -2.4 ps | -0.1 ps | 5 ps | input_path |
 | ladder tap kick, four flashes on the four phases | 1.94 mV | 1.49 mV | 2.43 mV | 5 mV | ladder |
 | calibration switch off capacitance | 5.49 fF | 5.91 fF | 5.25 fF | 10 fF | calswitch |
@@ -236,20 +255,29 @@ the transmit pad's vdd diode, and prints no residual (listed in `signoff/pending
 | demux capture setup / hold behind the comparators | 322 / 909 ps | 292 / 844 ps | 382 / 933 ps | 150 ps | demux_capture |
 | rx_div2_load against rx_div2's clock input, input charge spread | 0.015 % | 0.12 % | 0.028 % | 1 % | phase_load |
 
-Every figure of this table comes from the CI run of eb65176, except the demux and phase load rows,
-which come from one run of each bench at each corner on commit 519f0da. There the flip-flop alone
-(demux_setup_hold) needs 68, 91 and 52 ps of setup and -24, -36 and -16 ps of hold from the capture
-clock at typical, slow and fast, and takes 21, 20 and 23 fJ a capture with a sixth of its complement
-cell, against 33, 47 and 25 ps, 4, 5 and 4 ps and 32, 31 and 36 fJ before. Its capture edge is now
-the divider's output itself, two inverters earlier than the former local clock. The four phases
-carry the same charge as before to within 0.07 fF at every corner (about 136 fF a phase at
-typical, in a deck of the receive slice alone outside CI). The longer block decks use ngspice's
-KLU solver, and the clock path and quadrature decks a relative tolerance of 3e-3, as the lane does;
-in single runs against the decks before (clock and comparators at typical, quadrature at slow) this
-moved the divider's phase error from 2.1 to 2.2 ps and no other figure. The receiver's narrower pre-driver moved its settled duty to 0.4,
-0.9 and 4.7 ps, its start duty at slow from 15.7 to 20.2 ps and the quadrature error at slow from
-10.0 and 13.2 ps to 11.6 and 15.3 ps. Every comparator decision of the resolve benches is
-right at every corner, and their clk-to-q misses 300 ps at typical and slow. The channel model loses
+The quadrature, clock, clkrx_stop, driver and mux figures come from the CI run of f6ef421 (driver and
+mux read as in the CI run of eb65176, their cells unchanged). The comparator rows come from one run of
+each resolve deck at each corner on commit 8b55d16, outside CI (the same cells as f6ef421); the hi
+comparator's memory at fast was not read before this landing. The input path, ladder and calibration
+switch rows come from the CI run of eb65176, the demux and phase load rows from one run of each bench
+at each corner on commit 519f0da. There the flip-flop alone (demux_setup_hold) needs 68, 91 and 52 ps
+of setup and -24, -36 and -16 ps of hold from the capture clock at typical, slow and fast, and takes
+21, 20 and 23 fJ a capture with a sixth of its complement cell, against 33, 47 and 25 ps, 4, 5 and
+4 ps and 32, 31 and 36 fJ before. Its capture edge is now the divider's output itself, two inverters
+earlier than the former local clock. The four phases carry the same charge as before to within
+0.07 fF at every corner (about 136 fF a phase at typical, in a deck of the receive slice alone
+outside CI).
+
+Each phase of rx_qdiv is now high 1,003.4 to 1,008.1 ps at every corner (it was 1,174 ps at typical
+and 1,249 ps at slow), since the latches are written by clocked PMOS stacks as well as NMOS ones, so
+every phase is driven on both edges. The comparators are now timed from their phase edge (mid and hi
+were timed 28 to 54 ps later, from the lo cell's matching gate), and each resolve deck prints the
+timeline of its slowest 10 mV change. With the shorted reset and the new trim arrays they are slower
+than before (lo 348, 497 and 240 ps, mid 366, 418 and 215 ps, hi 271, 377 and 195 ps), and their
+memory rows, a bisection to 0.125 mV of the threshold at the tap after rail-to-rail and 10 mV
+histories of either sign, are not met yet. Every comparator decision of the resolve benches is right
+at every corner. The longer block decks use ngspice's KLU solver, and the clock path and quadrature
+decks a relative tolerance of 3e-3, as the lane does. The channel model loses
 3.00 dB at 500 MHz without pads, and its pulse response agrees with the inverse FFT of its S21 within
 0.3 % at the peak (tests/test_channel.py).
 
