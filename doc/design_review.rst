@@ -432,8 +432,10 @@ C12 to C15 belong with the port, idle and wake, and are listed there.
      - The fifteen-lane spine load was never reset and sat metastable at the operating point, so the
        port clock current read 1.98 mA at typical against 1.11 mA once reset.
      - wrong figure
-     - rx_clock takes the lane's reset to its spine load.
-     - the lane's static port clock current
+     - rx_clock takes the lane's reset to its spine load. The lane's operating-point port clock
+       current now reads 1,107, 871 and 1,390 uA at typical, slow and fast, within 0.1 % of
+       clkrx_stop's static figure (CI run of f6ef421).
+     - the lane's static port clock current beside clkrx_stop's
    * - C4
      - The hi trim range covered about 2.9 sigma, and code -1 stepped 7 to 11 mV.
      - blocks calibration on silicon
@@ -461,7 +463,9 @@ C12 to C15 belong with the port, idle and wake, and are listed there.
      - One function builds the neighbour bits and launch instants for the deck and the pass. The
        judged pass samples on the model's own clock path, and the transistor sampling instant is
        measured from the lane run's own decisions near crossings. The pass on the lane's edges is
-       printed beside it.
+       printed beside it. The CI run of f6ef421 reads 2.5 and 3.6 % at typical and slow and
+       68.7 % at fast, where the model's pass starts on the neighbouring sample for its first
+       three words; that row is pending.
      - model_agreement at every corner; tests/test_lane_measure.py (Q moved 60 ps, clock crosstalk
        zeroed, mid delay moved 100 ps, coupled response zeroed, a synthetic comparator of known
        delay)
