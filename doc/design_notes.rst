@@ -478,3 +478,49 @@ Step at code -1 at slow
    at slow short), bits 3 to 5 split with 0.36 um units (lo up to 1.64 steps at typical), and the
    present array. The figures of the first and third come from threshold sweeps outside the bench
    (two and ten samples).
+
+Forwarded clock inverted in the clock path's block run
+   The model's comparison pass on its own clock path disagreed with the lane by one sample: the
+   characterisation put the I edge at 1648.6 ps within the 2 ns period at typical and the lane's own
+   phase edges at 1118.3 ps, while every phase spacing agreed within 2 ps. The clock deck built the
+   replica mux with d0 high and d1 low, where tx_slice ties d0 low and d1 high, so its forwarded clock
+   was the lane's inverted and every phase came half a period late. The deck now takes the lane's
+   polarity, and the I edge reads 1148.6 ps.
+
+Phase load of the clock path's block run
+   With the polarity mended the characterised I edge was still 30.3, 52.3 and 16.7 ps later than the
+   lane's at typical, slow and fast. The clock deck loaded each divider output with a capacitor equal
+   to a flash's clock charge, while in rx_slice the phase runs through 10 ohm of wire and the mid and
+   hi comparators hang behind the lo cell's transmission gate, so the phase reaches its midpoint
+   sooner: 20 to 50 % in 35.5 ps in the lane against 52.1 ps in the deck at typical (20 to 80 % in
+   131.5 against 121.6 ps). A run of the clock deck with the four flashes and the wire in place read
+   1119.6 ps and the lane's edge shape, for about 20 % more simulation. The deck now loads each phase
+   that way.
+
+Sampling instant of the lane at one clock phase
+   The lane's margin is taken at the mid comparator's sampling instant, which is read from the lane's
+   own decisions near crossings of their taps. At one clock phase every crossing keeps its place
+   between two samples, and at typical the decisions agreed with the input at every delay from -1 to
+   276 ps after the phase edge, so the run said nothing about the instant. The lane now sends two
+   more words after the compared ones in which the forwarded clock slides evenly by half a UI, so that
+   crossings pass every sample. The mid comparators' decisions then agree only between 91 and 138 ps
+   at typical, 154 and 186 ps at slow and 39 and 85 ps at fast, at a cost of 32 UI of simulation.
+
+Characterised decision delays against the lane's decisions
+   The characterised mid decision delay (146.9 ps at typical, the mean of 189.6 ps for rising and
+   104.2 ps for falling inputs, and 109.3 ps at fast) lies outside the interval in which the lane's
+   own mid decisions agree with their input (91 to 138 ps and 39 to 85 ps), and the hi delay at
+   typical (73.5 ps) lies before the lane's 89 to 132 ps. The probes were clocked with a copy of the
+   lane's phase edge instead of the 180 ps ramp (mid 151.6 ps) and driven with the received edge
+   instead of a ramp at its steepest slope (mid 143.1 ps), so neither shape explains it. Not yet
+   traced: the probes decide once from rest, with code 0 and a node of their own, while the lane's
+   comparators decide every 2 ns after a low phase of about 830 ps, with their trims, on a node that
+   eleven others kick.
+
+Clock crosstalk on the model's clock
+   The model moves every phase edge by a quarter of the I edge's peak-to-peak crosstalk for each
+   clock-lane neighbour that switches beside it, later for a rising neighbour. The clock path's block
+   run at typical, with the lane's polarity, moves I and IB by -9.2 and -9.6 ps and Q and QB by +3.8 ps
+   for each edge of both neighbours together, so I and IB move against the model's sign and Q and QB
+   by less. On the compared bits of the lane at typical the pass moved by 3.8 ps when the crosstalk
+   was set to zero.

@@ -428,3 +428,25 @@ def test_two_characterisations_each_simulate_and_write_only_in_their_folders(tmp
     outside = [(kind, path) for kind, path in writes if not any(path.is_relative_to(folder) for folder in folders)]
     assert outside == []
     assert {kind for kind, _ in writes} >= {"write", "run in", "os.mkdir"}
+
+
+def test_clock_deck_sends_the_lanes_polarity_into_real_phase_loads(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text(".param vdd=1.2\n")
+    netlist.write_text("\n".join(f".subckt {cell}\n.ends" for cell in (
+        "tx_mux2 d0 d1 clk clkb y vdd vss", "tx_driver a en pad vdd vss", "pad_esd pad core vdd vss",
+        "rx_clkrx in hold out outb vdd vss", "rx_qdiv ck ckb rst i q ib qb vdd vss", "rx_div2 ck rst p0 p1 vdd vss",
+        "rx_ladder vdd vss lo mid hi")) + "\n")
+    runner = ch.Runner(tmp_path, header, netlist, ch.Corner("typical", 1.2, 1.2, 27))
+    lines = ch.clock_deck(runner, 1e-13)
+    # tx_slice ties the replica's d0 low and d1 high, so that the pad rests low with the clock stopped
+    assert "Xreplica 0 vdd_tx clk1g clk1gb clock_mux vdd_tx 0 tx_mux2" in lines
+    for phase in ch.PHASES:
+        assert f"Xwire_{phase} phase_{phase}_out phase_{phase} Rparasitic R=10" in lines
+        flash = next(line for line in lines if line.startswith(f"Xflash_{phase} "))
+        assert flash.split()[5] == f"phase_{phase}" and flash.split()[-1] == "rx_flash"
+        assert f"Xdivider_{phase} phase_{phase} " in "\n".join(lines)
+    assert not [line for line in lines if line.startswith("Xc") and line.split()[1].startswith("phase_")
+                and "c=1.0000e-13" in line]
+    outputs = [net for line in lines if line.startswith("Xflash_") for net in line.split()[-9:-3]]
+    assert len(outputs) == len(set(outputs)) == 24
