@@ -174,6 +174,13 @@ commit 772a636: 30 samples at typical (the samples that CI runs) and 10 samples 
 fast, which CI does not run. No search ended at a range end, and no sweep left its
 bracket. The row offset_residual is judged at typical only.
 
+The CI run of f6ef421, with this landing's comparators, lost typical sample 14 at 128 ns to a time
+step too small in the transmit pad's vdd diode, with the deck's 1 Tohm node shunt. The deck now
+carries the 10 Gohm shunt of 772a636, and the 30 samples at typical on the cells of f6ef421
+(`signoff sim signoff/lane.toml offset --corner typical --samples 30`, outside CI) read a worst
+residual of 5.04 mV (sample 16), untrimmed lo sigma 12.6 mV, no search at a range end, none undecided
+and no sweep clipped.
+
 At slow the step at code -1 reaches 2.2 steps in mid and 1.54 in hi, against 1.5 at most. The mid
 figure is mostly noise of the measurement: at slow the comparators keep part of their last decision
 (design review C1), and thresholds swept three times at one code in one run (samples 3 and 4,
