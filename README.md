@@ -311,7 +311,7 @@ Two commands do all the set-up on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make model` | installs the Python packages and runs the link model at typical on the built-in channel: drift, 16 lanes, margin, phase sweep and bathtub figures, and `doc/plots/eye_model.png`, in about 70 CPU seconds |
-| `make test` | installs the packages, netlists every cell from its schematic, runs the project's tests and `signoff run signoff/lane.toml`, whole, followed by the pending list (60 minutes on 8 cores with nothing else running in the CI run of commit cf60f9b: 2,636 s of benches and 890 s of planted faults; over the 45 minutes aimed at) |
+| `make test` | installs the packages, netlists every cell from its schematic, runs the project's tests and `signoff run signoff/lane.toml`, whole, followed by the pending list (60 minutes on 8 cores with nothing else running in the CI run of cf60f9b; the run of f6ef421 took 2,746 s for its benches; the specification aims at 30 minutes, and a machine of two cores needs the run under about 13,000 CPU seconds to finish within CI's two hours) |
 
 Other targets:
 
