@@ -296,6 +296,10 @@ The driver leaked 1.19 uA with en low at ff and 125 C against 100 nA, and now re
 supply legs switched off; the clock receiver's settled duty error read 11.5 ps at fs against 8 ps,
 and now reads 2.6 ps with its pre-driver rebalanced. The comparators' clk-to-q misses 300 ps in every
 slow case (847 ps for mid at slow and cold), every decision right, and stands in the pending list.
+The clock path was run again at the six cases on the divider driven on both edges (commit c497deb):
+every row is met, and no case lies within 2 ps of its limit (start duty at most 20.8 ps at slow with
+low passives, phase high time at most 19.5 ps from 1,000 ps). The comparators' memory and resolve
+rows were not run at the crossed cases with this landing's comparators.
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
