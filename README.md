@@ -315,7 +315,7 @@ Two commands do all the set-up on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make model` | installs the Python packages and runs the link model at typical on the built-in channel: drift, 16 lanes, margin, phase sweep and bathtub figures, and `doc/plots/eye_model.png`, in about 70 CPU seconds |
-| `make test` | installs the packages, netlists every cell from its schematic, runs the project's tests and `signoff run signoff/lane.toml`, whole, followed by the pending list (60 minutes on 8 cores with nothing else running in the CI run of cf60f9b; the run of f6ef421 took 2,746 s for its benches; the specification aims at 30 minutes, and a machine of two cores needs the run under about 13,000 CPU seconds to finish within CI's two hours) |
+| `make test` | installs the packages, netlists every cell from its schematic, runs the project's tests and `signoff run signoff/lane.toml`, whole, followed by the pending list (60 minutes on 8 cores with nothing else running in the CI run of cf60f9b; the run of f6ef421 took 2,746 s for its benches and 1,152 s for the planted faults, 78 minutes in all with a 10-minute hold of its tests; the specification aims at 30 minutes, and a machine of two cores needs the run under about 13,000 CPU seconds to finish within CI's two hours) |
 
 Other targets:
 
