@@ -8,27 +8,31 @@ from deck_run import BenchError, run_deck
 ROOT = Path(__file__).resolve().parents[1]
 BLOCKS = ROOT / "benches" / "blocks"
 
-# a sampled comparator whose threshold moves by shift with the decision it holds
+# a sampled comparator whose threshold moves by shift with the decision it holds, its q changing 100 ps
+# after the edge, behind an input pin that moves by pin_shift with that decision
 STAND_IN = """memory search on a stand-in comparator
-.param vdd=1.2 vdd_tx=1.2 tap=0.6 small=10m offset={offset} shift={shift}
+.param vdd=1.2 vdd_tx=1.2 tap=0.6 small=10m offset={offset} shift={shift} pin_shift={pin_shift}
 .csparam supply={{vdd}}
 .csparam tap_level={{tap}}
 .csparam transmit={{vdd_tx}}
 .csparam small_step={{small}}
 Vphase phase_i 0 PULSE(0 {{vdd}} 1.4n 40p 40p 960p 2n)
-Vdata input 0 PWL(0 {{tap}})
+Vclock clock 0 PULSE(0 {{vdd}} 1.45n 40p 40p 960p 2n)
+Vdata source 0 PWL(0 {{tap}})
+Bpin input 0 V = v(source) + pin_shift*(v(q)/vdd - 0.5)
 Vlo lo 0 {{tap}}
 Vmid mid 0 {{tap}}
 Vhi hi 0 {{tap}}
 {instance}
 .subckt stand_in in clk q
 Rtail tail 0 1k
+Bclock clkb 0 V = vdd - v(clk)
 Bdecide decide 0 V = v(in) > tap + offset + shift*(v(q)/vdd - 0.5) ? 1 : 0
 Aadc [decide clk] [decide_digital clk_digital] bridge
 Aflop decide_digital clk_digital null null q_digital q_digital_b flop
 Adac [q_digital] [q] dac
 .model bridge adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1e-12 fall_delay=1e-12)
-.model flop d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
+.model flop d_dff(clk_delay=100e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
 .model dac dac_bridge(out_low=0 out_high={{vdd}} t_rise=20e-12 t_fall=20e-12)
 .ends
 """
@@ -42,8 +46,8 @@ def memory_search(deck):
     return re.sub(r"(?m)^(\s*foreach node) .*$", r"\1 tail", text[start:end])
 
 
-def run_search(deck, folder, offset="0", shift="0", instance="Xcomparator input phase_i q stand_in", first_edge="11.42e-9"):
-    netlist = STAND_IN.format(offset=offset, shift=shift, instance=instance)
+def run_search(deck, folder, offset="0", shift="0", pin_shift="0", instance="Xcomparator input phase_i q stand_in", first_edge="11.42e-9"):
+    netlist = STAND_IN.format(offset=offset, shift=shift, pin_shift=pin_shift, instance=instance)
     # the resolve transient before the search leaves the sixth I edge in first_edge
     control = ["set num_threads=1", "let half = supply/2", f"let first_edge = {first_edge}", memory_search(deck)]
     (folder / "deck.sp").write_text("\n".join([netlist, ".control", *control, ".endc", ".end", ""]))
@@ -72,6 +76,15 @@ def test_memory_keeps_the_sign_and_takes_the_larger(tmp_path):
     assert values["threshold_one_rail_mv"] == pytest.approx([-4.0], abs=0.13)
     assert values["memory_small_mv"] == pytest.approx([-2.0], abs=0.13)
     assert values["memory_mv"] == pytest.approx([2.0], abs=0.13)
+
+
+@pytest.mark.parametrize("deck", ["comparator_resolve_lo.sp", "comparator_resolve_hi.sp"])
+def test_memory_prints_the_input_residue_and_judges_from_the_source(tmp_path, deck):
+    values = run_search(deck, tmp_path, offset="1.5m", shift="3m", pin_shift="2m")
+    assert values["input_residue_zero_rail_mv"] == pytest.approx([-1.0], abs=0.01)
+    assert values["input_residue_one_rail_mv"] == pytest.approx([1.0], abs=0.01)
+    assert values["memory_rail_mv"] == pytest.approx([1.0], abs=0.13)
+    assert values["memory_mv"] == pytest.approx([1.0], abs=0.13)
 
 
 def test_memory_fails_when_a_threshold_leaves_the_span(tmp_path):

@@ -265,6 +265,8 @@ echo "tap_shift_mv = $&tap_shift_mv"
 * history, by a bisection of seven steps over 8 mV either side of the tap, the four thresholds in one run
 * each level is held from 300 ps before one I edge to 300 ps before the next, so that the history stands
 * at the input all through the reset, as in a received stream, and the test level has settled at its edge
+* the input's residue against the source, taken between the comparator's own input and tap at its
+* sampling instant (its tail gate at 50 %), is printed beside each threshold
 * the divider starts as in the transient above, so its I edges fall at the same times
 set edge_sixth = "$&first_edge"
 setplot const
@@ -300,6 +302,7 @@ let settle_7 = switch_7 + 40e-12
 let settle_8 = switch_8 + 40e-12
 let settle_9 = switch_9 + 40e-12
 let memory_stop = edge_one + 17.6e-9
+let residue = unitvec(4)*0
 let lower = unitvec(4)*(-span)
 let upper = unitvec(4)*span
 let history_errors = 0
@@ -329,6 +332,11 @@ while step < 7
     if (lead lt 0.2e-9) + (lead gt 0.4e-9) + (test_edge - history_edge lt 1.9e-9) gt 0
       let memory_setup_short = memory_setup_short + 1
     end
+    let sample_from = test_edge - 150e-12
+    meas tran sampling_instant when v(clock)=$&half rise=1 td=$&sample_from
+    meas tran pin_input find v(input) at=$&sampling_instant
+    meas tran pin_tap find v(hi) at=$&sampling_instant
+    let residue[pair] = pin_input - pin_tap - test[pair] + tap_level
     let history_read = history_edge + 1.5e-9
     let test_read = test_edge + 1.5e-9
     meas tran history_q find v(q) at=$&history_read
@@ -370,7 +378,9 @@ foreach case zero_rail one_rail zero_small one_small
     let open = open + 1
   end
   let threshold_mv = (lower[pair] + upper[pair])/2*1e3
+  let residue_mv = residue[pair]*1e3
   echo "threshold_{$case}_mv = $&threshold_mv"
+  echo "input_residue_{$case}_mv = $&residue_mv"
   let pair = pair + 1
 end
 let memory_rail_mv = (lower[1] + upper[1] - lower[0] - upper[0])/2*1e3
