@@ -250,6 +250,26 @@ def periodic_offset(times, period=PERIOD):
     return float((times[0] + np.mean(residual)) % period)
 
 
+def start_offsets(times, place, settled_from, clock_start, period=PERIOD):
+    """Each edge before settled_from as its offset from the settled grid place + n periods, keyed
+    by the time of its grid slot after clock_start, as pairs in time order.
+
+    Every slot from the first edge on must hold exactly one edge, within an eighth of a period.
+    """
+    times = np.asarray(times, dtype=float)
+    early = times[times < settled_from]
+    if not len(early):
+        raise CharacteriseError(f"no edge before {settled_from:.3e} s")
+    slot = np.round((early - place) / period)
+    if np.any(np.diff(slot) != 1):
+        raise CharacteriseError("the starting edges skip or repeat a period")
+    grid = place + slot * period
+    offset = early - grid
+    if np.any(np.abs(offset) > period / 8):
+        raise CharacteriseError(f"a starting edge lies {np.max(np.abs(offset)):.3e} s off its settled place")
+    return [[float(at), float(value)] for at, value in zip(grid - clock_start, offset)]
+
+
 def trend_residual(times, quiet, loud, period=PERIOD):
     """The loud window's periodic edges and their residuals from a straight line fitted to the
     quiet window's, which carries the slow settling of the clock path into the loud window."""
@@ -936,10 +956,13 @@ def measure_clock(raw, corner):
     movement = [edge_movement(edges[phase], QUIET, AGGRESSORS) for phase in PHASES]
     directions = np.diff(aggressor_bits(int(AGGRESSORS[1] / UI) + 4, AGGRESSORS[0]), prepend=0)
     timing = [crosstalk_timing(edges[phase], directions, QUIET, AGGRESSORS) for phase in PHASES]
+    start = [start_offsets(edges[phase], clock_to_data + phases[index], QUIET[0], CLOCK_START)
+             for index, phase in enumerate(PHASES)]
     return {"phase_s": phases, "clock_to_data_s": clock_to_data, "clock_crosstalk_pp_s": movement[0][0],
             "clock_crosstalk_lag_s": timing[0][0],
             "phase_crosstalk_pp_s": [loud for loud, _ in movement], "quiet_pp_s": max(quiet for _, quiet in movement),
-            "phase_crosstalk_lag_s": [lag for lag, _ in timing], "phase_crosstalk_shift_s": [shift for _, shift in timing]}
+            "phase_crosstalk_lag_s": [lag for lag, _ in timing], "phase_crosstalk_shift_s": [shift for _, shift in timing],
+            "phase_start_s": start}
 
 
 def characterise(folder, header, netlist, corner, after_comparators=None):
@@ -999,6 +1022,7 @@ def measured(folder, header, netlist, corner, pool, after_comparators):
     params["clock_to_data_s"] = clock["clock_to_data_s"]
     params["clock_crosstalk_pp_s"] = clock["clock_crosstalk_pp_s"]
     params["clock_crosstalk_lag_s"] = clock["clock_crosstalk_lag_s"]
+    params["phase_start_s"] = clock["phase_start_s"]
 
     spacing = np.diff(np.append(clock["phase_s"], PERIOD)) - PERIOD / 4
     rise = edge_times(data["rise_response_v"], data["low_v"], data["high_v"])
@@ -1056,6 +1080,8 @@ def main(argv=None):
     for phase, lag, shift in zip(PHASES, details["phase_crosstalk_lag_s"], details["phase_crosstalk_shift_s"]):
         print(f"clock_crosstalk_{phase}_lag_ps = {lag * 1e12:.1f}")
         print(f"clock_crosstalk_{phase}_shift_ps = {shift * 1e12:.2f}")
+    for phase, table in zip(PHASES, params["phase_start_s"]):
+        print(f"clock_start_{phase}_first_ps = {table[0][1] * 1e12:.1f}")
     print(f"mux_delay_ps = {params['mux_delay_s'] * 1e12:.1f}")
     print(f"cpu_s = {details['cpu_s']:.0f}")
     return 0

@@ -421,8 +421,9 @@ def clock_neighbour_bits(params, setup, start, count):
 
 
 def model_clock(params, setup, times, phases):
-    """The model's own phase edges for the lane's samples: characterised phases, clock-to-data
-    delay and clock crosstalk from the clock lane's neighbours, moved by the bench's clock delay.
+    """The model's own phase edges for the lane's samples: characterised phases with their offsets
+    while the clock path settles after the clock's start, clock-to-data delay and clock crosstalk
+    from the clock lane's neighbours, moved by the bench's clock delay.
 
     Only the period of the first sample is taken from the lane run.
     """
@@ -431,7 +432,7 @@ def model_clock(params, setup, times, phases):
     period_index = int(np.round((times[0] - place) / PERIOD))
     start = params["clock_to_data_s"] + setup.clock_delay + period_index * PERIOD
     clock_bits = clock_neighbour_bits(params, setup, start, len(times) + first)
-    return own_edges(params, len(times), first, period_index, clock_bits, setup.clock_delay)
+    return own_edges(params, len(times), first, period_index, clock_bits, setup.clock_delay, CLOCK_START)
 
 
 def comparison(params, setup, codes, times, phases, edges=None):

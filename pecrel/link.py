@@ -10,7 +10,7 @@ from .prbs import prbs7
 from .recovery import EDGE_CORRECTION, SAMPLES_PER_WORD, PhaseRecovery, signed_levels
 from .rx_deskew import MARKER, find_marker
 from .rx_flash import LEVELS, Flash
-from .rx_qdiv import PERIOD, PHASES, sampling_edges
+from .rx_qdiv import PERIOD, PHASES, sampling_edges, starting_offsets
 from .tx_driver import UI, Coupling, Driver, launch_times
 
 CORNERS = {
@@ -75,7 +75,26 @@ def validate(params):
     for level in LEVELS:
         if not params["trim_step_v"][level] > 0:
             raise ParameterError(f"trim_step_v.{level} must be positive")
+    if "phase_start_s" in params:
+        validate_start(params["phase_start_s"])
     return params
+
+
+def validate_start(table):
+    """Four lists, I Q IB QB, of pairs of a time after the clock's start and an edge's offset."""
+    if not isinstance(table, list) or len(table) != len(PHASES):
+        raise ParameterError("phase_start_s must give I, Q, IB and QB")
+    for phase, pairs in zip(PHASES, table):
+        try:
+            values = np.asarray(pairs, dtype=float)
+        except (TypeError, ValueError) as error:
+            raise ParameterError(f"phase_start_s of {phase} must hold pairs of numbers") from error
+        if values.ndim != 2 or values.shape[1] != 2 or not len(values) or not np.all(np.isfinite(values)):
+            raise ParameterError(f"phase_start_s of {phase} must hold pairs of finite numbers")
+        if np.any(np.diff(values[:, 0]) <= 0):
+            raise ParameterError(f"phase_start_s of {phase} must rise in time")
+        if np.any(np.abs(values[:, 1]) > PERIOD / 8):
+            raise ParameterError(f"phase_start_s of {phase} moves an edge by more than an eighth of a period")
 
 
 def load_parameters(path):
@@ -300,18 +319,24 @@ def code_table(codes):
     return table.astype(int)
 
 
-def own_edges(params, count, first_phase, period_index, clock_neighbours=None, delay=0.0):
+def own_edges(params, count, first_phase, period_index, clock_neighbours=None, delay=0.0, clock_start=None):
     """The parameter set's phase edges for count samples from first_phase of one period on.
 
     The period starts with the I edge at the clock-to-data delay plus delay and period_index periods.
     clock_neighbours holds the clock lane's two neighbours' bits on the samples' grid (bit k beside
-    samples 2k and 2k + 1 from that I edge), or None for a clock without crosstalk.
+    samples 2k and 2k + 1 from that I edge), or None for a clock without crosstalk. With clock_start,
+    the time of the forwarded clock's first edge before delay, each edge also takes its phase's
+    offset while the clock path settles, where the parameters hold one.
     """
     if not 0 <= first_phase < len(PHASES):
         raise ValueError(f"first phase {first_phase} is not one of I Q IB QB")
     crosstalk = params["clock_crosstalk_pp_s"] if clock_neighbours is not None else 0.0
     start = params["clock_to_data_s"] + delay + period_index * PERIOD
-    return sampling_edges(count + first_phase, params["phase_s"], start, clock_neighbours, crosstalk)[first_phase:]
+    edges = sampling_edges(count + first_phase, params["phase_s"], start, clock_neighbours, crosstalk)
+    if clock_start is not None and "phase_start_s" in params:
+        settled = sampling_edges(count + first_phase, params["phase_s"], start)
+        edges = edges + starting_offsets(settled - clock_start - delay, params["phase_start_s"])
+    return edges[first_phase:]
 
 
 @dataclass

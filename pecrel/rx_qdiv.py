@@ -24,3 +24,20 @@ def sampling_edges(count, phase_s, clock_to_data, clock_neighbours=None, crossta
         push = sum(edge_directions(bits)[bit] for bits in clock_neighbours)
         times = times + crosstalk_pp / 4 * push
     return times
+
+
+def starting_offsets(since_start, start_table):
+    """Offset of each edge in time order I Q IB QB while the clock path settles.
+
+    since_start holds each edge's settled place after the clock's first edge, and start_table for
+    each phase pairs of such a time and the offset there. Past a phase's last pair the clock has
+    settled and the offset is zero.
+    """
+    since_start = np.asarray(since_start, dtype=float)
+    offsets = np.zeros_like(since_start)
+    phase = np.arange(len(since_start)) % 4
+    for index, pairs in enumerate(start_table):
+        pairs = np.asarray(pairs, dtype=float)
+        chosen = phase == index
+        offsets[chosen] = np.interp(since_start[chosen], pairs[:, 0], pairs[:, 1], left=pairs[0, 1], right=0.0)
+    return offsets

@@ -307,6 +307,36 @@ def test_clock_measurement():
     assert result["phase_crosstalk_pp_s"] == pytest.approx([5 * PS, 0, 5 * PS, 0], abs=0.05 * PS)
 
 
+def test_clock_measurement_keeps_the_starting_edges():
+    raw = synthetic_clock()
+    rises = 100.6e-9 + np.arange(32) * ch.PERIOD
+    # Q starts 12 ps early and IB 7 ps late, both settling by 110 ns
+    settling = np.where(rises < 110e-9, np.exp(-(rises - 100.6e-9) / 3e-9), 0.0)
+    raw["v(phase_q)"] = square(raw["time"], rises + 495 * PS - 12 * PS * settling, UI)
+    raw["v(phase_ib)"] = square(raw["time"], rises + 1000 * PS + 7 * PS * settling, UI)
+    start = ch.measure_clock(raw, ch.Corner("typical", 1.2, 1.2, 27))["phase_start_s"]
+    assert [len(pairs) for pairs in start] == [5, 5, 5, 4]
+    assert start[0][0] == pytest.approx([100.6e-9 - ch.CLOCK_START, 0.0], abs=0.05 * PS)
+    assert start[1][0] == pytest.approx([101.095e-9 - ch.CLOCK_START, -12 * PS], abs=0.05 * PS)
+    assert start[2][1][1] == pytest.approx(7 * PS * np.exp(-2e-9 / 3e-9), abs=0.05 * PS)
+    assert start[3][0][1] == pytest.approx(0.0, abs=0.05 * PS)
+
+
+def test_start_offsets_known_answer_and_garbled_edges():
+    place = 0.3e-9
+    times = place + np.arange(6) * ch.PERIOD + np.array([9, -4, 3, 1, 0, 0]) * PS
+    pairs = ch.start_offsets(times, place, place + 4.5 * ch.PERIOD, 4e-9)
+    assert np.array(pairs)[:, 1] == pytest.approx(np.array([9, -4, 3, 1, 0]) * PS, abs=1e-15)
+    assert np.array(pairs)[:, 0] == pytest.approx(place - 4e-9 + np.arange(5) * ch.PERIOD)
+    # a missing edge, an extra edge, an edge a quarter period off, and nothing before the settled window
+    for garbled in (np.delete(times, 2), np.sort(np.append(times, times[1] + ch.PERIOD / 2)),
+                    times + np.where(np.arange(6) == 1, ch.PERIOD / 4, 0.0)):
+        with pytest.raises(ch.CharacteriseError):
+            ch.start_offsets(garbled, place, place + 4.5 * ch.PERIOD, 4e-9)
+    with pytest.raises(ch.CharacteriseError):
+        ch.start_offsets(times, place, place - ch.PERIOD, 4e-9)
+
+
 def test_crosstalk_timing_finds_the_aggressor_bit_and_the_sign():
     directions = np.diff(ch.aggressor_bits(160, ch.AGGRESSORS[0]), prepend=0)
     trend = np.arange(27) * 0.05 * PS

@@ -391,13 +391,16 @@ def test_judged_pass_follows_the_models_clock_path():
     assert base["phase_q_ps"] == pytest.approx(500.0, abs=0.5) and base["phase_q_model_ps"] == pytest.approx(500.0)
     assert base["clock_to_data_ps"] == pytest.approx(300.0, abs=0.5)
 
-    # Q late by 60 ps and no clock crosstalk: the pass on the lane's own edges cannot see either
-    for change in ("q", "crosstalk"):
+    # Q late by 60 ps, no clock crosstalk, and Q late by 60 ps through the clock path's start: the
+    # pass on the lane's own edges cannot see any of them
+    for change in ("q", "crosstalk", "start"):
         params = comparison_parameters()
         if change == "q":
             params["phase_s"][1] += 60e-12
-        else:
+        elif change == "crosstalk":
             params["clock_crosstalk_pp_s"] = 0.0
+        else:
+            params["phase_start_s"] = [[[0.0, 0.0]], [[0.0, 60e-12], [400e-9, 60e-12]], [[0.0, 0.0]], [[0.0, 0.0]]]
         moved = judged(params)
         assert abs(moved["model_margin_ps"] - base["model_margin_ps"]) > 10, change
         assert abs(moved["margin_error_pct"] - base["margin_error_pct"]) > 2, change

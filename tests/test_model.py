@@ -259,6 +259,34 @@ def test_own_edges_start_at_their_phase_and_period():
         own_edges(params, 4, 4, 0)
 
 
+def test_own_edges_take_the_start_of_the_clock_path():
+    params = sharp_parameters()
+    # I late by 10 ps at 1 ns after the start and settled by 5 ns, QB early by 6 ps throughout the table
+    params["phase_start_s"] = [[[1e-9, 10e-12], [5e-9, 0.0]], [[0.5e-9, 0.0]], [[0.5e-9, 0.0]],
+                               [[1e-9, -6e-12], [9e-9, -6e-12]]]
+    plain = own_edges(params, 16, 0, 0)
+    started = own_edges(params, 16, 0, 0, clock_start=-0.85e-9)
+    # settled places from 1 ns after the start, every 0.5 ns, I at 1, 3, 5 and 7 ns
+    expected = np.zeros(16)
+    expected[[0, 4, 8, 12]] = [10e-12, 5e-12, 0.0, 0.0]
+    expected[[3, 7, 11, 15]] = -6e-12
+    assert started - plain == pytest.approx(expected, abs=1e-16)
+    # a later clock takes its start with it
+    later = own_edges(params, 16, 0, 0, delay=100e-12, clock_start=-0.85e-9)
+    assert later - own_edges(params, 16, 0, 0, delay=100e-12) == pytest.approx(expected, abs=1e-16)
+    del params["phase_start_s"]
+    assert own_edges(params, 16, 0, 0, clock_start=-0.85e-9) == pytest.approx(plain)
+
+
+def test_start_table_is_checked():
+    params = sharp_parameters()
+    for table in ([[[0.0, 1e-12]]] * 3, [[[0.0, 1e-12]], [[0.0]], [[0.0, 1e-12]], [[0.0, 1e-12]]],
+                  [[[1e-9, 0.0], [0.5e-9, 0.0]]] * 4, [[[0.0, 0.3e-9]]] * 4, [[[0.0, float("nan")]]] * 4):
+        params["phase_start_s"] = table
+        with pytest.raises(ParameterError):
+            validate(params)
+
+
 def test_comparison_margin_times_the_mid_comparator_after_its_clock():
     # a 40 ps aperture moves every sample 40 ps later, from 140 to 180 ps after a crossing
     params = sharp_parameters()
