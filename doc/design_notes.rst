@@ -524,3 +524,29 @@ Clock crosstalk on the model's clock
    for each edge of both neighbours together, so I and IB move against the model's sign and Q and QB
    by less. On the compared bits of the lane at typical the pass moved by 3.8 ps when the crosstalk
    was set to zero.
+
+Model pass on its own clock at fast
+   In the CI run of f6ef421 the model's comparison pass at fast read 105.8 ps against the lane's
+   338.4 ps. Rerun on that lane's raw file and block runs, the pass picked for the first three words
+   the sample 500 ps before the one that the lane picked. The recovery starts from its first crossing
+   estimate, which came from sample 8 of the run: the data fell through the lo tap there, and the
+   lane's lo comparator read it 30 mV above the tap while the model, whose I edge stood 11.5 ps later,
+   read it 10 mV below. The estimate then put the phase average at 0.726 UI instead of 0.840 UI, on
+   the other side of the pick boundary at 0.75 UI, and the loop took three words to move across. The
+   lane's first words fall while rx_clkrx's reference still settles after hold falls at 12 ns. The
+   clock path's block run, which starts the same way, has I and IB 11 to 16 ps late and Q and QB
+   about 9 ps early at the first edges at fast (14 ps either way at slow), decaying over about
+   100 ns, and the model used only the settled phases. The block run now also gives each phase's
+   offset from its settled place for every edge before the settled window, and the model's own
+   clock adds it from the forwarded clock's first edge. Rerun on the raw files of f6ef421, the
+   judged pass reads 340.9 ps at fast (0.7 %), and 323.6 and 328.6 ps at typical and slow.
+
+Clock crosstalk on each phase
+   The model now moves each phase by the shift that the clock path's block run measured for it, per
+   edge of a clock-lane neighbour and signed by that edge (I -8.0, Q +2.4, IB -8.4 and QB +2.4 ps at
+   fast), in place of a quarter of the I edge's peak-to-peak for every phase with a rising
+   neighbour's sign. On the raw files of f6ef421 the rms difference between the model's own edges
+   and the lane's fell from 7.8, 11.5 and 7.0 ps to 5.5, 7.1 and 5.7 ps at typical, slow and fast,
+   and the judged pass read 324.7, 328.4 and 330.3 ps against the lane's 315.8, 321.7 and 338.4 ps.
+   The rest of the difference is not traced. The forwarded clock's own 2 ps rms of edge jitter in
+   the lane deck is not in the model's clock.

@@ -1023,6 +1023,7 @@ def measured(folder, header, netlist, corner, pool, after_comparators):
     params["clock_crosstalk_pp_s"] = clock["clock_crosstalk_pp_s"]
     params["clock_crosstalk_lag_s"] = clock["clock_crosstalk_lag_s"]
     params["phase_start_s"] = clock["phase_start_s"]
+    params["phase_crosstalk_shift_s"] = clock["phase_crosstalk_shift_s"]
 
     spacing = np.diff(np.append(clock["phase_s"], PERIOD)) - PERIOD / 4
     rise = edge_times(data["rise_response_v"], data["low_v"], data["high_v"])

@@ -77,6 +77,14 @@ def validate(params):
             raise ParameterError(f"trim_step_v.{level} must be positive")
     if "phase_start_s" in params:
         validate_start(params["phase_start_s"])
+    if "phase_crosstalk_shift_s" in params:
+        shifts = params["phase_crosstalk_shift_s"]
+        if not isinstance(shifts, list) or len(shifts) != len(PHASES) or not all(
+                isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+                for value in shifts):
+            raise ParameterError("phase_crosstalk_shift_s must give a finite move for each of I Q IB QB")
+        if max(abs(value) for value in shifts) > PERIOD / 16:
+            raise ParameterError(f"phase_crosstalk_shift_s {shifts} moves an edge by more than a sixteenth of a period")
     return params
 
 
@@ -204,9 +212,9 @@ class Link:
                             sinusoid_hz=impairments.sinusoid_hz, drift=drift, drift_from=drift_from, rng=rng)
 
     def edges(self, count, offset=0.0, clock_neighbours=None):
-        crosstalk = self.params["clock_crosstalk_pp_s"] if self.impairments.clock_crosstalk else 0.0
+        shifts = crosstalk_shifts(self.params) if self.impairments.clock_crosstalk else None
         return sampling_edges(count, self.params["phase_s"], self.params["clock_to_data_s"] + offset,
-                              clock_neighbours, crosstalk)
+                              clock_neighbours, shifts)
 
     def wave(self, times, lane, neighbours=()):
         voltage = self.driver.wave(times, lane.launches, lane.bits)
@@ -319,6 +327,14 @@ def code_table(codes):
     return table.astype(int)
 
 
+def crosstalk_shifts(params):
+    """Move of each phase I Q IB QB for one rising edge of a clock-lane neighbour, as the clock
+    path's block run measured it, or a quarter of the I edge's peak-to-peak for every phase."""
+    if "phase_crosstalk_shift_s" in params:
+        return [float(value) for value in params["phase_crosstalk_shift_s"]]
+    return [params["clock_crosstalk_pp_s"] / 4] * len(PHASES)
+
+
 def own_edges(params, count, first_phase, period_index, clock_neighbours=None, delay=0.0, clock_start=None):
     """The parameter set's phase edges for count samples from first_phase of one period on.
 
@@ -330,9 +346,9 @@ def own_edges(params, count, first_phase, period_index, clock_neighbours=None, d
     """
     if not 0 <= first_phase < len(PHASES):
         raise ValueError(f"first phase {first_phase} is not one of I Q IB QB")
-    crosstalk = params["clock_crosstalk_pp_s"] if clock_neighbours is not None else 0.0
+    shifts = crosstalk_shifts(params) if clock_neighbours is not None else None
     start = params["clock_to_data_s"] + delay + period_index * PERIOD
-    edges = sampling_edges(count + first_phase, params["phase_s"], start, clock_neighbours, crosstalk)
+    edges = sampling_edges(count + first_phase, params["phase_s"], start, clock_neighbours, shifts)
     if clock_start is not None and "phase_start_s" in params:
         settled = sampling_edges(count + first_phase, params["phase_s"], start)
         edges = edges + starting_offsets(settled - clock_start - delay, params["phase_start_s"])

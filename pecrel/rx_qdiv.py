@@ -6,23 +6,26 @@ PHASES = ("i", "q", "ib", "qb")
 PERIOD = 2 * UI
 
 
-def sampling_edges(count, phase_s, clock_to_data, clock_neighbours=None, crosstalk_pp=0.0):
+def sampling_edges(count, phase_s, clock_to_data, clock_neighbours=None, shifts=None):
     """Phase clock edges of count samples in time order I Q IB QB, the first I edge at clock_to_data.
 
-    Each sample's clock edge moves with the clock lane's two data neighbours: by crosstalk_pp / 4
-    for each neighbour that has an edge in the bit beside it, signed by its direction.
+    With shifts, four moves of I Q IB QB for each of the clock lane's two data neighbours that has a
+    rising edge in the bit beside the sample, and against it for a falling one.
     """
     phase_s = np.asarray(phase_s, dtype=float)
     if phase_s.shape != (4,):
         raise ValueError("four phases are needed, I Q IB QB")
     index = np.arange(count)
     times = clock_to_data + (index // 4) * PERIOD + (phase_s - phase_s[0])[index % 4]
-    if crosstalk_pp:
+    if shifts is not None and np.any(shifts):
+        shifts = np.asarray(shifts, dtype=float)
+        if shifts.shape != (4,):
+            raise ValueError("clock crosstalk needs a move for each of I Q IB QB")
         if clock_neighbours is None:
             raise ValueError("clock crosstalk needs the clock lane's neighbour bits")
         bit = np.minimum(index // 2, len(clock_neighbours[0]) - 1)
         push = sum(edge_directions(bits)[bit] for bits in clock_neighbours)
-        times = times + crosstalk_pp / 4 * push
+        times = times + shifts[index % 4] * push
     return times
 
 

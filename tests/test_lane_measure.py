@@ -360,6 +360,7 @@ def comparison_parameters():
         "decision_delay_rise_fall_s": {"lo": [30e-12, 30e-12], "mid": [30e-12, 30e-12], "hi": [30e-12, 30e-12]},
         "phase_s": [0.0, 0.5e-9, 1.0e-9, 1.5e-9], "clock_to_data_s": 0.3e-9, "clock_crosstalk_pp_s": 40e-12,
         "mux_latency_bits": 3, "mux_delay_s": 80e-12, "clock_crosstalk_lag_s": 1.65e-9,
+        "phase_crosstalk_shift_s": [10e-12] * 4,
     }
 
 
@@ -398,7 +399,7 @@ def test_judged_pass_follows_the_models_clock_path():
         if change == "q":
             params["phase_s"][1] += 60e-12
         elif change == "crosstalk":
-            params["clock_crosstalk_pp_s"] = 0.0
+            params["phase_crosstalk_shift_s"] = [0.0] * 4
         else:
             params["phase_start_s"] = [[[0.0, 0.0]], [[0.0, 60e-12], [400e-9, 60e-12]], [[0.0, 0.0]], [[0.0, 0.0]]]
         moved = judged(params)

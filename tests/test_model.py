@@ -94,12 +94,19 @@ def test_sampling_edges_follow_the_phases_and_the_clock_crosstalk():
     assert edges == pytest.approx(0.3e-9 + np.array([0, 0.49, 1.02, 1.5, 2, 2.49, 3.02, 3.5]) * 1e-9)
     rising = [np.array([0, 1, 1, 1]), np.array([0, 1, 1, 1])]
     falling = [np.array([1, 0, 0, 0]), np.array([1, 0, 0, 0])]
-    up = sampling_edges(4, phases, 0.0, rising, 20e-12) - sampling_edges(4, phases, 0.0)
-    down = sampling_edges(4, phases, 0.0, falling, 20e-12) - sampling_edges(4, phases, 0.0)
-    assert up == pytest.approx([0, 0, 10e-12, 10e-12])
-    assert down == pytest.approx([0, 0, -10e-12, -10e-12])
+    # each phase moves by its own signed shift for each neighbour edge, I and IB against Q and QB
+    shifts = [-8e-12, 2.5e-12, -9e-12, 3e-12]
+    up = sampling_edges(8, phases, 0.0, rising, shifts) - sampling_edges(8, phases, 0.0)
+    down = sampling_edges(8, phases, 0.0, falling, shifts) - sampling_edges(8, phases, 0.0)
+    assert up == pytest.approx([0, 0, -18e-12, 6e-12, 0, 0, 0, 0])
+    assert down == pytest.approx([0, 0, 18e-12, -6e-12, 0, 0, 0, 0])
+    single = [np.array([0, 1, 1, 1]), np.array([0, 0, 0, 0])]
+    assert (sampling_edges(4, phases, 0.0, single, shifts) - sampling_edges(4, phases, 0.0)) == \
+        pytest.approx([0, 0, -9e-12, 3e-12])
     with pytest.raises(ValueError):
-        sampling_edges(4, phases, 0.0, None, 20e-12)
+        sampling_edges(4, phases, 0.0, None, shifts)
+    with pytest.raises(ValueError):
+        sampling_edges(4, phases, 0.0, rising, shifts[:3])
     with pytest.raises(ValueError):
         sampling_edges(4, phases[:3], 0.0)
 
@@ -276,6 +283,19 @@ def test_own_edges_take_the_start_of_the_clock_path():
     assert later - own_edges(params, 16, 0, 0, delay=100e-12) == pytest.approx(expected, abs=1e-16)
     del params["phase_start_s"]
     assert own_edges(params, 16, 0, 0, clock_start=-0.85e-9) == pytest.approx(plain)
+
+
+def test_own_edges_take_each_phases_crosstalk():
+    params = sharp_parameters()
+    params["clock_crosstalk_pp_s"] = 40e-12
+    rising = [np.array([0, 0, 1, 1, 1]), np.array([0, 0, 1, 1, 1])]
+    params["phase_crosstalk_shift_s"] = [-8e-12, 2.5e-12, -9e-12, 3e-12]
+    moved = own_edges(params, 6, 0, 0, rising) - own_edges(params, 6, 0, 0)
+    assert moved == pytest.approx([0, 0, 0, 0, -16e-12, 5e-12])
+    for shifts in ([1e-12] * 3, [0.0, 0.0, float("inf"), 0.0], [0.0, 0.2e-9, 0.0, 0.0]):
+        params["phase_crosstalk_shift_s"] = shifts
+        with pytest.raises(ParameterError):
+            validate(params)
 
 
 def test_start_table_is_checked():
