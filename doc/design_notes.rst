@@ -550,3 +550,14 @@ Clock crosstalk on each phase
    and the judged pass read 324.7, 328.4 and 330.3 ps against the lane's 315.8, 321.7 and 338.4 ps.
    The rest of the difference is not traced. The forwarded clock's own 2 ps rms of edge jitter in
    the lane deck is not in the model's clock.
+
+Receive supply at the operating point
+   The lane printed the receive supply's current at its first point, the operating point with every
+   clock stopped: 76, 341 and 701 uA at typical, slow and fast in the CI run of f6ef421, against 63,
+   65 and 82 uA before. An operating point of that run's fast deck alone reads 69 uA with reltol
+   1e-3 and 701 uA with the deck's 3e-3. In the second, the qb lo comparator's latch, in its
+   evaluation half with no input to resolve at DC, sits at its metastable point (xa 0.632 V and xb
+   0.634 V) and its output inverters conduct; with 1e-3 it holds xa at 1.26 V and xb at 0. Slow
+   reads 53 uA and 341 uA the same way, and typical 76 uA either way. The figure therefore depends
+   on the solver, and the lane no longer prints it. The static current of a stopped lane with every
+   latch resolved comes with the idle sequence.

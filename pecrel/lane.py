@@ -365,8 +365,11 @@ def analyse(raw, setup):
                                      [data - raw[f"v(xlane.xrx.{level})"]], direction=direction)
             figures[f"sampling_delay_{level}_{name}_ps"] = alone.delay * 1e12
             figures[f"sampling_window_{level}_{name}_ps"] = (alone.high - alone.low) * 1e12
+    # the receive slice's latches hold at the operating point whatever state the solver leaves them
+    # in, so its current there is not printed
     for supply, current in static_currents(raw).items():
-        figures[f"static_{supply}_ua"] = current * 1e6
+        if supply != "rx":
+            figures[f"static_{supply}_ua"] = current * 1e6
     return figures, Analysis(times, decisions, phases, levels, bits, taken, recovery)
 
 
