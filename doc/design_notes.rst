@@ -524,3 +524,60 @@ Clock crosstalk on the model's clock
    for each edge of both neighbours together, so I and IB move against the model's sign and Q and QB
    by less. On the compared bits of the lane at typical the pass moved by 3.8 ps when the crosstalk
    was set to zero.
+
+Mid comparator's sampling instant by edge direction
+   The slow lane was run outside CI on 38eca78 (bench lane, schematic) with the forwarded clock
+   started 72 ps earlier and a quarter UI (250 ps) later than in CI. Both runs carried their 128 bits
+   without error. The later clock counted no contradiction. With the earlier clock the bench stopped
+   before printing its figures, because the mid comparators' decisions near crossings of their tap
+   agreed with the input at no single delay after the phase edge. Rising inputs allow only 222 to 266
+   ps and falling inputs only 159 to 209 ps. The decisions that set these bounds are a rising input at
+   Q (edge at 206.28 ns) that crossed the tap 221.5 ps after the edge and was read as 1, and a falling
+   input at QB (207.31 ns) that crossed it 209.3 ps after the edge and was also read as 1.
+
+   The internal nodes of a rerun of the same deck show why. On the rising input at Q the data stood
+   500 to 600 mV below the tap when the tail turned on, so the NMOS input device was cut off. pa stayed
+   at 1.15 to 1.21 V while pb alone fell (0.76 V at 200 ps), neither latch NMOS turned on, and the mean
+   of xa and xb fell below 1.0 V only 271 ps after the edge. The latch took its last turn at 287 ps,
+   when the input was already 270 mV above the tap. On the falling input at QB the data stood 690 mV
+   above the tap, pa fell to 0.17 V within 150 ps, the latch nodes passed 1.0 V at 140 ps and the
+   decision was fixed at 148 ps, with the input still 440 mV above. The comparator therefore decides on
+   the input at the moment its latch engages, which comes about 130 ps later when the input starts
+   below the tap. Where the input crosses during integration the engagement is later still (a falling
+   input at IB, 48.38 ns, was fixed only at 399 ps), so the instant of one direction is an interval
+   rather than a constant. No decision was wrong against its input at its own instant. Four hi
+   decisions read the same way engaged at 162 to 169 ps on falling and 189 to 190 ps on rising inputs.
+
+   Every slow run, read offline with the lane's own sampling-instant search for each direction, gives
+   the intervals below. Counted at these per-direction instants, no decision contradicts its input in
+   any of the three runs, and every decision agrees with its input by at least 23 mV somewhere in its
+   aperture.
+
+   ===========  ===========  ===========  ===========  ================
+   Comparator   CI phase     72 ps early  250 ps late  characterised
+   ===========  ===========  ===========  ===========  ================
+   lo rising    146 to 236   174 to 218   63 to 174    160.1
+   lo falling   41 to 166    112 to 242   87 to 172    143.0
+   mid rising   194 to 284   222 to 266   223 to 259   239.8
+   mid falling  133 to 196   159 to 209   135 to 258   125.7
+   hi rising    154 to 156   142 to 178   136 to 212   104.3
+   hi falling   141 to 212   156 to 221   81 to 205    103.5
+   ===========  ===========  ===========  ===========  ================
+
+   The figures are ps after the phase edge's 50 % crossing, from the CI run of f6ef421 and the two runs
+   above, and from the comparator block runs of the same corner. In the lane only the mid comparator
+   differs by more than 10 ps between directions, by at least 13 ps in the run with the earlier clock
+   and 27 ps with the three runs taken together. The characterisation puts the mid directions 114 ps
+   apart and the lo directions 17 ps apart. The model and its comparison pass use the mean of 182.7 ps
+   for mid (151.6 ps for lo) in both directions. The lane bench takes one instant for each tap for its
+   margin and its contradiction check, so it fails wherever the clock phase puts both kinds of bound
+   close together. This stays open until the lane's checks and the model take the instant for each
+   direction.
+
+   The 14 contradictions that the slow lane once counted were counted at the characterised decision
+   delay, hi comparators reading 0 on large falling edges. The characterised hi delay lies about 50 ps
+   before the hi decisions' own instant in the lane, and at those delays the CI run of f6ef421 at slow
+   counts 26 contradictions, 25 of them hi decisions on rising edges that crossed the tap 130 to 153 ps
+   after the phase edge. The earlier run's raw file was not at hand, so its cause is inferred from
+   this and not read from its waveforms. Moving the clock moved the crossings out of the gap between
+   the two instants, and the present check counts at the lane's own instants.
