@@ -574,6 +574,17 @@ Mid comparator's sampling instant by edge direction
    close together. This stays open until the lane's checks and the model take the instant for each
    direction.
 
+   A model that samples each direction at its own delay needs no direction detector. Where a
+   comparator takes falling inputs earlier than rising ones, it reads 1 exactly when the higher of the
+   input's values at its two delays lies above the threshold (the lower of them where falling inputs
+   are taken later), provided the input is monotonic between the two instants. Tried outside the
+   model on the three raw files with the characterised delays, this left the CI phase and the later
+   clock as they were (25 and 2 of 1,152 decisions differing from the lane's on its own edges) and
+   raised the earlier clock's from 1 to 34, 33 of them mid. The characterised falling delay of mid
+   (125.7 ps) lies 33 ps before the falling interval of the run with the earlier clock and 7 to 9 ps
+   before those of the other two, so the characterisation's falling probe must agree with the lane
+   before the model takes both delays.
+
    The 14 contradictions that the slow lane once counted were counted at the characterised decision
    delay, hi comparators reading 0 on large falling edges. The characterised hi delay lies about 50 ps
    before the hi decisions' own instant in the lane, and at those delays the CI run of f6ef421 at slow
