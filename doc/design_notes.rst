@@ -537,19 +537,19 @@ Mid comparator's sampling instant by edge direction
 
    The internal nodes of a rerun of the same deck show why. On the rising input at Q the data stood
    500 to 600 mV below the tap when the tail turned on, so the NMOS input device was cut off. pa stayed
-   at 1.15 to 1.21 V while pb alone fell (0.76 V at 200 ps), neither latch NMOS turned on, and the mean
-   of xa and xb fell below 1.0 V only 271 ps after the edge. The latch took its last turn at 287 ps,
-   when the input was already 270 mV above the tap. On the falling input at QB the data stood 690 mV
-   above the tap, pa fell to 0.17 V within 150 ps, the latch nodes passed 1.0 V at 140 ps and the
-   decision was fixed at 148 ps, with the input still 440 mV above. The comparator therefore decides on
+   at 1.15 to 1.21 V while pb alone fell (0.76 V at 200 ps), the latch nodes moved by less than 60 mV,
+   and the mean of xa and xb fell below 1.0 V only 271 ps after the edge. The latch took its last turn
+   at 287 ps, when the input was already about 300 mV above the tap. On the falling input at QB the
+   data stood 690 mV above the tap, pa fell to 0.17 V within 150 ps, the latch nodes passed 1.0 V at
+   140 ps and the decision was fixed at 148 ps, with the input still 440 mV above. The comparator therefore decides on
    the input at the moment its latch engages, which comes about 130 ps later when the input starts
    below the tap. Where the input crosses during integration the engagement is later still (a falling
    input at IB, 48.38 ns, was fixed only at 399 ps), so the instant of one direction is an interval
    rather than a constant. No decision was wrong against its input at its own instant. Four hi
    decisions read the same way engaged at 162 to 169 ps on falling and 189 to 190 ps on rising inputs.
 
-   Every slow run, read offline with the lane's own sampling-instant search for each direction, gives
-   the intervals below. Counted at these per-direction instants, no decision contradicts its input in
+   The three slow runs, read offline with the lane's own sampling-instant search for each direction,
+   give the intervals below. Counted at these per-direction instants, no decision contradicts its input in
    any of the three runs, and every decision agrees with its input by at least 23 mV somewhere in its
    aperture.
 
