@@ -526,32 +526,32 @@ Clock crosstalk on the model's clock
    was set to zero.
 
 Mid comparator's sampling instant by edge direction
-   The slow lane was run outside CI on 38eca78 (bench lane, schematic) with the forwarded clock
-   started 72 ps earlier and a quarter UI (250 ps) later than in CI. Both runs carried their 128 bits
-   without error. The later clock counted no contradiction. With the earlier clock the bench stopped
-   before printing its figures, because the mid comparators' decisions near crossings of their tap
-   agreed with the input at no single delay after the phase edge. Rising inputs allow only 222 to 266
-   ps and falling inputs only 159 to 209 ps. The decisions that set these bounds are a rising input at
-   Q (edge at 206.28 ns) that crossed the tap 221.5 ps after the edge and was read as 1, and a falling
-   input at QB (207.31 ns) that crossed it 209.3 ps after the edge and was also read as 1.
+   The slow lane was run outside CI on 38eca78 (bench lane, schematic) with the forwarded clock started
+   72 ps earlier and a quarter UI (250 ps) later than in CI. Both runs carried their 128 bits without
+   error. The later clock counted no contradiction. With the earlier clock the bench stopped before
+   printing its figures, because the mid comparators' decisions near crossings of their tap agreed with
+   the input at no single delay after the phase edge. Rising inputs allow only 222 to 266 ps and
+   falling inputs only 159 to 209 ps. The decisions that set these bounds are a rising input at Q (edge
+   at 206.28 ns) that crossed the tap 221.5 ps after the edge and was read as 1, and a falling input at
+   QB (207.31 ns) that crossed it 209.3 ps after the edge and was also read as 1.
 
-   The internal nodes of a rerun of the same deck show why. On the rising input at Q the data stood
-   500 to 600 mV below the tap when the tail turned on, so the NMOS input device was cut off. pa stayed
-   at 1.15 to 1.21 V while pb alone fell (0.76 V at 200 ps), the latch nodes moved by less than 60 mV,
-   and the mean of xa and xb fell below 1.0 V only 271 ps after the edge. The latch took its last turn
-   at 287 ps, when the input was already about 300 mV above the tap. On the falling input at QB the
-   data stood 690 mV above the tap, pa fell to 0.17 V within 150 ps, the latch nodes passed 1.0 V at
-   140 ps and the decision was fixed at 148 ps, with the input still 440 mV above. The comparator therefore decides on
-   the input at the moment its latch engages, which comes about 130 ps later when the input starts
-   below the tap. Where the input crosses during integration the engagement is later still (a falling
-   input at IB, 48.38 ns, was fixed only at 399 ps), so the instant of one direction is an interval
-   rather than a constant. No decision was wrong against its input at its own instant. Four hi
+   The internal nodes of a rerun of the same deck show why. On the rising input at Q the data stood 500
+   to 600 mV below the tap when the tail turned on, so the NMOS input device was cut off. pa stayed at
+   1.15 to 1.21 V while pb alone fell (0.76 V at 200 ps), the latch nodes moved by less than 60 mV, and
+   the mean of xa and xb fell below 1.0 V only 271 ps after the edge. The latch took its last turn at
+   287 ps, when the input was already about 300 mV above the tap. On the falling input at QB the data
+   stood 690 mV above the tap, pa fell to 0.17 V within 150 ps, the latch nodes passed 1.0 V at 140 ps
+   and the decision was fixed at 148 ps, with the input still 440 mV above. The comparator therefore
+   decides on the input at the moment its latch engages, which comes about 130 ps later when the input
+   starts below the tap. Where the input crosses during integration the engagement is later still (a
+   falling input at IB, 48.38 ns, was fixed only at 399 ps), so the instant of one direction is an
+   interval rather than a constant. No decision was wrong against its input at its own instant. Four hi
    decisions read the same way engaged at 162 to 169 ps on falling and 189 to 190 ps on rising inputs.
 
    The three slow runs, read offline with the lane's own sampling-instant search for each direction,
-   give the intervals below. Counted at these per-direction instants, no decision contradicts its input in
-   any of the three runs, and every decision agrees with its input by at least 23 mV somewhere in its
-   aperture.
+   give the intervals below. Counted at these per-direction instants, no decision contradicts its input
+   in any of the three runs, and every decision agrees with its input by at least 23 mV somewhere in
+   its aperture.
 
    ===========  ===========  ===========  ===========  ================
    Comparator   CI phase     72 ps early  250 ps late  characterised
@@ -574,21 +574,21 @@ Mid comparator's sampling instant by edge direction
    close together. This stays open until the lane's checks and the model take the instant for each
    direction.
 
-   A model that samples each direction at its own delay needs no direction detector. Where a
-   comparator takes falling inputs earlier than rising ones, it reads 1 exactly when the higher of the
-   input's values at its two delays lies above the threshold (the lower of them where falling inputs
-   are taken later), provided the input is monotonic between the two instants. Tried outside the
-   model on the three raw files with the characterised delays, this left the CI phase and the later
-   clock as they were (25 and 2 of 1,152 decisions differing from the lane's on its own edges) and
-   raised the earlier clock's from 1 to 34, 33 of them mid. The characterised falling delay of mid
-   (125.7 ps) lies 33 ps before the falling interval of the run with the earlier clock and 7 to 9 ps
-   before those of the other two, so the characterisation's falling probe must agree with the lane
-   before the model takes both delays.
+   A model that samples each direction at its own delay needs no direction detector. Where a comparator
+   takes falling inputs earlier than rising ones, it reads 1 exactly when the higher of the input's
+   values at its two delays lies above the threshold (the lower of them where falling inputs are taken
+   later), provided the input is monotonic between the two instants. Tried outside the model on the
+   three raw files with the characterised delays, this left the CI phase and the later clock as they
+   were (25 and 2 of 1,152 decisions differing from the lane's on its own edges) and raised the earlier
+   clock's from 1 to 34, 33 of them mid. The characterised falling delay of mid (125.7 ps) lies 33 ps
+   before the falling interval of the run with the earlier clock and 7 to 9 ps before those of the
+   other two, so the characterisation's falling probe must agree with the lane before the model takes
+   both delays.
 
    The 14 contradictions that the slow lane once counted were counted at the characterised decision
    delay, hi comparators reading 0 on large falling edges. The characterised hi delay lies about 50 ps
    before the hi decisions' own instant in the lane, and at those delays the CI run of f6ef421 at slow
    counts 26 contradictions, 25 of them hi decisions on rising edges that crossed the tap 130 to 153 ps
-   after the phase edge. The earlier run's raw file was not at hand, so its cause is inferred from
-   this and not read from its waveforms. Moving the clock moved the crossings out of the gap between
-   the two instants, and the present check counts at the lane's own instants.
+   after the phase edge. The earlier run's raw file was not at hand, so its cause is inferred from this
+   and not read from its waveforms. Moving the clock moved the crossings out of the gap between the two
+   instants, and the present check counts at the lane's own instants.
