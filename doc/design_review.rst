@@ -463,9 +463,12 @@ C12 to C15 belong with the port, idle and wake, and are listed there.
      - One function builds the neighbour bits and launch instants for the deck and the pass. The
        judged pass samples on the model's own clock path, and the transistor sampling instant is
        measured from the lane run's own decisions near crossings. The pass on the lane's edges is
-       printed beside it. The CI run of f6ef421 reads 2.5 and 3.6 % at typical and slow and
-       68.7 % at fast, where the model's pass starts on the neighbouring sample for its first
-       three words; that row is pending.
+       printed beside it. The CI run of f6ef421 read 68.7 % at fast, where the model's pass
+       started on the neighbouring sample for its first three words, because the lane's first
+       words fall while rx_clkrx's reference settles and the model's clock had only the settled
+       phases. The model's clock now takes each phase's offsets while the clock path settles from
+       the clock path's block run, and a move per phase for each clock-lane neighbour edge; the
+       lane bench at fast on 07e7624 reads 0.73 %.
      - model_agreement at every corner; tests/test_lane_measure.py (Q moved 60 ps, clock crosstalk
        zeroed, mid delay moved 100 ps, coupled response zeroed, a synthetic comparator of known
        delay)
@@ -487,7 +490,11 @@ C12 to C15 belong with the port, idle and wake, and are listed there.
    * - C11
      - The slow lane's 14 flash contradictions moved with a clock change and were never explained.
      - can hide a comparator fault
-     - The lane prints each comparator's sampling instant for rising and falling inputs and takes
-       an option that moves the forwarded clock. The runs at slow with the clock 72 ps earlier and a
-       quarter UI later are not made yet.
-     - pending
+     - Slow lane runs on 38eca78 with the forwarded clock 72 ps earlier and 250 ps later show no
+       wrong decision. The mid comparators decide about 130 ps earlier on a falling input than on a
+       rising one (their latch engages later when the input starts below the tap), and the hi
+       comparators' instant in the lane lies about 50 ps after the characterised one, which is
+       where the 14 counted contradictions came from. At 72 ps earlier the lane bench stops, since
+       no single delay fits both directions; the lane's margin and contradiction check and the
+       model need a delay for each direction.
+     - contradictions_clock_moved (pending); the runs in the design notes
