@@ -524,3 +524,71 @@ Clock crosstalk on the model's clock
    for each edge of both neighbours together, so I and IB move against the model's sign and Q and QB
    by less. On the compared bits of the lane at typical the pass moved by 3.8 ps when the crosstalk
    was set to zero.
+
+Double-tail comparator for the mid tap
+   The resolve decks print the stage timeline of each comparator's slowest 10 mV change. At slow the
+   mid comparator (commit 38eca78) reached its clock input 60 ps after the phase edge, its tail 84 ps,
+   pa and pb 250 and 261 ps, the winning latch node's midpoint 367 ps and its 90 % point 490 ps, the
+   output buffer and driver 445 and 485 ps, and q 558 ps. The lo comparator read 60 ps at its clock
+   inverter, 95 ps at its tail, 192 and 195 ps at pa and pb, 328 and 497 ps at the latch node, 439 and
+   481 ps at the buffer and driver, and 537 ps at q. In mid about a third of the time is integration
+   and a fifth is a latch that discharges through the integration node, the input device and the tail
+   in series. In lo integration takes a fifth and the latch a quarter. The latch node takes 123 ps in
+   mid and 169 ps in lo from 50 to 90 %, and about 200 ps pass in both from its midpoint to q, because
+   the buffer trips only once the slow node is well down and q's pull-up then overcomes its keeper.
+   The clock and tail take 84 to 95 ps.
+
+   rx_comparator_mid_dt tries another topology with the ports, trim array, reset and output load of
+   rx_comparator_mid. Its first stage is an NMOS pair (12 um) on a 20 um tail, integrating onto da and
+   db, which rest at vdd and carry the trim array. The second stage is a latch with its own PMOS tail
+   (10 um), opened by clkb from an inverter inside the cell while the first stage integrates. Its
+   nodes oa and ob rest low, held by 1.5 um NMOS devices gated by da and db, and are let go as those
+   fall, so the input pair is not in the regeneration path. q is set through one inverter from oa and
+   cleared by ob directly, and each hold device is cut by the node that drives the opposite edge, so no
+   keeper fights an edge. Two variants came first at slow. A second stage whose tail devices were gated
+   by da and db themselves, with no clock, read 536 ps (485 ps with a wider pair, tail and output),
+   because it started only once da and db had fallen by a PMOS threshold. The clocked tail behind a
+   1 um clock inverter read 494 ps, because clkb fell only 170 ps after the edge.
+
+   The copy of the mid resolve deck (`comparator_resolve_mid_dt.sp`) was run on commit 23f62f1 with
+   signoff's header for each corner (schematic, outside the lane and CI). The current cell's resolve
+   and memory figures are those of the pending list, with slow rerun on 38eca78. Its other figures
+   come from the mid resolve deck on 38eca78 with the charge measure of the copy added and the memory
+   search left out.
+
+   ====================================================  =====================  =====================
+   Figure (typical / slow / fast)                        rx_comparator_mid      rx_comparator_mid_dt
+   ====================================================  =====================  =====================
+   phase edge to q at 10 mV, ps                          407 / 558 / 288        291 / 410 / 205
+   wrong decisions and glitches                          0                      0
+   threshold after a 1 against after a 0, mV             1.1 / 1.25 / 0.75      0.625 / 0.875 / 1.0
+   trim code found at the tap                            1 / 1 / 1              1 / 1 / 1
+   data input capacitance, clock low, fF                 15.1 / 14.6 / 15.5     14.3 / 14.0 / 14.6
+   charge drawn through the input in one evaluation, fC  15.5 / 14.3 / 16.6     18.4 / 16.9 / 20.1
+   mid tap shift from the running flashes, mV            -0.18 / -0.27 / -0.11  -0.28 / -0.38 / -0.21
+   clock input capacitance, fF                           44.0 / 41.7 / 46.0     63.4 / 60.0 / 66.6
+   energy per decision, fJ                               188 / 173 / 210        313 / 286 / 351
+   transistors                                           51                     49
+   ====================================================  =====================  =====================
+
+   ====================================  ========  ========  ========
+   Stage, ps from the phase edge         typical   slow      fast
+   ====================================  ========  ========  ========
+   clock input at 50 %                   53        75        38
+   tail at 50 %                          63        87        43
+   clkb at 50 %                          109       149       77
+   da and db at 50 %                     180, 187  244, 253  127, 132
+   winning latch node at 50 % and 90 %   210, 312  293, 441  148, 223
+   inverter output at 50 %               253       354       178
+   q at 50 %                             291       410       205
+   ====================================  ========  ========  ========
+
+   The cell beats rx_comparator_mid at every corner by 83 to 148 ps and meets 300 ps at typical and
+   fast, but not at slow. There the waveforms show where the time goes. oa and ob rise together to
+   about 0.5 V once clkb opens the tail, and at ss, 125 C and 1.14 V both latch devices have little
+   overdrive there, so their difference grows from 36 to 124 mV in 60 ps, a time constant of about
+   50 ps. The clock input is reached 15 ps later than in rx_comparator_mid at slow, because the cell
+   adds about 20 fF to the lo cell's matched clock line, which also clocks the hi comparator.
+   The cell is not placed in rx_flash or the lane. Adopting it would move the matched clock of mid and
+   hi, so the input path, hi resolve, offset, ladder and lane rows must be rerun, and the four mid
+   comparators would draw about 0.25 pJ a bit more at typical.
