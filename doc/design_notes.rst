@@ -589,6 +589,11 @@ Double-tail comparator for the mid tap
    overdrive there, so their difference grows from 36 to 124 mV in 60 ps, a time constant of about
    50 ps. The clock input is reached 15 ps later than in rx_comparator_mid at slow, because the cell
    adds about 20 fF to the lo cell's matched clock line, which also clocks the hi comparator.
+   Both cells were also driven at typical with a staircase of 5 mV a period from 100 mV below to
+   100 mV above the tap, nominal devices, in a deck run by hand on the cells of 23f62f1 and not kept.
+   Each first decided 1 at +75 mV at code 31 and at -60 mV at code -32, so the trim array reaches
+   as far on the double-tail cell. Mismatch samples of the new cell were not run, so its untrimmed
+   sigma is not known.
    The cell is not placed in rx_flash or the lane. Adopting it would move the matched clock of mid and
    hi, so the input path, hi resolve, offset, ladder and lane rows must be rerun, and the four mid
    comparators would draw about 0.25 pJ a bit more at typical.
