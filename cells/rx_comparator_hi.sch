@@ -307,15 +307,39 @@ C {capa.sym} 1900 200 0 0 {name=Cw7 m=1 value=1f footprint=1206 device="ceramic 
 C {lab_pin.sym} 1900 170 0 1 {name=l153 lab=qb}
 C {lab_pin.sym} 1900 230 0 1 {name=l154 lab=vss}
 T {wire estimate} 2000 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -600 0 0 {name=Mequal_p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -600 0 0 {name=Mequal_p l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 -630 0 1 {name=l155 lab=pb}
 C {lab_pin.sym} 2780 -600 0 0 {name=l156 lab=clk}
 C {lab_pin.sym} 2820 -570 0 1 {name=l157 lab=pa}
 C {lab_pin.sym} 2820 -600 0 1 {name=l158 lab=vdd}
-T {shorts pa to pb through the reset, so an input step late in it leaves no difference} 2900 -610 0 0 0.2 0.2 {}
+T {shorts pa to pb through the reset, wide so that both rise together whichever side decided} 2900 -610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -440 0 0 {name=Mequal_x l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 -470 0 1 {name=l159 lab=xb}
 C {lab_pin.sym} 2780 -440 0 0 {name=l160 lab=clk}
 C {lab_pin.sym} 2820 -410 0 1 {name=l161 lab=xa}
 C {lab_pin.sym} 2820 -440 0 1 {name=l162 lab=vdd}
 T {shorts xa to xb, as pa to pb} 2900 -450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3800 -600 0 0 {name=Msettle_pa l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3820 -630 0 1 {name=l163 lab=pa}
+C {lab_pin.sym} 3780 -600 0 0 {name=l164 lab=yb}
+C {lab_pin.sym} 3820 -570 0 1 {name=l165 lab=vss}
+C {lab_pin.sym} 3820 -600 0 1 {name=l166 lab=vss}
+T {pulls pa to vss once xb has won, so that a rail-low input leaves no high pa to release at the reset} 3900 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3800 -440 0 0 {name=Msettle_pb l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3820 -470 0 1 {name=l167 lab=pb}
+C {lab_pin.sym} 3780 -440 0 0 {name=l168 lab=ya}
+C {lab_pin.sym} 3820 -410 0 1 {name=l169 lab=vss}
+C {lab_pin.sym} 3820 -440 0 1 {name=l170 lab=vss}
+T {as settle_pa} 3900 -450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3800 -280 0 0 {name=Msettle_a l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3820 -310 0 1 {name=l171 lab=pa}
+C {lab_pin.sym} 3780 -280 0 0 {name=l172 lab=ya}
+C {lab_pin.sym} 3820 -250 0 1 {name=l173 lab=pb}
+C {lab_pin.sym} 3820 -280 0 1 {name=l174 lab=vss}
+T {joins pa and pb after either decision} 3900 -290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3800 -120 0 0 {name=Msettle_b l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3820 -150 0 1 {name=l175 lab=pa}
+C {lab_pin.sym} 3780 -120 0 0 {name=l176 lab=yb}
+C {lab_pin.sym} 3820 -90 0 1 {name=l177 lab=pb}
+C {lab_pin.sym} 3820 -120 0 1 {name=l178 lab=vss}
+T {as settle_a} 3900 -130 0 0 0.2 0.2 {}

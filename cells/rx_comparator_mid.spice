@@ -57,6 +57,12 @@ Cw4 pb vss 0.5f m=1
 Cw5 clk vss 2f m=1
 Cw6 q vss 1f m=1
 Cw7 qb vss 1f m=1
-XMequal_p pa clk pb vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XMequal_p pa clk pb vdd sg13_lv_pmos w=3u l=0.13u ng=1 m=1
 XMequal_x xa clk xb vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMsettle_pa pa yb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XMsettle_pb pb ya vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XMsettle_a pa ya pb vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XMsettle_b pa yb pb vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XMsettle_ua ua za vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XMsettle_ub ub zb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 .ends

@@ -267,6 +267,7 @@ echo "tap_shift_mv = $&tap_shift_mv"
 * at the input all through the reset, as in a received stream, and the test level has settled at its edge
 * the input's residue against the source, taken between the comparator's own input and tap at its
 * sampling instant (its tail gate at 50 %), is printed beside each threshold
+* the first history is decided at the first I edge, which follows the long reset from the start
 * the divider starts as in the transient above, so its I edges fall at the same times
 set edge_sixth = "$&first_edge"
 setplot const
@@ -284,7 +285,7 @@ let history_2 = tap_level - small_step
 let history_3 = tap_level + small_step
 let history_high = vector(4)
 compose history_high values 0 1 0 1
-let switch = edge_one + 2e-9*vector(9) - 0.32e-9
+let switch = edge_one + 2e-9*vector(8) - 0.32e-9
 let switch_2 = switch[1]
 let switch_3 = switch[2]
 let switch_4 = switch[3]
@@ -292,7 +293,6 @@ let switch_5 = switch[4]
 let switch_6 = switch[5]
 let switch_7 = switch[6]
 let switch_8 = switch[7]
-let switch_9 = switch[8]
 let settle_2 = switch_2 + 40e-12
 let settle_3 = switch_3 + 40e-12
 let settle_4 = switch_4 + 40e-12
@@ -300,8 +300,7 @@ let settle_5 = switch_5 + 40e-12
 let settle_6 = switch_6 + 40e-12
 let settle_7 = switch_7 + 40e-12
 let settle_8 = switch_8 + 40e-12
-let settle_9 = switch_9 + 40e-12
-let memory_stop = edge_one + 17.6e-9
+let memory_stop = edge_one + 15.6e-9
 let residue = unitvec(4)*0
 let lower = unitvec(4)*(-span)
 let upper = unitvec(4)*span
@@ -314,16 +313,15 @@ while step < 7
   let test_1 = test[1]
   let test_2 = test[2]
   let test_3 = test[3]
-  compose wave values 0 $&tap_level $&switch_2 $&tap_level
-+ $&settle_2 $&history_0 $&switch_3 $&history_0 $&settle_3 $&test_0 $&switch_4 $&test_0
-+ $&settle_4 $&history_1 $&switch_5 $&history_1 $&settle_5 $&test_1 $&switch_6 $&test_1
-+ $&settle_6 $&history_2 $&switch_7 $&history_2 $&settle_7 $&test_2 $&switch_8 $&test_2
-+ $&settle_8 $&history_3 $&switch_9 $&history_3 $&settle_9 $&test_3 $&memory_stop $&test_3
+  compose wave values 0 $&history_0 $&switch_2 $&history_0 $&settle_2 $&test_0 $&switch_3 $&test_0
++ $&settle_3 $&history_1 $&switch_4 $&history_1 $&settle_4 $&test_1 $&switch_5 $&test_1
++ $&settle_5 $&history_2 $&switch_6 $&history_2 $&settle_6 $&test_2 $&switch_7 $&test_2
++ $&settle_7 $&history_3 $&switch_8 $&history_3 $&settle_8 $&test_3 $&memory_stop $&test_3
   alter @vdata[pwl] = wave
   tran 5p $&memory_stop 0 10p
   let pair = 0
   foreach case zero_rail one_rail zero_small one_small
-    let history_count = 2*pair + 2
+    let history_count = 2*pair + 1
     let test_count = history_count + 1
     meas tran history_edge when v(phase_i)=$&half rise=$&history_count
     meas tran test_edge when v(phase_i)=$&half rise=$&test_count
