@@ -333,39 +333,15 @@ C {lab_pin.sym} 1880 840 0 0 {name=l168 lab=vss}
 C {lab_pin.sym} 1920 870 0 1 {name=l169 lab=clk_matched}
 C {lab_pin.sym} 1920 840 0 1 {name=l170 lab=vdd}
 T {twice the nmos, so the gate conducts evenly across the swing} 2000 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -600 0 0 {name=Mequal_p l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -600 0 0 {name=Mequal_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 -630 0 1 {name=l171 lab=pa}
 C {lab_pin.sym} 2780 -600 0 0 {name=l172 lab=clkb}
 C {lab_pin.sym} 2820 -570 0 1 {name=l173 lab=pb}
 C {lab_pin.sym} 2820 -600 0 1 {name=l174 lab=vss}
-T {shorts pa to pb through the reset, wide so that both rise together whichever side decided} 2900 -610 0 0 0.2 0.2 {}
+T {shorts pa to pb through the reset, so an input step late in it leaves no difference} 2900 -610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -440 0 0 {name=Mequal_x l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 -470 0 1 {name=l175 lab=xa}
 C {lab_pin.sym} 2780 -440 0 0 {name=l176 lab=clkb}
 C {lab_pin.sym} 2820 -410 0 1 {name=l177 lab=xb}
 C {lab_pin.sym} 2820 -440 0 1 {name=l178 lab=vss}
 T {shorts xa to xb, as pa to pb} 2900 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3800 -600 0 0 {name=Msettle_pa l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3820 -630 0 1 {name=l179 lab=vdd}
-C {lab_pin.sym} 3780 -600 0 0 {name=l180 lab=yb}
-C {lab_pin.sym} 3820 -570 0 1 {name=l181 lab=pa}
-C {lab_pin.sym} 3820 -600 0 1 {name=l182 lab=vdd}
-T {lifts pa to vdd once xb has won, so that a rail-high input leaves no low pa to release at the reset} 3900 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3800 -440 0 0 {name=Msettle_pb l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3820 -470 0 1 {name=l183 lab=vdd}
-C {lab_pin.sym} 3780 -440 0 0 {name=l184 lab=ya}
-C {lab_pin.sym} 3820 -410 0 1 {name=l185 lab=pb}
-C {lab_pin.sym} 3820 -440 0 1 {name=l186 lab=vdd}
-T {as settle_pa} 3900 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3800 -280 0 0 {name=Msettle_a l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3820 -310 0 1 {name=l187 lab=pb}
-C {lab_pin.sym} 3780 -280 0 0 {name=l188 lab=ya}
-C {lab_pin.sym} 3820 -250 0 1 {name=l189 lab=pa}
-C {lab_pin.sym} 3820 -280 0 1 {name=l190 lab=vdd}
-T {joins pa and pb after either decision} 3900 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3800 -120 0 0 {name=Msettle_b l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3820 -150 0 1 {name=l191 lab=pb}
-C {lab_pin.sym} 3780 -120 0 0 {name=l192 lab=yb}
-C {lab_pin.sym} 3820 -90 0 1 {name=l193 lab=pa}
-C {lab_pin.sym} 3820 -120 0 1 {name=l194 lab=vdd}
-T {as settle_a} 3900 -130 0 0 0.2 0.2 {}

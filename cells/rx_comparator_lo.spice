@@ -57,10 +57,6 @@ Cw6 q vss 1f m=1
 Cw7 qb vss 1f m=1
 XMmatch_n clk_matched vdd clk vss sg13_lv_nmos w=6u l=0.13u ng=1 m=1
 XMmatch_p clk_matched vss clk vdd sg13_lv_pmos w=12u l=0.13u ng=1 m=1
-XMequal_p pa clkb pb vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XMequal_p pa clkb pb vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
 XMequal_x xa clkb xb vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-XMsettle_pa pa yb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-XMsettle_pb pb ya vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-XMsettle_a pa ya pb vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-XMsettle_b pa yb pb vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 .ends
