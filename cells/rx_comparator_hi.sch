@@ -19,9 +19,7 @@ C {iopin.sym} -1200 -480 0 0 {name=p12 lab=vdd}
 C {iopin.sym} -1200 -460 0 0 {name=p13 lab=vss}
 T {NMOS-input StrongARM for the hi tap. While clk is low every internal node (tail, pa, pb, xa, xb)
 is pulled to vdd, and pa is shorted to pb and xa to xb, so no charge of the last decision is left
-when clk rises. The reset waits about two inverter delays after clk falls (clk_late), because pa
-swings by the last decision and the input pair couples that swing into the shared data node while
-the flash of the next phase takes its input. x drives one small inverter only, because a larger gate on x loads it by an amount
+when clk rises. x drives one small inverter only, because a larger gate on x loads it by an amount
 that follows the held output.
 Trim is binary MOS capacitance on pa and pb, switched by the level on its source and drain.
 A bit at vdd removes its capacitance. Bits 0 to 2 sit on pb, and bits 3 to 5 put half their
@@ -68,29 +66,29 @@ C {lab_pin.sym} -820 360 0 0 {name=l26 lab=xa}
 C {lab_pin.sym} -780 390 0 1 {name=l27 lab=xb}
 C {lab_pin.sym} -780 360 0 1 {name=l28 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} -800 520 0 0 {name=Mreset_xa l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -780 490 0 1 {name=l29 lab=vreset}
+C {lab_pin.sym} -780 490 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} -820 520 0 0 {name=l30 lab=clk}
 C {lab_pin.sym} -780 550 0 1 {name=l31 lab=xa}
 C {lab_pin.sym} -780 520 0 1 {name=l32 lab=vdd}
 T {restores x within half a period at slow} -700 510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -800 680 0 0 {name=Mreset_xb l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -780 650 0 1 {name=l33 lab=vreset}
+C {lab_pin.sym} -780 650 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} -820 680 0 0 {name=l34 lab=clk}
 C {lab_pin.sym} -780 710 0 1 {name=l35 lab=xb}
 C {lab_pin.sym} -780 680 0 1 {name=l36 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} -800 840 0 0 {name=Mreset_pa l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -780 810 0 1 {name=l37 lab=vreset}
+C {lab_pin.sym} -780 810 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} -820 840 0 0 {name=l38 lab=clk}
 C {lab_pin.sym} -780 870 0 1 {name=l39 lab=pa}
 C {lab_pin.sym} -780 840 0 1 {name=l40 lab=vdd}
 T {restores the integration node, as x} -700 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -800 1000 0 0 {name=Mreset_pb l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -780 970 0 1 {name=l41 lab=vreset}
+C {lab_pin.sym} -780 970 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} -820 1000 0 0 {name=l42 lab=clk}
 C {lab_pin.sym} -780 1030 0 1 {name=l43 lab=pb}
 C {lab_pin.sym} -780 1000 0 1 {name=l44 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} -800 1160 0 0 {name=Mreset_tail l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -780 1130 0 1 {name=l45 lab=vreset}
+C {lab_pin.sym} -780 1130 0 1 {name=l45 lab=vdd}
 C {lab_pin.sym} -820 1160 0 0 {name=l46 lab=clk}
 C {lab_pin.sym} -780 1190 0 1 {name=l47 lab=tail}
 C {lab_pin.sym} -780 1160 0 1 {name=l48 lab=vdd}
@@ -310,56 +308,14 @@ C {lab_pin.sym} 1900 170 0 1 {name=l153 lab=qb}
 C {lab_pin.sym} 1900 230 0 1 {name=l154 lab=vss}
 T {wire estimate} 2000 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -600 0 0 {name=Mequal_p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2820 -630 0 1 {name=l155 lab=pm}
+C {lab_pin.sym} 2820 -630 0 1 {name=l155 lab=pb}
 C {lab_pin.sym} 2780 -600 0 0 {name=l156 lab=clk}
 C {lab_pin.sym} 2820 -570 0 1 {name=l157 lab=pa}
 C {lab_pin.sym} 2820 -600 0 1 {name=l158 lab=vdd}
 T {shorts pa to pb through the reset, so an input step late in it leaves no difference} 2900 -610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -440 0 0 {name=Mequal_x l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2820 -470 0 1 {name=l159 lab=xm}
+C {lab_pin.sym} 2820 -470 0 1 {name=l159 lab=xb}
 C {lab_pin.sym} 2780 -440 0 0 {name=l160 lab=clk}
 C {lab_pin.sym} 2820 -410 0 1 {name=l161 lab=xa}
 C {lab_pin.sym} 2820 -440 0 1 {name=l162 lab=vdd}
 T {shorts xa to xb, as pa to pb} 2900 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3800 -600 0 0 {name=Mequal_late_p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3820 -630 0 1 {name=l163 lab=pb}
-C {lab_pin.sym} 3780 -600 0 0 {name=l164 lab=clk_late}
-C {lab_pin.sym} 3820 -570 0 1 {name=l165 lab=pm}
-C {lab_pin.sym} 3820 -600 0 1 {name=l166 lab=vdd}
-T {as equal_p, in series so that pa and pb meet only once clk_late falls} 3900 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3800 -440 0 0 {name=Mequal_late_x l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3820 -470 0 1 {name=l167 lab=xb}
-C {lab_pin.sym} 3780 -440 0 0 {name=l168 lab=clk_late}
-C {lab_pin.sym} 3820 -410 0 1 {name=l169 lab=xm}
-C {lab_pin.sym} 3820 -440 0 1 {name=l170 lab=vdd}
-T {as equal_x} 3900 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3800 -280 0 0 {name=Mheader l=0.13u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3820 -310 0 1 {name=l171 lab=vdd}
-C {lab_pin.sym} 3780 -280 0 0 {name=l172 lab=clk_late}
-C {lab_pin.sym} 3820 -250 0 1 {name=l173 lab=vreset}
-C {lab_pin.sym} 3820 -280 0 1 {name=l174 lab=vdd}
-T {feeds every reset device, wide so that the reset still ends well within the low phase at slow} 3900 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3800 -120 0 0 {name=Mlate_p l=0.25u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3820 -150 0 1 {name=l175 lab=vdd}
-C {lab_pin.sym} 3780 -120 0 0 {name=l176 lab=clk}
-C {lab_pin.sym} 3820 -90 0 1 {name=l177 lab=clk_n}
-C {lab_pin.sym} 3820 -120 0 1 {name=l178 lab=vdd}
-T {long and narrow, sets the delay of the reset after the falling clock} 3900 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3800 40 0 0 {name=Mlate_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3820 10 0 1 {name=l179 lab=clk_n}
-C {lab_pin.sym} 3780 40 0 0 {name=l180 lab=clk}
-C {lab_pin.sym} 3820 70 0 1 {name=l181 lab=vss}
-C {lab_pin.sym} 3820 40 0 1 {name=l182 lab=vss}
-T {minimum, clk_n falls at once on a rising clock} 3900 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3800 200 0 0 {name=Mlate_bp l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3820 170 0 1 {name=l183 lab=vdd}
-C {lab_pin.sym} 3780 200 0 0 {name=l184 lab=clk_n}
-C {lab_pin.sym} 3820 230 0 1 {name=l185 lab=clk_late}
-C {lab_pin.sym} 3820 200 0 1 {name=l186 lab=vdd}
-T {turns the header off soon after clk rises} 3900 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3800 360 0 0 {name=Mlate_bn l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3820 330 0 1 {name=l187 lab=clk_late}
-C {lab_pin.sym} 3780 360 0 0 {name=l188 lab=clk_n}
-C {lab_pin.sym} 3820 390 0 1 {name=l189 lab=vss}
-C {lab_pin.sym} 3820 360 0 1 {name=l190 lab=vss}
-T {wide, so that the header turns on with a sharp edge} 3900 350 0 0 0.2 0.2 {}

@@ -20,10 +20,8 @@ C {iopin.sym} -1200 -460 0 0 {name=p13 lab=vss}
 T {StrongARM for the mid tap with complementary pairs. The NMOS pair integrates on pa and pb, and
 the PMOS pair feeds the sources of the PMOS latch devices, so both pairs push x the same way
 and never drive one node against each other. While clk is low every internal node (tail, pa, pb,
-ua, ub, xa, xb) is pulled to vdd, and pa is shorted to pb and xa to xb. The reset waits about
-two inverter delays after clk falls (clk_late), because pa swings by the last decision and the
-input pair couples that swing into the shared data node while the flash of the next phase takes
-its input. x drives one small inverter only. Trim is binary MOS capacitance on pa and pb as in rx_comparator_hi.} -1200 -1000 0 0 0.3 0.3 {}
+ua, ub, xa, xb) is pulled to vdd, and pa is shorted to pb and xa to xb. x drives one small
+inverter only. Trim is binary MOS capacitance on pa and pb as in rx_comparator_hi.} -1200 -1000 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -800 -600 0 0 {name=Mtail l=0.13u w=14u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -780 -630 0 1 {name=l1 lab=tail}
 C {lab_pin.sym} -820 -600 0 0 {name=l2 lab=clk}
@@ -54,29 +52,29 @@ C {lab_pin.sym} -820 40 0 0 {name=l18 lab=xa}
 C {lab_pin.sym} -780 70 0 1 {name=l19 lab=pb}
 C {lab_pin.sym} -780 40 0 1 {name=l20 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -800 200 0 0 {name=Mreset_xa l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -780 170 0 1 {name=l21 lab=vreset}
+C {lab_pin.sym} -780 170 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} -820 200 0 0 {name=l22 lab=clk}
 C {lab_pin.sym} -780 230 0 1 {name=l23 lab=xa}
 C {lab_pin.sym} -780 200 0 1 {name=l24 lab=vdd}
 T {restores x within half a period at slow} -700 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -800 360 0 0 {name=Mreset_xb l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -780 330 0 1 {name=l25 lab=vreset}
+C {lab_pin.sym} -780 330 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} -820 360 0 0 {name=l26 lab=clk}
 C {lab_pin.sym} -780 390 0 1 {name=l27 lab=xb}
 C {lab_pin.sym} -780 360 0 1 {name=l28 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} -800 520 0 0 {name=Mreset_pa l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -780 490 0 1 {name=l29 lab=vreset}
+C {lab_pin.sym} -780 490 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} -820 520 0 0 {name=l30 lab=clk}
 C {lab_pin.sym} -780 550 0 1 {name=l31 lab=pa}
 C {lab_pin.sym} -780 520 0 1 {name=l32 lab=vdd}
 T {restores the integration node, as x} -700 510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -800 680 0 0 {name=Mreset_pb l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -780 650 0 1 {name=l33 lab=vreset}
+C {lab_pin.sym} -780 650 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} -820 680 0 0 {name=l34 lab=clk}
 C {lab_pin.sym} -780 710 0 1 {name=l35 lab=pb}
 C {lab_pin.sym} -780 680 0 1 {name=l36 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} -800 840 0 0 {name=Mreset_tail l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -780 810 0 1 {name=l37 lab=vreset}
+C {lab_pin.sym} -780 810 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} -820 840 0 0 {name=l38 lab=clk}
 C {lab_pin.sym} -780 870 0 1 {name=l39 lab=tail}
 C {lab_pin.sym} -780 840 0 1 {name=l40 lab=vdd}
@@ -290,13 +288,13 @@ C {lab_pin.sym} 1920 -570 0 1 {name=l147 lab=ub}
 C {lab_pin.sym} 1920 -600 0 1 {name=l148 lab=vdd}
 T {matches the pmos input device} 2000 -610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -440 0 0 {name=Mreset_ua l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1920 -470 0 1 {name=l149 lab=vreset}
+C {lab_pin.sym} 1920 -470 0 1 {name=l149 lab=vdd}
 C {lab_pin.sym} 1880 -440 0 0 {name=l150 lab=clk}
 C {lab_pin.sym} 1920 -410 0 1 {name=l151 lab=ua}
 C {lab_pin.sym} 1920 -440 0 1 {name=l152 lab=vdd}
 T {restores the pmos pair drains} 2000 -450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -280 0 0 {name=Mreset_ub l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1920 -310 0 1 {name=l153 lab=vreset}
+C {lab_pin.sym} 1920 -310 0 1 {name=l153 lab=vdd}
 C {lab_pin.sym} 1880 -280 0 0 {name=l154 lab=clk}
 C {lab_pin.sym} 1920 -250 0 1 {name=l155 lab=ub}
 C {lab_pin.sym} 1920 -280 0 1 {name=l156 lab=vdd}
@@ -329,56 +327,14 @@ C {lab_pin.sym} 1900 810 0 1 {name=l169 lab=qb}
 C {lab_pin.sym} 1900 870 0 1 {name=l170 lab=vss}
 T {wire estimate} 2000 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -600 0 0 {name=Mequal_p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2820 -630 0 1 {name=l171 lab=pm}
+C {lab_pin.sym} 2820 -630 0 1 {name=l171 lab=pb}
 C {lab_pin.sym} 2780 -600 0 0 {name=l172 lab=clk}
 C {lab_pin.sym} 2820 -570 0 1 {name=l173 lab=pa}
 C {lab_pin.sym} 2820 -600 0 1 {name=l174 lab=vdd}
 T {shorts pa to pb through the reset, so an input step late in it leaves no difference} 2900 -610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -440 0 0 {name=Mequal_x l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2820 -470 0 1 {name=l175 lab=xm}
+C {lab_pin.sym} 2820 -470 0 1 {name=l175 lab=xb}
 C {lab_pin.sym} 2780 -440 0 0 {name=l176 lab=clk}
 C {lab_pin.sym} 2820 -410 0 1 {name=l177 lab=xa}
 C {lab_pin.sym} 2820 -440 0 1 {name=l178 lab=vdd}
 T {shorts xa to xb, as pa to pb} 2900 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3800 -600 0 0 {name=Mequal_late_p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3820 -630 0 1 {name=l179 lab=pb}
-C {lab_pin.sym} 3780 -600 0 0 {name=l180 lab=clk_late}
-C {lab_pin.sym} 3820 -570 0 1 {name=l181 lab=pm}
-C {lab_pin.sym} 3820 -600 0 1 {name=l182 lab=vdd}
-T {as equal_p, in series so that pa and pb meet only once clk_late falls} 3900 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3800 -440 0 0 {name=Mequal_late_x l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3820 -470 0 1 {name=l183 lab=xb}
-C {lab_pin.sym} 3780 -440 0 0 {name=l184 lab=clk_late}
-C {lab_pin.sym} 3820 -410 0 1 {name=l185 lab=xm}
-C {lab_pin.sym} 3820 -440 0 1 {name=l186 lab=vdd}
-T {as equal_x} 3900 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3800 -280 0 0 {name=Mheader l=0.13u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3820 -310 0 1 {name=l187 lab=vdd}
-C {lab_pin.sym} 3780 -280 0 0 {name=l188 lab=clk_late}
-C {lab_pin.sym} 3820 -250 0 1 {name=l189 lab=vreset}
-C {lab_pin.sym} 3820 -280 0 1 {name=l190 lab=vdd}
-T {feeds every reset device, wide so that the reset still ends well within the low phase at slow} 3900 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3800 -120 0 0 {name=Mlate_p l=0.25u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3820 -150 0 1 {name=l191 lab=vdd}
-C {lab_pin.sym} 3780 -120 0 0 {name=l192 lab=clk}
-C {lab_pin.sym} 3820 -90 0 1 {name=l193 lab=clk_n}
-C {lab_pin.sym} 3820 -120 0 1 {name=l194 lab=vdd}
-T {long and narrow, sets the delay of the reset after the falling clock} 3900 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3800 40 0 0 {name=Mlate_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3820 10 0 1 {name=l195 lab=clk_n}
-C {lab_pin.sym} 3780 40 0 0 {name=l196 lab=clk}
-C {lab_pin.sym} 3820 70 0 1 {name=l197 lab=vss}
-C {lab_pin.sym} 3820 40 0 1 {name=l198 lab=vss}
-T {minimum, clk_n falls at once on a rising clock} 3900 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3800 200 0 0 {name=Mlate_bp l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3820 170 0 1 {name=l199 lab=vdd}
-C {lab_pin.sym} 3780 200 0 0 {name=l200 lab=clk_n}
-C {lab_pin.sym} 3820 230 0 1 {name=l201 lab=clk_late}
-C {lab_pin.sym} 3820 200 0 1 {name=l202 lab=vdd}
-T {turns the header off soon after clk rises} 3900 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3800 360 0 0 {name=Mlate_bn l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3820 330 0 1 {name=l203 lab=clk_late}
-C {lab_pin.sym} 3780 360 0 0 {name=l204 lab=clk_n}
-C {lab_pin.sym} 3820 390 0 1 {name=l205 lab=vss}
-C {lab_pin.sym} 3820 360 0 1 {name=l206 lab=vss}
-T {wide, so that the header turns on with a sharp edge} 3900 350 0 0 0.2 0.2 {}

@@ -6,11 +6,11 @@ XMinput pa in tail vss sg13_lv_nmos w=10u l=0.13u ng=1 m=1
 XMreference pb ref tail vss sg13_lv_nmos w=10u l=0.13u ng=1 m=1
 XMlatch_na xa xb pa vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1
 XMlatch_nb xb xa pb vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1
-XMreset_xa xa clk vreset vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XMreset_xb xb clk vreset vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XMreset_pa pa clk vreset vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XMreset_pb pb clk vreset vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XMreset_tail tail clk vreset vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XMreset_xa xa clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMreset_xb xb clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMreset_pa pa clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMreset_pb pb clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMreset_tail tail clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XMtrim0 trim0 pb trim0 vss sg13_lv_nmos w=0.15u l=0.6u ng=1 m=1
 XMtrim1 trim1 pb trim1 vss sg13_lv_nmos w=0.31u l=0.6u ng=1 m=1
 XMtrim2 trim2 pb trim2 vss sg13_lv_nmos w=0.63u l=0.6u ng=1 m=1
@@ -48,8 +48,8 @@ XMlatch_pa xa xb ua vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XMlatch_pb xb xa ub vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XMpinput ua in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 XMpreference ub ref vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-XMreset_ua ua clk vreset vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-XMreset_ub ub clk vreset vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XMreset_ua ua clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XMreset_ub ub clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 Cw1 xa vss 0.5f m=1
 Cw2 xb vss 0.5f m=1
 Cw3 pa vss 0.5f m=1
@@ -57,13 +57,6 @@ Cw4 pb vss 0.5f m=1
 Cw5 clk vss 2f m=1
 Cw6 q vss 1f m=1
 Cw7 qb vss 1f m=1
-XMequal_p pa clk pm vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-XMequal_x xa clk xm vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XMequal_late_p pm clk_late pb vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-XMequal_late_x xm clk_late xb vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XMheader vreset clk_late vdd vdd sg13_lv_pmos w=10u l=0.13u ng=1 m=1
-XMlate_p clk_n clk vdd vdd sg13_lv_pmos w=0.3u l=0.25u ng=1 m=1
-XMlate_n clk_n clk vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMlate_bp clk_late clk_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XMlate_bn clk_late clk_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMequal_p pa clk pb vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XMequal_x xa clk xb vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 .ends
