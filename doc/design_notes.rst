@@ -524,3 +524,46 @@ Clock crosstalk on the model's clock
    for each edge of both neighbours together, so I and IB move against the model's sign and Q and QB
    by less. On the compared bits of the lane at typical the pass moved by 3.8 ps when the crosstalk
    was set to zero.
+
+Comparator memory through the data node
+   The lo comparator's threshold moved by 3.0, 2.4 and 4.0 mV at typical, slow and fast between a
+   rail-to-rail 0 and 1 before it, but by no more than 0.125 mV between 10 mV histories. Fifty ps
+   before the test edge every internal node of the comparator under test (tail, pa, pb, xa, xb, ya,
+   yb, za and zb) stood within 0.24 mV of its level after the other history, and the input within
+   0.45 mV of its source. Only q differed, and q differs in the same way after the 10 mV histories,
+   so neither the comparator nor its output keeper holds the decision. Fed through a pad and node of
+   its own with the same levels, the comparator's input and latch nodes followed the same path after
+   every history to within 0.2 mV, so the history comes through the shared data node.
+
+   A meter on each flash's input found the source at fast. During the first 160 ps of the I decision
+   the IB flash returned 6.0 fC to the node after a rail-high history and 1.4 to 1.6 fC after the
+   others. IB took its input 1 ns before I and enters its reset at the I edge. Its mid and hi
+   comparators leave pa at vdd when the input lies below their NMOS pair's threshold and at 0 when it
+   lies above, and pa rising back to vdd couples through the input pair into the node while the lo
+   comparator integrates. After a 1 the node stood 3 to 5 mV higher through the first 100 ps of the
+   decision. These figures come from copies of the lo resolve deck with a meter on each flash input,
+   run by hand outside CI on the cells of 38eca78 (schematic).
+
+   Two mends were tried and neither was kept. The first pulled pa and pb to the rail through a device
+   gated by the opposite y node after each decision, joined them and widened the reset equalisers, in
+   all three cells. The second delayed the reset of the mid and hi cells by two inverters, feeding
+   every reset device through a 10 um header switched by clk_late. The resolve decks read (schematic,
+   outside CI):
+
+   ==========================  ==============================  =================================
+   Attempt                     Memory                          Resolve
+   ==========================  ==============================  =================================
+   settle pa and pb (0eeca64)  lo 1.375 mV at fast             lo 307 ps at fast and 435 ps at
+                                                               typical (273 and 388 ps before)
+   delayed reset (aa39b3e)     lo 1.5 and 1.375 mV at typical  lo 391 and 271 ps at typical and
+                               and fast, mid 4.375 mV and hi   fast, mid 547 ps and hi 448 ps at
+                               2.25 mV at slow                 slow
+   ==========================  ==============================  =================================
+
+   The devices of the first act during regeneration and slow every decision. The delayed reset moves
+   the IB kick behind the lo comparator's integration, but at typical the Q flash's delayed reset still
+   lifted pa back to vdd while I integrated (2.3 against 5.8 fC in the hand-run deck), and mid and hi
+   read 4.375 and 2.25 mV at slow (1.25 and 0.875 mV before), which has not been traced. A faster reset
+   without a delay concentrates the kick (the node 5 mV higher after a 1 at typical with 3 um reset
+   devices, hand-run deck). The memory needs a reset that is both delayed and short, or an input pair
+   that leaves pa at one level whatever the input, and the cells stay as before.
