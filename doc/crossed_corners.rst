@@ -271,3 +271,22 @@ behind the comparator, which all rise late with a slow PMOS. The pre-driver (M38
 levels, and the clock bench reads 2.6 ps at fs and 0.7 ps at sf (signoff sim of the clock bench on
 the schematic). The table above keeps the figures of the first runs; the other crossed cases were
 not run again with the new pre-driver.
+
+Comparator memory at the crossed cases
+--------------------------------------
+
+The lo comparator's memory row was run at the two crossed cases farthest apart, with the resolve
+deck of commit 7529478 and the cells of 38eca78 (signoff sim of benches/crossed/crossed.toml,
+bench comparator_lo, schematic). It misses 1 mV in both, by about as much as at the sign-off
+corners, and every decision of the deck is right.
+
+============  ===========  ==========  =============  =====
+Case          Memory       Trim code   clk to q       Limit
+============  ===========  ==========  =============  =====
+slow_cold     2.5 mV       -1          605.5 ps       1 mV
+fast_hot_low  2.75 mV      1           314.9 ps       1 mV
+============  ===========  ==========  =============  =====
+
+The cause is the one in the design note on the comparator memory through the data node. The lo
+comparator's clk-to-q at fast_hot_low, 314.9 ps, also misses 300 ps. The mid and hi comparators and
+the other four cases were not run for memory.
