@@ -126,6 +126,8 @@ echo "qdiv_order_errors = $&order_errors"
 * settled
 alterparam settled = 1
 reset
+* reset drops the solver options
+option klu reltol=3e-3
 tran 5p 21n 0 10p
 
 meas tran supply avg v(vdd) from=0.1n to=0.5n
