@@ -5,15 +5,19 @@ rx_clkrx with the forwarded clock stopped low for 300 ns and restarted, at the p
 vsupply vdd 0 {vdd}
 vground vss 0 0
 
-* 29 cycles, stopped low from 29.5 ns, 14 cycles again from 331 ns
-vclock clock_first 0 PULSE(0 {vdd_tx} 1n 40p 40p 460p 1n 29)
-vrestart clock_source clock_first PULSE(0 {vdd_tx} 331n 40p 40p 460p 1n 14)
+* seven cycles, stopped low from 8.3 ns, 14 cycles again from 310 ns
+* The input rests at half of vdd_tx until the first edge, so that the operating point leaves the
+* receiver's reference where the running clock does, and the first high pulse is half as wide, so that
+* the ripple on the reference starts centred on its mean; the stop begins from a settled reference.
+vclock clock_pulse 0 PULSE(0 {vdd_tx} 0.75n 40p 40p 460p 1n 8)
+vlevel clock_first clock_pulse PWL(0 {vdd_tx/2} 0.75n {vdd_tx/2} 0.79n {-vdd_tx/2} 1n {-vdd_tx/2} 1.04n 0)
+vrestart clock_source clock_first PULSE(0 {vdd_tx} 310n 40p 40p 460p 1n 14)
 rclock clock_source clock_mid 50
 cclock clock_mid 0 0.6p
 rpad clock_mid clock_pad 50
 
 * hold low until 200 ns into the stop, released 9 ns after the restart
-vhold hold_source 0 PWL(0 0 230n 0 230.04n {vdd} 340n {vdd} 340.04n 0)
+vhold hold_source 0 PWL(0 0 209n 0 209.04n {vdd} 319n {vdd} 319.04n 0)
 rhold hold_source hold 200
 
 * the dividers leave reset before the first edge
@@ -46,23 +50,23 @@ option klu
 * a 50 ps maximum step: the rows here count edges and read levels, and the error control still
 * shortens the steps on every edge; against 10 ps it moved no figure at typical by more than
 * 0.005 mV, and the run took 294 s at typical where 10 ps took 593 to 632 s in the last whole CI run
-tran 5p 346n 0 50p
+tran 5p 325n 0 50p
 
 meas tran supply avg v(vdd) from=1n to=2n
-meas tran supply_tx max v(clock_pad) from=10n to=12n
+meas tran supply_tx max v(clock_pad) from=5n to=7n
 let vmid = supply/2
 let vin_mid = supply_tx/2
-meas tran reference_v find v(xclock.xclkrx.ref) at=229n
-meas tran input_v find v(clock_pad) at=229n
+meas tran reference_v find v(xclock.xclkrx.ref) at=208n
+meas tran input_v find v(clock_pad) at=208n
 
 * crossings counted on the simulation grid
 let ck_high = v(ck) gt vmid
 let ckb_high = v(ckb) gt vmid
 let in_high = v(clock_pad) gt vin_mid
 let n = length(ck_high)
-let stopped = (time gt 31n) * (time lt 331n)
-let restarted_in = (time gt 330.5n) * (time lt 341.7n)
-let restarted_out = (time gt 330.5n) * (time lt 342.2n)
+let stopped = (time gt 10n) * (time lt 310n)
+let restarted_in = (time gt 309.5n) * (time lt 320.7n)
+let restarted_out = (time gt 309.5n) * (time lt 321.2n)
 let ck_changes = abs(ck_high[1,n-1] - ck_high[0,n-2])
 let ckb_changes = abs(ckb_high[1,n-1] - ckb_high[0,n-2])
 let in_changes = abs(in_high[1,n-1] - in_high[0,n-2])
@@ -74,24 +78,24 @@ let edges_in = mean(input_edges)*length(input_edges)
 let edges_out = mean(output_edges)*length(output_edges)
 
 * the first input edge after the restart must be answered within 600 ps
-meas tran first_in when v(clock_pad)=$&vin_mid rise=1 from=330.5n
+meas tran first_in when v(clock_pad)=$&vin_mid rise=1 from=309.5n
 let first_end = first_in + 0.6n
 meas tran first_out max v(ck) from=$&first_in to=$&first_end
 let missed_edges = abs(edges_in - edges_out) + (first_out lt vmid)
 let stop_margin_mv = (reference_v - input_v)*1000
 
 * the ladder's middle tap, which no longer carries the hold tie
-meas tran mid_settled avg v(mid) from=100n to=220n
-meas tran mid_low min v(mid) from=220n to=346n
-meas tran mid_high max v(mid) from=220n to=346n
+meas tran mid_settled avg v(mid) from=79n to=199n
+meas tran mid_low min v(mid) from=199n to=325n
+meas tran mid_high max v(mid) from=199n to=325n
 let mid_deviation_mv = 1000*(mid_settled - mid_low)
 if mid_high - mid_settled gt mid_settled - mid_low
   let mid_deviation_mv = 1000*(mid_high - mid_settled)
 end
 
 * static current of the port clock and of this lane, clock stopped and held
-meas tran port_current avg i(vsupply) from=300n to=329n
-meas tran lane_current avg i(vsupply_lane) from=300n to=329n
+meas tran port_current avg i(vsupply) from=279n to=308n
+meas tran lane_current avg i(vsupply_lane) from=279n to=308n
 let port_static_ua = -1e6*port_current
 let lane_static_ua = -1e6*lane_current
 
