@@ -7,8 +7,8 @@ vground vss 0 0
 
 * seven cycles, stopped low from 8.3 ns, 14 cycles again from 310 ns
 * The input rests at half of vdd_tx until the first edge, so that the operating point leaves the
-* receiver's reference where the running clock does, and the first high pulse is half as wide, so that
-* the ripple on the reference starts centred on its mean; the stop begins from a settled reference.
+* receiver's reference where the running clock does. The first high pulse is half as wide, so that the
+* ripple on the reference starts centred on its mean and the stop begins from a settled reference.
 vclock clock_pulse 0 PULSE(0 {vdd_tx} 0.75n 40p 40p 460p 1n 8)
 vlevel clock_first clock_pulse PWL(0 {vdd_tx/2} 0.75n {vdd_tx/2} 0.79n {-vdd_tx/2} 1n {-vdd_tx/2} 1.04n 0)
 vrestart clock_source clock_first PULSE(0 {vdd_tx} 310n 40p 40p 460p 1n 14)
