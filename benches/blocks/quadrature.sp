@@ -3,18 +3,21 @@ quadrature of I, Q, IB and QB with the forwarded clock through the package chann
 .include $ROOT/benches/channel/channel.spice
 .include $ROOT/cells/parents/rx_clock.spice
 
+* The receiver's reference (ref) and its divided copy at the comparator (refc) start where they
+* settle, with hold low, so that no 100 ns of settling is needed. Two short runs find where that is.
+.param preset = {0.4*vdd_tx + 0.1*vdd}
+.param preset_divided = {(0.4*vdd_tx + 2.1*vdd)/3}
+.ic v(xclock.xclkrx.ref) = {preset} v(xclock.xclkrx.refc) = {preset_divided}
+
 vsupply vdd 0 {vdd}
 vsupply_lane vdd_lane 0 {vdd}
 vsupply_tx vdd_tx 0 {vdd_tx}
 vsupply_neighbours vdd_neighbours 0 {vdd_tx}
 vground vss 0 0
 
-* bench clocks, 40 ps edges behind 200 ohm: one whole cycle at 0.2 ns, as the clock gate
-* leaves it, then stopped low until 6 ns
-vclock_first clock_first 0 PULSE(0 {vdd_tx} 0.2n 40p 40p 460p 1n 1)
-vclock clock_source clock_first PULSE(0 {vdd_tx} 6n 40p 40p 460p 1n)
-vclockb_first clockb_first 0 PULSE({vdd_tx} 0 0.2n 40p 40p 460p 1n 1)
-vclockb clockb_source clockb_first PULSE(0 {-vdd_tx} 6n 40p 40p 460p 1n)
+* bench clocks, 40 ps edges behind 200 ohm, running from the start
+vclock clock_source 0 PULSE(0 {vdd_tx} 0 40p 40p 460p 1n)
+vclockb clockb_source 0 PULSE({vdd_tx} 0 0 40p 40p 460p 1n)
 rclock clock_source clk 200
 rclockb clockb_source clkb 200
 
@@ -23,45 +26,16 @@ xreplica vss vdd_tx clk clkb clock_mux vdd_tx vss tx_mux2
 xdriver clock_mux vdd_tx clock_core vdd_tx vss tx_driver
 xpad tx_pad clock_core vdd_tx vss pad_esd
 
-* neighbours: PRBS9 at 1 Gb/s from seeds 1a5 and 0c3 (hex), launched 0.3 and 0.7 UI after the clock
+* neighbours: PRBS9 at 1 Gb/s from seeds 1a5 and 0c3 (hex), launched 0.3 and 0.7 UI after the clock,
+* from bit 112 on
 vneighbour_a neighbour_a_source 0 PWL(
-+ 0.000n {vdd_tx} 6.300n {vdd_tx} 6.340n 0 7.300n 0 7.340n {vdd_tx} 8.300n {vdd_tx} 8.340n 0 11.300n 0
-+ 11.340n {vdd_tx} 12.300n {vdd_tx} 12.340n 0 13.300n 0 13.340n {vdd_tx} 15.300n {vdd_tx} 15.340n 0 18.300n 0
-+ 18.340n {vdd_tx} 21.300n {vdd_tx} 21.340n 0 22.300n 0 22.340n {vdd_tx} 23.300n {vdd_tx} 23.340n 0 24.300n 0
-+ 24.340n {vdd_tx} 26.300n {vdd_tx} 26.340n 0 28.300n 0 28.340n {vdd_tx} 29.300n {vdd_tx} 29.340n 0 30.300n 0
-+ 30.340n {vdd_tx} 32.300n {vdd_tx} 32.340n 0 34.300n 0 34.340n {vdd_tx} 38.300n {vdd_tx} 38.340n 0 41.300n 0
-+ 41.340n {vdd_tx} 46.300n {vdd_tx} 46.340n 0 47.300n 0 47.340n {vdd_tx} 50.300n {vdd_tx} 50.340n 0 51.300n 0
-+ 51.340n {vdd_tx} 52.300n {vdd_tx} 52.340n 0 57.300n 0 57.340n {vdd_tx} 59.300n {vdd_tx} 59.340n 0 60.300n 0
-+ 60.340n {vdd_tx} 61.300n {vdd_tx} 61.340n 0 62.300n 0 62.340n {vdd_tx} 64.300n {vdd_tx} 64.340n 0 65.300n 0
-+ 65.340n {vdd_tx} 67.300n {vdd_tx} 67.340n 0 68.300n 0 68.340n {vdd_tx} 71.300n {vdd_tx} 71.340n 0 72.300n 0
-+ 72.340n {vdd_tx} 74.300n {vdd_tx} 74.340n 0 79.300n 0 79.340n {vdd_tx} 80.300n {vdd_tx} 80.340n 0 81.300n 0
-+ 81.340n {vdd_tx} 83.300n {vdd_tx} 83.340n 0 84.300n 0 84.340n {vdd_tx} 85.300n {vdd_tx} 85.340n 0 86.300n 0
-+ 86.340n {vdd_tx} 91.300n {vdd_tx} 91.340n 0 92.300n 0 92.340n {vdd_tx} 93.300n {vdd_tx} 93.340n 0 94.300n 0
-+ 94.340n {vdd_tx} 95.300n {vdd_tx} 95.340n 0 96.300n 0 96.340n {vdd_tx} 97.300n {vdd_tx} 97.340n 0 98.300n 0
-+ 98.340n {vdd_tx} 99.300n {vdd_tx} 99.340n 0 105.300n 0 105.340n {vdd_tx} 106.300n {vdd_tx} 106.340n 0 107.300n 0
-+ 107.340n {vdd_tx} 108.300n {vdd_tx} 108.340n 0 110.300n 0 110.340n {vdd_tx} 111.300n {vdd_tx} 111.340n 0 112.300n 0
-+ 112.340n {vdd_tx} 113.300n {vdd_tx} 113.340n 0 114.300n 0 114.340n {vdd_tx} 118.300n {vdd_tx} 118.340n 0 120.300n 0
-+ 120.340n {vdd_tx} 121.300n {vdd_tx} 121.340n 0 122.300n 0 122.340n {vdd_tx} 125.300n {vdd_tx} 125.340n 0 126.300n 0
-+ 126.340n {vdd_tx} 129.300n {vdd_tx} 129.340n 0)
++ 0.000n 0 0.300n 0 0.340n {vdd_tx} 1.300n {vdd_tx} 1.340n 0 2.300n 0 2.340n {vdd_tx} 6.300n {vdd_tx}
++ 6.340n 0 8.300n 0 8.340n {vdd_tx} 9.300n {vdd_tx} 9.340n 0 10.300n 0 10.340n {vdd_tx}
++ 13.300n {vdd_tx} 13.340n 0 14.300n 0 14.340n {vdd_tx} 17.300n {vdd_tx} 17.340n 0)
 vneighbour_b neighbour_b_source 0 PWL(
-+ 0.000n 0 1.700n 0 1.740n {vdd_tx} 5.700n {vdd_tx} 5.740n 0 6.700n 0 6.740n {vdd_tx} 7.700n {vdd_tx}
-+ 7.740n 0 9.700n 0 9.740n {vdd_tx} 11.700n {vdd_tx} 11.740n 0 12.700n 0 12.740n {vdd_tx} 15.700n {vdd_tx}
-+ 15.740n 0 17.700n 0 17.740n {vdd_tx} 18.700n {vdd_tx} 18.740n 0 21.700n 0 21.740n {vdd_tx} 22.700n {vdd_tx}
-+ 22.740n 0 23.700n 0 23.740n {vdd_tx} 24.700n {vdd_tx} 24.740n 0 28.700n 0 28.740n {vdd_tx} 29.700n {vdd_tx}
-+ 29.740n 0 30.700n 0 30.740n {vdd_tx} 31.700n {vdd_tx} 31.740n 0 32.700n 0 32.740n {vdd_tx} 34.700n {vdd_tx}
-+ 34.740n 0 35.700n 0 35.740n {vdd_tx} 36.700n {vdd_tx} 36.740n 0 38.700n 0 38.740n {vdd_tx} 44.700n {vdd_tx}
-+ 44.740n 0 45.700n 0 45.740n {vdd_tx} 47.700n {vdd_tx} 47.740n 0 49.700n 0 49.740n {vdd_tx} 50.700n {vdd_tx}
-+ 50.740n 0 52.700n 0 52.740n {vdd_tx} 53.700n {vdd_tx} 53.740n 0 55.700n 0 55.740n {vdd_tx} 56.700n {vdd_tx}
-+ 56.740n 0 57.700n 0 57.740n {vdd_tx} 59.700n {vdd_tx} 59.740n 0 60.700n 0 60.740n {vdd_tx} 66.700n {vdd_tx}
-+ 66.740n 0 68.700n 0 68.740n {vdd_tx} 69.700n {vdd_tx} 69.740n 0 71.700n 0 71.740n {vdd_tx} 73.700n {vdd_tx}
-+ 73.740n 0 74.700n 0 74.740n {vdd_tx} 75.700n {vdd_tx} 75.740n 0 76.700n 0 76.740n {vdd_tx} 77.700n {vdd_tx}
-+ 77.740n 0 79.700n 0 79.740n {vdd_tx} 81.700n {vdd_tx} 81.740n 0 83.700n 0 83.740n {vdd_tx} 85.700n {vdd_tx}
-+ 85.740n 0 92.700n 0 92.740n {vdd_tx} 94.700n {vdd_tx} 94.740n 0 97.700n 0 97.740n {vdd_tx} 99.700n {vdd_tx}
-+ 99.740n 0 101.700n 0 101.740n {vdd_tx} 102.700n {vdd_tx} 102.740n 0 103.700n 0 103.740n {vdd_tx} 104.700n {vdd_tx}
-+ 104.740n 0 107.700n 0 107.740n {vdd_tx} 109.700n {vdd_tx} 109.740n 0 110.700n 0 110.740n {vdd_tx} 111.700n {vdd_tx}
-+ 111.740n 0 113.700n 0 113.740n {vdd_tx} 114.700n {vdd_tx} 114.740n 0 115.700n 0 115.740n {vdd_tx} 122.700n {vdd_tx}
-+ 122.740n 0 123.700n 0 123.740n {vdd_tx} 124.700n {vdd_tx} 124.740n 0 127.700n 0 127.740n {vdd_tx} 128.700n {vdd_tx}
-+ 128.740n 0 129.700n 0 129.740n {vdd_tx} 131.700n {vdd_tx} 131.740n 0)
++ 0.000n 0 1.700n 0 1.740n {vdd_tx} 2.700n {vdd_tx} 2.740n 0 3.700n 0 3.740n {vdd_tx} 10.700n {vdd_tx}
++ 10.740n 0 11.700n 0 11.740n {vdd_tx} 12.700n {vdd_tx} 12.740n 0 15.700n 0 15.740n {vdd_tx}
++ 16.700n {vdd_tx} 16.740n 0 17.700n 0 17.740n {vdd_tx} 19.700n {vdd_tx} 19.740n 0)
 rneighbour_a neighbour_a_source neighbour_a_in 200
 rneighbour_b neighbour_b_source neighbour_b_in 200
 xneighbour_a neighbour_a_in vdd_neighbours neighbour_a_core vdd_neighbours vss tx_driver
@@ -75,9 +49,10 @@ xchannel neighbour_a_pad tx_pad neighbour_b_pad far_a_pad rx_pad far_b_pad vss c
 xfar_a far_a_pad far_a_core vdd vss pad_esd
 xfar_b far_b_pad far_b_core vdd vss pad_esd
 
-vhold hold_source 0 PWL(0 {vdd} 20n {vdd} 20.04n 0)
+* the dividers leave reset before the first edge reaches them; hold stays low
+vhold hold_source 0 0
 rhold hold_source hold 200
-vreset reset_source 0 PWL(0 {vdd} 4n {vdd} 4.04n 0)
+vreset reset_source 0 PWL(0 {vdd} 0.1n {vdd} 0.14n 0)
 rreset reset_source rst 200
 
 xclock rx_pad hold rst ck ckb vdd vss rx_clock
@@ -113,17 +88,55 @@ xdemux_pqb1 pqb1 vss cparasitic C=39f
 .control
 set num_threads=1
 option klu reltol=3e-3
-tran 5p 132n 0 10p
 
-meas tran supply avg v(vdd) from=1n to=2n
+* first run: the received clock's mean, and both reference nodes against it
+tran 5p 12n 0 10p
+meas tran supply avg v(vdd) from=0.1n to=0.5n
+meas tran tx_supply avg v(vdd_tx) from=0.1n to=0.5n
+meas tran received_mean avg v(xclock.clock) from=4n to=12n
+meas tran reference_early avg v(xclock.xclkrx.ref) from=1n to=3n
+meas tran divided_early avg v(xclock.xclkrx.refc) from=1n to=3n
+
+* ref settles at 0.8 of the received mean plus 0.1 of vdd (R3 against R6 and R4 + R5 in rx_clkrx),
+* and refc at a third of ref plus two thirds of vdd (R4 against R5). The pad rests until the first
+* edge has crossed the transmitter and the channel, which steps both away from their preset, and over
+* 1 to 3 ns they still carry 0.88 and 0.9 of that step (time constants of about 16 and 20 ns). Each
+* preset is moved by the error seen there over that share, twice, because ref's larger step in the
+* second run moves refc too.
+let reference_settled = 0.8*received_mean + 0.1*supply
+let divided_settled = (reference_settled + 2*supply)/3
+let preset_next = 0.4*tx_supply + 0.1*supply - (reference_early - reference_settled)/0.88
+let divided_next = (0.4*tx_supply + 2.1*supply)/3 - (divided_early - divided_settled)/0.9
+alterparam preset = $&preset_next
+alterparam preset_divided = $&divided_next
+* vectors stay with their run, so the next run takes these as variables
+set preset_kept = $&preset_next divided_kept = $&divided_next
+set reference_kept = $&reference_settled divided_settled_kept = $&divided_settled
+reset
+* reset drops the solver options
+option klu reltol=3e-3
+tran 5p 3n 0 10p
+meas tran reference_early avg v(xclock.xclkrx.ref) from=1n to=3n
+meas tran divided_early avg v(xclock.xclkrx.refc) from=1n to=3n
+let preset_next = $preset_kept - (reference_early - $reference_kept)/0.88
+let divided_next = $divided_kept - (divided_early - $divided_settled_kept)/0.9
+alterparam preset = $&preset_next
+alterparam preset_divided = $&divided_next
+reset
+option klu reltol=3e-3
+
+* the run that is measured, from the preset that the first two found
+tran 5p 20n 0 10p
+
+meas tran supply avg v(vdd) from=0.1n to=0.5n
 let vmid = supply/2
-meas tran swing_max max v(rx_pad) from=110n to=112n
-meas tran swing_min min v(rx_pad) from=110n to=112n
+meas tran swing_max max v(rx_pad) from=8n to=10n
+meas tran swing_min min v(rx_pad) from=8n to=10n
 
 * spacing of the four rising edges over five periods of 2 ns, settled
 let worst = 0
 let gaps = vector(4)*0
-let start = 120n
+let start = 8n
 let k = 0
 while k lt 5
   meas tran t_i when v(i)=$&vmid rise=1 from=$&start
@@ -148,9 +161,17 @@ while k lt 5
 end
 
 * power of the forwarded clock path, transmit and port receive, settled
-meas tran tx_current avg i(vsupply_tx) from=110n to=130n
-meas tran port_current avg i(vsupply) from=110n to=130n
+meas tran tx_current avg i(vsupply_tx) from=8n to=18n
+meas tran port_current avg i(vsupply) from=8n to=18n
 meas tran tx_supply avg v(vdd_tx) from=1n to=2n
+
+* both reference nodes over the window
+meas tran reference_first avg v(xclock.xclkrx.ref) from=8n to=10n
+meas tran reference_last avg v(xclock.xclkrx.ref) from=16n to=18n
+meas tran divided_first avg v(xclock.xclkrx.refc) from=8n to=10n
+meas tran divided_last avg v(xclock.xclkrx.refc) from=16n to=18n
+let reference_drift_mv = 1000*(reference_last - reference_first)
+let divided_drift_mv = 1000*(divided_last - divided_first)
 let tx_clock_uw = -1e6*tx_current*tx_supply
 let port_uw = -1e6*port_current*supply
 
@@ -168,6 +189,8 @@ echo "qb_to_i_ps = $&qb_to_i_ps"
 echo "received_swing_v = $&received_swing_v"
 echo "tx_clock_uw = $&tx_clock_uw"
 echo "port_uw = $&port_uw"
+echo "reference_drift_mv = $&reference_drift_mv"
+echo "divided_drift_mv = $&divided_drift_mv"
 .endc
 
 .end
