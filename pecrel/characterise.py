@@ -30,14 +30,13 @@ VICTIM_HIGH = (12, 20)
 NEIGHBOUR_HIGH = (28, 36)
 DATA_BITS = 48
 
-# clock path, with the lane's start-up order: reset released, clock started, reference tie released
-RESET_RELEASE = 2e-9
-CLOCK_START = 4e-9
-HOLD_RELEASE = 12e-9
-# the clock receiver's reference settles with a time constant of about 25 ns after the tie is
-# released, so the phases are read after 110 ns and the neighbours start only after that
-QUIET = (110e-9, 126e-9)
-AGGRESSORS = (126e-9, 154e-9)
+# clock path: reset released before the first edge, and the clock receiver's reference nodes started
+# where they settle (two short runs find that), so the phases are read from 8 ns on and the
+# neighbours start only after that
+RESET_RELEASE = 0.1e-9
+CLOCK_START = 0.0
+QUIET = (8e-9, 24e-9)
+AGGRESSORS = (24e-9, 52e-9)
 AGGRESSOR_REPEATS = 3
 
 # comparator searches: one decision a run, the step for the decision delay swinging as the data does
@@ -874,9 +873,9 @@ def clock_deck(runner, flash_input):
     lines += far_end(library, "a", "far_a", "data_a", flash_input)
     lines += far_end(library, "b", "far_b", "data_b", flash_input)
 
-    # receive: reset released with the clock stopped, then the reference tie
-    for name, release in (("rst", RESET_RELEASE), ("hold", HOLD_RELEASE)):
-        lines.append(pwl_from_edges(name, name, [0.0, release], [1, 0], corner.vdd))
+    # receive: reset released before the first edge, hold low
+    lines.append(pwl_from_edges("rst", "rst", [0.0, RESET_RELEASE], [1, 0], corner.vdd))
+    lines.append("Vhold hold 0 0")
     if runner.clock_parent:
         lines.append(instance("receiver", "rx_clock", {"clock_pad": "far_c", "hold": "hold", "rst": "rst", "ck": "ck",
                                                        "ckb": "ckb", "vdd": "vdd", "vss": "0"}, library))
@@ -909,9 +908,46 @@ def clock_deck(runner, flash_input):
         if phase in ("i", "ib"):
             lines += [capacitor(f"{phase}_{output}", f"{net}_{output}", DEMUX_CLOCKS + DIVIDER_WIRE)
                       for output in ("p0", "p1")]
+
+    # The receiver's reference (ref) settles near 0.8 of the received mean plus 0.1 of vdd, and its copy
+    # at the comparator (refc) at a third of ref plus two thirds of vdd. The pad rests for up to a
+    # nanosecond before its first edge, which steps both away from their preset, and over 1 to 3 ns
+    # they still carry 0.88 and 0.9 of that step. Two short runs move each preset by the error seen
+    # there over that share, and the second takes out what ref's larger step leaves on refc.
+    node = "xreceiver.xclkrx." if runner.clock_parent else "xreceiver."
+    received = "xreceiver.clock" if runner.clock_parent else "clock"
     lines += [
+        ".param preset = {0.4*vdd_tx + 0.1*vdd}",
+        ".param preset_divided = {(0.4*vdd_tx + 2.1*vdd)/3}",
+        f".ic v({node}ref) = {{preset}} v({node}refc) = {{preset_divided}}",
         ".control",
         "set filetype=binary",
+        "option klu reltol=3e-3",
+        "tran 2p 12n 0 10p",
+        "meas tran supply avg v(vdd) from=0.1n to=0.5n",
+        "meas tran tx_supply avg v(vdd_tx) from=0.1n to=0.5n",
+        f"meas tran received_mean avg v({received}) from=4n to=12n",
+        f"meas tran reference_early avg v({node}ref) from=1n to=3n",
+        f"meas tran divided_early avg v({node}refc) from=1n to=3n",
+        "let reference_settled = 0.8*received_mean + 0.1*supply",
+        "let divided_settled = (reference_settled + 2*supply)/3",
+        "let preset_next = 0.4*tx_supply + 0.1*supply - (reference_early - reference_settled)/0.88",
+        "let divided_next = (0.4*tx_supply + 2.1*supply)/3 - (divided_early - divided_settled)/0.9",
+        "alterparam preset = $&preset_next",
+        "alterparam preset_divided = $&divided_next",
+        # vectors stay with their run, so the next run takes these as variables
+        "set preset_kept = $&preset_next divided_kept = $&divided_next",
+        "set reference_kept = $&reference_settled divided_settled_kept = $&divided_settled",
+        "reset",
+        "option klu reltol=3e-3",
+        "tran 2p 3n 0 10p",
+        f"meas tran reference_early avg v({node}ref) from=1n to=3n",
+        f"meas tran divided_early avg v({node}refc) from=1n to=3n",
+        "let preset_next = $preset_kept - (reference_early - $reference_kept)/0.88",
+        "let divided_next = $divided_kept - (divided_early - $divided_settled_kept)/0.9",
+        "alterparam preset = $&preset_next",
+        "alterparam preset_divided = $&divided_next",
+        "reset",
         "option klu reltol=3e-3",
         "save " + " ".join(f"v({net})" for net in phases.values()) + " v(ck) v(data_a) v(data_b)",
         f"tran 2p {stop:.4e} 0 10p",

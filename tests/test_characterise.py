@@ -286,8 +286,8 @@ def square(time, rises, width, high=1.2, edge=20 * PS):
 
 
 def synthetic_clock(busy_from=None):
-    time = np.arange(100e-9, ch.AGGRESSORS[1] + 2e-9, 2 * PS)
-    rises = 100.6e-9 + np.arange(32) * ch.PERIOD
+    time = np.arange(ch.QUIET[0] - 8e-9, ch.AGGRESSORS[1] + 2e-9, 2 * PS)
+    rises = ch.QUIET[0] - 7.4e-9 + np.arange(32) * ch.PERIOD
     # I and IB move with the neighbours, Q and QB stay
     moved = np.where(rises >= ch.AGGRESSORS[0], np.resize([3.0, -2.0, 0.0], 32) * PS, 0.0)
     raw = {"time": time}
@@ -310,22 +310,21 @@ def test_clock_measurement():
 def test_crosstalk_timing_finds_the_aggressor_bit_and_the_sign():
     directions = np.diff(ch.aggressor_bits(160, ch.AGGRESSORS[0]), prepend=0)
     trend = np.arange(27) * 0.05 * PS
-    for first, lag, shift in ((100.65e-9, 1.65e-9, -3.5 * PS), (100.15e-9, 1.15e-9, 8.2 * PS),
-                              (100.65e-9, 2.65e-9, 5.0 * PS)):
-        edges = first + np.arange(27) * ch.PERIOD
+    for first, lag, shift in ((0.65e-9, 1.65e-9, -3.5 * PS), (0.15e-9, 1.15e-9, 8.2 * PS),
+                              (0.65e-9, 2.65e-9, 5.0 * PS)):
+        edges = ch.QUIET[0] + first + np.arange(27) * ch.PERIOD
         moved = np.where(edges >= ch.AGGRESSORS[0], shift * directions[np.round((edges - lag) / UI).astype(int)], 0.0)
-        found_lag, found_shift = ch.crosstalk_timing(edges + trend + moved, directions, (100e-9, 126e-9),
-                                                     ch.AGGRESSORS)
+        found_lag, found_shift = ch.crosstalk_timing(edges + trend + moved, directions, ch.QUIET, ch.AGGRESSORS)
         assert found_lag == pytest.approx(lag, abs=1.5 * PS)
         assert found_shift == pytest.approx(shift, rel=1e-3)
 
 
 def test_crosstalk_timing_without_aggressor_edges_fails():
-    edges = 100.65e-9 + np.arange(27) * ch.PERIOD
-    with pytest.raises(ch.CharacteriseError):
-        ch.crosstalk_timing(edges, np.zeros(160), (100e-9, 126e-9), ch.AGGRESSORS)
-    with pytest.raises(ch.CharacteriseError):
-        ch.crosstalk_timing(edges[:12], np.zeros(160), (100e-9, 126e-9), ch.AGGRESSORS)
+    edges = ch.QUIET[0] + 0.65e-9 + np.arange(27) * ch.PERIOD
+    with pytest.raises(ch.CharacteriseError, match="no aggressor edge"):
+        ch.crosstalk_timing(edges, np.zeros(160), ch.QUIET, ch.AGGRESSORS)
+    with pytest.raises(ch.CharacteriseError, match="edges between"):
+        ch.crosstalk_timing(edges[:10], np.zeros(160), ch.QUIET, ch.AGGRESSORS)
 
 
 def test_clock_neighbours_busy_in_the_quiet_window_fail():
@@ -450,3 +449,39 @@ def test_clock_deck_sends_the_lanes_polarity_into_real_phase_loads(tmp_path):
                 and "c=1.0000e-13" in line]
     outputs = [net for line in lines if line.startswith("Xflash_") for net in line.split()[-9:-3]]
     assert len(outputs) == len(set(outputs)) == 24
+
+
+def nets_of(path, cell):
+    """Instance names and nets of one subcircuit in a netlist, by lower-case name."""
+    lines = Path(path).read_text().lower().splitlines()
+    start = lines.index(next(line for line in lines if line.startswith(f".subckt {cell} ")))
+    end = next(index for index in range(start, len(lines)) if lines[index].startswith(".ends"))
+    body = lines[start + 1:end]
+    names, nets = set(), set(lines[start].split()[2:])
+    for line in body:
+        fields = [field for field in line.split() if "=" not in field]
+        if fields and fields[0][0] in "xrcmv":
+            names.add(fields[0])
+            nets.update(fields[1:-1])
+    return names, nets
+
+
+def test_clock_deck_presets_nodes_that_the_receiver_has(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text(".param vdd=1.2\n")
+    netlist.write_text((ch.ROOT / "cells/rx_clkrx.spice").read_text() + "\n".join(f".subckt {cell}\n.ends" for cell in (
+        "tx_mux2 d0 d1 clk clkb y vdd vss", "tx_driver a en pad vdd vss", "pad_esd pad core vdd vss",
+        "rx_qdiv ck ckb rst i q ib qb vdd vss", "rx_div2 ck rst p0 p1 vdd vss", "rx_ladder vdd vss lo mid hi")) + "\n")
+    runner = ch.Runner(tmp_path, header, netlist, ch.Corner("typical", 1.2, 1.2, 27))
+    lines = ch.clock_deck(runner, 1e-13)
+    preset = next(line for line in lines if line.startswith(".ic "))
+    nodes = [field[2:].split(")")[0] for field in preset.split() if field.startswith("v(")]
+    assert len(nodes) == 2 and "Vhold hold 0 0" in lines
+
+    parent_names, parent_nets = nets_of(ch.PARENTS / "rx_clock.spice", "rx_clock")
+    _, receiver_nets = nets_of(ch.ROOT / "cells/rx_clkrx.spice", "rx_clkrx")
+    for node in nodes:
+        receiver, instance, net = node.split(".")
+        assert receiver == "xreceiver" and instance in parent_names and net in receiver_nets
+    received = [line for line in lines if "received_mean" in line and line.startswith("meas")][0]
+    assert received.split("v(xreceiver.")[1].split(")")[0] in parent_nets

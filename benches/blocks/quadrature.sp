@@ -97,7 +97,7 @@ meas tran received_mean avg v(xclock.clock) from=4n to=12n
 meas tran reference_early avg v(xclock.xclkrx.ref) from=1n to=3n
 meas tran divided_early avg v(xclock.xclkrx.refc) from=1n to=3n
 
-* ref settles at 0.8 of the received mean plus 0.1 of vdd (R3 against R6 and R4 + R5 in rx_clkrx),
+* ref settles near 0.8 of the received mean plus 0.1 of vdd (R3 against R6 and R4 + R5 in rx_clkrx),
 * and refc at a third of ref plus two thirds of vdd (R4 against R5). The pad rests until the first
 * edge has crossed the transmitter and the channel, which steps both away from their preset, and over
 * 1 to 3 ns they still carry 0.88 and 0.9 of that step (time constants of about 16 and 20 ns). Each
