@@ -524,3 +524,31 @@ Clock crosstalk on the model's clock
    for each edge of both neighbours together, so I and IB move against the model's sign and Q and QB
    by less. On the compared bits of the lane at typical the pass moved by 3.8 ps when the crosstalk
    was set to zero.
+
+Solver options lost at a reset
+   In an ngspice control script, ``reset`` after ``alterparam`` rebuilds the circuit from the netlist,
+   and the next run used the sparse solver at the default reltol (the log says "Using SPARSE 1.3").
+   Every deck that resets repeats ``option klu reltol=3e-3`` after it.
+
+Clock receiver reference preset
+   The clock decks spent about 100 ns letting rx_clkrx's reference settle after hold fell. They now
+   start with hold low and the reference where it settles. Where a bench source drives the clock pad,
+   the input rests at half of vdd_tx until the first edge, so the operating point is the settled one,
+   and the first high pulse is half as wide, so the ripple on the reference starts centred. A full
+   first pulse left the reference 7 mV high. Through the transmitter and channel the pad rests for up
+   to a nanosecond before the first edge arrives, which left ref about 10 mV low over 1 to 3 ns in the
+   first run at typical. The quadrature and characterisation decks therefore preset ref and refc (the
+   comparator's copy behind R4 and R5), because refc settles with its own time constant, and correct
+   both from two short runs.
+
+   The preset aims at 0.8 of the received mean plus 0.1 of vdd, the resistive value. At typical the
+   reference settles about 0.75 mV below it and refc 0.15 mV below a third of ref plus two thirds of
+   vdd (characterisation deck of commit 38eca78 at 110 to 126 ns). In the characterisation deck ref
+   and refc therefore still sit 0.18 and 0.16 mV high in the quiet window and fall by 0.09 and
+   0.10 mV across it, and the characterised Q and QB phases came out 0.2 ps earlier than after 100 ns
+   of settling. In the quadrature deck at slow both nodes move by less than 0.07 mV over the measured
+   window. Its error read 12.0 and 15.7 ps at vdd_tx 1.14 and 1.26 V after 100 ns of settling, and
+   reads 12.3 and 14.6 ps with the preset. At 1.26 V the old deck's ref was still rising by 0.66 mV
+   between 110 and 128 ns, after the tie's step of about 47 mV at 20 ns. The received swing fell by
+   20 mV because its 2 ns window now covers other neighbour bits, and the old deck reads the same
+   swing (1.127 and 1.263 V) over the matching window at 120 ns.
