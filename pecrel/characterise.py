@@ -30,13 +30,16 @@ VICTIM_HIGH = (12, 20)
 NEIGHBOUR_HIGH = (28, 36)
 DATA_BITS = 48
 
-# clock path: reset released before the first edge, and the clock receiver's reference nodes started
-# where they settle (two short runs find that), so the phases are read from 8 ns on and the
-# neighbours start only after that
+# clock path: reset released before the first edge, and the clock receiver's reference nodes preset
+# near where they settle (two short runs find that)
 RESET_RELEASE = 0.1e-9
 CLOCK_START = 0.0
-QUIET = (8e-9, 24e-9)
-AGGRESSORS = (24e-9, 52e-9)
+# The preset aims at the resistive value, about 0.75 mV above where the reference settles at typical,
+# and what was left of that at 8 ns moved the Q phase by 0.2 ps at typical and 0.85 ps at slow. The
+# phases are read from 48 ns, after more than two time constants of about 18 ns, and the neighbours
+# start only after that.
+QUIET = (48e-9, 64e-9)
+AGGRESSORS = (64e-9, 92e-9)
 AGGRESSOR_REPEATS = 3
 
 # comparator searches: one decision a run, the step for the decision delay swinging as the data does
