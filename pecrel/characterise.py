@@ -34,12 +34,12 @@ DATA_BITS = 48
 # near where they settle (two short runs find that)
 RESET_RELEASE = 0.1e-9
 CLOCK_START = 0.0
-# The preset aims at the resistive value, about 0.75 mV above where the reference settles at typical,
-# and what was left of that at 8 ns moved the Q phase by 0.2 ps at typical and 0.85 ps at slow. The
-# phases are read from 48 ns, after more than two time constants of about 18 ns, and the neighbours
-# start only after that.
-QUIET = (48e-9, 64e-9)
-AGGRESSORS = (64e-9, 92e-9)
+# The preset aims at the resistive value, about 0.75 mV above where the reference settles at typical.
+# Read from 8 ns, what was left of that put the Q phase 0.17 ps early at typical and 0.08 ps at slow
+# against a read from 48 ns. From 24 ns on it is 0.05 and 0.015 ps, and the neighbours start after
+# the quiet window.
+QUIET = (24e-9, 40e-9)
+AGGRESSORS = (40e-9, 68e-9)
 AGGRESSOR_REPEATS = 3
 
 # comparator searches: one decision a run, the step for the decision delay swinging as the data does
