@@ -543,12 +543,18 @@ Clock receiver reference preset
 
    The preset aims at 0.8 of the received mean plus 0.1 of vdd, the resistive value. At typical the
    reference settles about 0.75 mV below it and refc 0.15 mV below a third of ref plus two thirds of
-   vdd (characterisation deck of commit 38eca78 at 110 to 126 ns). In the characterisation deck ref
-   and refc therefore still sit 0.18 and 0.16 mV high in the quiet window and fall by 0.09 and
-   0.10 mV across it, and the characterised Q and QB phases came out 0.2 ps earlier than after 100 ns
-   of settling. In the quadrature deck at slow both nodes move by less than 0.07 mV over the measured
-   window. Its error read 12.0 and 15.7 ps at vdd_tx 1.14 and 1.26 V after 100 ns of settling, and
-   reads 12.3 and 14.6 ps with the preset. At 1.26 V the old deck's ref was still rising by 0.66 mV
-   between 110 and 128 ns, after the tie's step of about 47 mV at 20 ns. The received swing fell by
-   20 mV because its 2 ns window now covers other neighbour bits, and the old deck reads the same
-   swing (1.127 and 1.263 V) over the matching window at 120 ns.
+   vdd (characterisation deck of commit 38eca78 at 110 to 126 ns). The characterisation deck
+   therefore reads the phases from 24 ns, where Q lies within 0.05 ps of a read from 48 ns at typical
+   and 0.015 ps at slow. Read from 8 ns, Q lay 0.17 ps early at typical. The old deck's 100 ns after
+   the tie were not enough at slow, where its Q phase still fell by 0.45 ps across the quiet window and
+   lay 0.76 ps late against the read from 48 ns. The model's worst margin at slow follows those
+   phases, 93.0 ps on the old ones and 89.4 ps on the settled ones. The link model rerun outside
+   the bench on the new slow parameters with the old phases and clock-to-data delay put back gives
+   93.07 ps.
+
+   In the quadrature deck at slow both nodes move by less than 0.07 mV over the measured window. Its
+   error read 12.0 and 15.7 ps at vdd_tx 1.14 and 1.26 V after 100 ns of settling, and reads 12.3
+   and 14.6 ps with the preset. At 1.26 V the old deck's ref was still rising by 0.66 mV between 110
+   and 128 ns, after the tie's step of about 47 mV at 20 ns. The received swing fell by 20 mV because
+   its 2 ns window now covers other neighbour bits, and the old deck reads the same swing (1.127 and
+   1.263 V) over the matching window at 120 ns.
