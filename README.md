@@ -126,9 +126,9 @@ settled value and simulates 83 ns in place of 154 ns. On that commit one model b
 outside CI (schematic) printed 581, 542 and 646 CPU seconds at typical, slow and fast, against
 767, 724 and 801 s for commit 38eca78 in the same session on this machine, and its block runs took
 461, 402 and 516 s against 648, 594 and 684 s. The lane bench makes the same block runs and was not
-run on that commit. At slow the old block run had not settled, and its Q and QB phases lay 0.76 ps late, so the
-worst margin at slow reads 89.4 ps on the new run against 93.0 ps (design notes, Clock receiver
-reference preset).
+run on that commit. At slow the old block run had not settled, and its Q and QB phases lay 0.76 ps
+late, so the worst margin at slow reads 89.4 ps on the new run against 93.0 ps (design notes, Clock
+receiver reference preset).
 
 The edge correction, which every crossing estimate loses, is 2296 counts of 2^-16 UI (0.0350 UI)
 at every corner, the value that phy_regs holds from reset. The model bench prints it as a parameter.
