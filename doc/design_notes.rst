@@ -592,7 +592,7 @@ Mid comparator's sampling instant by edge direction
 
    ===========  ===========  ===========  ===========  ==
    Comparator   CI phase     72 ps early  250 ps late  characterised
-   ===========  ===========  ===========  ===========  ================
+   ===========  ===========  ===========  ===========  =========
    lo rising    146 to 236   174 to 218   63 to 174    160.1
    lo falling   41 to 166    112 to 242   87 to 172    143.0
    mid rising   194 to 284   222 to 266   223 to 259   239.8
@@ -745,3 +745,37 @@ Comparator memory through the data node
    without a delay concentrates the kick (the node 5 mV higher after a 1 at typical with 3 um reset
    devices, hand-run deck). The memory needs a reset that is both delayed and short, or an input pair
    that leaves pa at one level whatever the input, and the cells stay as before.
+
+Solver options lost at a reset
+   In an ngspice control script, ``reset`` after ``alterparam`` rebuilds the circuit from the netlist,
+   and the next run used the sparse solver at the default reltol (the log says "Using SPARSE 1.3").
+   Every deck that resets repeats ``option klu reltol=3e-3`` after it.
+
+Clock receiver reference preset
+   The clock decks spent about 100 ns letting rx_clkrx's reference settle after hold fell. They now
+   start with hold low and the reference where it settles. Where a bench source drives the clock pad,
+   the input rests at half of vdd_tx until the first edge, so the operating point is the settled one,
+   and the first high pulse is half as wide, so the ripple on the reference starts centred. A full
+   first pulse left the reference 7 mV high. Through the transmitter and channel the pad rests for up
+   to a nanosecond before the first edge arrives, which left ref about 10 mV low over 1 to 3 ns in the
+   first run at typical. The quadrature and characterisation decks therefore preset ref and refc (the
+   comparator's copy behind R4 and R5), because refc settles with its own time constant, and correct
+   both from two short runs.
+
+   The preset aims at 0.8 of the received mean plus 0.1 of vdd, the resistive value. At typical the
+   reference settles about 0.75 mV below it and refc 0.15 mV below a third of ref plus two thirds of
+   vdd (characterisation deck of commit 38eca78 at 110 to 126 ns). The characterisation deck
+   therefore reads the phases from 24 ns, where Q lies within 0.05 ps of a read from 48 ns at typical
+   and 0.015 ps at slow. Read from 8 ns, Q lay 0.17 ps early at typical. The old deck's 100 ns after
+   the tie were not enough at slow, where its Q phase still fell by 0.45 ps across the quiet window and
+   lay 0.76 ps late against the read from 48 ns. The model's worst margin at slow follows those
+   phases, 93.0 ps on the old ones and 89.4 ps on the settled ones. The link model rerun outside
+   the bench on the new slow parameters with the old phases and clock-to-data delay put back gives
+   93.07 ps.
+
+   In the quadrature deck at slow both nodes move by less than 0.07 mV over the measured window. Its
+   error read 12.0 and 15.7 ps at vdd_tx 1.14 and 1.26 V after 100 ns of settling, and reads 12.3
+   and 14.6 ps with the preset. At 1.26 V the old deck's ref was still rising by 0.66 mV between 110
+   and 128 ns, after the tie's step of about 47 mV at 20 ns. The received swing fell by 20 mV because
+   its 2 ns window now covers other neighbour bits, and the old deck reads the same swing (1.127 and
+   1.263 V) over the matching window at 120 ns.

@@ -30,15 +30,35 @@ VICTIM_HIGH = (12, 20)
 NEIGHBOUR_HIGH = (28, 36)
 DATA_BITS = 48
 
-# clock path, with the lane's start-up order: reset released, clock started, reference tie released
-RESET_RELEASE = 2e-9
-CLOCK_START = 4e-9
-HOLD_RELEASE = 12e-9
-# the clock receiver's reference settles with a time constant of about 25 ns after the tie is
-# released, so the phases are read after 110 ns and the neighbours start only after that
-QUIET = (110e-9, 126e-9)
-AGGRESSORS = (126e-9, 154e-9)
+# clock path: reset released before the first edge, and the clock receiver's reference nodes preset
+# near where they settle (two short runs find that)
+RESET_RELEASE = 0.1e-9
+CLOCK_START = 0.0
+# The preset aims at the resistive value, about 0.75 mV above where the reference settles at typical.
+# Read from 8 ns, what was left of that put the Q phase 0.17 ps early at typical and 0.08 ps at slow
+# against a read from 48 ns. From 24 ns on it is 0.05 and 0.015 ps, and the neighbours start after
+# the quiet window.
+QUIET = (24e-9, 40e-9)
+AGGRESSORS = (40e-9, 68e-9)
 AGGRESSOR_REPEATS = 3
+
+
+@dataclass(frozen=True)
+class ClockStart:
+    """How the clock path's block run starts: reset release, first clock edge, and the release of
+    the receiver's reference tie (None: tie held low and the reference preset), then its windows."""
+    reset_release: float
+    clock_start: float
+    hold_release: float | None
+    quiet: tuple
+    aggressors: tuple
+
+
+PRESET = ClockStart(RESET_RELEASE, CLOCK_START, None, QUIET, AGGRESSORS)
+# The lane's own start-up order: reset released, clock started, reference tie released. The reference
+# then settles with a time constant of about 25 ns (30 ns at slow), so the phases are read after 110 ns.
+# The lane's comparison pass needs the phases' offsets while it settles.
+LANE_ORDER = ClockStart(2e-9, 4e-9, 12e-9, (110e-9, 126e-9), (126e-9, 154e-9))
 
 # comparator searches: one decision a run, the step for the decision delay swinging as the data does
 TRIM_CODES = (0, 8)
@@ -865,21 +885,21 @@ def half_rate_streams(serial):
     return streams
 
 
-def clock_deck(runner, flash_input):
+def clock_deck(runner, flash_input, start=PRESET):
     corner = runner.corner
     library = runner.library
-    stop = AGGRESSORS[1]
+    stop = start.aggressors[1]
     includes = [CHANNEL, runner.parents["rx_flash"]] + ([runner.parents["rx_clock"]] if runner.clock_parent else [])
     lines = preamble("* forwarded clock through the channel into the quadrature divider, neighbours quiet then loud",
                      runner.header, runner.netlist, includes)
     lines += ["Vtx vdd_tx 0 {vdd_tx}", "Vrx vdd 0 {vdd}"]
 
     # transmit: mux replica on the 1 GHz bench clock, neighbours on their own 500 MHz muxes
-    lines += bench_clocks(corner, "", stop, clocks=(("clk1g", UI, CLOCK_START),))
+    lines += bench_clocks(corner, "", stop, clocks=(("clk1g", UI, start.clock_start),))
     lines.append(instance("replica", "tx_mux2", {"d0": "0", "d1": "vdd_tx", "clk": "clk1g", "clkb": "clk1gb",
                                                  "y": "clock_mux", "vdd": "vdd_tx", "vss": "0"}, library))
     lines += driver(library, "c", "clock_mux", "core_c", "pad_c")
-    streams = half_rate_streams(aggressor_bits(int(stop / UI) + 4, AGGRESSORS[0]))
+    streams = half_rate_streams(aggressor_bits(int(stop / UI) + 4, start.aggressors[0]))
     for suffix in ("_a", "_b"):
         lines += bench_clocks(corner, suffix, stop, clocks=(("clk500", PERIOD, 0.0),))
         for name, (times, bits) in zip(("d0", "d1"), streams):
@@ -894,9 +914,12 @@ def clock_deck(runner, flash_input):
     lines += far_end(library, "a", "far_a", "data_a", flash_input)
     lines += far_end(library, "b", "far_b", "data_b", flash_input)
 
-    # receive: reset released with the clock stopped, then the reference tie
-    for name, release in (("rst", RESET_RELEASE), ("hold", HOLD_RELEASE)):
-        lines.append(pwl_from_edges(name, name, [0.0, release], [1, 0], corner.vdd))
+    # receive: reset released before the first edge, then the reference tie or hold low throughout
+    lines.append(pwl_from_edges("rst", "rst", [0.0, start.reset_release], [1, 0], corner.vdd))
+    if start.hold_release is None:
+        lines.append("Vhold hold 0 0")
+    else:
+        lines.append(pwl_from_edges("hold", "hold", [0.0, start.hold_release], [1, 0], corner.vdd))
     if runner.clock_parent:
         lines.append(instance("receiver", "rx_clock", {"clock_pad": "far_c", "hold": "hold", "rst": "rst", "ck": "ck",
                                                        "ckb": "ckb", "vdd": "vdd", "vss": "0"}, library))
@@ -929,10 +952,52 @@ def clock_deck(runner, flash_input):
         if phase in ("i", "ib"):
             lines += [capacitor(f"{phase}_{output}", f"{net}_{output}", DEMUX_CLOCKS + DIVIDER_WIRE)
                       for output in ("p0", "p1")]
+
+    # The receiver's reference (ref) settles near 0.8 of the received mean plus 0.1 of vdd, and its copy
+    # at the comparator (refc) at a third of ref plus two thirds of vdd. The pad rests for up to a
+    # nanosecond before its first edge, which steps both away from their preset, and over 1 to 3 ns
+    # they still carry 0.88 and 0.9 of that step. Two short runs move each preset by the error seen
+    # there over that share, and the second takes out what ref's larger step leaves on refc.
+    node = "xreceiver.xclkrx." if runner.clock_parent else "xreceiver."
+    received = "xreceiver.clock" if runner.clock_parent else "clock"
+    if start.hold_release is None:
+        lines += [
+            ".param preset = {0.4*vdd_tx + 0.1*vdd}",
+            ".param preset_divided = {(0.4*vdd_tx + 2.1*vdd)/3}",
+            f".ic v({node}ref) = {{preset}} v({node}refc) = {{preset_divided}}",
+            ".control",
+            "set filetype=binary",
+            "option klu reltol=3e-3",
+            "tran 2p 12n 0 10p",
+            "meas tran supply avg v(vdd) from=0.1n to=0.5n",
+            "meas tran tx_supply avg v(vdd_tx) from=0.1n to=0.5n",
+            f"meas tran received_mean avg v({received}) from=4n to=12n",
+            f"meas tran reference_early avg v({node}ref) from=1n to=3n",
+            f"meas tran divided_early avg v({node}refc) from=1n to=3n",
+            "let reference_settled = 0.8*received_mean + 0.1*supply",
+            "let divided_settled = (reference_settled + 2*supply)/3",
+            "let preset_next = 0.4*tx_supply + 0.1*supply - (reference_early - reference_settled)/0.88",
+            "let divided_next = (0.4*tx_supply + 2.1*supply)/3 - (divided_early - divided_settled)/0.9",
+            "alterparam preset = $&preset_next",
+            "alterparam preset_divided = $&divided_next",
+            # vectors stay with their run, so the next run takes these as variables
+            "set preset_kept = $&preset_next divided_kept = $&divided_next",
+            "set reference_kept = $&reference_settled divided_settled_kept = $&divided_settled",
+            "reset",
+            "option klu reltol=3e-3",
+            "tran 2p 3n 0 10p",
+            f"meas tran reference_early avg v({node}ref) from=1n to=3n",
+            f"meas tran divided_early avg v({node}refc) from=1n to=3n",
+            "let preset_next = $preset_kept - (reference_early - $reference_kept)/0.88",
+            "let divided_next = $divided_kept - (divided_early - $divided_settled_kept)/0.9",
+            "alterparam preset = $&preset_next",
+            "alterparam preset_divided = $&divided_next",
+            "reset",
+            "option klu reltol=3e-3",
+        ]
+    else:
+        lines += [".control", "set filetype=binary", "option klu reltol=3e-3"]
     lines += [
-        ".control",
-        "set filetype=binary",
-        "option klu reltol=3e-3",
         "save " + " ".join(f"v({net})" for net in phases.values()) + " v(ck) v(data_a) v(data_b)",
         f"tran 2p {stop:.4e} 0 10p",
         "write clock.raw",
@@ -942,30 +1007,35 @@ def clock_deck(runner, flash_input):
     return lines
 
 
-def measure_clock(raw, corner):
+def measure_clock(raw, corner, start=PRESET):
     time = raw["time"]
     half = corner.vdd / 2
+    quiet_window, loud_window = start.quiet, start.aggressors
     edges = {phase: spice.crossing_times(time, raw[f"v(phase_{phase})"], half, True) for phase in PHASES}
-    phases = phase_spacing(edges, *QUIET)
-    quiet = edges["i"][(edges["i"] >= QUIET[0]) & (edges["i"] < QUIET[1])]
+    phases = phase_spacing(edges, *quiet_window)
+    quiet = edges["i"][(edges["i"] >= quiet_window[0]) & (edges["i"] < quiet_window[1])]
     clock_to_data = periodic_offset(quiet)
     for neighbour in ("data_a", "data_b"):
         crossings = spice.all_crossings(time, raw[f"v({neighbour})"], corner.vdd_tx / 2)
-        if np.count_nonzero(crossings < AGGRESSORS[0]) or np.count_nonzero(crossings >= AGGRESSORS[0]) < 8:
+        if np.count_nonzero(crossings < loud_window[0]) or np.count_nonzero(crossings >= loud_window[0]) < 8:
             raise CharacteriseError(f"the clock lane's neighbour {neighbour} is not quiet and then busy")
-    movement = [edge_movement(edges[phase], QUIET, AGGRESSORS) for phase in PHASES]
-    directions = np.diff(aggressor_bits(int(AGGRESSORS[1] / UI) + 4, AGGRESSORS[0]), prepend=0)
-    timing = [crosstalk_timing(edges[phase], directions, QUIET, AGGRESSORS) for phase in PHASES]
-    start = [start_offsets(edges[phase], clock_to_data + phases[index], QUIET[0], CLOCK_START)
-             for index, phase in enumerate(PHASES)]
-    return {"phase_s": phases, "clock_to_data_s": clock_to_data, "clock_crosstalk_pp_s": movement[0][0],
-            "clock_crosstalk_lag_s": timing[0][0],
-            "phase_crosstalk_pp_s": [loud for loud, _ in movement], "quiet_pp_s": max(quiet for _, quiet in movement),
-            "phase_crosstalk_lag_s": [lag for lag, _ in timing], "phase_crosstalk_shift_s": [shift for _, shift in timing],
-            "phase_start_s": start}
+    movement = [edge_movement(edges[phase], quiet_window, loud_window) for phase in PHASES]
+    directions = np.diff(aggressor_bits(int(loud_window[1] / UI) + 4, loud_window[0]), prepend=0)
+    timing = [crosstalk_timing(edges[phase], directions, quiet_window, loud_window) for phase in PHASES]
+    result = {"phase_s": phases, "clock_to_data_s": clock_to_data, "clock_crosstalk_pp_s": movement[0][0],
+              "clock_crosstalk_lag_s": timing[0][0],
+              "phase_crosstalk_pp_s": [loud for loud, _ in movement],
+              "quiet_pp_s": max(quiet for _, quiet in movement),
+              "phase_crosstalk_lag_s": [lag for lag, _ in timing],
+              "phase_crosstalk_shift_s": [shift for _, shift in timing]}
+    # a preset reference starts settled, so only the lane's start-up order gives the start's offsets
+    if start.hold_release is not None:
+        result["phase_start_s"] = [start_offsets(edges[phase], clock_to_data + phases[index], quiet_window[0],
+                                                 start.clock_start) for index, phase in enumerate(PHASES)]
+    return result
 
 
-def characterise(folder, header, netlist, corner, after_comparators=None):
+def characterise(folder, header, netlist, corner, after_comparators=None, clock_start=PRESET):
     """Block simulations at one corner, each in a folder of its own under folder, and the link
     model's parameter set from them.
 
@@ -977,7 +1047,7 @@ def characterise(folder, header, netlist, corner, after_comparators=None):
     folder.mkdir(parents=True, exist_ok=True)
     start = cpu_seconds()
     with ThreadPoolExecutor(SIMULTANEOUS + 1) as pool:
-        params, details, extra_job = measured(folder, header, netlist, corner, pool, after_comparators)
+        params, details, extra_job = measured(folder, header, netlist, corner, pool, after_comparators, clock_start)
         details["cpu_s"] = cpu_seconds() - start
         (folder / "params.json").write_text(json.dumps(params) + "\n")
         (folder / "details.json").write_text(json.dumps(details, indent=1) + "\n")
@@ -986,7 +1056,7 @@ def characterise(folder, header, netlist, corner, after_comparators=None):
         return params, extra_job.result()
 
 
-def measured(folder, header, netlist, corner, pool, after_comparators):
+def measured(folder, header, netlist, corner, pool, after_comparators, clock_start=PRESET):
     runner = Runner(folder, header, netlist, corner)
 
     loads = load_runs(runner)
@@ -994,8 +1064,8 @@ def measured(folder, header, netlist, corner, pool, after_comparators):
     flash_input = 4 * loads["flash_input"]
 
     def clock_path():
-        run_folder, _ = runner.run("clock", clock_deck(runner, flash_input))
-        return measure_clock(spice.read_raw(run_folder / "clock.raw"), corner)
+        run_folder, _ = runner.run("clock", clock_deck(runner, flash_input, clock_start))
+        return measure_clock(spice.read_raw(run_folder / "clock.raw"), corner, clock_start)
 
     def data_path_and_comparators():
         run_folder, _ = runner.run("data", data_deck(runner, flash_input))
@@ -1022,7 +1092,8 @@ def measured(folder, header, netlist, corner, pool, after_comparators):
     params["clock_to_data_s"] = clock["clock_to_data_s"]
     params["clock_crosstalk_pp_s"] = clock["clock_crosstalk_pp_s"]
     params["clock_crosstalk_lag_s"] = clock["clock_crosstalk_lag_s"]
-    params["phase_start_s"] = clock["phase_start_s"]
+    if "phase_start_s" in clock:
+        params["phase_start_s"] = clock["phase_start_s"]
     params["phase_crosstalk_shift_s"] = clock["phase_crosstalk_shift_s"]
 
     spacing = np.diff(np.append(clock["phase_s"], PERIOD)) - PERIOD / 4
@@ -1081,8 +1152,6 @@ def main(argv=None):
     for phase, lag, shift in zip(PHASES, details["phase_crosstalk_lag_s"], details["phase_crosstalk_shift_s"]):
         print(f"clock_crosstalk_{phase}_lag_ps = {lag * 1e12:.1f}")
         print(f"clock_crosstalk_{phase}_shift_ps = {shift * 1e12:.2f}")
-    for phase, table in zip(PHASES, params["phase_start_s"]):
-        print(f"clock_start_{phase}_first_ps = {table[0][1] * 1e12:.1f}")
     print(f"mux_delay_ps = {params['mux_delay_s'] * 1e12:.1f}")
     print(f"cpu_s = {details['cpu_s']:.0f}")
     return 0

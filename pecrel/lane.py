@@ -9,7 +9,7 @@ import numpy as np
 
 from . import spice
 from .calibrate import calibrate
-from .characterise import Corner, characterise, periodic_offset, phase_spacing
+from .characterise import LANE_ORDER, Corner, characterise, periodic_offset, phase_spacing
 from .link import EDGE_CORRECTION, Lane, comparison_pass, own_edges
 from .prbs import align, prbs7
 from .recovery import PhaseRecovery, SAMPLES_PER_WORD, signed_levels
@@ -557,7 +557,7 @@ def main(argv=None):
                                              clock_delay), header, netlist, folder)
 
         params, (codes, setup) = characterise(folder / "blocks", header, netlist, Corner.from_environment(),
-                                              after_comparators=calibrated_lane)
+                                              after_comparators=calibrated_lane, clock_start=LANE_ORDER)
         for comparator in COMPARATORS:
             print(f"code_{comparator} = {codes[comparator]}")
     if params is None:

@@ -285,16 +285,17 @@ def square(time, rises, width, high=1.2, edge=20 * PS):
     return value
 
 
-def synthetic_clock(busy_from=None):
-    time = np.arange(100e-9, ch.AGGRESSORS[1] + 2e-9, 2 * PS)
-    rises = 100.6e-9 + np.arange(32) * ch.PERIOD
+def synthetic_clock(busy_from=None, start=ch.PRESET):
+    quiet, loud = start.quiet, start.aggressors
+    time = np.arange(quiet[0] - 8e-9, loud[1] + 2e-9, 2 * PS)
+    rises = quiet[0] - 7.4e-9 + np.arange(32) * ch.PERIOD
     # I and IB move with the neighbours, Q and QB stay
-    moved = np.where(rises >= ch.AGGRESSORS[0], np.resize([3.0, -2.0, 0.0], 32) * PS, 0.0)
+    moved = np.where(rises >= loud[0], np.resize([3.0, -2.0, 0.0], 32) * PS, 0.0)
     raw = {"time": time}
     for phase, offset, share in zip(ch.PHASES, np.array([0.0, 495.0, 1000.0, 1497.0]) * PS, (1, 0, 1, 0)):
         raw[f"v(phase_{phase})"] = square(time, rises + offset + share * moved, UI)
-    busy_from = ch.AGGRESSORS[0] + 0.3e-9 if busy_from is None else busy_from
-    toggles = np.arange(busy_from, ch.AGGRESSORS[1], UI)
+    busy_from = loud[0] + 0.3e-9 if busy_from is None else busy_from
+    toggles = np.arange(busy_from, loud[1], UI)
     raw["v(data_a)"] = raw["v(data_b)"] = square(time, toggles[::2], UI)
     return raw
 
@@ -308,18 +309,29 @@ def test_clock_measurement():
 
 
 def test_clock_measurement_keeps_the_starting_edges():
-    raw = synthetic_clock()
-    rises = 100.6e-9 + np.arange(32) * ch.PERIOD
-    # Q starts 12 ps early and IB 7 ps late, both settling by 110 ns
-    settling = np.where(rises < 110e-9, np.exp(-(rises - 100.6e-9) / 3e-9), 0.0)
+    start = ch.LANE_ORDER
+    raw = synthetic_clock(start=start)
+    first = start.quiet[0] - 7.4e-9
+    rises = first + np.arange(32) * ch.PERIOD
+    # Q starts 12 ps early and IB 7 ps late, both settling before the quiet window
+    settling = np.where(rises < start.quiet[0], np.exp(-(rises - first) / 3e-9), 0.0)
     raw["v(phase_q)"] = square(raw["time"], rises + 495 * PS - 12 * PS * settling, UI)
     raw["v(phase_ib)"] = square(raw["time"], rises + 1000 * PS + 7 * PS * settling, UI)
-    start = ch.measure_clock(raw, ch.Corner("typical", 1.2, 1.2, 27))["phase_start_s"]
-    assert [len(pairs) for pairs in start] == [5, 5, 5, 4]
-    assert start[0][0] == pytest.approx([100.6e-9 - ch.CLOCK_START, 0.0], abs=0.05 * PS)
-    assert start[1][0] == pytest.approx([101.095e-9 - ch.CLOCK_START, -12 * PS], abs=0.05 * PS)
-    assert start[2][1][1] == pytest.approx(7 * PS * np.exp(-2e-9 / 3e-9), abs=0.05 * PS)
-    assert start[3][0][1] == pytest.approx(0.0, abs=0.05 * PS)
+    corner = ch.Corner("typical", 1.2, 1.2, 27)
+    table = ch.measure_clock(raw, corner, start)["phase_start_s"]
+    assert [len(pairs) for pairs in table] == [4, 4, 4, 3]
+    assert table[0][0] == pytest.approx([first - start.clock_start, 0.0], abs=0.05 * PS)
+    assert table[1][0] == pytest.approx([first + 495 * PS - start.clock_start, -12 * PS], abs=0.05 * PS)
+    assert table[2][1][1] == pytest.approx(7 * PS * np.exp(-2e-9 / 3e-9), abs=0.05 * PS)
+    assert table[3][0][1] == pytest.approx(0.0, abs=0.05 * PS)
+    # a preset reference starts settled, and gives no start
+    assert "phase_start_s" not in ch.measure_clock(synthetic_clock(), corner)
+
+
+def test_lane_and_its_clock_block_run_start_alike():
+    from pecrel import lane
+    assert (lane.RESET_RELEASE, lane.CLOCK_START, lane.HOLD_RELEASE) == (
+        ch.LANE_ORDER.reset_release, ch.LANE_ORDER.clock_start, ch.LANE_ORDER.hold_release)
 
 
 def test_start_offsets_known_answer_and_garbled_edges():
@@ -340,22 +352,21 @@ def test_start_offsets_known_answer_and_garbled_edges():
 def test_crosstalk_timing_finds_the_aggressor_bit_and_the_sign():
     directions = np.diff(ch.aggressor_bits(160, ch.AGGRESSORS[0]), prepend=0)
     trend = np.arange(27) * 0.05 * PS
-    for first, lag, shift in ((100.65e-9, 1.65e-9, -3.5 * PS), (100.15e-9, 1.15e-9, 8.2 * PS),
-                              (100.65e-9, 2.65e-9, 5.0 * PS)):
-        edges = first + np.arange(27) * ch.PERIOD
+    for first, lag, shift in ((0.65e-9, 1.65e-9, -3.5 * PS), (0.15e-9, 1.15e-9, 8.2 * PS),
+                              (0.65e-9, 2.65e-9, 5.0 * PS)):
+        edges = ch.QUIET[0] + first + np.arange(27) * ch.PERIOD
         moved = np.where(edges >= ch.AGGRESSORS[0], shift * directions[np.round((edges - lag) / UI).astype(int)], 0.0)
-        found_lag, found_shift = ch.crosstalk_timing(edges + trend + moved, directions, (100e-9, 126e-9),
-                                                     ch.AGGRESSORS)
+        found_lag, found_shift = ch.crosstalk_timing(edges + trend + moved, directions, ch.QUIET, ch.AGGRESSORS)
         assert found_lag == pytest.approx(lag, abs=1.5 * PS)
         assert found_shift == pytest.approx(shift, rel=1e-3)
 
 
 def test_crosstalk_timing_without_aggressor_edges_fails():
-    edges = 100.65e-9 + np.arange(27) * ch.PERIOD
-    with pytest.raises(ch.CharacteriseError):
-        ch.crosstalk_timing(edges, np.zeros(160), (100e-9, 126e-9), ch.AGGRESSORS)
-    with pytest.raises(ch.CharacteriseError):
-        ch.crosstalk_timing(edges[:12], np.zeros(160), (100e-9, 126e-9), ch.AGGRESSORS)
+    edges = ch.QUIET[0] + 0.65e-9 + np.arange(27) * ch.PERIOD
+    with pytest.raises(ch.CharacteriseError, match="no aggressor edge"):
+        ch.crosstalk_timing(edges, np.zeros(160), ch.QUIET, ch.AGGRESSORS)
+    with pytest.raises(ch.CharacteriseError, match="edges between"):
+        ch.crosstalk_timing(edges[:10], np.zeros(160), ch.QUIET, ch.AGGRESSORS)
 
 
 def test_clock_neighbours_busy_in_the_quiet_window_fail():
@@ -428,7 +439,7 @@ def test_two_characterisations_each_simulate_and_write_only_in_their_folders(tmp
     runs = []
 
     # the load runs go through the real runner and ngspice's place; the rest is not simulated here
-    def measured(folder, header, netlist, corner, pool, after):
+    def measured(folder, header, netlist, corner, pool, after, clock_start):
         runs.append(folder)
         loads = ch.load_runs(ch.Runner(folder, header, netlist, corner))
         params = {"thresholds_v": loads["thresholds"], "flash_clock_f": loads["flash_clock"]}
@@ -480,3 +491,39 @@ def test_clock_deck_sends_the_lanes_polarity_into_real_phase_loads(tmp_path):
                 and "c=1.0000e-13" in line]
     outputs = [net for line in lines if line.startswith("Xflash_") for net in line.split()[-9:-3]]
     assert len(outputs) == len(set(outputs)) == 24
+
+
+def nets_of(path, cell):
+    """Instance names and nets of one subcircuit in a netlist, by lower-case name."""
+    lines = Path(path).read_text().lower().splitlines()
+    start = lines.index(next(line for line in lines if line.startswith(f".subckt {cell} ")))
+    end = next(index for index in range(start, len(lines)) if lines[index].startswith(".ends"))
+    body = lines[start + 1:end]
+    names, nets = set(), set(lines[start].split()[2:])
+    for line in body:
+        fields = [field for field in line.split() if "=" not in field]
+        if fields and fields[0][0] in "xrcmv":
+            names.add(fields[0])
+            nets.update(fields[1:-1])
+    return names, nets
+
+
+def test_clock_deck_presets_nodes_that_the_receiver_has(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text(".param vdd=1.2\n")
+    netlist.write_text((ch.ROOT / "cells/rx_clkrx.spice").read_text() + "\n".join(f".subckt {cell}\n.ends" for cell in (
+        "tx_mux2 d0 d1 clk clkb y vdd vss", "tx_driver a en pad vdd vss", "pad_esd pad core vdd vss",
+        "rx_qdiv ck ckb rst i q ib qb vdd vss", "rx_div2 ck rst p0 p1 vdd vss", "rx_ladder vdd vss lo mid hi")) + "\n")
+    runner = ch.Runner(tmp_path, header, netlist, ch.Corner("typical", 1.2, 1.2, 27))
+    lines = ch.clock_deck(runner, 1e-13)
+    preset = next(line for line in lines if line.startswith(".ic "))
+    nodes = [field[2:].split(")")[0] for field in preset.split() if field.startswith("v(")]
+    assert len(nodes) == 2 and "Vhold hold 0 0" in lines
+
+    parent_names, parent_nets = nets_of(ch.PARENTS / "rx_clock.spice", "rx_clock")
+    _, receiver_nets = nets_of(ch.ROOT / "cells/rx_clkrx.spice", "rx_clkrx")
+    for node in nodes:
+        receiver, instance, net = node.split(".")
+        assert receiver == "xreceiver" and instance in parent_names and net in receiver_nets
+    received = [line for line in lines if "received_mean" in line and line.startswith("meas")][0]
+    assert received.split("v(xreceiver.")[1].split(")")[0] in parent_nets
