@@ -25,8 +25,8 @@ take their clock from clk_matched, through an always-on transmission gate whose 
 inverter, so that the three tails switch together. x drives one small inverter only, because a
 larger gate on x loads it by an amount that follows the held output. Trim is binary PMOS
 capacitance on pa and pb, switched by the level on its source and drain. A bit at vdd adds its
-capacitance. Bits 0 to 2 sit on pb, and bits 3 to 5 put half their weight on each node, one half
-through an inverter, so that every code holds about the same capacitance and a larger two's
+capacitance. Bit 0 sits on pb, and bits 1 to 5 put half their weight on each node, one half
+through an inverter, so that every code holds the same capacitance within one unit and a larger two's
 complement code raises the threshold.} -1200 -1000 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -800 -600 0 0 {name=Mclock_p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -780 -630 0 1 {name=l1 lab=vdd}
@@ -113,24 +113,24 @@ C {lab_pin.sym} 80 -280 0 0 {name=l58 lab=pb}
 C {lab_pin.sym} 120 -250 0 1 {name=l59 lab=trim0}
 C {lab_pin.sym} 120 -280 0 1 {name=l60 lab=vdd}
 T {unit: 0.15 um plus the 15 nm a narrow pmos loses, 0.6 um long so that code -1 steps about one code} 200 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -120 0 0 {name=Mtrim1 l=0.6u w=0.315u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -120 0 0 {name=Mtrim1 l=0.6u w=0.165u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -150 0 1 {name=l61 lab=trim1}
 C {lab_pin.sym} 80 -120 0 0 {name=l62 lab=pb}
 C {lab_pin.sym} 120 -90 0 1 {name=l63 lab=trim1}
 C {lab_pin.sym} 120 -120 0 1 {name=l64 lab=vdd}
-T {weight 2} 200 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 40 0 0 {name=Mtrim2 l=0.6u w=0.615u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {half of weight 2} 200 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 40 0 0 {name=Mtrim2 l=0.6u w=0.315u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 10 0 1 {name=l65 lab=trim2}
 C {lab_pin.sym} 80 40 0 0 {name=l66 lab=pb}
 C {lab_pin.sym} 120 70 0 1 {name=l67 lab=trim2}
 C {lab_pin.sym} 120 40 0 1 {name=l68 lab=vdd}
-T {weight 4} 200 30 0 0 0.2 0.2 {}
+T {half of weight 4} 200 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 200 0 0 {name=Mtrim3 l=0.6u w=0.615u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 170 0 1 {name=l69 lab=trim3}
 C {lab_pin.sym} 80 200 0 0 {name=l70 lab=pb}
 C {lab_pin.sym} 120 230 0 1 {name=l71 lab=trim3}
 C {lab_pin.sym} 120 200 0 1 {name=l72 lab=vdd}
-T {bits 3 to 5 put half their weight on each node, so code -1 adds only bits 0 to 2} 200 190 0 0 0.2 0.2 {}
+T {bits 1 to 5 put half their weight on each node, so every code loads pa and pb alike} 200 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 360 0 0 {name=Mtrim4 l=0.6u w=1.215u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 330 0 1 {name=l73 lab=trim4}
 C {lab_pin.sym} 80 360 0 0 {name=l74 lab=pb}
@@ -143,12 +143,12 @@ C {lab_pin.sym} 80 520 0 0 {name=l78 lab=pb}
 C {lab_pin.sym} 120 550 0 1 {name=l79 lab=trim5_b}
 C {lab_pin.sym} 120 520 0 1 {name=l80 lab=vdd}
 T {half of the sign bit, on pb while trim5 is low} 200 510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 680 0 0 {name=Mtrim_dummy l=0.6u w=0.465u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 650 0 1 {name=l81 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 680 0 0 {name=Mtrim1_pa l=0.6u w=0.165u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 650 0 1 {name=l81 lab=trim1_b}
 C {lab_pin.sym} 80 680 0 0 {name=l82 lab=pa}
-C {lab_pin.sym} 120 710 0 1 {name=l83 lab=vss}
+C {lab_pin.sym} 120 710 0 1 {name=l83 lab=trim1_b}
 C {lab_pin.sym} 120 680 0 1 {name=l84 lab=vdd}
-T {off, as bits 0 to 2 stand on pb} 200 670 0 0 0.2 0.2 {}
+T {other half of bit 1} 200 670 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -600 0 0 {name=Mtrim3_pa l=0.6u w=0.615u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 -630 0 1 {name=ltrim_3ad lab=trim3_b}
 C {lab_pin.sym} 2980 -600 0 0 {name=ltrim_3ag lab=pa}
@@ -167,12 +167,12 @@ C {lab_pin.sym} 2980 -280 0 0 {name=ltrim_5ag lab=pa}
 C {lab_pin.sym} 3020 -250 0 1 {name=ltrim_5as lab=trim5}
 C {lab_pin.sym} 3020 -280 0 1 {name=ltrim_5ab lab=vdd}
 T {other half of the sign bit, on pa while trim5 is high} 3100 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -120 0 0 {name=Mtrim_reference l=0.6u w=0.615u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -120 0 0 {name=Mtrim_reference l=0.6u w=0.165u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 -150 0 1 {name=ltrim_rd lab=vdd}
 C {lab_pin.sym} 2980 -120 0 0 {name=ltrim_rg lab=pa}
 C {lab_pin.sym} 3020 -90 0 1 {name=ltrim_rs lab=vdd}
 C {lab_pin.sym} 3020 -120 0 1 {name=ltrim_rb lab=vdd}
-T {4 units centre the range on code 0} 3100 -130 0 0 0.2 0.2 {}
+T {1 unit centres the range on code 0} 3100 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 40 0 0 {name=Mtrim_invert3_p l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 10 0 1 {name=ltrim_3pd lab=vdd}
 C {lab_pin.sym} 2980 40 0 0 {name=ltrim_3pg lab=trim3}
@@ -209,6 +209,36 @@ C {lab_pin.sym} 2980 840 0 0 {name=ltrim_5ng lab=trim5}
 C {lab_pin.sym} 3020 870 0 1 {name=ltrim_5ns lab=vss}
 C {lab_pin.sym} 3020 840 0 1 {name=ltrim_5nb lab=vss}
 T {as bit 3} 3100 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1000 0 0 {name=Mtrim2_pa l=0.6u w=0.315u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 970 0 1 {name=ltrim_2ad lab=trim2_b}
+C {lab_pin.sym} 2980 1000 0 0 {name=ltrim_2ag lab=pa}
+C {lab_pin.sym} 3020 1030 0 1 {name=ltrim_2as lab=trim2_b}
+C {lab_pin.sym} 3020 1000 0 1 {name=ltrim_2ab lab=vdd}
+T {other half of bit 2} 3100 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1160 0 0 {name=Mtrim_invert1_p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 1130 0 1 {name=ltrim_1pd lab=vdd}
+C {lab_pin.sym} 2980 1160 0 0 {name=ltrim_1pg lab=trim1}
+C {lab_pin.sym} 3020 1190 0 1 {name=ltrim_1ps lab=trim1_b}
+C {lab_pin.sym} 3020 1160 0 1 {name=ltrim_1pb lab=vdd}
+T {2 um, a quarter of bit 3's for at most half its load} 3100 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1320 0 0 {name=Mtrim_invert1_n l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 1290 0 1 {name=ltrim_1nd lab=trim1_b}
+C {lab_pin.sym} 2980 1320 0 0 {name=ltrim_1ng lab=trim1}
+C {lab_pin.sym} 3020 1350 0 1 {name=ltrim_1ns lab=vss}
+C {lab_pin.sym} 3020 1320 0 1 {name=ltrim_1nb lab=vss}
+T {as the pmos} 3100 1310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1480 0 0 {name=Mtrim_invert2_p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 1450 0 1 {name=ltrim_2pd lab=vdd}
+C {lab_pin.sym} 2980 1480 0 0 {name=ltrim_2pg lab=trim2}
+C {lab_pin.sym} 3020 1510 0 1 {name=ltrim_2ps lab=trim2_b}
+C {lab_pin.sym} 3020 1480 0 1 {name=ltrim_2pb lab=vdd}
+T {as bit 1} 3100 1470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1640 0 0 {name=Mtrim_invert2_n l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 1610 0 1 {name=ltrim_2nd lab=trim2_b}
+C {lab_pin.sym} 2980 1640 0 0 {name=ltrim_2ng lab=trim2}
+C {lab_pin.sym} 3020 1670 0 1 {name=ltrim_2ns lab=vss}
+C {lab_pin.sym} 3020 1640 0 1 {name=ltrim_2nb lab=vss}
+T {as bit 1} 3100 1630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 840 0 0 {name=Mbuffer_ap l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 810 0 1 {name=l85 lab=vdd}
 C {lab_pin.sym} 80 840 0 0 {name=l86 lab=xa}

@@ -85,24 +85,24 @@ C {lab_pin.sym} -820 1000 0 0 {name=l42 lab=pb}
 C {lab_pin.sym} -780 1030 0 1 {name=l43 lab=trim0}
 C {lab_pin.sym} -780 1000 0 1 {name=l44 lab=vss}
 T {unit: 0.16 um less the 10 nm a narrow nmos gains, 0.6 um long so that code -1 steps about one code} -700 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -800 1160 0 0 {name=Mtrim1 l=0.6u w=0.31u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -800 1160 0 0 {name=Mtrim1 l=0.6u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -780 1130 0 1 {name=l45 lab=trim1}
 C {lab_pin.sym} -820 1160 0 0 {name=l46 lab=pb}
 C {lab_pin.sym} -780 1190 0 1 {name=l47 lab=trim1}
 C {lab_pin.sym} -780 1160 0 1 {name=l48 lab=vss}
-T {weight 2} -700 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -600 0 0 {name=Mtrim2 l=0.6u w=0.63u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {half of weight 2} -700 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -600 0 0 {name=Mtrim2 l=0.6u w=0.31u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -630 0 1 {name=l49 lab=trim2}
 C {lab_pin.sym} 80 -600 0 0 {name=l50 lab=pb}
 C {lab_pin.sym} 120 -570 0 1 {name=l51 lab=trim2}
 C {lab_pin.sym} 120 -600 0 1 {name=l52 lab=vss}
-T {weight 4} 200 -610 0 0 0.2 0.2 {}
+T {half of weight 4} 200 -610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -440 0 0 {name=Mtrim3 l=0.6u w=0.63u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -470 0 1 {name=l53 lab=trim3}
 C {lab_pin.sym} 80 -440 0 0 {name=l54 lab=pb}
 C {lab_pin.sym} 120 -410 0 1 {name=l55 lab=trim3}
 C {lab_pin.sym} 120 -440 0 1 {name=l56 lab=vss}
-T {bits 3 to 5 put half their weight on each node, so code -1 adds only bits 0 to 2} 200 -450 0 0 0.2 0.2 {}
+T {bits 1 to 5 put half their weight on each node, so every code loads pa and pb alike} 200 -450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -280 0 0 {name=Mtrim4 l=0.6u w=1.27u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -310 0 1 {name=l57 lab=trim4}
 C {lab_pin.sym} 80 -280 0 0 {name=l58 lab=pb}
@@ -115,12 +115,12 @@ C {lab_pin.sym} 80 -120 0 0 {name=l62 lab=pb}
 C {lab_pin.sym} 120 -90 0 1 {name=l63 lab=trim5_b}
 C {lab_pin.sym} 120 -120 0 1 {name=l64 lab=vss}
 T {half of the sign bit, on pb while trim5 is high} 200 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 40 0 0 {name=Mtrim_dummy l=0.6u w=0.63u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 40 0 0 {name=Mtrim_dummy l=0.6u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 10 0 1 {name=l65 lab=vdd}
 C {lab_pin.sym} 80 40 0 0 {name=l66 lab=pa}
 C {lab_pin.sym} 120 70 0 1 {name=l67 lab=vdd}
 C {lab_pin.sym} 120 40 0 1 {name=l68 lab=vss}
-T {off, as bits 0 to 2 stand on pb} 200 30 0 0 0.2 0.2 {}
+T {off, matches bit 0 on pb} 200 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -600 0 0 {name=Mtrim3_pa l=0.6u w=0.63u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 -630 0 1 {name=ltrim_3ad lab=trim3_b}
 C {lab_pin.sym} 2980 -600 0 0 {name=ltrim_3ag lab=pa}
@@ -139,12 +139,12 @@ C {lab_pin.sym} 2980 -280 0 0 {name=ltrim_5ag lab=pa}
 C {lab_pin.sym} 3020 -250 0 1 {name=ltrim_5as lab=trim5}
 C {lab_pin.sym} 3020 -280 0 1 {name=ltrim_5ab lab=vss}
 T {other half of the sign bit, on pa while trim5 is low} 3100 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -120 0 0 {name=Mtrim_reference l=0.6u w=0.47u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 -150 0 1 {name=ltrim_rd lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -120 0 0 {name=Mtrim1_pa l=0.6u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 -150 0 1 {name=ltrim_rd lab=trim1_b}
 C {lab_pin.sym} 2980 -120 0 0 {name=ltrim_rg lab=pa}
-C {lab_pin.sym} 3020 -90 0 1 {name=ltrim_rs lab=vss}
+C {lab_pin.sym} 3020 -90 0 1 {name=ltrim_rs lab=trim1_b}
 C {lab_pin.sym} 3020 -120 0 1 {name=ltrim_rb lab=vss}
-T {3 units centre the range on code 0} 3100 -130 0 0 0.2 0.2 {}
+T {other half of bit 1} 3100 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 40 0 0 {name=Mtrim_invert3_p l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 10 0 1 {name=ltrim_3pd lab=vdd}
 C {lab_pin.sym} 2980 40 0 0 {name=ltrim_3pg lab=trim3}
@@ -181,6 +181,36 @@ C {lab_pin.sym} 2980 840 0 0 {name=ltrim_5ng lab=trim5}
 C {lab_pin.sym} 3020 870 0 1 {name=ltrim_5ns lab=vss}
 C {lab_pin.sym} 3020 840 0 1 {name=ltrim_5nb lab=vss}
 T {as bit 3} 3100 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1000 0 0 {name=Mtrim2_pa l=0.6u w=0.31u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 970 0 1 {name=ltrim_2ad lab=trim2_b}
+C {lab_pin.sym} 2980 1000 0 0 {name=ltrim_2ag lab=pa}
+C {lab_pin.sym} 3020 1030 0 1 {name=ltrim_2as lab=trim2_b}
+C {lab_pin.sym} 3020 1000 0 1 {name=ltrim_2ab lab=vss}
+T {other half of bit 2} 3100 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1160 0 0 {name=Mtrim_invert1_p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 1130 0 1 {name=ltrim_1pd lab=vdd}
+C {lab_pin.sym} 2980 1160 0 0 {name=ltrim_1pg lab=trim1}
+C {lab_pin.sym} 3020 1190 0 1 {name=ltrim_1ps lab=trim1_b}
+C {lab_pin.sym} 3020 1160 0 1 {name=ltrim_1pb lab=vdd}
+T {2 um, a quarter of bit 3's for at most half its load} 3100 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1320 0 0 {name=Mtrim_invert1_n l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 1290 0 1 {name=ltrim_1nd lab=trim1_b}
+C {lab_pin.sym} 2980 1320 0 0 {name=ltrim_1ng lab=trim1}
+C {lab_pin.sym} 3020 1350 0 1 {name=ltrim_1ns lab=vss}
+C {lab_pin.sym} 3020 1320 0 1 {name=ltrim_1nb lab=vss}
+T {as the pmos} 3100 1310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1480 0 0 {name=Mtrim_invert2_p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 1450 0 1 {name=ltrim_2pd lab=vdd}
+C {lab_pin.sym} 2980 1480 0 0 {name=ltrim_2pg lab=trim2}
+C {lab_pin.sym} 3020 1510 0 1 {name=ltrim_2ps lab=trim2_b}
+C {lab_pin.sym} 3020 1480 0 1 {name=ltrim_2pb lab=vdd}
+T {as bit 1} 3100 1470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1640 0 0 {name=Mtrim_invert2_n l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 1610 0 1 {name=ltrim_2nd lab=trim2_b}
+C {lab_pin.sym} 2980 1640 0 0 {name=ltrim_2ng lab=trim2}
+C {lab_pin.sym} 3020 1670 0 1 {name=ltrim_2ns lab=vss}
+C {lab_pin.sym} 3020 1640 0 1 {name=ltrim_2nb lab=vss}
+T {as bit 1} 3100 1630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 200 0 0 {name=Mbuffer_ap l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 170 0 1 {name=l69 lab=vdd}
 C {lab_pin.sym} 80 200 0 0 {name=l70 lab=xa}
