@@ -98,32 +98,32 @@ C {lab_pin.sym} 120 -630 0 1 {name=l49 lab=trim0}
 C {lab_pin.sym} 80 -600 0 0 {name=l50 lab=pb}
 C {lab_pin.sym} 120 -570 0 1 {name=l51 lab=trim0}
 C {lab_pin.sym} 120 -600 0 1 {name=l52 lab=vss}
-T {unit: 0.16 um less the 10 nm a narrow nmos gains, 0.5 um long for about 4 mV a code} 200 -610 0 0 0.2 0.2 {}
+T {unit finger 0.15 by 0.5 um for about 4 mV a code. every trim device repeats it, so that the narrow-width shift of the capacitance scales with the weight at every corner} 200 -610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -440 0 0 {name=Mtrim1 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -470 0 1 {name=l53 lab=trim1}
 C {lab_pin.sym} 80 -440 0 0 {name=l54 lab=pb}
 C {lab_pin.sym} 120 -410 0 1 {name=l55 lab=trim1}
 C {lab_pin.sym} 120 -440 0 1 {name=l56 lab=vss}
 T {half of weight 2} 200 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -280 0 0 {name=Mtrim2 l=0.5u w=0.31u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -280 0 0 {name=Mtrim2 l=0.5u w=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -310 0 1 {name=l57 lab=trim2}
 C {lab_pin.sym} 80 -280 0 0 {name=l58 lab=pb}
 C {lab_pin.sym} 120 -250 0 1 {name=l59 lab=trim2}
 C {lab_pin.sym} 120 -280 0 1 {name=l60 lab=vss}
 T {half of weight 4} 200 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -120 0 0 {name=Mtrim3 l=0.5u w=0.63u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -120 0 0 {name=Mtrim3 l=0.5u w=0.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -150 0 1 {name=l61 lab=trim3}
 C {lab_pin.sym} 80 -120 0 0 {name=l62 lab=pb}
 C {lab_pin.sym} 120 -90 0 1 {name=l63 lab=trim3}
 C {lab_pin.sym} 120 -120 0 1 {name=l64 lab=vss}
 T {bits 1 to 5 put half their weight on each node, so every code loads pa and pb alike} 200 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 40 0 0 {name=Mtrim4 l=0.5u w=1.27u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 40 0 0 {name=Mtrim4 l=0.5u w=1.2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 10 0 1 {name=l65 lab=trim4}
 C {lab_pin.sym} 80 40 0 0 {name=l66 lab=pb}
 C {lab_pin.sym} 120 70 0 1 {name=l67 lab=trim4}
 C {lab_pin.sym} 120 40 0 1 {name=l68 lab=vss}
 T {half of weight 16} 200 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 200 0 0 {name=Mtrim5 l=0.5u w=2.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 200 0 0 {name=Mtrim5 l=0.5u w=2.4u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 170 0 1 {name=l69 lab=trim5_b}
 C {lab_pin.sym} 80 200 0 0 {name=l70 lab=pb}
 C {lab_pin.sym} 120 230 0 1 {name=l71 lab=trim5_b}
@@ -135,19 +135,19 @@ C {lab_pin.sym} 80 360 0 0 {name=l74 lab=pa}
 C {lab_pin.sym} 120 390 0 1 {name=l75 lab=vdd}
 C {lab_pin.sym} 120 360 0 1 {name=l76 lab=vss}
 T {off, matches bit 0 on pb} 200 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -600 0 0 {name=Mtrim3_pa l=0.5u w=0.63u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -600 0 0 {name=Mtrim3_pa l=0.5u w=0.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 -630 0 1 {name=ltrim_3ad lab=trim3_b}
 C {lab_pin.sym} 2980 -600 0 0 {name=ltrim_3ag lab=pa}
 C {lab_pin.sym} 3020 -570 0 1 {name=ltrim_3as lab=trim3_b}
 C {lab_pin.sym} 3020 -600 0 1 {name=ltrim_3ab lab=vss}
 T {other half of bit 3, through its inverter} 3100 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -440 0 0 {name=Mtrim4_pa l=0.5u w=1.27u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -440 0 0 {name=Mtrim4_pa l=0.5u w=1.2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 -470 0 1 {name=ltrim_4ad lab=trim4_b}
 C {lab_pin.sym} 2980 -440 0 0 {name=ltrim_4ag lab=pa}
 C {lab_pin.sym} 3020 -410 0 1 {name=ltrim_4as lab=trim4_b}
 C {lab_pin.sym} 3020 -440 0 1 {name=ltrim_4ab lab=vss}
 T {other half of bit 4} 3100 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -280 0 0 {name=Mtrim5_pa l=0.5u w=2.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -280 0 0 {name=Mtrim5_pa l=0.5u w=2.4u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 -310 0 1 {name=ltrim_5ad lab=trim5}
 C {lab_pin.sym} 2980 -280 0 0 {name=ltrim_5ag lab=pa}
 C {lab_pin.sym} 3020 -250 0 1 {name=ltrim_5as lab=trim5}
@@ -195,7 +195,7 @@ C {lab_pin.sym} 2980 840 0 0 {name=ltrim_5ng lab=trim5}
 C {lab_pin.sym} 3020 870 0 1 {name=ltrim_5ns lab=vss}
 C {lab_pin.sym} 3020 840 0 1 {name=ltrim_5nb lab=vss}
 T {as bit 3} 3100 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1000 0 0 {name=Mtrim2_pa l=0.5u w=0.31u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1000 0 0 {name=Mtrim2_pa l=0.5u w=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 970 0 1 {name=ltrim_2ad lab=trim2_b}
 C {lab_pin.sym} 2980 1000 0 0 {name=ltrim_2ag lab=pa}
 C {lab_pin.sym} 3020 1030 0 1 {name=ltrim_2as lab=trim2_b}

@@ -112,32 +112,32 @@ C {lab_pin.sym} 120 -310 0 1 {name=l57 lab=trim0}
 C {lab_pin.sym} 80 -280 0 0 {name=l58 lab=pb}
 C {lab_pin.sym} 120 -250 0 1 {name=l59 lab=trim0}
 C {lab_pin.sym} 120 -280 0 1 {name=l60 lab=vdd}
-T {unit: 0.15 um plus the 15 nm a narrow pmos loses, 0.6 um long so that code -1 steps about one code} 200 -290 0 0 0.2 0.2 {}
+T {unit finger 0.165 by 0.6 um. every trim device repeats it, so that the narrow-width shift of the capacitance scales with the weight at every corner} 200 -290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -120 0 0 {name=Mtrim1 l=0.6u w=0.165u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -150 0 1 {name=l61 lab=trim1}
 C {lab_pin.sym} 80 -120 0 0 {name=l62 lab=pb}
 C {lab_pin.sym} 120 -90 0 1 {name=l63 lab=trim1}
 C {lab_pin.sym} 120 -120 0 1 {name=l64 lab=vdd}
 T {half of weight 2} 200 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 40 0 0 {name=Mtrim2 l=0.6u w=0.315u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 40 0 0 {name=Mtrim2 l=0.6u w=0.33u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 10 0 1 {name=l65 lab=trim2}
 C {lab_pin.sym} 80 40 0 0 {name=l66 lab=pb}
 C {lab_pin.sym} 120 70 0 1 {name=l67 lab=trim2}
 C {lab_pin.sym} 120 40 0 1 {name=l68 lab=vdd}
 T {half of weight 4} 200 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 200 0 0 {name=Mtrim3 l=0.6u w=0.615u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 200 0 0 {name=Mtrim3 l=0.6u w=0.66u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 170 0 1 {name=l69 lab=trim3}
 C {lab_pin.sym} 80 200 0 0 {name=l70 lab=pb}
 C {lab_pin.sym} 120 230 0 1 {name=l71 lab=trim3}
 C {lab_pin.sym} 120 200 0 1 {name=l72 lab=vdd}
 T {bits 1 to 5 put half their weight on each node, so every code loads pa and pb alike} 200 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 360 0 0 {name=Mtrim4 l=0.6u w=1.215u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 360 0 0 {name=Mtrim4 l=0.6u w=1.32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 330 0 1 {name=l73 lab=trim4}
 C {lab_pin.sym} 80 360 0 0 {name=l74 lab=pb}
 C {lab_pin.sym} 120 390 0 1 {name=l75 lab=trim4}
 C {lab_pin.sym} 120 360 0 1 {name=l76 lab=vdd}
 T {half of weight 16} 200 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 520 0 0 {name=Mtrim5 l=0.6u w=2.415u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 520 0 0 {name=Mtrim5 l=0.6u w=2.64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 490 0 1 {name=l77 lab=trim5_b}
 C {lab_pin.sym} 80 520 0 0 {name=l78 lab=pb}
 C {lab_pin.sym} 120 550 0 1 {name=l79 lab=trim5_b}
@@ -149,19 +149,19 @@ C {lab_pin.sym} 80 680 0 0 {name=l82 lab=pa}
 C {lab_pin.sym} 120 710 0 1 {name=l83 lab=trim1_b}
 C {lab_pin.sym} 120 680 0 1 {name=l84 lab=vdd}
 T {other half of bit 1} 200 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -600 0 0 {name=Mtrim3_pa l=0.6u w=0.615u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -600 0 0 {name=Mtrim3_pa l=0.6u w=0.66u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 -630 0 1 {name=ltrim_3ad lab=trim3_b}
 C {lab_pin.sym} 2980 -600 0 0 {name=ltrim_3ag lab=pa}
 C {lab_pin.sym} 3020 -570 0 1 {name=ltrim_3as lab=trim3_b}
 C {lab_pin.sym} 3020 -600 0 1 {name=ltrim_3ab lab=vdd}
 T {other half of bit 3, through its inverter} 3100 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -440 0 0 {name=Mtrim4_pa l=0.6u w=1.215u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -440 0 0 {name=Mtrim4_pa l=0.6u w=1.32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 -470 0 1 {name=ltrim_4ad lab=trim4_b}
 C {lab_pin.sym} 2980 -440 0 0 {name=ltrim_4ag lab=pa}
 C {lab_pin.sym} 3020 -410 0 1 {name=ltrim_4as lab=trim4_b}
 C {lab_pin.sym} 3020 -440 0 1 {name=ltrim_4ab lab=vdd}
 T {other half of bit 4} 3100 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -280 0 0 {name=Mtrim5_pa l=0.6u w=2.415u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -280 0 0 {name=Mtrim5_pa l=0.6u w=2.64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 -310 0 1 {name=ltrim_5ad lab=trim5}
 C {lab_pin.sym} 2980 -280 0 0 {name=ltrim_5ag lab=pa}
 C {lab_pin.sym} 3020 -250 0 1 {name=ltrim_5as lab=trim5}
@@ -209,7 +209,7 @@ C {lab_pin.sym} 2980 840 0 0 {name=ltrim_5ng lab=trim5}
 C {lab_pin.sym} 3020 870 0 1 {name=ltrim_5ns lab=vss}
 C {lab_pin.sym} 3020 840 0 1 {name=ltrim_5nb lab=vss}
 T {as bit 3} 3100 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1000 0 0 {name=Mtrim2_pa l=0.6u w=0.315u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1000 0 0 {name=Mtrim2_pa l=0.6u w=0.33u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 970 0 1 {name=ltrim_2ad lab=trim2_b}
 C {lab_pin.sym} 2980 1000 0 0 {name=ltrim_2ag lab=pa}
 C {lab_pin.sym} 3020 1030 0 1 {name=ltrim_2as lab=trim2_b}

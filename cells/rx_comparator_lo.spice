@@ -17,14 +17,14 @@ XMreset_pb pb clkb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
 XMreset_tail tail clkb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XMtrim0 trim0 pb trim0 vdd sg13_lv_pmos w=0.165u l=0.6u ng=1 m=1
 XMtrim1 trim1 pb trim1 vdd sg13_lv_pmos w=0.165u l=0.6u ng=1 m=1
-XMtrim2 trim2 pb trim2 vdd sg13_lv_pmos w=0.315u l=0.6u ng=1 m=1
-XMtrim3 trim3 pb trim3 vdd sg13_lv_pmos w=0.615u l=0.6u ng=1 m=1
-XMtrim4 trim4 pb trim4 vdd sg13_lv_pmos w=1.215u l=0.6u ng=1 m=1
-XMtrim5 trim5_b pb trim5_b vdd sg13_lv_pmos w=2.415u l=0.6u ng=1 m=1
+XMtrim2 trim2 pb trim2 vdd sg13_lv_pmos w=0.33u l=0.6u ng=2 m=1
+XMtrim3 trim3 pb trim3 vdd sg13_lv_pmos w=0.66u l=0.6u ng=4 m=1
+XMtrim4 trim4 pb trim4 vdd sg13_lv_pmos w=1.32u l=0.6u ng=8 m=1
+XMtrim5 trim5_b pb trim5_b vdd sg13_lv_pmos w=2.64u l=0.6u ng=16 m=1
 XMtrim1_pa trim1_b pa trim1_b vdd sg13_lv_pmos w=0.165u l=0.6u ng=1 m=1
-XMtrim3_pa trim3_b pa trim3_b vdd sg13_lv_pmos w=0.615u l=0.6u ng=1 m=1
-XMtrim4_pa trim4_b pa trim4_b vdd sg13_lv_pmos w=1.215u l=0.6u ng=1 m=1
-XMtrim5_pa trim5 pa trim5 vdd sg13_lv_pmos w=2.415u l=0.6u ng=1 m=1
+XMtrim3_pa trim3_b pa trim3_b vdd sg13_lv_pmos w=0.66u l=0.6u ng=4 m=1
+XMtrim4_pa trim4_b pa trim4_b vdd sg13_lv_pmos w=1.32u l=0.6u ng=8 m=1
+XMtrim5_pa trim5 pa trim5 vdd sg13_lv_pmos w=2.64u l=0.6u ng=16 m=1
 XMtrim_reference vdd pa vdd vdd sg13_lv_pmos w=0.165u l=0.6u ng=1 m=1
 XMtrim_invert3_p trim3_b trim3 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 m=1
 XMtrim_invert3_n trim3_b trim3 vss vss sg13_lv_nmos w=8u l=0.13u ng=1 m=1
@@ -32,7 +32,7 @@ XMtrim_invert4_p trim4_b trim4 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 m=1
 XMtrim_invert4_n trim4_b trim4 vss vss sg13_lv_nmos w=8u l=0.13u ng=1 m=1
 XMtrim_invert5_p trim5_b trim5 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 m=1
 XMtrim_invert5_n trim5_b trim5 vss vss sg13_lv_nmos w=8u l=0.13u ng=1 m=1
-XMtrim2_pa trim2_b pa trim2_b vdd sg13_lv_pmos w=0.315u l=0.6u ng=1 m=1
+XMtrim2_pa trim2_b pa trim2_b vdd sg13_lv_pmos w=0.33u l=0.6u ng=2 m=1
 XMtrim_invert1_p trim1_b trim1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 XMtrim_invert1_n trim1_b trim1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMtrim_invert2_p trim2_b trim2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
