@@ -524,3 +524,59 @@ Clock crosstalk on the model's clock
    for each edge of both neighbours together, so I and IB move against the model's sign and Q and QB
    by less. On the compared bits of the lane at typical the pass moved by 3.8 ps when the crosstalk
    was set to zero.
+
+Step at the sign boundary across corners
+   With pa and pb shorted through the reset (cells of 38eca78) the offset bench at slow read the
+   step from code -1 to 0 at 0.59 to 1.16 median steps in lo, 1.02 to 1.36 in mid and 0.91 to 1.40
+   in hi. Three causes were found. The array held 38 units less the value of bits 0 to 2 on its two
+   nodes, so code -1 carried 7 units less than code 0 and the comparator's own offset moved with
+   that load (lo sample 8, 20.5 mV untrimmed, stepped 0.61 median steps). The eleven devices that
+   switch at the boundary carry their own mismatch, and with it switched off in a copy of the cells
+   the steps at slow fell to 0.92 to 1.05 in lo and 1.07 to 1.23 in hi. The narrow units also hold
+   more capacitance per unit than the wide ones, and the difference depends on the corner. The
+   sign bit then weighs less than the 31 units below it at fast, where the steps at the boundary
+   were 0.46 to 0.90, 0.43 to 0.94 and 0.24 to 0.82 median steps. Thresholds at 15 codes in two fast
+   samples showed the transfer smooth everywhere except at the boundary, for example 6.36, 4.42
+   and 6.22 mV for the steps into, across and out of it in lo.
+
+   The kit's MOS capacitance changes with the node's voltage, but the ratio of on to off holds over
+   the swing. A 0.63 by 0.6 um NMOS unit at slow reads 4.76 fF on and 0.74 fF off at 1.1 V, and
+   4.23 fF on and 0.70 fF off at 0.6 V. The difference between on and off for each unit is given
+   below for single devices of hi's 0.5 um length (transient C-V outside the bench).
+
+   ======= ====== ================= ====================== ======================
+   Corner  Gate   1 unit, 0.15 um   16 units, one 2.55 um  16 fingers of 0.15 um
+   ======= ====== ================= ====================== ======================
+   slow    0.6 V  0.722 fF          0.716 fF               0.722 fF
+   typical 0.8 V  0.834 fF          0.823 fF
+   fast    0.6 V  0.858 fF          0.833 fF               0.858 fF
+   fast    1.0 V  0.937 fF          0.918 fF               0.943 fF
+   ======= ====== ================= ====================== ======================
+
+   Bits 1 and 2 are now split like bits 3 to 5, so every code loads pa and pb within one unit, and
+   every trim device is built from fingers of the unit width, so the narrow-width shift scales with
+   the weight. The results of each array in the offset bench are given below as the smallest,
+   median and largest step at the boundary in median steps. Mid units 0.4 um long were tried
+   because the mid excess was first taken for a curvature of the transfer, but the excess stayed
+   at about 0.3 mV at either length and so grew against the smaller step. That array was not kept.
+
+   ============================ ======= ======= ================ ================ ================
+   Array                        Commit  Corner  lo               mid              hi
+   ============================ ======= ======= ================ ================ ================
+   bits 0 to 2 on pb            38eca78 slow    0.59 0.87 1.16   1.02 1.21 1.36   0.91 1.15 1.40
+   bits 1 and 2 split           bcb3c8e slow    0.79 0.93 1.24   0.81 1.08 1.34   0.56 1.06 1.28
+   bits 1 and 2 split           bcb3c8e fast    0.46 0.67 0.90   0.43 0.74 0.94   0.24 0.64 0.82
+   as above, mid 0.4 um long    none    slow    0.79 0.93 1.24   0.79 1.21 1.49   0.56 1.06 1.28
+   unit fingers                 4ce36ea slow    0.61 0.92 1.04   0.72 0.99 1.32   0.62 0.87 1.22
+   unit fingers                 4ce36ea fast    0.56 0.80 0.98   0.76 0.96 1.18   0.60 0.85 1.25
+   unit fingers                 4ce36ea typical 0.45 0.78 1.04   0.55 0.94 1.26   0.58 0.85 1.19
+   ============================ ======= ======= ================ ================ ================
+
+   Slow and fast have 10 samples and typical 30. Fast sample 10 stopped at 24 and 298 ns on a time step
+   too small in the transmit pad's vdd diode on bcb3c8e and 4ce36ea, and typical sample 28 at 26 ns on
+   4ce36ea, so those rows hold nine and 29 samples. The deck of typical sample 28 run by hand with a 1
+   Gohm node shunt in place of 10 Gohm finished, with boundary steps of 0.71, 1.19 and 0.99 of its own
+   mean steps and a worst residual of 3.81 mV, and the bench now carries that shunt. Mid keeps most of
+   its spread with the trim devices' mismatch off (1.13 to 1.36 at slow), so its rest comes from the
+   core or the one-decision sweep, and it has not been traced. The mean untrimmed mid offset reads +5
+   mV at slow and fast on the new arrays against +1 mV before, and it has not been traced either.

@@ -105,10 +105,10 @@ Xdemux_hi_wire q_hi vss cparasitic C=2f
 .control
 set num_threads=1
 option klu
-* A 10 Gohm shunt on every node keeps the transmit pad's vdd diode, held by nothing but an off
+* A 1 Gohm shunt on every node keeps the transmit pad's vdd diode, held by nothing but an off
 * driver, from losing its time step. Fast samples lost it with no shunt (sample 10, with and
-* without KLU) and with 1 Tohm (sample 2), and the shunt moved sample 10's residual by 0.1 uV.
-option rshunt=1e10
+* without KLU) and with 1 Tohm (sample 2), and typical sample 28 of the finger arrays with 10 Gohm.
+option rshunt=1e9
 save v(q_lo) v(q_mid) v(q_hi) v(data_lo) v(data_mid) v(data_hi) v(lo) v(mid) v(hi)
 
 * clock edges at start + n*period, decisions read late in the low phase

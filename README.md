@@ -145,50 +145,55 @@ against 36.5 s, with the same figures).
 ### Offset and trim (bench offset, mismatch samples, schematic)
 
 Each comparator is trimmed by binary MOS capacitance on its integration nodes pa and pb, set by the
-signed 6-bit code on trim5 to trim0. Bits 0 to 2 sit on pb. Bits 3 to 5 put half their weight on
-each node, one half driven through an inverter inside the cell, so every code loads the two nodes
-with about the same capacitance and code -1 adds only the 7 units of bits 0 to 2 (design note "Trim
-range and the step at code -1"). The offset bench measures each comparator's threshold at codes 0,
--1, -32 and 31 with the calibration switch off and the line driven through 50 ohm, runs the trim
-search through the switch from two codes short of the turn that those thresholds predict, and then
-reads the threshold at the final code.
+signed 6-bit code on trim5 to trim0. Bit 0 sits on pb. Bits 1 to 5 put half their weight on each
+node, one half driven through an inverter inside the cell, so every code loads the two nodes with
+the same capacitance within one unit. Every trim device is made of fingers of the unit width, so
+that its capacitance follows its weight at each corner (design notes "Trim range and the step at
+code -1" and "Step at the sign boundary across corners"). The offset bench measures each
+comparator's threshold at codes 0, -1, -32 and 31 with the calibration switch off and the line
+driven through 50 ohm, runs the trim search through the switch from two codes short of the turn that
+those thresholds predict, and then reads the threshold at the final code.
 
 | Comparator | Corner | Samples | Untrimmed mean | Untrimmed sigma | Step | Step at code -1, median and largest (x step) | Range (x sigma) | Worst residual | Range ends | Closest range margin |
 |---|---|---|---|---|---|---|---|---|---|---|
-| lo | typical | 30 | -1.8 mV | 12.7 mV | 5.62 mV | 4.52 mV, 6.36 mV (1.13) | 145 mV (11.4) | 5.37 mV | 0 | 127 mV, 25 codes |
-| lo | slow | 10 | +0.7 mV | 11.0 mV | 4.32 mV | 3.88 mV, 5.24 mV (1.21) | 119 mV (10.8) | 5.34 mV | 0 | 107 mV, 26 codes |
-| lo | fast | 10 | -0.4 mV | 20.8 mV | 6.78 mV | 4.90 mV, 7.03 mV (1.04) | 170 mV (8.2) | 6.99 mV | 0 | 144 mV, 25 codes |
-| mid | typical | 30 | -1.6 mV | 6.3 mV | 2.11 mV | 2.33 mV, 3.14 mV (1.49) | 62 mV (9.8) | 2.39 mV | 0 | 46 mV, 24 codes |
-| mid | slow | 10 | +1.0 mV | 5.7 mV | 1.74 mV | 2.11 mV, 3.83 mV (2.20) | 49 mV (8.6) | 2.97 mV | 0 | 35 mV, 23 codes |
-| mid | fast | 10 | +0.3 mV | 5.7 mV | 2.52 mV | 2.18 mV, 2.44 mV (0.97) | 70 mV (12.4) | 2.56 mV | 0 | 58 mV, 26 codes |
-| hi | typical | 30 | +2.7 mV | 9.7 mV | 3.75 mV | 3.63 mV, 5.47 mV (1.46) | 108 mV (11.1) | 3.47 mV | 0 | 93 mV, 26 codes |
-| hi | slow | 10 | +0.2 mV | 7.9 mV | 3.20 mV | 3.36 mV, 4.93 mV (1.54) | 94 mV (11.9) | 2.50 mV | 0 | 82 mV, 27 codes |
-| hi | fast | 10 | -1.0 mV | 9.5 mV | 4.44 mV | 3.15 mV, 4.58 mV (1.03) | 131 mV (13.7) | 3.81 mV | 0 | 119 mV, 27 codes |
+| lo | typical | 29 of 30 | -2.3 mV | 12.7 mV | 5.85 mV | 4.57 mV, 6.08 mV (1.04) | 155 mV (12.2) | 5.45 mV | 0 | 136 mV, 26 codes |
+| lo | slow | 10 | +0.0 mV | 11.2 mV | 5.07 mV | 4.64 mV, 5.29 mV (1.04) | 140 mV (12.5) | 4.62 mV | 0 | 128 mV, 27 codes |
+| lo | fast | 9 of 10 | +2.6 mV | 17.0 mV | 6.77 mV | 5.45 mV, 6.64 mV (0.98) | 184 mV (10.8) | 6.23 mV | 0 | 161 mV, 26 codes |
+| mid | typical | 29 of 30 | +2.0 mV | 5.7 mV | 2.43 mV | 2.28 mV, 3.06 mV (1.26) | 68 mV (12.0) | 3.10 mV | 0 | 58 mV, 26 codes |
+| mid | slow | 10 | +5.1 mV | 5.9 mV | 2.23 mV | 2.20 mV, 2.94 mV (1.32) | 60 mV (10.1) | 1.80 mV | 0 | 54 mV, 26 codes |
+| mid | fast | 9 of 10 | +4.5 mV | 5.6 mV | 2.81 mV | 2.68 mV, 3.32 mV (1.18) | 77 mV (13.7) | 3.02 mV | 0 | 70 mV, 27 codes |
+| hi | typical | 29 of 30 | +0.7 mV | 8.0 mV | 4.21 mV | 3.60 mV, 5.00 mV (1.19) | 126 mV (15.7) | 4.30 mV | 0 | 108 mV, 27 codes |
+| hi | slow | 10 | -1.4 mV | 6.7 mV | 3.67 mV | 3.19 mV, 4.47 mV (1.22) | 113 mV (16.9) | 3.38 mV | 0 | 103 mV, 27 codes |
+| hi | fast | 9 of 10 | -2.3 mV | 7.6 mV | 4.80 mV | 4.08 mV, 6.00 mV (1.25) | 149 mV (19.6) | 4.81 mV | 0 | 137 mV, 28 codes |
 
 Step is the median over the samples of each sample's mean step from code -32 to 31. Range is the
 smaller of the mean thresholds at codes 31 and -32, measured from the tap, and in brackets as a
 multiple of the untrimmed sigma. The closest range margin is the smallest over the samples of the
 distance from the tap to the nearer range-end threshold, and of the codes left between the final
 code and the nearer range end. The figures come from `signoff sim signoff/lane.toml offset` at
-commit 772a636: 30 samples at typical (the samples that CI runs) and 10 samples each at slow and
-fast, which CI does not run. No search ended at a range end, and no sweep left its
-bracket. The row offset_residual is judged at typical only.
+commit 4ce36ea (schematic, outside CI): 30 samples at typical (the samples that CI runs) and 10
+samples each at slow and fast, which CI does not run. Fast sample 10 and typical sample 28 stopped
+at 298 and 26 ns on a time step too small in the transmit pad's vdd diode, with the deck's 10 Gohm
+node shunt, so those rows hold nine and 29 samples. The deck now carries a 1 Gohm shunt, with which
+typical sample 28 run by hand read a worst residual of 3.81 mV. No search ended at a range end, and
+no sweep left its bracket. The row offset_residual is judged at typical only.
 
 The CI run of f6ef421, with this landing's comparators, lost typical sample 14 at 128 ns to a time
-step too small in the transmit pad's vdd diode, with the deck's 1 Tohm node shunt. The deck now
-carries the 10 Gohm shunt of 772a636, and the 30 samples at typical on the cells of f6ef421
+step too small in the transmit pad's vdd diode, with the deck's 1 Tohm node shunt. With the
+10 Gohm shunt of 772a636 the 30 samples at typical on the cells of f6ef421
 (`signoff sim signoff/lane.toml offset --corner typical --samples 30`, outside CI) read a worst
 residual of 5.04 mV (sample 16), untrimmed lo sigma 12.6 mV, no search at a range end, none undecided
 and no sweep clipped.
 
-At slow the step at code -1 reaches 2.2 steps in mid and 1.54 in hi, against 1.5 at most. The mid
-figure is mostly noise of the measurement: at slow the comparators keep part of their last decision
-(design review C1), and thresholds swept three times at one code in one run (samples 3 and 4,
-outside the bench) moved by up to 2.0 mV in mid, more than its 1.74 mV step. The hi step in
-sample 3 (4.6 mV against a 3.2 mV median) repeated within 0.1 mV and is the array's own, from the
-mismatch of the trim devices that switch at code -1.
+The step from code -1 to 0 must stay within 1.5 median steps (row trim_boundary_step). With the
+arrays of 4ce36ea the largest reads 1.32 (mid at slow), and every step at the boundary lies between
+0.45 and 1.32 median steps. The cells of 38eca78 read up to 1.40 (hi at slow), and those of 772a636,
+before pa and pb were shorted through the reset, 2.2 in mid and 1.54 in hi at slow. The narrow
+units had held 1 to 3 % more capacitance per unit than the wide ones, depending on the corner, so
+the sign bit weighed less than the units below it. With bits 1 and 2 split but no fingers (commit
+bcb3c8e) the steps at the boundary at fast fell to 0.24 median steps.
 
-Before this array, with bits 0 to 4 on pb and the sign bit's 32 units on pa, the untrimmed sigma
+Before the split arrays, with bits 0 to 4 on pb and the sign bit's 32 units on pa, the untrimmed sigma
 and the range in sigma were these (offset bench of commit 81de96f with the cells of 06b00ac, 10
 samples each, outside CI):
 
