@@ -22,9 +22,9 @@ is pulled to vdd, and pa is shorted to pb and xa to xb, so no charge of the last
 when clk rises. x drives one small inverter only, because a larger gate on x loads it by an amount
 that follows the held output.
 Trim is binary MOS capacitance on pa and pb, switched by the level on its source and drain.
-A bit at vdd removes its capacitance. Bits 0 to 2 sit on pb, and bits 3 to 5 put half their
-weight on each node, one half through an inverter, so that every code holds about the same
-capacitance and a larger two's complement code raises the threshold.} -1200 -1000 0 0 0.3 0.3 {}
+A bit at vdd removes its capacitance. Bit 0 sits on pb, and bits 1 to 5 put half their
+weight on each node, one half through an inverter, so that every code holds the same
+capacitance within one unit and a larger two's complement code raises the threshold.} -1200 -1000 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -800 -600 0 0 {name=Mtail l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -780 -630 0 1 {name=l1 lab=tail}
 C {lab_pin.sym} -820 -600 0 0 {name=l2 lab=clk}
