@@ -526,21 +526,22 @@ Clock crosstalk on the model's clock
    was set to zero.
 
 Step at the sign boundary across corners
-   With pa and pb shorted through the reset (cells of 38eca78) the offset bench at slow read the
-   step from code -1 to 0 at 0.59 to 1.16 median steps in lo, 1.02 to 1.36 in mid and 0.91 to 1.40
-   in hi. Three causes were found. The array held 38 units less the value of bits 0 to 2 on its two
-   nodes, so code -1 carried 7 units less than code 0 and the comparator's own offset moved with
-   that load (lo sample 8, 20.5 mV untrimmed, stepped 0.61 median steps). The eleven devices that
-   switch at the boundary carry their own mismatch, and with it switched off in a copy of the cells
-   the steps at slow fell to 0.92 to 1.05 in lo and 1.07 to 1.23 in hi. The narrow units also hold
-   more capacitance per unit than the wide ones, and the difference depends on the corner. The
-   sign bit then weighs less than the 31 units below it at fast, where the steps at the boundary
-   were 0.46 to 0.90, 0.43 to 0.94 and 0.24 to 0.82 median steps. Thresholds at 15 codes in two fast
-   samples showed the transfer smooth everywhere except at the boundary, for example 6.36, 4.42
-   and 6.22 mV for the steps into, across and out of it in lo.
+   With pa and pb shorted through the reset (cells of 38eca78) the offset bench at slow read the step
+   from code -1 to 0 at 0.59 to 1.16 median steps in lo, 1.02 to 1.36 in mid and 0.91 to 1.40 in hi.
+   Three causes were found. The capacitance on the two nodes followed the value of bits 0 to 2, so
+   codes -1 and 0 differed by 7 units and the comparator's own offset moved with that load (lo sample
+   8, 20.5 mV untrimmed, stepped 0.61 median steps). The devices that switch at the boundary carry
+   their own mismatch, and with it switched off in a copy of the split array of bcb3c8e the steps at
+   slow fell to 0.92 to 1.05 in lo and 1.07 to 1.23 in hi, against 0.79 to 1.24 and 0.56 to 1.28 with
+   it. The narrow units also hold more capacitance per unit than the wide ones, and the difference
+   depends on the corner. The sign bit then weighs less than the 31 units below it at fast, where the
+   split array of bcb3c8e read steps at the boundary of 0.46 to 0.90, 0.43 to 0.94 and 0.24 to 0.82
+   median steps. Thresholds at 15 codes in two of its fast samples showed the transfer smooth
+   everywhere except at the boundary, for example 6.36, 4.42 and 6.22 mV for the steps into, across and
+   out of it in lo.
 
    The kit's MOS capacitance changes with the node's voltage, but the ratio of on to off holds over
-   the swing. A 0.63 by 0.6 um NMOS unit at slow reads 4.76 fF on and 0.74 fF off at 1.1 V, and
+   the swing. A 0.63 by 0.6 um NMOS device at slow reads 4.76 fF on and 0.74 fF off at 1.1 V, and
    4.23 fF on and 0.70 fF off at 0.6 V. The difference between on and off for each unit is given
    below for single devices of hi's 0.5 um length (transient C-V outside the bench).
 
