@@ -570,10 +570,10 @@ Step at the sign boundary across corners
    as above, mid 0.4 um long    none    slow    0.79 0.93 1.24   0.79 1.21 1.49   0.56 1.06 1.28
    unit fingers                 4ce36ea slow    0.61 0.92 1.04   0.72 0.99 1.32   0.62 0.87 1.22
    unit fingers                 4ce36ea fast    0.56 0.80 0.98   0.76 0.96 1.18   0.60 0.85 1.25
-   unit fingers                 4ce36ea typical 0.45 0.78 1.04   0.55 0.94 1.26   0.58 0.85 1.19
+   unit fingers, 1 Gohm shunt   880d405 typical 0.45 0.78 1.04   0.55 0.95 1.26   0.58 0.87 1.18
    ============================ ======= ======= ================ ================ ================
 
-   Slow and fast have 10 samples and typical 30. Fast sample 10 stopped at 24 and 298 ns on a time step
+   Slow and fast have 10 samples and typical 30, all of which finished with the 1 Gohm shunt. Fast sample 10 stopped at 24 and 298 ns on a time step
    too small in the transmit pad's vdd diode on bcb3c8e and 4ce36ea, and typical sample 28 at 26 ns on
    4ce36ea, so those rows hold nine and 29 samples. The deck of typical sample 28 run by hand with a 1
    Gohm node shunt in place of 10 Gohm finished, with boundary steps of 0.71, 1.19 and 0.99 of its own

@@ -156,13 +156,13 @@ those thresholds predict, and then reads the threshold at the final code.
 
 | Comparator | Corner | Samples | Untrimmed mean | Untrimmed sigma | Step | Step at code -1, median and largest (x step) | Range (x sigma) | Worst residual | Range ends | Closest range margin |
 |---|---|---|---|---|---|---|---|---|---|---|
-| lo | typical | 29 of 30 | -2.3 mV | 12.7 mV | 5.85 mV | 4.57 mV, 6.08 mV (1.04) | 155 mV (12.2) | 5.45 mV | 0 | 136 mV, 26 codes |
+| lo | typical | 30 | -2.4 mV | 12.5 mV | 5.84 mV | 4.56 mV, 6.08 mV (1.04) | 155 mV (12.4) | 5.45 mV | 0 | 136 mV, 26 codes |
 | lo | slow | 10 | +0.0 mV | 11.2 mV | 5.07 mV | 4.64 mV, 5.29 mV (1.04) | 140 mV (12.5) | 4.62 mV | 0 | 128 mV, 27 codes |
 | lo | fast | 9 of 10 | +2.6 mV | 17.0 mV | 6.77 mV | 5.45 mV, 6.64 mV (0.98) | 184 mV (10.8) | 6.23 mV | 0 | 161 mV, 26 codes |
-| mid | typical | 29 of 30 | +2.0 mV | 5.7 mV | 2.43 mV | 2.28 mV, 3.06 mV (1.26) | 68 mV (12.0) | 3.10 mV | 0 | 58 mV, 26 codes |
+| mid | typical | 30 | +1.8 mV | 5.7 mV | 2.42 mV | 2.31 mV, 3.06 mV (1.26) | 68 mV (11.9) | 3.10 mV | 0 | 58 mV, 26 codes |
 | mid | slow | 10 | +5.1 mV | 5.9 mV | 2.23 mV | 2.20 mV, 2.94 mV (1.32) | 60 mV (10.1) | 1.80 mV | 0 | 54 mV, 26 codes |
 | mid | fast | 9 of 10 | +4.5 mV | 5.6 mV | 2.81 mV | 2.68 mV, 3.32 mV (1.18) | 77 mV (13.7) | 3.02 mV | 0 | 70 mV, 27 codes |
-| hi | typical | 29 of 30 | +0.7 mV | 8.0 mV | 4.21 mV | 3.60 mV, 5.00 mV (1.19) | 126 mV (15.7) | 4.30 mV | 0 | 108 mV, 27 codes |
+| hi | typical | 30 | +0.7 mV | 7.9 mV | 4.21 mV | 3.66 mV, 4.98 mV (1.18) | 126 mV (16.0) | 4.31 mV | 0 | 108 mV, 27 codes |
 | hi | slow | 10 | -1.4 mV | 6.7 mV | 3.67 mV | 3.19 mV, 4.47 mV (1.22) | 113 mV (16.9) | 3.38 mV | 0 | 103 mV, 27 codes |
 | hi | fast | 9 of 10 | -2.3 mV | 7.6 mV | 4.80 mV | 4.08 mV, 6.00 mV (1.25) | 149 mV (19.6) | 4.81 mV | 0 | 137 mV, 28 codes |
 
@@ -172,11 +172,11 @@ multiple of the untrimmed sigma. The closest range margin is the smallest over t
 distance from the tap to the nearer range-end threshold, and of the codes left between the final
 code and the nearer range end. The figures come from `signoff sim signoff/lane.toml offset` at
 commit 4ce36ea (schematic, outside CI): 30 samples at typical (the samples that CI runs) and 10
-samples each at slow and fast, which CI does not run. Fast sample 10 and typical sample 28 stopped
-at 298 and 26 ns on a time step too small in the transmit pad's vdd diode, with the deck's 10 Gohm
-node shunt, so those rows hold nine and 29 samples. The deck now carries a 1 Gohm shunt, with which
-typical sample 28 run by hand read a worst residual of 3.81 mV. No search ended at a range end, and
-no sweep left its bracket. The row offset_residual is judged at typical only.
+samples each at slow and fast, which CI does not run. The typical rows come from the deck's 1 Gohm
+node shunt of commit 880d405, on the same cells. With the former 10 Gohm shunt typical sample 28
+and fast sample 10 stopped at 26 and 298 ns on a time step too small in the transmit pad's vdd
+diode, so the fast rows hold nine samples. No search ended at a range end, and no sweep left its
+bracket. The row offset_residual is judged at typical only.
 
 The CI run of f6ef421, with this landing's comparators, lost typical sample 14 at 128 ns to a time
 step too small in the transmit pad's vdd diode, with the deck's 1 Tohm node shunt. With the
