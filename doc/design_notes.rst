@@ -573,11 +573,10 @@ Step at the sign boundary across corners
    unit fingers, 1 Gohm shunt   880d405 typical 0.45 0.78 1.04   0.55 0.95 1.26   0.58 0.87 1.18
    ============================ ======= ======= ================ ================ ================
 
-   Slow and fast have 10 samples and typical 30, all of which finished with the 1 Gohm shunt. Fast sample 10 stopped at 24 and 298 ns on a time step
-   too small in the transmit pad's vdd diode on bcb3c8e and 4ce36ea, and typical sample 28 at 26 ns on
-   4ce36ea, so those rows hold nine and 29 samples. The deck of typical sample 28 run by hand with a 1
-   Gohm node shunt in place of 10 Gohm finished, with boundary steps of 0.71, 1.19 and 0.99 of its own
-   mean steps and a worst residual of 3.81 mV, and the bench now carries that shunt. Mid keeps most of
+   Slow and fast have 10 samples and typical 30. Fast sample 10 stopped at 24 and 298 ns on a time step
+   too small in the transmit pad's vdd diode on bcb3c8e and 4ce36ea, so those rows hold nine samples.
+   Typical sample 28 stopped the same way at 26 ns with the former 10 Gohm node shunt, and with the 1
+   Gohm shunt that the bench now carries all 30 typical samples finished. Mid keeps most of
    its spread with the trim devices' mismatch off (1.13 to 1.36 at slow), so its rest comes from the
    core or the one-decision sweep, and it has not been traced. The mean untrimmed mid offset reads +5
    mV at slow and fast on the new arrays against +1 mV before, and it has not been traced either.
