@@ -29,10 +29,10 @@ calibrated is high.
 ## Results
 
 The figures below come from schematic simulations (no layout is drawn yet) and from the link model,
-each from the bench and run named. Lane, model and clock figures come from the run of `.ci/run` on a
-clean clone of commit f6ef421 (the CI run of f6ef421), the first with the divider driven on both
-edges, the comparators' new reset and trim arrays and the lighter receive slice, except where a note
-says otherwise. The transistor lane is silent (ngspice devices add no noise in a transient), so its
+each from the bench and run named. Lane, model, clock and comparator figures come from the run of
+`.ci/run` on a clean clone of commit 5ec2c78 (the CI run of 5ec2c78), the first with the model's
+clock start and per-phase clock crosstalk, the preset clock decks and the trim arrays of unit
+fingers, except where a note says otherwise. The transistor lane is silent (ngspice devices add no noise in a transient), so its
 error-free bits show that the lane carries data and say nothing about a low error rate.
 
 ### Transistor lane (bench lane, schematic)
@@ -41,47 +41,51 @@ error-free bits show that the lane carries data and say nothing about a low erro
 |---|---|---|---|---|
 | PRBS7 bit errors through pads and channel | 0 of 128 | 0 of 128 | 0 of 128 | 0 |
 | worst sampling margin of the compared bits | 315.8 ps | 321.7 ps | 338.4 ps | 200 ps (stretch) |
-| model comparison pass on the model's own clock path | 323.6 ps | 333.4 ps | 105.8 ps | |
-| model against transistors on the margin (judged) | 2.5 % | 3.6 % | 68.7 % | 20 % |
-| model pass on the lane's own phase edges (diagnostic) | 322.5 ps (2.1 %) | 334.8 ps (4.1 %) | 338.4 ps (0.02 %) | |
-| flash decisions that differ between model and transistors | 0 | 20 | 9 | |
+| model comparison pass on the model's own clock path | 317.4 ps | 338.7 ps | 336.2 ps | |
+| model against transistors on the margin (judged) | 0.48 % | 5.3 % | 0.66 % | 20 % |
+| model pass on the lane's own phase edges (diagnostic) | 315.1 ps (0.22 %) | 345.1 ps (7.3 %) | 344.3 ps (1.7 %) | |
+| flash decisions that differ between model and transistors | 0 | 19 | 7 | |
 | flash decisions against the input by over 20 mV | 0 | 0 | 0 | 0 |
-| energy per bit, with a sixteenth of the port clock | 3.82 pJ | 3.76 pJ | 3.89 pJ | 5 pJ (stretch, typical) |
-| receive supply at the operating point, every clock stopped | 76 uA | 341 uA | 701 uA | |
+| energy per bit, with a sixteenth of the port clock | 3.79 pJ | 3.73 pJ | 3.85 pJ | 5 pJ (stretch, typical) |
 | port clock supply at the operating point (shared by 16 lanes) | 1,107 uA | 871 uA | 1,390 uA | |
-| CPU that the bench prints (block runs, calibration on the model, lane deck, comparison) | 1,851 s | 1,793 s | 1,922 s | |
+| CPU that the bench prints (block runs, calibration on the model, lane deck, comparison) | 1,933 s | 1,873 s | 2,013 s | |
 
 The lane compares 128 bits after two words of phase lock. The transistor margin is taken from each
 picked sample's sampling instant to the nearer crossing of the data at the mid tap. The sampling
 instant is measured from the lane run itself: for each comparator, the delay after its phase edge
 within which its own decisions agree with the input near crossings (mid at 142, 195 and 109 ps at
 typical, slow and fast, against characterised decision delays of 145, 183 and 108 ps). The model's
-comparison pass runs on the model's own clock path (the characterised phases, clock-to-data delay and
-clock crosstalk from the clock lane's neighbour bits) with the lane's seeded TX edge jitter and data
-neighbours, and adds the characterised decision delays. The lane measured its phases Q, IB and QB at
+comparison pass runs on the model's own clock path (the characterised phases with their offsets
+while the clock path settles after its start, the clock-to-data delay, and each phase's move for
+each edge of the clock lane's neighbours) with the lane's seeded TX edge jitter and data neighbours,
+and adds the characterised decision delays. The lane bench's own clock path block run starts as the
+lane does (reset, clock, then the reference tie released at 12 ns), so that it gives those offsets;
+the model bench's starts from a preset reference. The lane measured its phases Q, IB and QB at
 500.6, 1001.6 and 1500.6 ps after I at typical against 499.3, 999.9 and 1499.2 ps characterised, and
 its clock-to-data delay at 1155.3 ps against 1156.8 ps.
 
-At fast the judged agreement misses the 20 % row: the model's pass picks, for the first three words
-(the two that the comparison skips and the first compared one), the sample 500 to 532 ps earlier than
-the pass on the lane's own edges, and the same samples from then on (the pass rerun outside CI on the
-fast lane's raw file and parameters). Its 105.8 ps lies in the first compared word. The
-clock-to-data delay at fast, 0.95 UI, puts the phase average near the boundary between two samples.
-Why the model's first estimates fall on the other side has not been read yet, and the row stands in
-`signoff/pending`. Before this landing the row was judged on the lane's own edges with the
-characterised decision delay on both sides (design review C8) and read 3.3, 1.4 and 0.99 %.
+In the CI run of f6ef421 the judged agreement read 68.7 % at fast. The lane's first words fall
+while rx_clkrx's reference settles after the tie is released, with I and IB up to 16 ps late and Q
+and QB 9 ps early at fast, and the model's clock had only the settled phases. Its recovery then took
+a different first crossing estimate from one lo decision on a falling edge and picked the
+neighbouring sample for three words (design notes, Model pass on its own clock at fast). With the
+start in the model's clock the lane bench at fast on 07e7624 (outside CI) read 0.73 %, and the CI
+run of 5ec2c78 reads 0.48 to 5.3 %. Before these changes the row was judged on the lane's own edges
+with the characterised decision delay on both sides (design review C8) and read 3.3, 1.4 and 0.99 %.
 
 The port clock supply's operating-point current now agrees with clkrx_stop's static figure within
 0.1 % at every corner (1,106.6, 870.8 and 1,388.9 uA), since the fifteen-lane spine load leaves reset
 with the lane (design review C3); before, it sat metastable and read 1,979 uA at typical. The receive
-supply's operating-point current rose from 63, 65 and 82 uA to 76, 341 and 701 uA with this landing's
-cells, against 60, 53 and 69 uA that clkrx_stop reads for a lane's divider and ladder; where the rest
-is drawn at slow and fast has not been traced. The trim codes in each run come from rx_offset_cal
+supply's current at the operating point is no longer printed: its latches hold there whatever state
+the solver leaves them in, and at fast one comparator's latch sat at its metastable point with the
+deck's reltol of 3e-3 (701 uA, against 69 uA at 1e-3; design notes, Receive supply at the operating
+point). The trim codes in each run come from rx_offset_cal
 simulated in Icarus against the model's comparators, with the offsets and trim steps that the same
 run measured. The flash streams in `tests/cases/lane_streams/` were captured by the lane runs of
 commit 28f9a67 and are recovered bit-exact by the RTL in the logic bench.
 
-The receive slice holds 1,030 transistors, 208 fewer than before commit 519f0da: each of the twelve
+The receive slice holds 1,090 transistors. The split trim bits 1 and 2 of commit bcb3c8e added five
+devices to each comparator; before them it held 1,030, 208 fewer than before commit 519f0da: each of the twelve
 rx_demux2 has 36 instead of 48 (no clock inverters, and the output stage closes the slave's loop),
 two rx_div2_load cells of 2 stand on Q and QB in place of two dummy dividers of 38, and two
 rx_demux_clock cells of 4 make the capture clocks' complements. One lane run at typical on
@@ -106,14 +110,20 @@ the phase edges of the picked samples in red (each comparator samples its decisi
 |---|---|---|---|---|
 | bit errors over 10^6 UI in each drift direction, 1 UI per 10,000 UI | 0 | 0 | 0 | 0 |
 | bit errors over 16 lanes of 10^6 bits, up to 2 UI of skew, crosstalk | 0 | 0 | 0 | 0 |
-| worst margin with every assumed impairment | 99.9 ps | 93.0 ps | 112.2 ps | |
-| noise-free phase sweep over one UI, worst margin | 166.5 ps | 151.0 ps | 195.3 ps | |
-| delay added where the sweep's margin is worst | 840 ps | 540 ps | 590 ps | |
-| log10 of the bit error rate at the pick, estimate, at that delay | -24.0 | -21.7 | -31.9 | -12 (stretch) |
+| worst margin with every assumed impairment | 91.6 ps | 73.4 ps | 108.2 ps | |
+| noise-free phase sweep over one UI, worst margin | 150.4 ps | 132.5 ps | 180.9 ps | |
+| delay added where the sweep's margin is worst | 345 ps | 55 ps | 590 ps | |
+| log10 of the bit error rate at the pick, estimate, at that delay | -20.7 | -17.3 | -27.6 | -12 (stretch) |
 | picks in the bathtub | 199,984 | 199,984 | 199,984 | |
-| CPU that the bench prints (block runs and model) | 765 s | 743 s | 820 s | |
+| CPU that the bench prints (block runs and model) | 634 s | 639 s | 651 s | |
 
-The model figures come from the model benches of the CI run of f6ef421, each on its own block runs.
+The model figures come from the model benches of the CI run of 5ec2c78, each on its own block runs.
+Each phase now moves by its own measured shift for each clock-lane neighbour edge (I and IB about
+8 ps earlier for a rising edge, Q and QB about 2.4 ps later), where the model moved every phase
+4.2 ps later. Rerun on that run's parameters with the former common shift, the phase sweep reads
+160.0, 145.4 and 192.1 ps, so the measured crosstalk costs 10 to 13 ps of it; the rest of the
+drop from 166.5, 151.0 and 195.3 ps in the CI run of f6ef421 came with this landing's comparator
+cells and the preset block run, and was not split further.
 The model adds 15 ps rms random jitter, 50 ps peak-to-peak deterministic jitter and 5 mV rms input
 noise. Its error rate is an estimate from the bathtub of one lane with those impairments at the
 clock-to-data delay where the noise-free phase sweep's margin is worst, and the count of picks behind
@@ -258,30 +268,29 @@ the transmit pad's vdd diode, and prints no residual (listed in `signoff/pending
 
 | Figure | Typical | Slow | Fast | Limit | Bench |
 |---|---|---|---|---|---|
-| quadrature error, forwarded clock through the channel | | 12.0 / 15.7 ps (vdd_tx 1.14 / 1.26 V) | | 25 ps | quadrature |
+| quadrature error, forwarded clock through the channel | | 12.3 / 14.6 ps (vdd_tx 1.14 / 1.26 V) | | 25 ps | quadrature |
 | clock receiver duty error, settled | 1.5 ps | 0.9 ps | 4.9 ps | 8 ps | clock |
 | clock receiver duty error, first 16 cycles from a stopped clock | 2.2 ps | 18.3 ps | 17.7 ps | 25 ps | clock |
 | clock receiver false and missed edges | 0 / 0 | 0 / 0 | 0 / 0 | 0 | clkrx_stop |
-| divider phase error behind the port clock | 1.9 ps | 9.8 ps | 3.0 ps | 25 ps | clock |
-| divider phase high time, error from 1,000 ps | 8.2 ps | 7.6 ps | 3.7 ps | 50 ps | clock |
+| divider phase error behind the port clock | 1.9 ps | 9.8 ps | 2.9 ps | 25 ps | clock |
+| divider phase high time, error from 1,000 ps | 8.1 ps | 7.6 ps | 3.7 ps | 50 ps | clock |
 | driver source resistance at the bump, vdd_tx 1.14 / 1.26 V | 48.0-50.6 / 46.8-49.0 ohm | 52.7-56.4 / 51.1-54.3 ohm | 44.4-45.7 / 43.6-44.4 ohm | 42.5 to 57.5 ohm | driver |
 | driver off current at mid-rail | 0.05 / 0.06 nA | 14.5 / 16.0 nA | 0.11 / 0.12 nA | 100 nA | driver |
 | mux duty error at 1 Gb/s, vdd_tx 1.14 / 1.26 V | 1.1 / 0.92 ps | 0.20 / 0.44 ps | 1.5 / 1.2 ps | 10 ps | mux |
-| comparator clk to q at 10 mV from the phase edge, lo / mid / hi | 388 / 407 / 327 ps | 537 / 558 / 446 ps | 273 / 288 / 239 ps | 300 ps | comparator_lo, _mid, _hi |
-| comparator threshold after a 0 against after a 1, lo / mid / hi | 3.0 / 1.1 / 1.1 mV | 2.4 / 1.25 / 0.9 mV | 4.0 / 0.75 / not read | 1 mV | comparator_lo, _mid, _hi |
-| lo against mid and hi sampling instant | -1.4 ps | -2.4 ps | -0.1 ps | 5 ps | input_path |
-| ladder tap kick, four flashes on the four phases | 1.94 mV | 1.49 mV | 2.43 mV | 5 mV | ladder |
+| comparator clk to q at 10 mV from the phase edge, lo / mid / hi | 387 / 393 / 325 ps | 532 / 538 / 444 ps | 274 / 279 / 237 ps | 300 ps | comparator_lo, _mid, _hi |
+| comparator threshold after a 0 against after a 1, lo / mid / hi | 3.25 / 1.125 / 1.0 mV | 2.5 / 1.0 / 1.0 mV | 4.25 / 0.625 / 1.25 mV | 1 mV | comparator_lo, _mid, _hi |
+| lo against mid and hi sampling instant | 1.2 ps | -0.4 ps | 2.1 ps | 5 ps | input_path |
+| ladder tap kick, four flashes on the four phases | 1.62 mV | 1.44 mV | 2.46 mV | 5 mV | ladder |
 | calibration switch off capacitance | 5.49 fF | 5.91 fF | 5.25 fF | 10 fF | calswitch |
 | calibration switch settling, 200 ns after each select | 0.24 mV | 0.79 mV | 0.07 mV | 1 mV | calswitch |
-| demux capture setup / hold behind the comparators | 322 / 909 ps | 292 / 844 ps | 382 / 933 ps | 150 ps | demux_capture |
-| rx_div2_load against rx_div2's clock input, input charge spread | 0.015 % | 0.12 % | 0.028 % | 1 % | phase_load |
+| demux capture setup / hold behind the comparators | 338 / 903 ps | 270 / 858 ps | 401 / 927 ps | 150 ps | demux_capture |
+| rx_div2_load against rx_div2's clock input, input charge spread | 0.016 % | 0.10 % | 0.0044 % | 1 % | phase_load |
 
-The quadrature, clock, clkrx_stop, driver and mux figures come from the CI run of f6ef421 (driver and
-mux read as in the CI run of eb65176, their cells unchanged). The comparator rows come from one run of
-each resolve deck at each corner on commit 8b55d16, outside CI (the same cells as f6ef421); the hi
-comparator's memory at fast was not read before this landing. The input path, ladder and calibration
-switch rows come from the CI run of eb65176, the demux and phase load rows from one run of each bench
-at each corner on commit 519f0da. There the flip-flop alone (demux_setup_hold) needs 68, 91 and 52 ps
+Every figure of this table comes from the CI run of 5ec2c78. The comparator rows are run on the
+trim arrays of unit fingers; their memory comes through the shared data node, where the other
+phases' comparators return charge as their reset starts (design notes, Comparator memory through the
+data node), and three attempts at it are recorded in the pending list. In the run of commit 519f0da
+(one run of each bench at each corner, outside CI) the flip-flop alone (demux_setup_hold) needs 68, 91 and 52 ps
 of setup and -24, -36 and -16 ps of hold from the capture clock at typical, slow and fast, and takes
 21, 20 and 23 fJ a capture with a sixth of its complement cell, against 33, 47 and 25 ps, 4, 5 and
 4 ps and 32, 31 and 36 fJ before. Its capture edge is now the divider's output itself, two inverters
@@ -297,7 +306,12 @@ timeline of its slowest 10 mV change. With the shorted reset and the new trim ar
 than before (lo 348, 497 and 240 ps, mid 366, 418 and 215 ps, hi 271, 377 and 195 ps), and their
 memory rows, a bisection to 0.125 mV of the threshold at the tap after rail-to-rail and 10 mV
 histories of either sign, are not met yet. Every comparator decision of the resolve benches is right
-at every corner. The longer block decks use ngspice's KLU solver, and the clock path and quadrature
+at every corner. A double-tail mid comparator (cell rx_comparator_mid_dt with its
+own deck benches/blocks/comparator_resolve_mid_dt.sp, run outside CI on commit 23f62f1) reads 291,
+410 and 205 ps at typical, slow and fast, against 407, 558 and 288 ps for rx_comparator_mid on the
+same commit, with 20 fF more clock load and about 0.25 pJ a bit more at typical. It is not placed in
+the flash yet: the input path, hi resolve, offset, ladder and lane rows must be rerun on its clock
+load first. The longer block decks use ngspice's KLU solver, and the clock path and quadrature
 decks a relative tolerance of 3e-3, as the lane does. The channel model loses
 3.00 dB at 500 MHz without pads, and its pulse response agrees with the inverse FFT of its S21 within
 0.3 % at the peak (tests/test_channel.py).
@@ -312,10 +326,51 @@ and now reads 2.6 ps with its pre-driver rebalanced. The comparators' clk-to-q m
 slow case (847 ps for mid at slow and cold), every decision right, and stands in the pending list.
 The clock path was run again at the six cases on the divider driven on both edges (commit c497deb):
 every row is met, and no case lies within 2 ps of its limit (start duty at most 20.8 ps at slow with
-low passives, phase high time at most 19.5 ps from 1,000 ps). The comparators' memory and resolve
-rows were not run at the crossed cases with this landing's comparators.
+low passives, phase high time at most 19.5 ps from 1,000 ps). The lo comparator's resolve deck was
+run at slow and cold and at fast and hot at 1.14 V on the cells of 38eca78: its memory reads 2.5 and
+2.75 mV against 1 mV, as at the locked corners, and its clk to q 605.5 and 314.9 ps, every decision
+right. The mid and hi comparators and the other crossed cases were not run with these comparators.
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
+
+### CI time
+
+The CI run of 5ec2c78 (`.ci/run` on a clean clone, empty HOME, nothing else on the machine) took
+2,849 s on 8 cores: 63 s of tests, 2,283 s for the benches of `signoff run` and 498 s for its three
+planted faults. The specification aims at 30 minutes, and that row stays pending with this figure.
+CI must also stay at or under 24,000 CPU seconds and 60 minutes on 8 cores, and a machine of two cores
+needs the run under about 13,000 CPU seconds to finish within CI's two hours. The lane and model
+benches print their CPU, counting their worker processes. ngspice runs one thread, so for the decks
+the table gives the wall seconds of their runs summed, which count the time a run waited for a core
+while the lane and model benches ran more processes than cores.
+
+| Bench | Runs | Seconds | |
+|---|---|---|---|
+| lane | 3 | 5,819 | CPU printed |
+| offset | 30 | 2,736 | wall |
+| comparator_lo, _mid, _hi | 9 | 4,718 | wall |
+| model | 3 | 1,924 | CPU printed |
+| clkrx_stop | 3 | 489 | wall |
+| driver_channel | 6 | 415 | wall |
+| clock | 3 | 391 | wall |
+| calswitch | 3 | 377 | wall |
+| demux_capture | 3 | 364 | wall |
+| quadrature | 2 | 348 | wall |
+| mux | 6 | 292 | wall |
+| ladder | 3 | 256 | wall |
+| logic | 1 | 246 | wall |
+| input_path | 3 | 149 | wall |
+| phase_load, demux_setup_hold, driver, pad | 15 | 99 | wall |
+| planted fault of the model row (model bench at three corners) | 3 | 1,310 | CPU printed |
+| total with the tests and the other two faults | | about 20,200 | |
+
+Against the CI run of f6ef421 the quadrature deck fell from 1,219 to 348 s and clkrx_stop from 680 to
+489 s of wall time (the clock receiver's reference preset), the model bench from 2,328 to 1,924 CPU s and its
+planted fault from 1,152 s of wall time to 498 s (the preset clock path block run), and the
+comparator decks from 5,855 to 4,718 s of wall time (their memory search decides its first history
+at the first I edge, which saved about 5 % of their CPU outside CI; the rest is the machine's load). The lane bench rose from 5,566 to 5,819 CPU s with 60 more transistors in the comparators'
+trim arrays; its own clock path block run keeps the lane's start-up order and 154 ns, since the
+comparison pass needs the phases' start.
 
 ## Use
 
@@ -329,7 +384,7 @@ Two commands do all the set-up on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make model` | installs the Python packages and runs the link model at typical on the built-in channel: drift, 16 lanes, margin, phase sweep and bathtub figures, and `doc/plots/eye_model.png`, in about 70 CPU seconds |
-| `make test` | installs the packages, netlists every cell from its schematic, runs the project's tests and `signoff run signoff/lane.toml`, whole, followed by the pending list (60 minutes on 8 cores with nothing else running in the CI run of cf60f9b; the run of f6ef421 took 2,746 s for its benches and 1,152 s for the planted faults, 78 minutes in all with a 10-minute hold of its tests; the specification aims at 30 minutes, and a machine of two cores needs the run under about 13,000 CPU seconds to finish within CI's two hours) |
+| `make test` | installs the packages, netlists every cell from its schematic, runs the project's tests and `signoff run signoff/lane.toml`, whole, followed by the pending list (2,849 s on 8 cores in the CI run of 5ec2c78, see CI time above; the specification aims at 30 minutes) |
 
 Other targets:
 
