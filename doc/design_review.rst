@@ -419,14 +419,17 @@ C12 to C15 belong with the port, idle and wake, and are listed there.
      - degrades offset and margin at slow
      - rx_qdiv's latches are also written by clocked PMOS stacks, so every phase is driven on both
        edges and is high 1,000 ps within 20 ps at every corner and crossed case. Each comparator
-       shorts pa to pb and xa to xb through its reset. The memory is not yet within 1 mV (lo 3.0,
-       2.4 and 4.0 mV at typical, slow and fast), and the rows are pending.
+       shorts pa to pb and xa to xb through its reset. The memory is not yet within 1 mV (lo 3.25,
+       2.5 and 4.25 mV at typical, slow and fast in the CI run of 5ec2c78). It comes through the
+       shared data node, where the other phases' comparators return charge as their reset starts,
+       and not from the comparator under test; three attempts are recorded and the rows are pending.
      - qdiv_high_time_error in the clock bench; comparator memory rows in the resolve decks
    * - C2
      - The lo resolve row's recorded cause was wrong, and its three attempts resized one stack.
      - the resolve rows cannot be called out of reach
-     - Each resolve deck prints the stage timeline of its slowest 10 mV change. The attempt with
-       another topology is not made yet.
+     - Each resolve deck prints the stage timeline of its slowest 10 mV change. A double-tail mid
+       comparator (rx_comparator_mid_dt, outside CI) reads 291, 410 and 205 ps against 407, 558 and
+       288 ps; it is not placed in the flash yet.
      - resolve rows (pending)
    * - C3
      - The fifteen-lane spine load was never reset and sat metastable at the operating point, so the
@@ -441,8 +444,9 @@ C12 to C15 belong with the port, idle and wake, and are listed there.
      - blocks calibration on silicon
      - Bits 0 to 2 sit on pb, and bits 3 to 5 are split in halves on pa and pb with the pa half
        driven through an inverter, so the sign boundary switches only bits 0 to 2. The range covers
-       more than 10 sigma at every corner. The mid boundary step reaches 2.2 times the median step
-       in one sample at slow, against 1.5, and is pending.
+       more than 10 sigma at every corner. Every trim device is made of unit fingers, and bits 1
+       and 2 are split too; the step at the sign boundary is at most 1.32 median steps in the
+       samples run at the three corners (fast sample 10 not rerun).
      - offset_range_ends, offset_search_undecided and offset_sweeps_clipped (30 samples); 10 samples
        at slow and fast outside CI
    * - C5
@@ -483,9 +487,10 @@ C12 to C15 belong with the port, idle and wake, and are listed there.
      - CI took 60 minutes on 8 cores, twice the specification's aim of 30.
      - threatens every landing
      - The receive slice lost 208 transistors (demux clock inverters shared, dummy dividers replaced
-       by their input stage), and the offset bench starts its trim search two codes before the turn
-       that an untrimmed sweep predicts. The clock decks still settle the receiver's reference for
-       100 ns. The aim stays pending with its best figure.
+       by their input stage), the offset bench starts its trim search two codes before the turn that
+       an untrimmed sweep predicts, and the clock decks and the model bench's clock path start from a
+       preset reference. The CI run of 5ec2c78 took 47.5 minutes and about 20,200 CPU seconds. The
+       30-minute aim stays pending with that figure.
      - CI wall and CPU seconds of each bench in the README
    * - C11
      - The slow lane's 14 flash contradictions moved with a clock change and were never explained.
