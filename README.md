@@ -135,8 +135,8 @@ Since commit f472c0e the clock path's block run starts the clock receiver's refe
 settled value and simulates 83 ns in place of 154 ns. On that commit one model bench at each corner
 outside CI (schematic) printed 581, 542 and 646 CPU seconds at typical, slow and fast, against
 767, 724 and 801 s for commit 38eca78 in the same session on this machine, and its block runs took
-461, 402 and 516 s against 648, 594 and 684 s. The lane bench makes the same block runs and was not
-run on that commit. At slow the old block run had not settled, and its Q and QB phases lay 0.76 ps
+461, 402 and 516 s against 648, 594 and 684 s. The lane bench's own clock path block run keeps the
+lane's start-up order and its 154 ns, since its comparison pass needs the phases' start. At slow the old block run had not settled, and its Q and QB phases lay 0.76 ps
 late, so the worst margin at slow reads 89.4 ps on the new run against 93.0 ps (design notes, Clock
 receiver reference preset).
 
