@@ -194,7 +194,11 @@ commit 4ce36ea (schematic, outside CI): 30 samples at typical (the samples that 
 samples each at slow and fast, which CI does not run. The typical rows come from the deck's 1 Gohm
 node shunt of commit 880d405, on the same cells. With the former 10 Gohm shunt typical sample 28
 and fast sample 10 stopped at 26 and 298 ns on a time step too small in the transmit pad's vdd
-diode, so the fast rows hold nine samples. No search ended at a range end, and no sweep left its
+diode, so the fast rows hold nine samples. With the 1 Gohm shunt fast sample 10 finishes (boundary
+steps of 0.84, 0.96 and 0.85 median steps for lo, mid and hi; `signoff sim signoff/lane.toml offset
+--corner fast --samples 10` on 656d185, outside CI) and fast sample 9 stops at 186 ns in the same
+diode, so every sample at every corner has now been measured with one shunt or the other, and the
+row trim_boundary_step is met in all of them. The bench's time step stays a pending row. No search ended at a range end, and no sweep left its
 bracket. The row offset_residual is judged at typical only.
 
 The CI run of f6ef421, with this landing's comparators, lost typical sample 14 at 128 ns to a time
