@@ -446,7 +446,8 @@ C12 to C15 belong with the port, idle and wake, and are listed there.
        driven through an inverter, so the sign boundary switches only bits 0 to 2. The range covers
        more than 10 sigma at every corner. Every trim device is made of unit fingers, and bits 1
        and 2 are split too; the step at the sign boundary is at most 1.32 median steps in the
-       samples run at the three corners (fast sample 10 not rerun).
+       samples run at the three corners (fast sample 10 with the 1 Gohm shunt, the others with
+       10 Gohm or 1 Gohm; the bench loses its time step in one sample or another, pending).
      - offset_range_ends, offset_search_undecided and offset_sweeps_clipped (30 samples); 10 samples
        at slow and fast outside CI
    * - C5
