@@ -290,3 +290,29 @@ fast_hot_low  2.75 mV      1           314.9 ps       1 mV
 The cause is the one in the design note on the comparator memory through the data node. The lo
 comparator's clk-to-q at fast_hot_low, 314.9 ps, also misses 300 ps. The mid and hi comparators and
 the other four cases were not run for memory.
+
+The three comparators were then run at all six crossed cases on commit 656d185, with the trim arrays
+of unit fingers (signoff sim of benches/crossed/crossed.toml, benches comparator_lo, comparator_mid
+and comparator_hi, schematic, outside CI).
+
+==================  =====================  =====================  =====================
+Case                lo memory, clk to q    mid memory, clk to q   hi memory, clk to q
+==================  =====================  =====================  =====================
+slow_cold           2.75 mV, 597.0 ps      2.625 mV, 905.5 ps     no figure
+fast_hot_low        2.875 mV, 314.2 ps     0.625 mV, 300.8 ps     0.75 mV, 272.3 ps
+sf                  3.5 mV, 369.8 ps       0.75 mV, 417.5 ps      1.125 mV, 315.9 ps
+fs                  3.0 mV, 402.2 ps       1.375 mV, 376.0 ps     0.75 mV, 330.2 ps
+slow_low_passives   2.625 mV, 532.7 ps     1.0 mV, 537.9 ps       0.875 mV, 443.8 ps
+fast_high_passives  4.25 mV, 273.8 ps      0.75 mV, 278.9 ps      1.25 mV, 237.5 ps
+==================  =====================  =====================  =====================
+
+Every decision is right except in the hi deck at slow_cold. There the deck's first operating point
+fails (transient operating point, time step too small) before the input capacitance and the first
+step of the trim search, so that step reads no decision, the search walks to code -9, the deck
+counts six wrong decisions and its memory search never leaves the end of its span. The run gives
+no figure, and signoff voids it. The same deck with the cells of 38eca78, before the finger arrays,
+fails the same way (code -5, six wrong decisions), so the arrays did not cause it; where in the hi
+cell the operating point loses its way has not been read. The lo and mid decks converge at slow_cold, and the hi deck
+converges at every other case. The memory misses 1 mV for lo everywhere, as at the sign-off corners,
+and for mid at slow_cold and fs and hi at sf and fast_high_passives; clk to q misses 300 ps at every
+slow case and at sf and fs.

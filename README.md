@@ -330,10 +330,11 @@ and now reads 2.6 ps with its pre-driver rebalanced. The comparators' clk-to-q m
 slow case (847 ps for mid at slow and cold), every decision right, and stands in the pending list.
 The clock path was run again at the six cases on the divider driven on both edges (commit c497deb):
 every row is met, and no case lies within 2 ps of its limit (start duty at most 20.8 ps at slow with
-low passives, phase high time at most 19.5 ps from 1,000 ps). The lo comparator's resolve deck was
-run at slow and cold and at fast and hot at 1.14 V on the cells of 38eca78: its memory reads 2.5 and
-2.75 mV against 1 mV, as at the locked corners, and its clk to q 605.5 and 314.9 ps, every decision
-right. The mid and hi comparators and the other crossed cases were not run with these comparators.
+low passives, phase high time at most 19.5 ps from 1,000 ps). The three comparators' resolve decks
+were run at the six cases on commit 656d185 (doc/crossed_corners.rst): the memory misses 1 mV for lo
+at every case (2.6 to 4.25 mV), as at the sign-off corners, and for mid and hi at two cases each, and
+clk to q misses 300 ps at every slow case and at sf and fs (905.5 ps for mid at slow and cold). The
+hi deck at slow and cold gives no figure, because its first operating point does not converge.
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
