@@ -835,3 +835,20 @@ Step at the sign boundary across corners
    its spread with the trim devices' mismatch off (1.13 to 1.36 at slow), so its rest comes from the
    core or the one-decision sweep, and it has not been traced. The mean untrimmed mid offset reads +5
    mV at slow and fast on the new arrays against +1 mV before, and it has not been traced either.
+
+Hi resolve deck at slow and cold
+   At the crossed case slow_cold the hi resolve deck's first operating point fails (transient
+   operating point, time step too small), so the input capacitance and the first step of the trim
+   search read nothing, the search walks to code -9 and six decisions read wrong. The lo and mid
+   decks converge there, and the hi deck converges at every other case. With the cells of 38eca78,
+   before the finger arrays, it fails the same way (code -5), so the arrays did not cause it. Not
+   mended: where the operating point loses its way in the hi cell has not been read, and the case is
+   listed with memory_crossed.
+
+Offset bench time step in the transmit pad's diode
+   The offset bench loses its time step in the vdd diode of the transmit pad, whose node is held by
+   nothing but an off driver, in one mismatch sample or another. The node shunt moves which one:
+   typical sample 14 with 1 Tohm, typical sample 28 and fast sample 10 with 10 Gohm, fast sample 9
+   with 1 Gohm. The 30 typical samples that CI runs finish with 1 Gohm (CI run of 5ec2c78). Not
+   mended, since a shunt only moves the failure; the diode's solution at the failing step has not
+   been read, and the bench is listed as offset_time_step.
