@@ -6,9 +6,11 @@ LANE_RUN := build/signoff/lane.sim.lane/spec/lane/typical
 SCHEMATICS := $(wildcard cells/*.sch)
 CELLS := $(notdir $(SCHEMATICS:.sch=))
 
-.PHONY: all setup netlists update-netlists channel model model-benchmark model-plots logic lane lane-behavioural sweep test clean crossed flash-calibration correction-sweep
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-all: netlists channel
+.PHONY: all layout layout-plot setup netlists update-netlists channel model model-benchmark model-plots logic lane lane-behavioural sweep test clean crossed flash-calibration correction-sweep
+
+all: netlists channel layout
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -30,6 +32,16 @@ update-netlists: netlists
 cells/%.spice: cells/%.sch
 	@$(MAKE) --no-print-directory netlists CELLS=$*
 	cp build/netlists/$*.spice $@
+
+# the drawn divider: its Magic script writes build/layout/rx_qdiv.gds
+layout:
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rx_qdiv.tcl </dev/null >build/layout/rx_qdiv.log 2>&1 \
+	  && grep -qx "magic drc: 0" build/layout/rx_qdiv.log && test -s build/layout/rx_qdiv.gds \
+	  || { cat build/layout/rx_qdiv.log; exit 1; }
+
+layout-plot: layout
+	klayout -zz -r layout/plot.py -rd gds=build/layout/rx_qdiv.gds -rd png=doc/plots/rx_qdiv_layout.png
 
 channel:
 	@mkdir -p build/channel
