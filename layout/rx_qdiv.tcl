@@ -24,18 +24,24 @@ proc rect {layer x0 y0 x1 y1} {
 # vertical rows, um
 set rail_vss {0 0.6}
 set n_top 3.95
-set track_pitch 0.5
+set track_pitch 0.45
 set track_low 4.95
-# the clock pair sits between empty tracks, and the four latch nodes between the two reset tracks, so
-# that a and b, ab and bb, and ck and ckb each have mirrored neighbours
-set tracks {ap ah - ckb ck - rst ab a b bb rstb chain aw at}
+# Empty tracks separate the four latch nodes. Next to each other, a and b (ab and bb) coupled
+# about 3 fF, and since B copies A inverted, A's switching pushed B's nodes toward their next
+# edge while B's pushed A's away: latch A wrote 11 ps slower than B at slow. The two buffer
+# chains each have one reset track beside them.
+set tracks {ap ah ckb ck ib_chain rst - a - b - ab - bb - rstb i_chain aw at}
 set p_bottom [expr {$track_low + [llength $tracks] * $track_pitch + 0.5}]
 set rail_vdd [list [expr {$p_bottom + 3.35}] [expr {$p_bottom + 3.95}]]
 
-# column pitch 2 um; 2.5 um where two gate contacts face each other across a column gap
+# Outward from the centre line: the clocked stack (c7), the write devices, the cross-coupled pair,
+# reset, then the I and IB buffers interleaved, outputs outermost. The clocked columns of the two
+# latches face each other across the centre, so ck and ckb stay about 3 um long, and a and ab reach
+# the other latch's write gates over equal lengths. Pitch 2 um, 2.5 um where two gate contacts face
+# each other across a column gap.
 set columns {
-    c1 -29.5 c2 -27.5 c3 -25.5 c4 -23.5 c5 -21.5 c6 -19.5 c7 -17.0 c7b -15.0
-    c8 -13.0 c9 -11.0 c10 -9.0 c11 -6.5 c12 -4.5 c13 -2.5
+    c7 -1.25 c7b -3.75 c9 -5.75 c5 -7.75 c8 -9.75 c6 -11.75 c10 -13.75 c4 -15.75
+    c11 -17.75 c3 -19.75 c12 -21.75 c2 -23.75 c13 -25.75 c1 -27.75 reset -29.75
 }
 
 # latch A and its buffers; each row: column, name, type, w, fingers, drain, gate, source, gate side
@@ -62,12 +68,12 @@ set half_a {
     c9  M7  n 1.5 1 ab   bb   aw   right
     c10 M16 p 1   1 ab   rstb vdd  right
     c10 M17 n 1   1 ab   vss  vss  rail
-    c11 M35 p 1   1 i1   ab   vdd  left 
-    c11 M36 n 0.5 1 i1   ab   vss  left 
-    c12 M37 p 2.4 2 i2   i1   vdd  left 
-    c12 M38 n 1.2 1 i2   i1   vss  left 
-    c13 M39 p 6   2 i    i2   vdd  left 
-    c13 M40 n 5   2 i    i2   vss  left 
+    c11 M35 p 1   1 i1   ab   vdd  right
+    c11 M36 n 0.5 1 i1   ab   vss  right
+    c12 M37 p 2.4 2 i2   i1   vdd  right
+    c12 M38 n 1.2 1 i2   i1   vss  right
+    c13 M39 p 6   2 i    i2   vdd  right
+    c13 M40 n 5   2 i    i2   vss  right
 }
 
 # latch B is latch A with b for a and ab for b, so it copies the inverse and the pair counts by four
@@ -160,25 +166,25 @@ proc device {x side type w fingers drain gate source gate_at} {
     }
 }
 
-# both halves, mirrored about x = 0, and the reset inverter on the centre line
+# both halves, mirrored about x = 0, and the reset inverter at the left end
 array set column_x $columns
 foreach {column name type w fingers drain gate source gate_at} $half_a {
     device $column_x($column) 1 $type $w $fingers $drain $gate $source $gate_at
     device [expr {-$column_x($column)}] -1 $type $w $fingers \
         $to_b($drain) $to_b($gate) $to_b($source) $gate_at
 }
-device 0 1 p 1 1 rstb rst vdd right
-device 0 1 n 0.5 1 rstb rst vss right
+device $column_x(reset) 1 p 1 1 rstb rst vdd right
+device $column_x(reset) 1 n 0.5 1 rstb rst vss right
 
 # channel: each net's metal1 lines are carried to its track, a via1 there, the track spans its lines
 array set track_of {
-    bp ap  bh ah  bw aw  bt at  i1 chain  i2 chain  ib1 chain  ib2 chain
-    q1 chain  q2 chain  qb1 chain  qb2 chain  i out  ib out  q out  qb out
+    bp ap  bh ah  bw aw  bt at  i1 i_chain  i2 i_chain  ib1 ib_chain  ib2 ib_chain
+    q1 i_chain  q2 i_chain  qb1 ib_chain  qb2 ib_chain  i out  ib out  q out  qb out
 }
 proc track_y {net} {
     global tracks track_low track_pitch track_of
     set name [expr {[info exists track_of($net)] ? $track_of($net) : $net}]
-    if {$name eq "out"} { set name chain }
+    if {$name eq "out"} { set name ib_chain }
     set index [lsearch -exact $tracks $name]
     if {$index < 0} { error "no track for $net" }
     return [expr {$track_low + (([llength $tracks] - 1) - $index) * $track_pitch}]
@@ -199,9 +205,11 @@ foreach net [lsort [array names lines]] {
         rect metal1 [expr {$x - 0.13}] [expr {$y - 0.15}] [expr {$x + 0.13}] [expr {$y + 0.15}]
         rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     }
+    # both reset tracks run the same length on both sides of the centre, so that their coupling
+    # to the tracks beside them is the same in both halves
     if {$net in {rst rstb}} {
-        set reset_x [lmap pin [concat $lines(rst) $lines(rstb)] {lindex $pin 0}]
-        set low [tcl::mathfunc::min {*}$reset_x]; set high [tcl::mathfunc::max {*}$reset_x]
+        set reset_x [lmap pin [concat $lines(rst) $lines(rstb)] {expr {abs([lindex $pin 0])}}]
+        set high [tcl::mathfunc::max {*}$reset_x]; set low [expr {-$high}]
     }
     rect metal2 [expr {$low - 0.15}] [expr {$y - 0.12}] [expr {$high + 0.15}] [expr {$y + 0.12}]
     set end [expr {$low - 0.12}]
@@ -210,7 +218,7 @@ foreach net [lsort [array names lines]] {
 }
 
 # rails over their taps, the n-well under the PMOS row
-set left -30.7; set right 30.7
+set left -30.7; set right 28.9
 lassign $rail_vss v0 v1
 rect metal1 $left $v0 $right $v1
 rect psubdiff [expr {$left + 0.2}] [expr {$v0 + 0.15}] [expr {$right - 0.2}] [expr {$v1 - 0.15}]
