@@ -75,6 +75,7 @@ lane-behavioural: setup channel
 
 test: setup all
 	$(PYTHON) -m pytest -q tests
+	signoff run signoff/qdiv.toml
 	signoff run signoff/lane.toml
 	@echo "== signoff/pending"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
 

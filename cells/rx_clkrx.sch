@@ -254,8 +254,8 @@ C {lab_pin.sym} 1220 1920 0 1 {name=p146 lab=x1}
 C {lab_pin.sym} 1180 1950 0 0 {name=p147 lab=y1}
 C {lab_pin.sym} 1220 1980 0 1 {name=p148 lab=vss}
 C {lab_pin.sym} 1220 1950 0 1 {name=p149 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2150 0 0 {name=M30 l=0.13u w=15u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {trimmed against M31 for the duty of ck at the port load} 40 2110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2150 0 0 {name=M30 l=0.13u w=15.24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {trimmed against M31 for the duty of ck at slow_cold and fs, extracted dividers on the spine} 40 2110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 2120 0 1 {name=p150 lab=vdd}
 C {lab_pin.sym} -20 2150 0 0 {name=p151 lab=y2}
 C {lab_pin.sym} 20 2180 0 1 {name=p152 lab=out}
@@ -266,7 +266,7 @@ C {lab_pin.sym} 20 2220 0 1 {name=p154 lab=out}
 C {lab_pin.sym} -20 2250 0 0 {name=p155 lab=y2}
 C {lab_pin.sym} 20 2280 0 1 {name=p156 lab=vss}
 C {lab_pin.sym} 20 2250 0 1 {name=p157 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 2150 0 0 {name=M32 l=0.13u w=15u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 2150 0 0 {name=M32 l=0.13u w=15.24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {as M30} 440 2110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 2120 0 1 {name=p158 lab=vdd}
 C {lab_pin.sym} 380 2150 0 0 {name=p159 lab=x2}

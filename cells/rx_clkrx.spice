@@ -43,9 +43,9 @@ XM26 y1 x1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 XM27 y1 x1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XM28 x1 y1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 XM29 x1 y1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XM30 out y2 vdd vdd sg13_lv_pmos w=15u l=0.13u ng=4 m=1
+XM30 out y2 vdd vdd sg13_lv_pmos w=15.24u l=0.13u ng=4 m=1
 XM31 out y2 vss vss sg13_lv_nmos w=10u l=0.13u ng=4 m=1
-XM32 outb x2 vdd vdd sg13_lv_pmos w=15u l=0.13u ng=4 m=1
+XM32 outb x2 vdd vdd sg13_lv_pmos w=15.24u l=0.13u ng=4 m=1
 XM33 outb x2 vss vss sg13_lv_nmos w=10u l=0.13u ng=4 m=1
 XM34 outb out vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=1 m=1
 XM35 outb out vss vss sg13_lv_nmos w=2.25u l=0.13u ng=1 m=1

@@ -852,3 +852,63 @@ Offset bench time step in the transmit pad's diode
    with 1 Gohm. The 30 typical samples that CI runs finish with 1 Gohm (CI run of 5ec2c78). Not
    mended, since a shunt only moves the failure; the diode's solution at the failing step has not
    been read, and the bench is listed as offset_time_step.
+
+Quadrature divider layout
+   rx_qdiv is drawn by layout/rx_qdiv.tcl as a gate matrix: a PMOS row under the vdd rail with its
+   n-well tap, an NMOS row over the vss rail with its substrate tap, and a channel of metal2 tracks
+   between them. Each device has its drain on its column line, its sources 0.51 um to either side
+   and its gate contact 0.95 um to one side on a poly bar, so drain, sources and gate leave on their
+   own metal1 lines into the channel, where each net has one track. Latch B with the Q and QB buffers
+   is the mirror image of latch A with I and IB about the centre line. The choices that hold the
+   quadrature and the phase high time are: the clocked stacks of the two latches in the two columns
+   next to the centre line, so that ck and ckb are 3 um of metal2 each and equal; empty tracks
+   between the four latch nodes; the reset tracks run equally far on both sides; and the I and IB
+   buffers built alike, interleaved, each chain on a track with one reset track beside it. Cell
+   1,108 um2 (60.7 by 18.25 um) and 104 fF of wiring in all: 2.3 to 2.4 fF on each phase output,
+   12.2 to 12.8 fF on each latch node, 2.7 fF on ck and 2.9 fF on ckb (signoff run of
+   signoff/qdiv.toml on commit 1196f2d, Magic extraction, capacitance only).
+
+First divider floorplan on the spine
+   The first floorplan put each latch's clocked stack in the middle of its half, 34 um from the
+   other's, so ck and ckb carried 10 to 11 fF of wiring in each divider, and the port's sixteen
+   dividers put about 170 fF more on each spine line. At slow the spine tap's duty error read
+   30.5 ps against 8 and its start 56 ps against 25, the phase high time error 42.7 ps, and the
+   quadrature error through the channel 30.9 and 35.4 ps against 25 (clock and quadrature benches,
+   extracted). The clocked stacks now face each other across the centre line.
+
+Latch nodes coupled within and across the latches
+   With the four latch tracks next to each other (ab, a, b, bb), a and ab coupled 6.2 fF while they
+   switch in opposite directions, and each latch node carried 16 to 23 fF of wiring. The phases
+   stayed high 1,034 to 1,055 ps at slow against 1,007 ps on the schematic, because the PMOS write
+   path slows more than the NMOS one under the added load. Read from the node waveforms at slow:
+   latch A's nodes fell 172 to 173 ps after ck and latch B's 159 to 164 ps after ckb with a and b
+   (ab and bb) on neighbouring tracks. B copies A inverted, so when A writes, its edges push B's
+   nodes toward their next transition, and when B writes, its edges push A's away from theirs. With
+   an empty track between each pair the two latches write within 4 ps of each other (161.6 to
+   163.3 ps) and the high times read 1,024 to 1,034 ps.
+
+Reset tracks beside one buffer chain
+   The reset inverter stands at the left end of the cell, so the reset tracks ran over the IB
+   buffer's chain but not over QB's, and the IB chain nets carried 0.75 fF more than QB's. The IB
+   and QB buffers then took 315 to 316 ps against 302 to 305 ps for I and Q at slow. The reset
+   tracks now run equally far on both sides of the centre line, and each buffer chain has one of
+   them beside it (304 to 308 ps for all four).
+
+Buffer chains on one track
+   In the first script the I buffer's chain nets i1 and i2 overlapped on the one chain track, and
+   lvs found them shorted. The two chains now have a track each.
+
+Layout script painting over its last run
+   Magic's load opens the cell that the previous run saved, so a rerun after the columns had moved
+   painted the new devices over the old ones, and the KLayout deck found 476 contact-to-gate errors.
+   The script deletes the saved cell before it loads.
+
+Clock receiver duty with the drawn dividers on the spine
+   The extracted dividers put about 2.8 fF more on ck and ckb each, 45 fF on each spine line for
+   the port. The settled duty error of ck at fs rose from 5.4 to 7.2 ps against 8 ps, and at
+   fast_high_passives from 5.6 to 6.1 ps (clock bench at the crossed cases, schematic against
+   extracted divider). The output drivers M30 and M32 were retrimmed from 15 to 15.24 um: 17 um
+   moved ck's high time by about 11 ps at fs and 13 ps at slow_cold, so the width that leaves
+   slow_cold and fs equally far from the limit was taken. The settled duty now reads at most 5.8
+   ps at every crossed case. The start duty at slow_low_passives rose from 21.4 to 23.1 ps against
+   25 ps, so no width of the output drivers keeps every crossed case 2 ps from its limit.
