@@ -247,6 +247,57 @@ it as the phase loads). Every row is met, and no case lies within 2 ps of its li
 The comparators' memory rows were not run at the crossed cases yet, and neither were the comparator
 benches with the new reset and trim arrays.
 
+The clock path was run again at the six cases on the extracted divider (rx_qdiv drawn), with the
+clock receiver's output drivers M30 and M32 at 15.24 um (``make crossed CROSSED_BENCHES=clock`` on
+commit 2193cfd). Every row is met. The start duty error at slow_low_passives lies within 2 ps of its
+limit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (limit)
+     - slow_cold
+     - fast_hot_low
+     - sf
+     - fs
+     - slow_low_passives
+     - fast_high_passives
+   * - clkrx_duty_error (8 ps)
+     - 5.8
+     - 4.9
+     - 1.4
+     - 5.8
+     - 2.5
+     - 5.2
+   * - clkrx_start_duty_error (25 ps)
+     - 20.2
+     - 5.5
+     - 2.7
+     - 7.1
+     - 23.1
+     - 18.9
+   * - qdiv_phase_error (25 ps) and order errors
+     - 12.4, 0
+     - 1.9, 0
+     - 4.1, 0
+     - 4.8, 0
+     - 14.3, 0
+     - 4.0, 0
+   * - qdiv_high_time_error (50 ps)
+     - 46.2
+     - 11.3
+     - 25.5
+     - 27.5
+     - 37.8
+     - 12.7
+
+With the output drivers at 15 um, as trimmed for the schematic dividers, the settled duty error
+read 7.2 ps at fs and 6.1 ps at fast_high_passives on the extracted divider, and the start duty
+21.4 ps at slow_low_passives. At slow_cold the first run's operating point did not converge with the
+extracted divider and 15 um drivers (transient operating point, time step too small), while the
+schematic divider converged; with 15.24 um it converges. Design notes, Clock receiver duty with the
+drawn dividers on the spine.
+
 Failures
 --------
 
