@@ -211,16 +211,24 @@ def samples(raw, vdd):
 def contradictions(raw, times, decisions, delays=None, threshold=CONTRADICTION, window=APERTURE):
     """Flash decisions that disagree with the input by more than threshold all through their aperture.
 
-    Each comparator samples its decision delay after the phase clock's 50 % crossing (from the
-    characterisation at the same corner), and the aperture spans window around that instant, so that
-    a decision taken on a fast edge near its tap is not counted against the input a few ps away.
+    Each comparator samples its decision delay after the phase clock's 50 % crossing, and the
+    aperture spans window around that instant, so that a decision taken on a fast edge near its tap
+    is not counted against the input a few ps away. A level's delay may be a pair, rising and
+    falling: the comparator then samples a rising input at the first and a falling one at the second,
+    the direction read from the input between the two instants.
     """
     delays = delays or {level: 0.0 for level in LEVELS}
     time, data = raw["time"], raw[DATA_NODE]
+    times = np.asarray(times, dtype=float)
     count = 0
     for column, level in enumerate(LEVELS):
-        instants = np.asarray(times)[:, None] + delays[level] + np.linspace(-window / 2, window / 2, 5)[None, :]
-        above = np.interp(instants, time, data - raw[f"v(xlane.xrx.{level})"])
+        wave = data - raw[f"v(xlane.xrx.{level})"]
+        rise, fall = np.broadcast_to(np.asarray(delays[level], dtype=float), 2)
+        early, late = min(rise, fall), max(rise, fall)
+        rising = np.interp(times + late, time, wave) > np.interp(times + early, time, wave)
+        delay = np.where(rising, rise, fall)
+        instants = times[:, None] + delay[:, None] + np.linspace(-window / 2, window / 2, 5)[None, :]
+        above = np.interp(instants, time, wave)
         sign = np.where(np.asarray(decisions)[:, column], 1.0, -1.0)[:, None]
         count += int(np.count_nonzero(np.all(sign * above < -threshold, axis=1)))
     return count
@@ -231,11 +239,21 @@ def static_currents(raw):
     return {supply: -float(raw[f"i(v{supply})"][0]) for supply in SUPPLIES}
 
 
-def margin(times, raw, taken, delay=0.0):
-    """Worst time from a picked sample's sampling instant, delay after its phase edge, to the nearer
-    crossing of the data at the mid threshold."""
+def seen_crossings(time, wave, rise_delay, fall_delay):
+    """Zero crossings of wave as a comparator with these rising and falling delays sees them against
+    the mean of the two: each crossing moved back by its direction's delay less the mean."""
+    mean = (rise_delay + fall_delay) / 2
+    edges = spice.all_crossings(time, wave, 0.0)
+    rising = np.interp(edges + 1e-12, time, wave) > np.interp(edges - 1e-12, time, wave)
+    return np.sort(edges - np.where(rising, rise_delay, fall_delay) + mean), mean
+
+
+def margin(times, raw, taken, rise_delay=0.0, fall_delay=None):
+    """Worst time from a picked sample's sampling instant to the nearer crossing of the data at the
+    mid threshold, a rising crossing seen rise_delay and a falling one fall_delay after the phase edge."""
+    fall_delay = rise_delay if fall_delay is None else fall_delay
     level = float(np.mean(raw["v(xlane.xrx.mid)"]))
-    edges = spice.all_crossings(raw["time"], raw["v(xlane.xrx.data)"], level)
+    edges, delay = seen_crossings(raw["time"], raw["v(xlane.xrx.data)"] - level, rise_delay, fall_delay)
     if not len(edges):
         raise spice.SimulationError("the received data never crosses the mid threshold")
     picked = times[taken] + delay
@@ -341,10 +359,13 @@ def analyse(raw, setup):
         raise spice.SimulationError(f"only {len(bits)} bits recovered after the preamble")
     shift, errors = align(bits, setup.pattern)
     time, data = raw["time"], raw[DATA_NODE]
-    instants = {level: sampling_instant(every_time, every_decision[:, column], time,
-                                        [data - raw[f"v(xlane.xrx.{level})"]])
+    # a comparator resolves a rising input later than a falling one, so each direction has its instant
+    instants = {level: [sampling_instant(every_time, every_decision[:, column], time,
+                                         [data - raw[f"v(xlane.xrx.{level})"]], direction=direction)
+                        for direction in (1, -1)]
                 for column, level in enumerate(LEVELS)}
-    worst = margin(times, raw, taken, instants["mid"].delay)
+    rise, fall = instants["mid"]
+    worst = margin(times, raw, taken, rise.delay, fall.delay)
     start, stop = times[taken[0]], times[taken[-1]]
     joules = energy(raw, start, stop, setup.vdd, setup.vdd_tx)
     figures = {
@@ -353,16 +374,13 @@ def analyse(raw, setup):
         "margin_ps": worst * 1e12,
         "energy_pj_per_bit": joules / len(bits) * 1e12,
         "contradictions": contradictions(raw, every_time, every_decision,
-                                         {level: instant.delay for level, instant in instants.items()}),
+                                         {level: (rise.delay, fall.delay) for level, (rise, fall) in instants.items()}),
     }
-    for column, (level, instant) in enumerate(instants.items()):
-        figures[f"sampling_delay_{level}_ps"] = instant.delay * 1e12
-        figures[f"sampling_window_{level}_ps"] = (instant.high - instant.low) * 1e12
-        figures[f"sampling_decisions_{level}"] = instant.decisions
-        figures[f"sampling_disagreeing_{level}"] = instant.disagreeing
-        for name, direction in (("rise", 1), ("fall", -1)):
-            alone = sampling_instant(every_time, every_decision[:, column], time,
-                                     [data - raw[f"v(xlane.xrx.{level})"]], direction=direction)
+    for level, (rise, fall) in instants.items():
+        figures[f"sampling_delay_{level}_ps"] = (rise.delay + fall.delay) / 2 * 1e12
+        figures[f"sampling_decisions_{level}"] = rise.decisions + fall.decisions
+        figures[f"sampling_disagreeing_{level}"] = rise.disagreeing + fall.disagreeing
+        for name, alone in (("rise", rise), ("fall", fall)):
             figures[f"sampling_delay_{level}_{name}_ps"] = alone.delay * 1e12
             figures[f"sampling_window_{level}_{name}_ps"] = (alone.high - alone.low) * 1e12
     # the receive slice's latches hold at the operating point whatever state the solver leaves them

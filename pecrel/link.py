@@ -75,6 +75,13 @@ def validate(params):
     for level in LEVELS:
         if not params["trim_step_v"][level] > 0:
             raise ParameterError(f"trim_step_v.{level} must be positive")
+    if "decision_delay_rise_fall_s" in params:
+        split = params["decision_delay_rise_fall_s"]
+        if not isinstance(split, dict) or sorted(split) != sorted(LEVELS) or not all(
+                isinstance(pair, list) and len(pair) == 2 and all(
+                    isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+                    for value in pair) for pair in split.values()):
+            raise ParameterError("decision_delay_rise_fall_s must give lo, mid and hi a rising and a falling delay")
     if "phase_start_s" in params:
         validate_start(params["phase_start_s"])
     if "phase_crosstalk_shift_s" in params:
@@ -201,6 +208,10 @@ class Link:
         if codes is None:
             self.flash.calibrate(self.impairments.noise_rms or 5e-3, np.random.default_rng([seed, 1]))
         self.delays = np.array([params["decision_delay_s"][level] for level in LEVELS])
+        # rising and falling inputs resolve after different delays; without the split both take the mean
+        split = params.get("decision_delay_rise_fall_s")
+        self.rise_fall = np.array([split[level] if split else [delay, delay]
+                                   for level, delay in zip(LEVELS, self.delays)])
         self.simulated_ui = 0
         self.worker_cpu_s = 0.0
         self.mid = params["thresholds_v"]["mid"]
@@ -226,12 +237,18 @@ class Link:
     def receive(self, lane, edges, neighbours=(), rng=None, first_phase=0):
         """Flash samples at each phase edge plus each comparator's decision delay, then the recovery.
 
-        The edges run I Q IB QB in time order from first_phase."""
+        A comparator takes a rising input at its rising delay and a falling one at its falling delay,
+        the direction read from the input between the two. The edges run I Q IB QB in time order from
+        first_phase."""
         waves = {}
-        for delay in self.delays:
-            if delay not in waves:
-                waves[delay] = self.wave(edges + delay, lane, neighbours)
-        voltages = np.stack([waves[delay] for delay in self.delays], axis=1)
+        for delay in np.unique(self.rise_fall):
+            waves[delay] = self.wave(edges + delay, lane, neighbours)
+        columns = []
+        for rise, fall in self.rise_fall:
+            early, late = min(rise, fall), max(rise, fall)
+            rising = waves[late] > waves[early]
+            columns.append(np.where(rising, waves[rise], waves[fall]))
+        voltages = np.stack(columns, axis=1)
         phase = (np.arange(len(edges)) + first_phase) % 4
         decisions = self.flash.decide(voltages, phase, self.impairments.noise_rms, rng)
         levels = signed_levels(decisions[:, 0], decisions[:, 1], decisions[:, 2])
@@ -241,7 +258,10 @@ class Link:
         return Received(edges, levels, bits, taken, recovery, decisions)
 
     def crossings(self, lane, neighbours=(), level=None, window=150e-12, rounds=9):
-        """Times at which the data crosses the mid tap, one per edge that crosses it, found by bisection."""
+        """Times at which the data crosses the mid tap, one per edge that crosses it, found by bisection.
+
+        At the mid tap each crossing is moved by its direction's decision delay less the mean one, so
+        that it stands where picks at the mean delay see it."""
         level = self.mid if level is None else level
         step = self.params["step_s"]
         rise = np.asarray(self.params["rise_response_v"])
@@ -268,6 +288,10 @@ class Link:
             high_side = np.where(below, high_side, value)
         times = early + (late - early) * (-low_side) / (high_side - low_side)
         slopes = (high_side - low_side) / (late - early)
+        # at the mid tap, each crossing as the mid comparator sees it against its mean delay
+        if level == self.mid:
+            rise, fall = self.rise_fall[LEVELS.index("mid")]
+            times = times - np.where(sign > 0, rise, fall) + (rise + fall) / 2
         order = np.argsort(times)
         return times[order], slopes[order]
 

@@ -41,6 +41,20 @@ def test_margin_is_taken_at_the_mid_sampling_instant():
     assert lane.margin(times, raw, np.array([0]), -100e-12) == pytest.approx(200e-12, abs=1e-13)
 
 
+def test_margin_takes_rising_and_falling_crossings_at_their_own_delays():
+    time = np.linspace(0, 10e-9, 100001)
+    edges = np.array([1.0, 3.0, 4.0, 7.0]) * UI
+    raw = {"time": time, "v(xlane.xrx.data)": square(time, edges), "v(xlane.xrx.mid)": np.full_like(time, 0.6)}
+    times = np.array([1.3, 2.0, 3.6, 5.5]) * UI
+    # edges at 1 and 4 ns rise, at 3 and 7 ns fall; the pick at 3.6 ns sees the fall at 3 ns from 3.6 ns
+    # plus 100 ps and the rise at 4 ns from 3.6 ns plus 300 ps
+    assert lane.margin(times, raw, np.array([2]), 300e-12, 100e-12) == pytest.approx(100e-12, abs=1e-13)
+    assert lane.margin(times, raw, np.array([2]), 100e-12, 300e-12) == pytest.approx(300e-12, abs=1e-13)
+    # the pick at 1.3 ns: the rise at 1 ns behind it, the fall at 3 ns ahead
+    assert lane.margin(times, raw, np.array([0]), 300e-12, 100e-12) == pytest.approx(600e-12, abs=1e-13)
+    assert lane.margin(times, raw, np.array([0]), 100e-12, 300e-12) == pytest.approx(400e-12, abs=1e-13)
+
+
 def test_margin_without_crossings_fails():
     time = np.linspace(0, 10e-9, 1001)
     raw = {"time": time, "v(xlane.xrx.data)": np.zeros_like(time), "v(xlane.xrx.mid)": np.full_like(time, 0.6)}
@@ -197,6 +211,23 @@ def test_contradictions_sample_each_comparator_at_its_own_delay():
     assert lane.contradictions(raw, np.array([5e-9]), np.array([[1, 0, 1]], dtype=bool), delays) == 3
     # the same decisions against instants with no delay: lo and hi now agree, mid does not
     assert lane.contradictions(raw, np.array([5e-9]), np.array([[0, 1, 0]], dtype=bool)) == 1
+
+
+def test_contradictions_take_a_rising_input_at_the_rising_delay():
+    # a rise through every tap at 5.05 ns and a fall at 7.05 ns; rising delay 80 ps, falling 20 ps
+    raw = flat_lane(([0, 5.05e-9, 5.0501e-9, 7.05e-9, 7.0501e-9, 20e-9], [0.0, 0.0, 1.2, 1.2, 0.0, 0.0]))
+    delays = {level: (80e-12, 20e-12) for level in ("lo", "mid", "hi")}
+    ones, zeros = np.ones((1, 3), dtype=bool), np.zeros((1, 3), dtype=bool)
+    assert lane.contradictions(raw, np.array([5e-9]), ones, delays) == 0
+    assert lane.contradictions(raw, np.array([5e-9]), zeros, delays) == 3
+    assert lane.contradictions(raw, np.array([7e-9]), ones, delays) == 0
+    assert lane.contradictions(raw, np.array([7e-9]), zeros, delays) == 3
+    # swapped, the rise at 5.05 ns comes after the 20 ps instant and the fall before the 80 ps one
+    swapped = {level: (20e-12, 80e-12) for level in ("lo", "mid", "hi")}
+    assert lane.contradictions(raw, np.array([5e-9]), zeros, swapped) == 0
+    assert lane.contradictions(raw, np.array([5e-9]), ones, swapped) == 3
+    assert lane.contradictions(raw, np.array([7e-9]), zeros, swapped) == 0
+    assert lane.contradictions(raw, np.array([7e-9]), ones, swapped) == 3
 
 
 def test_contradictions_need_the_taps():

@@ -5,7 +5,7 @@ import pytest
 
 from pecrel import link as linkmodel
 from pecrel import model
-from pecrel.link import Impairments, Lane, Link, ParameterError, comparison_pass, own_edges, validate
+from pecrel.link import LEVELS, Impairments, Lane, Link, ParameterError, comparison_pass, own_edges, validate
 from pecrel.rx_deskew import MARKER, deskew, find_marker
 from pecrel.rx_elastic import ElasticStore
 from pecrel.rx_flash import Flash, calibrate
@@ -343,6 +343,48 @@ def test_each_comparator_samples_its_own_delay_after_the_clock():
     lane = Lane(bits, np.arange(len(bits)) * UI)
     received = link.receive(lane, link.edges(6))
     assert received.levels.tolist() == [-3, -3, -3, -3, -1, 3]
+
+
+def test_a_rising_input_is_taken_at_the_rising_delay_and_a_falling_one_at_the_falling():
+    # 400 ps ramps from the launches at 2 and 6 ns, sampled by the edges at the launches; mid resolves a
+    # rising input after 250 ps (0.75 V, over its tap) and a falling one after 50 ps (1.05 V, over it too)
+    params = sharp_parameters(rise_width=400e-12, fall_width=400e-12)
+    params["decision_delay_s"] = {"lo": 150e-12, "mid": 150e-12, "hi": 150e-12}
+    params["decision_delay_rise_fall_s"] = {"lo": [150e-12, 150e-12], "mid": [250e-12, 50e-12],
+                                            "hi": [150e-12, 150e-12]}
+    params["clock_to_data_s"] = 0.0
+    link = Link(params, Impairments().quiet(), codes=np.zeros((4, 3), dtype=int))
+    bits = np.array([0, 0, 1, 1, 1, 1, 0, 0, 0, 0], dtype=np.uint8)
+    lane = Lane(bits, np.arange(len(bits)) * UI)
+    received = link.receive(lane, link.edges(16))
+    assert received.decisions[[4, 12], 1].tolist() == [True, True]
+    # swapped, the rise is taken after 50 ps (0.15 V) and the fall after 250 ps (0.45 V), both under it
+    params["decision_delay_rise_fall_s"]["mid"] = [50e-12, 250e-12]
+    link = Link(params, Impairments().quiet(), codes=np.zeros((4, 3), dtype=int))
+    received = link.receive(lane, link.edges(16))
+    assert received.decisions[[4, 12], 1].tolist() == [False, False]
+
+
+def test_mid_crossings_move_by_their_direction_delay_against_the_mean():
+    params = sharp_parameters()
+    bits = np.array([0, 0, 1, 1, 0, 0, 1, 1], dtype=np.uint8)
+    lane = Lane(bits, np.arange(len(bits)) * UI)
+    plain, _ = Link(params, Impairments().quiet()).crossings(lane)
+    params["decision_delay_rise_fall_s"] = {level: [params["decision_delay_s"][level]] * 2 for level in LEVELS}
+    params["decision_delay_rise_fall_s"]["mid"] = [params["decision_delay_s"]["mid"] + 60e-12,
+                                                   params["decision_delay_s"]["mid"] - 60e-12]
+    split, _ = Link(params, Impairments().quiet()).crossings(lane)
+    # rises at 2 and 6 ns seen 60 ps earlier against the mean instant, the fall at 4 ns 60 ps later
+    assert (split - plain).tolist() == pytest.approx([-60e-12, 60e-12, -60e-12], abs=1e-13)
+
+
+def test_a_garbled_rising_and_falling_delay_is_refused():
+    params = sharp_parameters()
+    for garbled in ({"lo": [0.0, 0.0], "mid": [0.0, 0.0]}, {level: [0.0] for level in LEVELS},
+                    {level: [0.0, float("nan")] for level in LEVELS}):
+        params["decision_delay_rise_fall_s"] = garbled
+        with pytest.raises(ParameterError):
+            Link(params, Impairments().quiet())
 
 
 def test_comparison_margin_rejects_a_garbled_stimulus():
