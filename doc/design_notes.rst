@@ -912,3 +912,16 @@ Clock receiver duty with the drawn dividers on the spine
    slow_cold and fs equally far from the limit was taken. The settled duty now reads at most 5.8
    ps at every crossed case. The start duty at slow_low_passives rose from 21.4 to 23.1 ps against
    25 ps, so no width of the output drivers keeps every crossed case 2 ps from its limit.
+
+One sampling instant for both directions of the input
+   With the extracted divider the slow lane stopped before its figures: the mid comparators'
+   decisions near a crossing agreed with the input from 200 to 282 ps after their phase edge for a
+   rising input and from 120 to 191 ps for a falling one (read from the lane's raw file at slow), so
+   no single delay left fewer than one of 98 decisions disagreeing, and the best delays formed two
+   intervals. A comparator resolves a rising input at the mid tap later than a falling one (240 and
+   126 ps in the characterisation at slow), which the lane had treated as one instant. The lane now
+   measures an instant for each direction and takes a rising crossing at the rising one and a falling
+   crossing at the falling one, in its margin and in its contradiction check. The model's flash
+   takes a rising input at the comparator's characterised rising delay and a falling one at its
+   falling delay, the direction read from the input between the two instants, and its margins see
+   each mid crossing where picks at the mean delay meet it.
