@@ -262,7 +262,12 @@ let tap_shift_mv = (tap_mean - tap_level)*1e3
 echo "tap_shift_mv = $&tap_shift_mv"
 
 * memory: the threshold at the tap after a 0 and after a 1, each from a rail-to-rail and from a 10 mV
-* history, by a bisection of seven steps over 8 mV either side of the tap, the four thresholds in one run
+* history, to 0.125 mV over 8 mV either side of the tap, the four thresholds in one run
+* a threshold is found once two adjacent levels of the 0.125 mV grid decide 0 and 1, which is where a
+* bisection of seven steps ends. The first two runs bisect. After that a test level is the grid level
+* nearest to the zero of a line through two tested levels' latch difference, read at the latest probe
+* where both stay within 0.3 V, so most thresholds are closed in the third and fourth runs. A case
+* bisects again after three such levels, and a case still open after twelve runs is undecided.
 * each level is held from 300 ps before one I edge to 300 ps before the next, so that the history stands
 * at the input all through the reset, as in a received stream, and the test level has settled at its edge
 * the input's residue against the source, taken between the comparator's own input and tap at its
@@ -306,9 +311,75 @@ let lower = unitvec(4)*(-span)
 let upper = unitvec(4)*span
 let history_errors = 0
 let memory_setup_short = 0
-let step = 0
-while step < 7
-  let test = tap_level + (lower + upper)/2
+
+* search state
+let grid = span/64
+let probe_delay = 100e-12 + 50e-12*vector(11)
+let active = unitvec(4)
+let lower_tested = unitvec(4)*0
+let upper_tested = unitvec(4)*0
+let lower_reading = unitvec(44)*0
+let upper_reading = unitvec(44)*0
+let last_level = unitvec(4)*0
+let last_reading = unitvec(44)*0
+let previous_level = unitvec(4)*0
+let previous_reading = unitvec(44)*0
+let readings = unitvec(4)*0
+let guided = unitvec(4)*0
+let rest_values = unitvec(56)*0
+let unresolved = 4
+let runs = 0
+while (unresolved gt 0)*(runs lt 12) gt 0
+
+  * test levels
+  let pair = 0
+  while pair < 4
+    let low_end = lower[pair]
+    let high_end = upper[pair]
+    let choice = (low_end + high_end)/2
+    let active[pair] = 0
+    if high_end - low_end gt 1.5*grid
+      let active[pair] = 1
+      let choice = floor(choice/grid + 1e-6)*grid
+      if (readings[pair] ge 2)*(guided[pair] lt 3) gt 0
+        let base = pair*11
+        if lower_tested[pair]*upper_tested[pair] gt 0
+          let x1 = low_end
+          let x2 = high_end
+          let r1 = lower_reading[base,base + 10]
+          let r2 = upper_reading[base,base + 10]
+        else
+          let x1 = previous_level[pair]
+          let x2 = last_level[pair]
+          let r1 = previous_reading[base,base + 10]
+          let r2 = last_reading[base,base + 10]
+        end
+        let usable = (abs(r1) lt 0.3)*(abs(r2) lt 0.3)*(abs(r2 - r1) gt 1e-3)
+        let probe = -1
+        let j = 0
+        while j < 11
+          if usable[j] gt 0
+            let probe = j
+          end
+          let j = j + 1
+        end
+        if probe ge 0
+          let estimate = x1 - r1[probe]*(x2 - x1)/(r2[probe] - r1[probe])
+          let choice = floor(estimate/grid + 0.5)*grid
+          if choice lt low_end + grid
+            let choice = low_end + grid
+          end
+          if choice gt high_end - grid
+            let choice = high_end - grid
+          end
+          let guided[pair] = guided[pair] + 1
+        end
+      end
+    end
+    let test[pair] = tap_level + choice
+    let pair = pair + 1
+  end
+
   let test_0 = test[0]
   let test_1 = test[1]
   let test_2 = test[2]
@@ -342,37 +413,84 @@ while step < 7
     if (history_q gt half) ne history_high[pair]
       let history_errors = history_errors + 1
     end
-    if test_q gt half
-      let upper[pair] = test[pair] - tap_level
-    else
-      let lower[pair] = test[pair] - tap_level
+
+    * latch difference after the sampling instant
+    if active[pair] gt 0
+      let base = pair*11
+      let j = 0
+      while j < 11
+        let probe_time = sampling_instant + probe_delay[j]
+        meas tran probe_a find v(xcomparator.xa) at=$&probe_time
+        meas tran probe_b find v(xcomparator.xb) at=$&probe_time
+        let previous_reading[base + j] = last_reading[base + j]
+        let last_reading[base + j] = probe_a - probe_b
+        let j = j + 1
+      end
+      let previous_level[pair] = last_level[pair]
+      let last_level[pair] = test[pair] - tap_level
+      let readings[pair] = readings[pair] + 1
+      let j = 0
+      if test_q gt half
+        let upper[pair] = test[pair] - tap_level
+        let upper_tested[pair] = 1
+        while j < 11
+          let upper_reading[base + j] = last_reading[base + j]
+          let j = j + 1
+        end
+      else
+        let lower[pair] = test[pair] - tap_level
+        let lower_tested[pair] = 1
+        while j < 11
+          let lower_reading[base + j] = last_reading[base + j]
+          let j = j + 1
+        end
+      end
     end
 
-    * every internal node, the input and the tap 50 ps before the test edge, in the last step
-    if step eq 6
-      let rest_time = test_edge - 50e-12
-      foreach node clkb tail pa pb xa xb ya yb za zb
-        meas tran rest find v(xcomparator.$node) at=$&rest_time
-        echo "rest_{$case}_{$node}_v = $&rest"
-      end
-      meas tran rest find v(q) at=$&rest_time
-      echo "rest_{$case}_q_v = $&rest"
-      meas tran rest find v(input) at=$&rest_time
-      echo "rest_{$case}_input_v = $&rest"
-      meas tran rest find v(lo) at=$&rest_time
-      echo "rest_{$case}_tap_v = $&rest"
+    * every internal node, the input and the tap 50 ps before the test edge, kept from the last run
+    let rest_time = test_edge - 50e-12
+    let slot = pair*14
+    foreach node clkb tail pa pb xa xb ya yb za zb
+      meas tran rest find v(xcomparator.$node) at=$&rest_time
+      let rest_values[slot] = rest
+      let slot = slot + 1
     end
+    meas tran rest find v(q) at=$&rest_time
+    let rest_values[slot] = rest
+    meas tran rest find v(input) at=$&rest_time
+    let rest_values[slot + 1] = rest
+    meas tran rest find v(lo) at=$&rest_time
+    let rest_values[slot + 2] = rest
     let pair = pair + 1
   end
-  let step = step + 1
+  let unresolved = mean(upper - lower gt 1.5*grid)*4
+  let runs = runs + 1
 end
 
-* a threshold that never left its end of the span, a wrong history decision or a level applied late
-* leaves the search undecided
+let pair = 0
+foreach case zero_rail one_rail zero_small one_small
+  let slot = pair*14
+  foreach node clkb tail pa pb xa xb ya yb za zb
+    let rest = rest_values[slot]
+    echo "rest_{$case}_{$node}_v = $&rest"
+    let slot = slot + 1
+  end
+  let rest = rest_values[slot]
+  echo "rest_{$case}_q_v = $&rest"
+  let rest = rest_values[slot + 1]
+  echo "rest_{$case}_input_v = $&rest"
+  let rest = rest_values[slot + 2]
+  echo "rest_{$case}_tap_v = $&rest"
+  let pair = pair + 1
+end
+echo "memory_runs = $&runs"
+
+* a threshold that never left its end of the span or was not closed, a wrong history decision or a
+* level applied late leaves the search undecided
 let open = 0
 let pair = 0
 foreach case zero_rail one_rail zero_small one_small
-  if (lower[pair] le -0.999*span) + (upper[pair] ge 0.999*span) gt 0
+  if (lower[pair] le -0.999*span) + (upper[pair] ge 0.999*span) + (upper[pair] - lower[pair] gt 1.5*grid) gt 0
     let open = open + 1
   end
   let threshold_mv = (lower[pair] + upper[pair])/2*1e3
