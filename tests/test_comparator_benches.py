@@ -56,10 +56,10 @@ def memory_search(deck):
 
 
 def run_search(deck, folder, offset="0", shift="0", pin_shift="0", instance="Xcomparator input phase_i q stand_in",
-               first_edge="11.42e-9", latch_gain="-10", latch_offset="0"):
+               first_edge="5.42e-9", latch_gain="-10", latch_offset="0"):
     netlist = STAND_IN.format(offset=offset, shift=shift, pin_shift=pin_shift, instance=instance,
                               latch_gain=latch_gain, latch_offset=latch_offset)
-    # the resolve transient before the search leaves the sixth I edge in first_edge
+    # the resolve transient before the search leaves the third I edge in first_edge
     control = ["set num_threads=1", "let half = supply/2", f"let first_edge = {first_edge}", memory_search(deck)]
     (folder / "deck.sp").write_text("\n".join([netlist, ".control", *control, ".endc", ".end", ""]))
     return run_deck(deck, folder, whole_line=True)
@@ -140,7 +140,7 @@ def test_memory_fails_on_a_comparator_that_never_switches(tmp_path):
 
 
 def test_memory_fails_when_the_levels_miss_the_edges(tmp_path):
-    values = run_search("comparator_resolve_mid.sp", tmp_path, offset="1m", first_edge="11.62e-9")
+    values = run_search("comparator_resolve_mid.sp", tmp_path, offset="1m", first_edge="5.62e-9")
     assert values["memory_setup_short"][0] > 0
     assert values["memory_mv"] == [1000.0]
 

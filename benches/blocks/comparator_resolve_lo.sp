@@ -134,15 +134,26 @@ end
 let trim_code = $code
 echo "trim_code = $&trim_code"
 
-* the lane's maximum step of 10 ps
-tran 5p 55n 0 10p
+* the stream moves 6 ns earlier for this run, so that judging starts at the third I edge and the
+* trim search's stretch at the tap is not simulated again
+let stream = @vdata[pwl]
+let shifted = stream
+let corner = 2
+while corner < length(stream)
+  let shifted[corner] = stream[corner] - 6e-9
+  let corner = corner + 2
+end
+alter @vdata[pwl] = shifted
 
-* each I edge from the sixth is judged against the level that was applied at it, and timed from it
+* the lane's maximum step of 10 ps
+tran 5p 49n 0 10p
+
+* each I edge from the third is judged against the level that was applied at it, and timed from it
 let expected = vector(22)
 compose expected values 0 1 0 1 0 0 1 1 0 0 1 1 1 0 0 1 1 0 0 0 1 1
 let small_input = vector(22)
 compose small_input values 0 1 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 1 1 1
-let first_change = 10.25e-9
+let first_change = 4.25e-9
 let decision_errors = 0
 let setup_short = 0
 let changes = 0
@@ -153,7 +164,7 @@ let previous = -1
 let worst_setup = 2e-9
 let cycle = 0
 while cycle < 22
-  let edge_count = cycle + 6
+  let edge_count = cycle + 3
   meas tran edge when v(phase_i)=$&half rise=$&edge_count
   let level = floor((edge - first_change)/2e-9)
   let setup = edge - first_change - 2e-9*level
@@ -188,7 +199,7 @@ while cycle < 22
 end
 
 * q and qb may each cross mid-rail once per change of decision, from the first judged edge on
-meas tran first_edge when v(phase_i)=$&half rise=6
+meas tran first_edge when v(phase_i)=$&half rise=3
 let judged = time gt first_edge
 meas tran q_start find v(q) at=$&first_edge
 let start_high = q_start gt half
@@ -243,8 +254,8 @@ foreach stage clock tail pa pb latch_50 latch_90 buffer drive q qb
 end
 
 * energy per decision from the comparator's own supply over ten periods
-meas tran edge_from when v(phase_i)=$&half rise=10
-meas tran edge_to when v(phase_i)=$&half rise=20
+meas tran edge_from when v(phase_i)=$&half rise=7
+meas tran edge_to when v(phase_i)=$&half rise=17
 meas tran charge integ i(Vcomparator) from=$&edge_from to=$&edge_to
 let energy_fj = -charge*supply/10*1e15
 echo "energy_fj = $&energy_fj"
@@ -274,9 +285,9 @@ echo "tap_shift_mv = $&tap_shift_mv"
 * sampling instant (its tail gate at 50 %), is printed beside each threshold
 * the first history is decided at the first I edge, which follows the long reset from the start
 * the divider starts as in the transient above, so its I edges fall at the same times
-set edge_sixth = "$&first_edge"
+set edge_third = "$&first_edge"
 setplot const
-let edge_one = $edge_sixth - 10e-9
+let edge_one = $edge_third - 4e-9
 let span = 8e-3
 let test = unitvec(4)*0
 let test_0 = 0
