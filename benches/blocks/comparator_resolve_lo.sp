@@ -504,14 +504,15 @@ foreach case zero_rail one_rail zero_small one_small
   if (lower[pair] le -0.999*span) + (upper[pair] ge 0.999*span) + (upper[pair] - lower[pair] gt 1.5*grid) gt 0
     let open = open + 1
   end
-  let threshold_mv = (lower[pair] + upper[pair])/2*1e3
+  let threshold_mv = floor((lower[pair] + upper[pair])/grid + 0.5)*grid/2*1e3
   let residue_mv = residue[pair]*1e3
   echo "threshold_{$case}_mv = $&threshold_mv"
   echo "input_residue_{$case}_mv = $&residue_mv"
   let pair = pair + 1
 end
-let memory_rail_mv = (lower[1] + upper[1] - lower[0] - upper[0])/2*1e3
-let memory_small_mv = (lower[3] + upper[3] - lower[2] - upper[2])/2*1e3
+* in whole half steps of the grid, so that equal thresholds give exactly 0
+let memory_rail_mv = floor((lower[1] + upper[1] - lower[0] - upper[0])/grid + 0.5)*grid/2*1e3
+let memory_small_mv = floor((lower[3] + upper[3] - lower[2] - upper[2])/grid + 0.5)*grid/2*1e3
 let memory_mv = abs(memory_rail_mv)
 if abs(memory_small_mv) gt memory_mv
   let memory_mv = abs(memory_small_mv)
