@@ -274,11 +274,10 @@ echo "tap_shift_mv = $&tap_shift_mv"
 
 * memory: the threshold at the tap after a 0 and after a 1, each from a rail-to-rail and from a 10 mV
 * history, to 0.125 mV over 8 mV either side of the tap, the four thresholds in one run
-* a threshold is found once two adjacent levels of the 0.125 mV grid decide 0 and 1, which is where a
-* bisection of seven steps ends. The first two runs bisect. After that a test level is the grid level
-* nearest to the zero of a line through two tested levels' latch difference, read at the latest probe
-* where both stay within 0.3 V, so most thresholds are closed in the third and fourth runs. A case
-* bisects again after three such levels, and a case still open after twelve runs is undecided.
+* a threshold is closed when two adjacent levels of the 0.125 mV grid decide 0 and 1, where a bisection
+* of seven steps would end, so the first two runs bisect and later levels are aimed at the zero of a line
+* through two tested levels' latch difference (four runs instead of seven, most of the time)
+* a case bisects again after three aimed levels, and one still open after twelve runs is undecided
 * each level is held from 300 ps before one I edge to 300 ps before the next, so that the history stands
 * at the input all through the reset, as in a received stream, and the test level has settled at its edge
 * the input's residue against the source, taken between the comparator's own input and tap at its
@@ -365,6 +364,8 @@ while (unresolved gt 0)*(runs lt 12) gt 0
           let r1 = previous_reading[base,base + 10]
           let r2 = last_reading[base,base + 10]
         end
+
+        * latest probe where both readings stay within 0.3 V
         let usable = (abs(r1) lt 0.3)*(abs(r2) lt 0.3)*(abs(r2 - r1) gt 1e-3)
         let probe = -1
         let j = 0
