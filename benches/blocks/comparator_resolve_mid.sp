@@ -206,8 +206,9 @@ let start_high = q_start gt half
 let q_high = (v(q) gt half)*judged + start_high*(1 - judged)
 let qb_high = (v(qb) gt half)*judged + (1 - start_high)*(1 - judged)
 let points = length(q_high)
-let q_crossings = mean(abs(q_high[1,points-1] - q_high[0,points-2]))*(points-1)
-let qb_crossings = mean(abs(qb_high[1,points-1] - qb_high[0,points-2]))*(points-1)
+* whole counts, since a mean times its length can miss an integer by 1e-15 and read as a glitch
+let q_crossings = floor(mean(abs(q_high[1,points-1] - q_high[0,points-2]))*(points-1) + 0.5)
+let qb_crossings = floor(mean(abs(qb_high[1,points-1] - qb_high[0,points-2]))*(points-1) + 0.5)
 let first_change_count = 0
 if expected[0] ne start_high
   let first_change_count = 1
