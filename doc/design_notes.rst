@@ -852,3 +852,18 @@ Offset bench time step in the transmit pad's diode
    with 1 Gohm. The 30 typical samples that CI runs finish with 1 Gohm (CI run of 5ec2c78). Not
    mended, since a shunt only moves the failure; the diode's solution at the failing step has not
    been read, and the bench is listed as offset_time_step.
+
+Trim search of the lo resolve deck at a looser tolerance
+   With its five trim trials run at a relative tolerance of 3e-3 instead of the default 1e-3, the lo
+   resolve deck at typical ends its search at code -1 instead of 1 (trials alone, deck of commit
+   4372a81, schematic). The first trial at code 0 reads 1, 1 and 0 at the default tolerance and 0, 0
+   and 0 at 3e-3, so at code 0 the lo comparator sits within the solver's error of its threshold and
+   that first split majority chooses the half of the range that is searched. The trials keep the
+   default tolerance. Not mended, since the search itself was left as the calibration makes it.
+
+Glitch count of the resolve decks
+   With the resolve run at a 15 ps maximum step, the hi deck at typical read 2000 ps with every
+   decision right, because its glitch count came to 3.6e-15 (resolve part alone, deck of commit
+   d584a47, schematic). The crossings of q and qb were counted as a mean times the number of points,
+   which need not be a whole number in floating point. The counts are now rounded before the check
+   (commit 5952c23). The decks keep the 10 ps step, at which the count had read exactly 0.
