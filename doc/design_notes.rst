@@ -940,3 +940,16 @@ Glitch count of the resolve decks
    d584a47, schematic). The crossings of q and qb were counted as a mean times the number of points,
    which need not be a whole number in floating point. The counts are now rounded before the check
    (commit 5952c23). The decks keep the 10 ps step, at which the count had read exactly 0.
+
+Drawn divider's delay and the lane's sampling place
+   The extracted divider delays its phases by 78.5 ps at slow and 40 ps at fast against the
+   schematic (clock-to-data delay 1,543.6 against 1,465.0 ps at slow and 989.7 against 949.9 ps at
+   fast, lane bench on d3285ec). At slow the data crossings then fall about midway between the two
+   samples of a UI, so each pick stands about 250 ps from a crossing before the jitter, and the
+   lane's margin reads 157.2 ps against 277.5 ps with the schematic divider. At fast the crossings
+   fall 45 ps before one sample, and the recovery takes that sample in some words and the other in
+   the rest, the worst 156.2 ps from a crossing against 351.3 ps with the schematic divider. With
+   the forwarded clock 72 ps earlier the slow lane on the extracted divider reads 280.1 ps, and the
+   model 280.2 ps. Not mended: a blind 2x sampler meets every clock-to-data delay, and the model's
+   phase sweep puts its worst margin at 87 to 180 ps, so the lane's margin at one delay moves with
+   any change in the clock path.
