@@ -950,6 +950,6 @@ Drawn divider's delay and the lane's sampling place
    fall 45 ps before one sample, and the recovery takes that sample in some words and the other in
    the rest, the worst 156.2 ps from a crossing against 351.3 ps with the schematic divider. With
    the forwarded clock 72 ps earlier the slow lane on the extracted divider reads 280.1 ps, and the
-   model 280.2 ps. Not mended: a blind 2x sampler meets every clock-to-data delay, and the model's
+   model 280.2 ps. Not mended: a blind 2x sampler must work at any clock-to-data delay, and the model's
    phase sweep puts its worst margin at 87 to 180 ps, so the lane's margin at one delay moves with
    any change in the clock path.
