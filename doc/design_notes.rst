@@ -918,8 +918,9 @@ One sampling instant for both directions of the input
    decisions near a crossing agreed with the input from 200 to 282 ps after their phase edge for a
    rising input and from 120 to 191 ps for a falling one (read from the lane's raw file at slow), so
    no single delay left fewer than one of 98 decisions disagreeing, and the best delays formed two
-   intervals. A comparator resolves a rising input at the mid tap later than a falling one (240 and
-   126 ps in the characterisation at slow), which the lane had treated as one instant. The lane now
+   intervals. A comparator resolves a rising input at the mid tap later than a falling one (222 and
+   123 ps in the characterisation at slow, CI run of 100660c), which the lane had treated as one
+   instant. The lane now
    measures an instant for each direction and takes a rising crossing at the rising one and a falling
    crossing at the falling one, in its margin and in its contradiction check. The model's flash
    takes a rising input at the comparator's characterised rising delay and a falling one at its

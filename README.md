@@ -30,9 +30,9 @@ calibrated is high.
 
 The figures below come from schematic simulations, with the quadrature divider rx_qdiv extracted from
 its layout in every bench, and from the link model, each from the bench and run named. Lane, model, clock and comparator figures come from the run of
-`.ci/run` on a clean clone of commit 5ec2c78 (the CI run of 5ec2c78), the first with the model's
-clock start and per-phase clock crosstalk, the preset clock decks and the trim arrays of unit
-fingers, except where a note says otherwise. The transistor lane is silent (ngspice devices add no noise in a transient), so its
+`.ci/run` on a clean clone of commit 100660c (the CI run of 100660c), the first with the drawn
+divider in every bench and with a rising and a falling sampling instant for each comparator, except
+where a note says otherwise. The transistor lane is silent (ngspice devices add no noise in a transient), so its
 error-free bits show that the lane carries data and say nothing about a low error rate.
 
 ### Transistor lane (bench lane, schematic)
@@ -40,25 +40,38 @@ error-free bits show that the lane carries data and say nothing about a low erro
 | Figure | Typical | Slow | Fast | Limit |
 |---|---|---|---|---|
 | PRBS7 bit errors through pads and channel | 0 of 128 | 0 of 128 | 0 of 128 | 0 |
-| worst sampling margin of the compared bits | 315.8 ps | 321.7 ps | 338.4 ps | 200 ps (stretch) |
-| model comparison pass on the model's own clock path | 317.4 ps | 338.7 ps | 336.2 ps | |
-| model against transistors on the margin (judged) | 0.48 % | 5.3 % | 0.66 % | 20 % |
-| model pass on the lane's own phase edges (diagnostic) | 315.1 ps (0.22 %) | 345.1 ps (7.3 %) | 344.3 ps (1.7 %) | |
-| flash decisions that differ between model and transistors | 0 | 19 | 7 | |
+| worst sampling margin of the compared bits | 381.5 ps | 157.2 ps | 156.2 ps | 200 ps (stretch) |
+| model comparison pass on the model's own clock path | 338.8 ps | 208.2 ps | 139.5 ps | |
+| model against transistors on the margin (judged) | 11.2 % | 32.5 % | 10.7 % | 20 % |
+| model pass on the lane's own phase edges (diagnostic) | 337.7 ps (11.5 %) | 125.2 ps (20.3 %) | 135.4 ps (13.3 %) | |
+| flash decisions that differ between model and transistors | 0 | 8 | 0 | |
+| mid comparator's sampling instant, rising / falling input | 189 / 149.5 ps | 241 / 155.5 ps | 153.5 / 106 ps | |
+| clock-to-data delay | 1,211.6 ps | 1,543.6 ps | 989.7 ps | |
 | flash decisions against the input by over 20 mV | 0 | 0 | 0 | 0 |
-| energy per bit, with a sixteenth of the port clock | 3.79 pJ | 3.73 pJ | 3.85 pJ | 5 pJ (stretch, typical) |
+| energy per bit, with a sixteenth of the port clock | 3.82 pJ | 3.78 pJ | 3.92 pJ | 5 pJ (stretch, typical) |
 | port clock supply at the operating point (shared by 16 lanes) | 1,107 uA | 871 uA | 1,390 uA | |
-| CPU that the bench prints (block runs, calibration on the model, lane deck, comparison) | 1,933 s | 1,873 s | 2,013 s | |
+| CPU that the bench prints (block runs, calibration on the model, lane deck, comparison) | 1,642 s | 1,604 s | 1,699 s | |
+
+The drawn divider delays the forwarded clock by 78.5 ps at slow and 40 ps at fast against the
+schematic, and the lane's margin at one clock-to-data delay moves with it: at slow the data crossings
+fall about midway between the two samples of a UI, and at fast the recovery takes the sample 45 ps
+after a crossing in some words. On the same code the schematic divider reads 277.5 and 351.3 ps at
+slow and fast with the model at 4.0 and 2.9 %, and the extracted divider with the forwarded clock
+72 ps earlier reads 280.1 ps at slow with the model at 0.05 % (signoff sim of the lane on d3285ec).
+Model agreement at slow is listed in `signoff/pending` (design notes, Drawn divider's delay and the
+lane's sampling place).
 
 The lane compares 128 bits after two words of phase lock. The transistor margin is taken from each
-picked sample's sampling instant to the nearer crossing of the data at the mid tap. The sampling
-instant is measured from the lane run itself: for each comparator, the delay after its phase edge
-within which its own decisions agree with the input near crossings (mid at 142, 195 and 109 ps at
-typical, slow and fast, against characterised decision delays of 145, 183 and 108 ps). The model's
-comparison pass runs on the model's own clock path (the characterised phases with their offsets
-while the clock path settles after its start, the clock-to-data delay, and each phase's move for
-each edge of the clock lane's neighbours) with the lane's seeded TX edge jitter and data neighbours,
-and adds the characterised decision delays. The lane bench's own clock path block run starts as the
+picked sample's sampling instants to the nearer crossing of the data at the mid tap. A comparator
+resolves a rising input later than a falling one, so the lane measures an instant for each
+direction from its own run: for each comparator, the delay after its phase edge within which its
+decisions near a rising (or falling) crossing agree with the input. A rising crossing is then taken
+at the rising instant and a falling one at the falling instant, in the margin and in the
+contradiction check. The model's comparison pass runs on the model's own clock path (the
+characterised phases with their offsets while the clock path settles after its start, the
+clock-to-data delay, and each phase's move for each edge of the clock lane's neighbours) with the
+lane's seeded TX edge jitter and data neighbours, and its flash takes a rising input at each
+comparator's characterised rising delay and a falling one at its falling delay. The lane bench's own clock path block run starts as the
 lane does (reset, clock, then the reference tie released at 12 ns), so that it gives those offsets;
 the model bench's starts from a preset reference. The lane measured its phases Q, IB and QB at
 500.6, 1001.6 and 1500.6 ps after I at typical against 499.3, 999.9 and 1499.2 ps characterised, and
@@ -110,17 +123,24 @@ the phase edges of the picked samples in red (each comparator samples its decisi
 |---|---|---|---|---|
 | bit errors over 10^6 UI in each drift direction, 1 UI per 10,000 UI | 0 | 0 | 0 | 0 |
 | bit errors over 16 lanes of 10^6 bits, up to 2 UI of skew, crosstalk | 0 | 0 | 0 | 0 |
-| worst margin with every assumed impairment | 91.6 ps | 73.4 ps | 108.2 ps | |
-| noise-free phase sweep over one UI, worst margin | 150.4 ps | 132.5 ps | 180.9 ps | |
-| delay added where the sweep's margin is worst | 345 ps | 55 ps | 590 ps | |
-| log10 of the bit error rate at the pick, estimate, at that delay | -20.7 | -17.3 | -27.6 | -12 (stretch) |
+| worst margin with every assumed impairment | 29.4 ps | 23.3 ps | 110.9 ps | |
+| noise-free phase sweep over one UI, worst margin | 118.1 ps | 87.2 ps | 190.9 ps | |
+| delay added where the sweep's margin is worst | 290 ps | 980 ps | 555 ps | |
+| log10 of the bit error rate at the pick, estimate, at that delay | -14.0 | -8.9 | -31.1 | -12 (stretch) |
 | picks in the bathtub | 199,984 | 199,984 | 199,984 | |
-| CPU that the bench prints (block runs and model) | 634 s | 639 s | 651 s | |
+| CPU that the bench prints (block runs and model) | 555 s | 553 s | 565 s | |
 
-The model figures come from the model benches of the CI run of 5ec2c78, each on its own block runs.
-Each phase now moves by its own measured shift for each clock-lane neighbour edge (I and IB about
-8 ps earlier for a rising edge, Q and QB about 2.4 ps later), where the model moved every phase
-4.2 ps later. Rerun on that run's parameters with the former common shift, the phase sweep reads
+The model figures come from the model benches of the CI run of 100660c, each on its own block runs.
+Each comparator now takes a rising input at its characterised rising delay and a falling one at its
+falling delay (mid 222 and 123 ps at slow), which closes the eye after a falling edge by the difference at
+the mid tap. On the same divider with one mean delay a comparator, the model bench read margins of
+65.1 and 73.0 ps, phase sweeps of 152.4 and 136.7 ps and error rate estimates of 1e-20.8 and 1e-17.0
+at typical and slow (signoff sim on b850d0e). The estimate at slow misses the stretch limit and is
+listed in `signoff/pending`. In the CI run of 5ec2c78, with the schematic divider and one delay:
+margins of 91.6, 73.4 and 108.2 ps, sweeps of 150.4, 132.5 and 180.9 ps and estimates of 1e-20.7,
+1e-17.3 and 1e-27.6. Each phase moves by its own measured shift for each clock-lane neighbour edge (I
+and IB about 8 ps earlier for a rising edge, Q and QB about 2.4 ps later), where the model once moved
+every phase 4.2 ps later. Rerun on that run's parameters with the former common shift, the phase sweep reads
 160.0, 145.4 and 192.1 ps, so the measured crosstalk costs 10 to 13 ps of it; the rest of the
 drop from 166.5, 151.0 and 195.3 ps in the CI run of f6ef421 came with this landing's comparator
 cells and the preset block run, and was not split further.
@@ -268,30 +288,36 @@ mean, and most of it comes from the mid comparators' input pairs, which return t
 over about 600 ps, longer than the 500 ps between edges. Sample 10002 stops at 2.325 us, in the hi search, on a time step too small in
 the transmit pad's vdd diode, and prints no residual (listed in `signoff/pending`).
 
-### Blocks (schematic)
+### Blocks (schematic, divider extracted)
 
 | Figure | Typical | Slow | Fast | Limit | Bench |
 |---|---|---|---|---|---|
-| quadrature error, forwarded clock through the channel | | 12.3 / 14.6 ps (vdd_tx 1.14 / 1.26 V) | | 25 ps | quadrature |
-| clock receiver duty error, settled | 1.5 ps | 0.9 ps | 4.9 ps | 8 ps | clock |
-| clock receiver duty error, first 16 cycles from a stopped clock | 2.2 ps | 18.3 ps | 17.7 ps | 25 ps | clock |
+| quadrature error, forwarded clock through the channel | | 10.2 / 14.5 ps (vdd_tx 1.14 / 1.26 V) | | 25 ps | quadrature |
+| clock receiver duty error, settled | 1.2 ps | 0.4 ps | 4.6 ps | 8 ps | clock |
+| clock receiver duty error, first 16 cycles from a stopped clock | 2.2 ps | 20.9 ps | 17.4 ps | 25 ps | clock |
 | clock receiver false and missed edges | 0 / 0 | 0 / 0 | 0 / 0 | 0 | clkrx_stop |
-| divider phase error behind the port clock | 1.9 ps | 9.8 ps | 2.9 ps | 25 ps | clock |
-| divider phase high time, error from 1,000 ps | 8.1 ps | 7.6 ps | 3.7 ps | 50 ps | clock |
+| divider phase error behind the port clock | 4.6 ps | 14.9 ps | 4.6 ps | 25 ps | clock |
+| divider phase high time, error from 1,000 ps | 27.6 ps | 34.2 ps | 13.8 ps | 50 ps | clock |
 | driver source resistance at the bump, vdd_tx 1.14 / 1.26 V | 48.0-50.6 / 46.8-49.0 ohm | 52.7-56.4 / 51.1-54.3 ohm | 44.4-45.7 / 43.6-44.4 ohm | 42.5 to 57.5 ohm | driver |
 | driver off current at mid-rail | 0.05 / 0.06 nA | 14.5 / 16.0 nA | 0.11 / 0.12 nA | 100 nA | driver |
 | mux duty error at 1 Gb/s, vdd_tx 1.14 / 1.26 V | 1.1 / 0.92 ps | 0.20 / 0.44 ps | 1.5 / 1.2 ps | 10 ps | mux |
-| comparator clk to q at 10 mV from the phase edge, lo / mid / hi | 387 / 393 / 325 ps | 532 / 538 / 444 ps | 274 / 279 / 237 ps | 300 ps | comparator_lo, _mid, _hi |
-| comparator threshold after a 0 against after a 1, lo / mid / hi | 3.25 / 1.125 / 1.0 mV | 2.5 / 1.0 / 1.0 mV | 4.25 / 0.625 / 1.25 mV | 1 mV | comparator_lo, _mid, _hi |
-| lo against mid and hi sampling instant | 1.2 ps | -0.4 ps | 2.1 ps | 5 ps | input_path |
-| ladder tap kick, four flashes on the four phases | 1.62 mV | 1.44 mV | 2.46 mV | 5 mV | ladder |
+| comparator clk to q at 10 mV from the phase edge, lo / mid / hi | 390 / 391 / 330 ps | 531 / 535 / 446 ps | 273 / 277 / 228 ps | 300 ps | comparator_lo, _mid, _hi |
+| comparator threshold after a 0 against after a 1, lo / mid / hi | 2.875 / 1.125 / 0.625 mV | 2.25 / 1.125 / 0.625 mV | 4.0 / 0.625 / 0.875 mV | 1 mV | comparator_lo, _mid, _hi |
+| lo against mid and hi sampling instant | 1.4 ps | -0.2 ps | 2.3 ps | 5 ps | input_path |
+| ladder tap kick, four flashes on the four phases | 1.65 mV | 1.31 mV | 1.97 mV | 5 mV | ladder |
 | calibration switch off capacitance | 5.49 fF | 5.91 fF | 5.25 fF | 10 fF | calswitch |
 | calibration switch settling, 200 ns after each select | 0.24 mV | 0.79 mV | 0.07 mV | 1 mV | calswitch |
-| demux capture setup / hold behind the comparators | 338 / 903 ps | 270 / 858 ps | 401 / 927 ps | 150 ps | demux_capture |
-| rx_div2_load against rx_div2's clock input, input charge spread | 0.016 % | 0.10 % | 0.0044 % | 1 % | phase_load |
+| demux capture setup / hold behind the comparators | 342 / 903 ps | 275 / 855 ps | 403 / 927 ps | 150 ps | demux_capture |
+| rx_div2_load against rx_div2's clock input, input charge spread | 0.013 % | 0.11 % | 0.0092 % | 1 % | phase_load |
 
-Every figure of this table comes from the CI run of 5ec2c78. The comparator rows are run on the
-trim arrays of unit fingers; their memory comes through the shared data node, where the other
+Every figure of this table comes from the CI run of 100660c, with the divider extracted from its
+layout. With it the hi comparator's memory row is met at every corner (0.625, 0.625 and 0.875 mV,
+against 1.0, 1.0 and 1.25 mV with the schematic divider in the CI run of 5ec2c78). The memory
+search now closes each threshold between two neighbouring 0.125 mV levels that decided 0 and 1,
+aiming its later levels where the latch difference crosses zero, in four runs instead of seven,
+and the resolve run starts its judged edges three clock edges sooner; the nine resolve decks took
+28 % less CPU, with every figure within its resolution of its value before (design notes, Glitch
+count of the resolve decks). The comparator rows are run on the trim arrays of unit fingers; their memory comes through the shared data node, where the other
 phases' comparators return charge as their reset starts (design notes, Comparator memory through the
 data node), and three attempts at it are recorded in the pending list. In the run of commit 519f0da
 (one run of each bench at each corner, outside CI) the flip-flop alone (demux_setup_hold) needs 68, 91 and 52 ps
@@ -384,43 +410,44 @@ Rows not met yet, and parts not built yet, are listed in `signoff/pending`, whic
 
 ### CI time
 
-The CI run of 5ec2c78 (`.ci/run` on a clean clone, empty HOME, nothing else on the machine) took
-2,849 s on 8 cores: 63 s of tests, 2,283 s for the benches of `signoff run` and 498 s for its three
-planted faults. The specification aims at 30 minutes, and that row stays pending with this figure.
-CI must also stay at or under 24,000 CPU seconds and 60 minutes on 8 cores, and a machine of two cores
-needs the run under about 13,000 CPU seconds to finish within CI's two hours. The lane and model
-benches print their CPU, counting their worker processes. ngspice runs one thread, so for the decks
-the table gives the wall seconds of their runs summed, which count the time a run waited for a core
-while the lane and model benches ran more processes than cores.
+The CI run of 100660c (`.ci/run` on a clean clone, empty HOME, nothing else on the machine) took
+2,575 s on 8 cores: 51 s of tests, about 50 s for `signoff run signoff/qdiv.toml` (DRC, LVS,
+extraction, the qdiv bench at three corners and its planted fault), 1,846 s for the benches of
+`signoff run signoff/lane.toml` and 637 s for its three planted faults. The specification aims at
+30 minutes, and that row stays pending with this figure. CI must also stay at or under 24,000 CPU
+seconds and 60 minutes on 8 cores, and a machine of two cores needs the run under about 13,000 CPU
+seconds to finish within CI's two hours. The lane and model benches print their CPU, counting their
+worker processes. ngspice runs one thread, so for the decks the table gives the wall seconds of
+their runs summed, which count the time a run waited for a core while the lane and model benches
+ran more processes than cores.
 
 | Bench | Runs | Seconds | |
 |---|---|---|---|
-| lane | 3 | 5,819 | CPU printed |
-| offset | 30 | 2,736 | wall |
-| comparator_lo, _mid, _hi | 9 | 4,718 | wall |
-| model | 3 | 1,924 | CPU printed |
-| clkrx_stop | 3 | 489 | wall |
-| driver_channel | 6 | 415 | wall |
-| clock | 3 | 391 | wall |
-| calswitch | 3 | 377 | wall |
-| demux_capture | 3 | 364 | wall |
-| quadrature | 2 | 348 | wall |
-| mux | 6 | 292 | wall |
-| ladder | 3 | 256 | wall |
-| logic | 1 | 246 | wall |
-| input_path | 3 | 149 | wall |
-| phase_load, demux_setup_hold, driver, pad | 15 | 99 | wall |
-| planted fault of the model row (model bench at three corners) | 3 | 1,310 | CPU printed |
-| total with the tests and the other two faults | | about 20,200 | |
+| lane | 3 | 4,945 | CPU printed |
+| comparator_lo, _mid, _hi | 9 | 3,313 | wall |
+| offset | 30 | 2,176 | wall |
+| model | 3 | 1,673 | CPU printed |
+| calswitch | 3 | 409 | wall |
+| clock | 3 | 396 | wall |
+| clkrx_stop | 3 | 369 | wall |
+| demux_capture | 3 | 365 | wall |
+| quadrature | 2 | 319 | wall |
+| driver_channel | 6 | 287 | wall |
+| ladder | 3 | 281 | wall |
+| mux | 6 | 212 | wall |
+| logic | 1 | 209 | wall |
+| input_path | 3 | 154 | wall |
+| phase_load, demux_setup_hold, driver, pad | 15 | 95 | wall |
+| qdiv configuration (drc, lvs, pex, qdiv bench at three corners, fault) | 1 | about 100 | CPU |
+| planted fault of the model row (model bench at three corners) | 3 | 1,768 | CPU printed |
+| total with the tests and the other two faults | | about 17,400 | |
 
-Against the CI run of f6ef421 the quadrature deck fell from 1,219 to 348 s and clkrx_stop from 680 to
-489 s of wall time (the clock receiver's reference preset), the model bench from 2,328 to 1,924 CPU s and its
-planted fault from 1,152 s of wall time to 498 s (the preset clock path block run), and the
-comparator decks from 5,855 to 4,718 s of wall time (their memory search decides its first history
-at the first I edge, which saved about 5 % of their CPU outside CI; the rest is the machine's load).
-The lane bench rose from 5,566 to 5,819 CPU s with 60 more transistors in the comparators' trim
-arrays; its own clock path block run keeps the lane's start-up order and 154 ns, since the
-comparison pass needs the phases' start.
+Against the CI run of 5ec2c78 (2,849 s, about 20,200 CPU s) the comparator decks fell from 4,718 to
+3,313 s of summed wall time (four memory runs a threshold instead of seven, and the resolve run three
+clock edges shorter), which pays for the drawn divider's configuration, and the lane and model
+benches printed 4,945 and 1,673 CPU s against 5,819 and 1,924 s, with the same decks on a machine
+that was otherwise idle in both runs; the difference in the lane and model benches has not been
+traced to a change.
 
 ## Use
 
@@ -434,7 +461,7 @@ Two commands do all the set-up on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make model` | installs the Python packages and runs the link model at typical on the built-in channel: drift, 16 lanes, margin, phase sweep and bathtub figures, and `doc/plots/eye_model.png`, in about 70 CPU seconds |
-| `make test` | installs the packages, netlists every cell from its schematic, draws the divider's layout, runs the project's tests, `signoff run signoff/qdiv.toml` and `signoff run signoff/lane.toml`, whole, followed by the pending list (2,849 s on 8 cores in the CI run of 5ec2c78, see CI time above; the specification aims at 30 minutes) |
+| `make test` | installs the packages, netlists every cell from its schematic, draws the divider's layout, runs the project's tests, `signoff run signoff/qdiv.toml` and `signoff run signoff/lane.toml`, whole, followed by the pending list (2,575 s on 8 cores in the CI run of 100660c, see CI time above; the specification aims at 30 minutes) |
 
 Other targets:
 
