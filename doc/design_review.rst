@@ -423,6 +423,9 @@ C12 to C15 belong with the port, idle and wake, and are listed there.
        2.5 and 4.25 mV at typical, slow and fast in the CI run of 5ec2c78). It comes through the
        shared data node, where the other phases' comparators return charge as their reset starts,
        and not from the comparator under test; three attempts are recorded and the rows are pending.
+       With the drawn divider extracted in every bench (CI run of 100660c) the phases are high
+       1,000 ps within 27.6, 34.2 and 13.8 ps at typical, slow and fast (46.2 ps at slow_cold), the
+       hi memory row is met (0.625, 0.625 and 0.875 mV), and lo and mid still miss.
      - qdiv_high_time_error in the clock bench; comparator memory rows in the resolve decks
    * - C2
      - The lo resolve row's recorded cause was wrong, and its three attempts resized one stack.
@@ -437,7 +440,8 @@ C12 to C15 belong with the port, idle and wake, and are listed there.
      - wrong figure
      - rx_clock takes the lane's reset to its spine load. The lane's operating-point port clock
        current now reads 1,107, 871 and 1,390 uA at typical, slow and fast, within 0.1 % of
-       clkrx_stop's static figure (CI run of f6ef421).
+       clkrx_stop's static figure (CI run of f6ef421), and the same 1,107, 871 and 1,390 uA with
+       the sixteen dividers extracted from their layout (CI run of 100660c).
      - the lane's static port clock current beside clkrx_stop's
    * - C4
      - The hi trim range covered about 2.9 sigma, and code -1 stepped 7 to 11 mV.
@@ -501,6 +505,10 @@ C12 to C15 belong with the port, idle and wake, and are listed there.
        rising one (their latch engages later when the input starts below the tap), and the hi
        comparators' instant in the lane lies about 50 ps after the characterised one, which is
        where the 14 counted contradictions came from. At 72 ps earlier the lane bench stops, since
-       no single delay fits both directions; the lane's margin and contradiction check and the
-       model need a delay for each direction.
-     - contradictions_clock_moved (pending); the runs in the design notes
+       no single delay fits both directions. The lane now measures an instant for each direction
+       and takes rising and falling crossings at their own instants in its margin and contradiction
+       check, and the model's flash takes each comparator's characterised rising and falling delays.
+       The slow lane on the extracted divider with the clock 72 ps earlier (d3285ec) then reads 0
+       contradictions, a margin of 280.1 ps and the model 280.2 ps.
+     - tests of the per-direction margin, contradiction check and model flash; the lane run at
+       clock_delay_ps = -72 in the design notes

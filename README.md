@@ -35,7 +35,7 @@ divider in every bench and with a rising and a falling sampling instant for each
 where a note says otherwise. The transistor lane is silent (ngspice devices add no noise in a transient), so its
 error-free bits show that the lane carries data and say nothing about a low error rate.
 
-### Transistor lane (bench lane, schematic)
+### Transistor lane (bench lane, schematic, divider extracted)
 
 | Figure | Typical | Slow | Fast | Limit |
 |---|---|---|---|---|
