@@ -39,7 +39,7 @@ CONTRADICTION = 20e-3
 APERTURE = 20e-12
 SLIDE_WORDS = 2
 SLIDE = UI / 2
-SAMPLING_SPAN = (-0.1e-9, 0.4e-9)
+SAMPLING_SPAN = (-0.1e-9, 0.9e-9)
 SAMPLING_STEP = 1e-12
 SAMPLING_DECISIONS = 8
 SAMPLING_DISAGREEING = 0.05
@@ -110,6 +110,7 @@ def deck(setup, header, netlist):
     saves += [f"v(xlane.xrx.phase_{phase})" for phase in PHASES]
     saves += [f"v(xlane.xrx.{clock}{half})" for clock in ("capture_i", "capture_ib") for half in (0, 1)]
     saves += [f"v(xlane.xrx.{output})" for output in OUTPUTS]
+    saves += [f"v(xlane.xrx.flash_{comparator})" for comparator in COMPARATORS]
     saves += [f"i(v{supply})" for supply in ("tx", "tx_clock", "rx", "rx_clock")]
     text = ["* pecrel lane, PRBS7 through pads and channel"]
     text += [f".include {path}" for path in includes]
@@ -136,7 +137,7 @@ def deck(setup, header, netlist):
         "+ vdd_tx vdd_tx_clock vdd vdd_clock 0 lane",
         ".control",
         "set filetype=binary",
-        "option klu reltol=3e-3 rshunt=1e12",
+        "option klu reltol=3e-3 rshunt=1e10",
         "save " + " ".join(saves),
         f"tran 2p {setup.stop:.4e} 0 10p",
         "write lane.raw",
@@ -232,6 +233,74 @@ def contradictions(raw, times, decisions, delays=None, threshold=CONTRADICTION, 
         sign = np.where(np.asarray(decisions)[:, column], 1.0, -1.0)[:, None]
         count += int(np.count_nonzero(np.all(sign * above < -threshold, axis=1)))
     return count
+
+
+@dataclass
+class CaptureTiming:
+    settle: float
+    capture: float
+    setup: float
+    hold: float
+    decisions: int
+
+
+def capture_timing(raw, vdd, comparator, start, stop):
+    """Each decision of one comparator against the capture edge of its demux.
+
+    For every edge of the comparator's phase from start to stop: the time from the edge to the
+    output's last transition before the next edge (settle), the first capture edge after it
+    (capture), and the worst of the capture edge less the last transition (setup) and of the first
+    transition after the next edge less the capture edge (hold). Decisions that leave the output
+    where it was count for capture and hold only through their neighbours.
+    """
+    phase = comparator.split("_")[0]
+    time = raw["time"]
+    half = vdd / 2
+    edges = rising(raw, f"v(xlane.xrx.phase_{phase})", half)
+    captures = np.sort(np.concatenate([rising(raw, f"v(xlane.xrx.{CAPTURE[phase]}{word_half})", half)
+                                       for word_half in (0, 1)]))
+    transitions = spice.all_crossings(time, raw[f"v(xlane.xrx.flash_{comparator})"], half)
+    settle, capture, setup, hold, decisions = 0.0, np.inf, np.inf, np.inf, 0
+    for edge, following in zip(edges[:-1], edges[1:]):
+        if edge < start or following > stop:
+            continue
+        after = captures[captures > edge]
+        if not len(after) or after[0] >= following + (following - edge):
+            raise spice.SimulationError(f"no capture edge of {CAPTURE[phase]} within a period after the "
+                                        f"{phase} edge at {edge:.4e} s")
+        taken = after[0]
+        capture = min(capture, taken - edge)
+        own = transitions[(transitions > edge) & (transitions <= following)]
+        if len(own):
+            decisions += 1
+            settle = max(settle, own[-1] - edge)
+            setup = min(setup, taken - own[-1])
+        later = transitions[transitions > following]
+        beyond = edges[edges > following]
+        if len(later) and (not len(beyond) or later[0] <= beyond[0]):
+            hold = min(hold, later[0] - taken)
+    if not decisions:
+        raise spice.SimulationError(f"the output of comparator {comparator} never changes from {start:.4e} "
+                                    f"to {stop:.4e} s")
+    return CaptureTiming(settle, capture, setup, hold, decisions)
+
+
+def capture_figures(raw, vdd):
+    """Settling of every comparator against its demux's capture edge, over the whole run once every
+    phase runs, in ps."""
+    edges = phase_edges(raw, vdd)
+    start = max(sampling[0] for sampling in edges.values())
+    stop = raw["time"][-1] - PERIOD
+    figures = {}
+    timings = {comparator: capture_timing(raw, vdd, comparator, start, stop) for comparator in COMPARATORS}
+    for comparator, timing in timings.items():
+        figures[f"settle_{comparator}_ps"] = timing.settle * 1e12
+        figures[f"capture_setup_{comparator}_ps"] = timing.setup * 1e12
+    for phase in PHASES:
+        figures[f"capture_{phase}_ps"] = min(timings[f"{phase}_{level}"].capture for level in LEVELS) * 1e12
+    figures["capture_setup_ps"] = min(timing.setup for timing in timings.values()) * 1e12
+    figures["capture_hold_ps"] = min(timing.hold for timing in timings.values()) * 1e12
+    return figures
 
 
 def static_currents(raw):
@@ -582,6 +651,10 @@ def main(argv=None):
         setup = run_lane(LaneSetup(vdd, vdd_tx, seed, options.words, options.gain_shift, codes, clock_delay),
                          header, netlist, folder)
     raw = spice.read_raw(folder / "lane.raw")
+    # printed ahead of the analysis, which needs every demux to have captured its comparator's decision
+    captured = capture_figures(raw, setup.vdd)
+    for name, value in captured.items():
+        print(f"{name} = {value:.6g}", flush=True)
     figures, analysis = analyse(raw, setup)
     if params is not None:
         figures.update(comparison_figures(params, setup, codes, raw, analysis, figures["margin_ps"]))

@@ -361,9 +361,78 @@ def test_sampling_instant_fails_on_garbled_or_missing_decisions():
         lane.sampling_instant(times, np.ones(len(times), dtype=bool), time, [flat - 0.6])
     # a delay outside the span meets its end
     with pytest.raises(spice.SimulationError):
-        lane.sampling_instant(times, comparator(time, data, 0.6, 450e-12, times), time, [data - 0.6])
+        lane.sampling_instant(times, comparator(time, data, 0.6, lane.SAMPLING_SPAN[1] + 50e-12, times), time,
+                              [data - 0.6])
     with pytest.raises(spice.SimulationError):
         lane.sampling_instant(times, comparator(time, data, 0.6, 70e-12, times), time, [])
+
+
+def capture_lane(settles, capture_after=1.7 * UI, origin=0.25 * UI, glitch=None):
+    """Phase I, its demux's capture clocks and the I mid comparator's output, which toggles at
+    each phase edge plus that edge's settle time (glitch: an extra pulse before one settle)."""
+    edges = origin + np.arange(len(settles) + 1) * 2 * UI
+    time = np.arange(0, edges[-1] + 4 * UI, 1e-12)
+    raw = {"time": time, "v(xlane.xrx.phase_i)": square(time, np.sort(np.r_[edges, edges + UI]))}
+    rises = origin + capture_after + np.arange(0, len(settles) + 2, 2) * 2 * UI
+    clock = lane.CAPTURE["i"]
+    raw[f"v(xlane.xrx.{clock}0)"] = square(time, np.sort(np.r_[rises, rises + 2 * UI]))
+    raw[f"v(xlane.xrx.{clock}1)"] = square(time, np.sort(np.r_[rises + 2 * UI, rises + 4 * UI]))
+    toggles = list(edges[:-1] + np.asarray(settles))
+    if glitch is not None:
+        index, width = glitch
+        toggles += [edges[index] + 50e-12, edges[index] + 50e-12 + width]
+    raw["v(xlane.xrx.flash_i_mid)"] = square(time, np.sort(toggles), rise=5e-12)
+    return raw, edges
+
+
+def test_capture_timing_of_known_settles():
+    raw, edges = capture_lane([300e-12, 500e-12, 400e-12, 350e-12])
+    timing = lane.capture_timing(raw, 1.2, "i_mid", edges[0], raw["time"][-1])
+    assert timing.decisions == 4
+    assert timing.settle == pytest.approx(500e-12, abs=2e-12)
+    assert timing.capture == pytest.approx(1.7 * UI, abs=2e-12)
+    assert timing.setup == pytest.approx(1.2 * UI, abs=2e-12)
+    # the next decision's transition less the capture, 2 ns + 350 ps - 1.7 ns at the earliest
+    assert timing.hold == pytest.approx(0.65 * UI, abs=2e-12)
+
+
+def test_capture_timing_takes_the_worst_in_either_order():
+    forward = lane.capture_timing(*capture_lane([300e-12, 700e-12, 300e-12])[:1], 1.2, "i_mid", 0.0, 8e-9)
+    backward = lane.capture_timing(*capture_lane([700e-12, 300e-12, 300e-12])[:1], 1.2, "i_mid", 0.0, 8e-9)
+    assert forward.settle == pytest.approx(backward.settle, abs=2e-12)
+    assert forward.settle == pytest.approx(700e-12, abs=2e-12)
+    assert forward.setup == pytest.approx(backward.setup, abs=2e-12)
+
+
+def test_capture_timing_counts_the_last_transition_of_a_glitch():
+    raw, edges = capture_lane([300e-12, 300e-12, 300e-12], glitch=(1, 100e-12))
+    # the second decision crosses at 50, 150 and 300 ps, and only its last crossing counts
+    assert lane.capture_timing(raw, 1.2, "i_mid", edges[0], 7e-9).settle == pytest.approx(300e-12, abs=2e-12)
+    raw, edges = capture_lane([300e-12, 300e-12, 300e-12], glitch=(1, 400e-12))
+    assert lane.capture_timing(raw, 1.2, "i_mid", edges[0], 7e-9).settle == pytest.approx(450e-12, abs=2e-12)
+
+
+def test_capture_before_the_decision_reads_negative():
+    raw, edges = capture_lane([300e-12, 900e-12, 300e-12], capture_after=0.7 * UI)
+    timing = lane.capture_timing(raw, 1.2, "i_mid", edges[0], 7e-9)
+    assert timing.setup == pytest.approx(-0.2 * UI, abs=2e-12)
+    # a capture edge after the next phase edge sees the next decision land first
+    raw, edges = capture_lane([300e-12, 300e-12, 300e-12, 300e-12], capture_after=2.4 * UI)
+    assert lane.capture_timing(raw, 1.2, "i_mid", edges[0], 9e-9).hold < 0
+
+
+def test_capture_timing_fails_without_decisions_or_captures():
+    raw, edges = capture_lane([300e-12, 300e-12, 300e-12])
+    flat = dict(raw, **{"v(xlane.xrx.flash_i_mid)": np.zeros_like(raw["time"])})
+    with pytest.raises(spice.SimulationError):
+        lane.capture_timing(flat, 1.2, "i_mid", edges[0], 7e-9)
+    clock = lane.CAPTURE["i"]
+    stopped = dict(raw, **{f"v(xlane.xrx.{clock}{half})": np.zeros_like(raw["time"]) for half in (0, 1)})
+    with pytest.raises(spice.SimulationError):
+        lane.capture_timing(stopped, 1.2, "i_mid", edges[0], 7e-9)
+    missing = {key: value for key, value in raw.items() if key != "v(xlane.xrx.flash_i_mid)"}
+    with pytest.raises(KeyError):
+        lane.capture_timing(missing, 1.2, "i_mid", edges[0], 7e-9)
 
 
 # the model's comparison pass on the lane's stimulus
