@@ -949,7 +949,7 @@ def clock_deck(runner, flash_input, start=PRESET):
                   for kind in ("q", "qb") for level in LEVELS]
         lines.append(instance(f"divider_{phase}", "rx_div2", {"ck": net, "rst": "rst", "p0": f"{net}_p0",
                                                               "p1": f"{net}_p1", "vdd": "vdd", "vss": "0"}, library))
-        if phase in ("q", "qb"):
+        if phase in ("i", "ib"):
             lines += [capacitor(f"{phase}_{output}", f"{net}_{output}", DEMUX_CLOCKS + DIVIDER_WIRE)
                       for output in ("p0", "p1")]
 

@@ -19,8 +19,8 @@ from .stimulus import UI, EdgeJitter, clock_edges, data_edges, neighbour_stimulu
 ROOT = Path(__file__).resolve().parent.parent
 PHASES = ("i", "q", "ib", "qb")
 LEVELS = ("lo", "mid", "hi")
-# I and Q are captured on the divider clocked by QB, IB and QB on the one clocked by Q
-CAPTURE = {"i": "capture_qb", "q": "capture_qb", "ib": "capture_q", "qb": "capture_q"}
+# I and Q are captured on the divider clocked by IB, IB and QB on the one clocked by I
+CAPTURE = {"i": "capture_ib", "q": "capture_ib", "ib": "capture_i", "qb": "capture_i"}
 OUTPUTS = [f"{phase}_{level}{half}" for phase in PHASES for level in LEVELS for half in (0, 1)]
 PARENTS = ["tx_mux4", "rx_flash", "tx_slice", "rx_clock", "rx_slice", "lane"]
 COMPARATORS = [f"{phase}_{level}" for phase in PHASES for level in LEVELS]
@@ -108,7 +108,7 @@ def deck(setup, header, netlist):
     includes += [ROOT / f"cells/parents/{parent}.spice" for parent in PARENTS]
     saves = ["v(rx_data)", DATA_NODE] + [f"v(xlane.xrx.{level})" for level in LEVELS]
     saves += [f"v(xlane.xrx.phase_{phase})" for phase in PHASES]
-    saves += [f"v(xlane.xrx.{clock}{half})" for clock in sorted(set(CAPTURE.values())) for half in (0, 1)]
+    saves += [f"v(xlane.xrx.{clock}{half})" for clock in ("capture_i", "capture_ib") for half in (0, 1)]
     saves += [f"v(xlane.xrx.{output})" for output in OUTPUTS]
     saves += [f"v(xlane.xrx.flash_{comparator})" for comparator in COMPARATORS]
     saves += [f"i(v{supply})" for supply in ("tx", "tx_clock", "rx", "rx_clock")]

@@ -83,9 +83,7 @@ def synthetic_lane(bits, origin=0.25 * UI):
         rises = origin + (index * 0.5 + np.arange(periods) * 2.0) * UI
         sampling[phase] = rises
         raw[f"v(xlane.xrx.phase_{phase})"] = square(time, np.sort(np.r_[rises, rises + UI]))
-    # each capture divider rises 200 ps after the edge of its own phase
-    for clock in set(lane.CAPTURE.values()):
-        delay = lane.PHASES.index(clock.removeprefix("capture_")) * 0.5 + 0.2
+    for clock, delay in (("capture_ib", 1.2), ("capture_i", 2.2)):
         rises = origin + (delay + np.arange(periods // 2) * 4.0) * UI
         toggles = np.sort(np.r_[rises, rises + 2 * UI])
         raw[f"v(xlane.xrx.{clock}0)"] = square(time, toggles)
@@ -95,10 +93,7 @@ def synthetic_lane(bits, origin=0.25 * UI):
         for half in (0, 1):
             held = np.zeros_like(time)
             for capture in spice.crossing_times(time, raw[f"v(xlane.xrx.{clock}{half})"], 0.6):
-                earlier = sampling[phase][sampling[phase] < capture]
-                if not len(earlier):
-                    continue
-                taken = earlier[-1]
+                taken = sampling[phase][sampling[phase] < capture][-1]
                 sample = int(round((taken - origin) / (0.5 * UI)))
                 held[time >= capture + 100e-12] = 1.2 * bits[sample % len(bits)]
             for level in lane.LEVELS:

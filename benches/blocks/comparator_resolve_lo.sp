@@ -81,7 +81,7 @@ Xflash_qb data lo mid hi phase_qb vss vss vss vss vss vss vss vss vss vss vss vs
 + qb_lo qb_lob qb_mid qb_midb qb_hi qb_hib vdd vss rx_flash
 
 * next stage: a demux on each output of the comparator under test, the others carry their estimated input
-Xdemux_q q capture_qb0 capture_qb1 capture_qb1 capture_qb0 demux_q0 demux_q1 vdd vss rx_demux2
+Xdemux_q q capture_ib0 capture_ib1 capture_ib1 capture_ib0 demux_q0 demux_q1 vdd vss rx_demux2
 Xdemux_qb qb vss vdd vss vdd demux_qb0 demux_qb1 vdd vss rx_demux2
 Cdemux1 q_mid vss 6f
 Cdemux2 q_hi vss 6f

@@ -1,4 +1,4 @@
-rx_demux2 capture of the I and Q comparators on the divider clocked by QB
+rx_demux2 capture of the I and Q comparators on the divider clocked by IB
 
 .include $ROOT/cells/parents/rx_clock.spice
 
@@ -25,23 +25,23 @@ Rhold hold_source hold 1k
 Xladder vdd vss lo mid hi rx_ladder
 Xclock clock_pad hold rst ck ckb vdd vss rx_clock
 Xqdiv ck ckb rst phase_i phase_q phase_ib phase_qb vdd vss rx_qdiv
-Xdiv_q phase_q rst capture_q0 capture_q1 vdd vss rx_div2
-Xdiv_qb phase_qb rst capture_qb0 capture_qb1 vdd vss rx_div2
-Xload_i phase_i vdd vss rx_div2_load
-Xload_ib phase_ib vdd vss rx_div2_load
-Xdemux_clock_qb capture_qb0 capture_qb1 capture_qb0b capture_qb1b vdd vss rx_demux_clock
+Xdiv_i phase_i rst capture_i0 capture_i1 vdd vss rx_div2
+Xdiv_ib phase_ib rst capture_ib0 capture_ib1 vdd vss rx_div2
+Xload_q phase_q vdd vss rx_div2_load
+Xload_qb phase_qb vdd vss rx_div2_load
+Xdemux_clock_ib capture_ib0 capture_ib1 capture_ib0b capture_ib1b vdd vss rx_demux_clock
 Cw1 phase_i vss 20f
 Cw2 phase_q vss 20f
 Cw3 phase_ib vss 20f
 Cw4 phase_qb vss 20f
-Cw5 capture_qb0 vss 15f
-Cw6 capture_qb1 vss 15f
-Cw15 capture_qb0b vss 15f
-Cw16 capture_qb1b vss 15f
+Cw5 capture_ib0 vss 15f
+Cw6 capture_ib1 vss 15f
+Cw15 capture_ib0b vss 15f
+Cw16 capture_ib1b vss 15f
 
-* IB and QB demuxes left out: their clock gates, complement cell and route on the Q divider
-Cw7 capture_q0 vss 30f
-Cw8 capture_q1 vss 30f
+* IB and QB demuxes left out: their clock gates, complement cell and route on the I divider
+Cw7 capture_i0 vss 30f
+Cw8 capture_i1 vss 30f
 
 * data is centred on vdd/2, where the ladder places its middle tap
 * each level is held 2 ns and changes 750 ps before the I edge, so the comparator inputs settle before a 10 mV decision
@@ -68,13 +68,13 @@ Xcomparator_qb_lo data lo vss vss vss vss vss vss phase_qb matched_qb flash_qb_l
 Xcomparator_qb_mid data mid vss vss vss vss vss vss matched_qb flash_qb_mid flash_qb_midb vdd vss rx_comparator_mid
 Xcomparator_qb_hi data hi vss vss vss vss vss vss matched_qb flash_qb_hi flash_qb_hib vdd vss rx_comparator_hi
 
-* demuxes on the divider clocked by QB
-Xdemux_i_mid decision_i capture_qb0 capture_qb0b capture_qb1 capture_qb1b i_mid0 i_mid1 vdd vss rx_demux2
-Xdemux_q_mid decision_q capture_qb0 capture_qb0b capture_qb1 capture_qb1b q_mid0 q_mid1 vdd vss rx_demux2
-Xdemux_i_lo flash_i_lo capture_qb0 capture_qb0b capture_qb1 capture_qb1b i_lo0 i_lo1 vdd vss rx_demux2
-Xdemux_i_hi flash_i_hi capture_qb0 capture_qb0b capture_qb1 capture_qb1b i_hi0 i_hi1 vdd vss rx_demux2
-Xdemux_q_lo flash_q_lo capture_qb0 capture_qb0b capture_qb1 capture_qb1b q_lo0 q_lo1 vdd vss rx_demux2
-Xdemux_q_hi flash_q_hi capture_qb0 capture_qb0b capture_qb1 capture_qb1b q_hi0 q_hi1 vdd vss rx_demux2
+* demuxes on the divider clocked by IB
+Xdemux_i_mid decision_i capture_ib0 capture_ib0b capture_ib1 capture_ib1b i_mid0 i_mid1 vdd vss rx_demux2
+Xdemux_q_mid decision_q capture_ib0 capture_ib0b capture_ib1 capture_ib1b q_mid0 q_mid1 vdd vss rx_demux2
+Xdemux_i_lo flash_i_lo capture_ib0 capture_ib0b capture_ib1 capture_ib1b i_lo0 i_lo1 vdd vss rx_demux2
+Xdemux_i_hi flash_i_hi capture_ib0 capture_ib0b capture_ib1 capture_ib1b i_hi0 i_hi1 vdd vss rx_demux2
+Xdemux_q_lo flash_q_lo capture_ib0 capture_ib0b capture_ib1 capture_ib1b q_lo0 q_lo1 vdd vss rx_demux2
+Xdemux_q_hi flash_q_hi capture_ib0 capture_ib0b capture_ib1 capture_ib1b q_hi0 q_hi1 vdd vss rx_demux2
 
 * retiming flop inputs and routes
 XMload0n load0 i_mid0 vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
@@ -94,9 +94,7 @@ Cw14 decision_q vss 5f
 
 .control
 set num_threads=1
-* a 10 Gohm shunt on every node: without it the operating point at typical failed in gmin and source
-* stepping once the capture dividers moved to Q and QB
-option klu rshunt=1e10
+option klu
 
 * place the data around the first I edge
 tran 10p 5n
@@ -106,7 +104,7 @@ meas tran first_i when v(phase_i)=$&half rise=1
 let start = first_i - 750e-12
 alterparam data_start = $&start
 reset
-tran 5p 32n 0 10p
+tran 5p 30n 0 10p
 
 let full = v(vdd)[0]
 let half = 0.5*full
@@ -125,8 +123,8 @@ foreach side i q
   while k lt 12
     let count = k + 1
     meas tran sample when v(phase_$side)=$&half rise=$&count
-    meas tran edge0 when v(capture_qb0)=$&half rise=1 td=$&sample
-    meas tran edge1 when v(capture_qb1)=$&half rise=1 td=$&sample
+    meas tran edge0 when v(capture_ib0)=$&half rise=1 td=$&sample
+    meas tran edge1 when v(capture_ib1)=$&half rise=1 td=$&sample
     let on_second = edge1 lt edge0
     let taken = edge0 + on_second*(edge1 - edge0)
 
@@ -162,8 +160,8 @@ foreach side i q
     let look = taken + 2e-9
     let held_from = taken + 0.5e-9
     let held_to = taken + 4e-9
-    if held_to gt 31.9e-9
-      let held_to = 31.9e-9
+    if held_to gt 29.9e-9
+      let held_to = 29.9e-9
     end
     let captured = -full
     let held_high = 2*full

@@ -27,22 +27,22 @@ Vmeter_i phase_i input_i 0
 Vmeter_q phase_q input_q 0
 Vmeter_ib phase_ib input_ib 0
 Vmeter_qb phase_qb input_qb 0
-Xdiv_q input_q rst capture_q0 capture_q1 vdd vss rx_div2
-Xdiv_qb input_qb rst capture_qb0 capture_qb1 vdd vss rx_div2
-Xload_i input_i vdd vss rx_div2_load
-Xload_ib input_ib vdd vss rx_div2_load
+Xdiv_i input_i rst capture_i0 capture_i1 vdd vss rx_div2
+Xdiv_ib input_ib rst capture_ib0 capture_ib1 vdd vss rx_div2
+Xload_q input_q vdd vss rx_div2_load
+Xload_qb input_qb vdd vss rx_div2_load
 
 * divider outputs carry their complement cells, six demuxes' clock gates and routes
-Xdemux_clock_q capture_q0 capture_q1 capture_q0b capture_q1b vdd vss rx_demux_clock
-Xdemux_clock_qb capture_qb0 capture_qb1 capture_qb0b capture_qb1b vdd vss rx_demux_clock
-Cw5 capture_q0 vss 23f
-Cw6 capture_q1 vss 23f
-Cw7 capture_qb0 vss 23f
-Cw8 capture_qb1 vss 23f
-Cw9 capture_q0b vss 23f
-Cw10 capture_q1b vss 23f
-Cw11 capture_qb0b vss 23f
-Cw12 capture_qb1b vss 23f
+Xdemux_clock_i capture_i0 capture_i1 capture_i0b capture_i1b vdd vss rx_demux_clock
+Xdemux_clock_ib capture_ib0 capture_ib1 capture_ib0b capture_ib1b vdd vss rx_demux_clock
+Cw5 capture_i0 vss 23f
+Cw6 capture_i1 vss 23f
+Cw7 capture_ib0 vss 23f
+Cw8 capture_ib1 vss 23f
+Cw9 capture_i0b vss 23f
+Cw10 capture_i1b vss 23f
+Cw11 capture_ib0b vss 23f
+Cw12 capture_ib1b vss 23f
 
 .control
 set num_threads=1

@@ -75,24 +75,24 @@ xflash_ib data_flash lo mid hi phase_ib vss vss vss vss vss vss vss vss vss vss 
 xflash_qb data_flash lo mid hi phase_qb vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
 + qb_lo qb_lob qb_mid qb_midb qb_hi qb_hib vdd_lane vss rx_flash
 
-* capture dividers on Q and QB, the divider's input stage alone on I and IB
-xdiv_q phase_q rst capture_q0 capture_q1 vdd_lane vss rx_div2
-xdiv_qb phase_qb rst capture_qb0 capture_qb1 vdd_lane vss rx_div2
-xload_i phase_i vdd_lane vss rx_div2_load
-xload_ib phase_ib vdd_lane vss rx_div2_load
+* capture dividers on I and IB, the divider's input stage alone on Q and QB
+xdiv_i phase_i rst capture_i0 capture_i1 vdd_lane vss rx_div2
+xdiv_ib phase_ib rst capture_ib0 capture_ib1 vdd_lane vss rx_div2
+xload_q phase_q vdd_lane vss rx_div2_load
+xload_qb phase_qb vdd_lane vss rx_div2_load
 
 * The twelve demuxes are left off. On the capture clocks they move no phase edge by as much as
 * 0.01 ps at typical, and they would add half again to the CPU time.
-xdemux_clock_q capture_q0 capture_q1 capture_q0b capture_q1b vdd_lane vss rx_demux_clock
-xdemux_clock_qb capture_qb0 capture_qb1 capture_qb0b capture_qb1b vdd_lane vss rx_demux_clock
-xcap_capture_q0 capture_q0 vss cparasitic C=15f
-xcap_capture_q1 capture_q1 vss cparasitic C=15f
-xcap_capture_q0b capture_q0b vss cparasitic C=15f
-xcap_capture_q1b capture_q1b vss cparasitic C=15f
-xcap_capture_qb0 capture_qb0 vss cparasitic C=15f
-xcap_capture_qb1 capture_qb1 vss cparasitic C=15f
-xcap_capture_qb0b capture_qb0b vss cparasitic C=15f
-xcap_capture_qb1b capture_qb1b vss cparasitic C=15f
+xdemux_clock_i capture_i0 capture_i1 capture_i0b capture_i1b vdd_lane vss rx_demux_clock
+xdemux_clock_ib capture_ib0 capture_ib1 capture_ib0b capture_ib1b vdd_lane vss rx_demux_clock
+xcap_capture_i0 capture_i0 vss cparasitic C=15f
+xcap_capture_i1 capture_i1 vss cparasitic C=15f
+xcap_capture_i0b capture_i0b vss cparasitic C=15f
+xcap_capture_i1b capture_i1b vss cparasitic C=15f
+xcap_capture_ib0 capture_ib0 vss cparasitic C=15f
+xcap_capture_ib1 capture_ib1 vss cparasitic C=15f
+xcap_capture_ib0b capture_ib0b vss cparasitic C=15f
+xcap_capture_ib1b capture_ib1b vss cparasitic C=15f
 
 .control
 set num_threads=1

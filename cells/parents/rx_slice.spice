@@ -35,23 +35,23 @@ Xwire_phase_ib phase_ib_out phase_ib Rparasitic R=10
 Xcap_phase_ib phase_ib vss cparasitic C=15f
 Xwire_phase_qb phase_qb_out phase_qb Rparasitic R=10
 Xcap_phase_qb phase_qb vss cparasitic C=15f
-Xdiv_q phase_q rst capture_q0 capture_q1 vdd vss rx_div2
-Xdiv_qb phase_qb rst capture_qb0 capture_qb1 vdd vss rx_div2
-* I and IB carry the divider's clock input stage alone, so that the four phases see equal loads
-Xload_i phase_i vdd vss rx_div2_load
-Xload_ib phase_ib vdd vss rx_div2_load
+Xdiv_i phase_i rst capture_i0 capture_i1 vdd vss rx_div2
+Xdiv_ib phase_ib rst capture_ib0 capture_ib1 vdd vss rx_div2
+* Q and QB carry the divider's clock input stage alone, so that the four phases see equal loads
+Xload_q phase_q vdd vss rx_div2_load
+Xload_qb phase_qb vdd vss rx_div2_load
 
 * capture clock complements, one set a divider, and the routes along six demuxes
-Xdemux_clock_q capture_q0 capture_q1 capture_q0b capture_q1b vdd vss rx_demux_clock
-Xdemux_clock_qb capture_qb0 capture_qb1 capture_qb0b capture_qb1b vdd vss rx_demux_clock
-Xcap_capture_q0 capture_q0 vss cparasitic C=15f
-Xcap_capture_q1 capture_q1 vss cparasitic C=15f
-Xcap_capture_q0b capture_q0b vss cparasitic C=15f
-Xcap_capture_q1b capture_q1b vss cparasitic C=15f
-Xcap_capture_qb0 capture_qb0 vss cparasitic C=15f
-Xcap_capture_qb1 capture_qb1 vss cparasitic C=15f
-Xcap_capture_qb0b capture_qb0b vss cparasitic C=15f
-Xcap_capture_qb1b capture_qb1b vss cparasitic C=15f
+Xdemux_clock_i capture_i0 capture_i1 capture_i0b capture_i1b vdd vss rx_demux_clock
+Xdemux_clock_ib capture_ib0 capture_ib1 capture_ib0b capture_ib1b vdd vss rx_demux_clock
+Xcap_capture_i0 capture_i0 vss cparasitic C=15f
+Xcap_capture_i1 capture_i1 vss cparasitic C=15f
+Xcap_capture_i0b capture_i0b vss cparasitic C=15f
+Xcap_capture_i1b capture_i1b vss cparasitic C=15f
+Xcap_capture_ib0 capture_ib0 vss cparasitic C=15f
+Xcap_capture_ib1 capture_ib1 vss cparasitic C=15f
+Xcap_capture_ib0b capture_ib0b vss cparasitic C=15f
+Xcap_capture_ib1b capture_ib1b vss cparasitic C=15f
 
 * flashes
 Xflash_i data_flash lo mid hi phase_i
@@ -67,17 +67,17 @@ Xflash_qb data_flash lo mid hi phase_qb
 + trim_qb_lo5 trim_qb_lo4 trim_qb_lo3 trim_qb_lo2 trim_qb_lo1 trim_qb_lo0 trim_qb_mid5 trim_qb_mid4 trim_qb_mid3 trim_qb_mid2 trim_qb_mid1 trim_qb_mid0 trim_qb_hi5 trim_qb_hi4 trim_qb_hi3 trim_qb_hi2 trim_qb_hi1 trim_qb_hi0
 + flash_qb_lo flash_qb_lob flash_qb_mid flash_qb_midb flash_qb_hi flash_qb_hib vdd vss rx_flash
 
-* demuxes: I and Q are taken on the divider clocked by QB, IB and QB on the one clocked by Q
-Xdemux_i_lo flash_i_lo capture_qb0 capture_qb0b capture_qb1 capture_qb1b i_lo0 i_lo1 vdd vss rx_demux2
-Xdemux_i_mid flash_i_mid capture_qb0 capture_qb0b capture_qb1 capture_qb1b i_mid0 i_mid1 vdd vss rx_demux2
-Xdemux_i_hi flash_i_hi capture_qb0 capture_qb0b capture_qb1 capture_qb1b i_hi0 i_hi1 vdd vss rx_demux2
-Xdemux_q_lo flash_q_lo capture_qb0 capture_qb0b capture_qb1 capture_qb1b q_lo0 q_lo1 vdd vss rx_demux2
-Xdemux_q_mid flash_q_mid capture_qb0 capture_qb0b capture_qb1 capture_qb1b q_mid0 q_mid1 vdd vss rx_demux2
-Xdemux_q_hi flash_q_hi capture_qb0 capture_qb0b capture_qb1 capture_qb1b q_hi0 q_hi1 vdd vss rx_demux2
-Xdemux_ib_lo flash_ib_lo capture_q0 capture_q0b capture_q1 capture_q1b ib_lo0 ib_lo1 vdd vss rx_demux2
-Xdemux_ib_mid flash_ib_mid capture_q0 capture_q0b capture_q1 capture_q1b ib_mid0 ib_mid1 vdd vss rx_demux2
-Xdemux_ib_hi flash_ib_hi capture_q0 capture_q0b capture_q1 capture_q1b ib_hi0 ib_hi1 vdd vss rx_demux2
-Xdemux_qb_lo flash_qb_lo capture_q0 capture_q0b capture_q1 capture_q1b qb_lo0 qb_lo1 vdd vss rx_demux2
-Xdemux_qb_mid flash_qb_mid capture_q0 capture_q0b capture_q1 capture_q1b qb_mid0 qb_mid1 vdd vss rx_demux2
-Xdemux_qb_hi flash_qb_hi capture_q0 capture_q0b capture_q1 capture_q1b qb_hi0 qb_hi1 vdd vss rx_demux2
+* demuxes: I and Q are taken on the divider clocked by IB, IB and QB on the one clocked by I
+Xdemux_i_lo flash_i_lo capture_ib0 capture_ib0b capture_ib1 capture_ib1b i_lo0 i_lo1 vdd vss rx_demux2
+Xdemux_i_mid flash_i_mid capture_ib0 capture_ib0b capture_ib1 capture_ib1b i_mid0 i_mid1 vdd vss rx_demux2
+Xdemux_i_hi flash_i_hi capture_ib0 capture_ib0b capture_ib1 capture_ib1b i_hi0 i_hi1 vdd vss rx_demux2
+Xdemux_q_lo flash_q_lo capture_ib0 capture_ib0b capture_ib1 capture_ib1b q_lo0 q_lo1 vdd vss rx_demux2
+Xdemux_q_mid flash_q_mid capture_ib0 capture_ib0b capture_ib1 capture_ib1b q_mid0 q_mid1 vdd vss rx_demux2
+Xdemux_q_hi flash_q_hi capture_ib0 capture_ib0b capture_ib1 capture_ib1b q_hi0 q_hi1 vdd vss rx_demux2
+Xdemux_ib_lo flash_ib_lo capture_i0 capture_i0b capture_i1 capture_i1b ib_lo0 ib_lo1 vdd vss rx_demux2
+Xdemux_ib_mid flash_ib_mid capture_i0 capture_i0b capture_i1 capture_i1b ib_mid0 ib_mid1 vdd vss rx_demux2
+Xdemux_ib_hi flash_ib_hi capture_i0 capture_i0b capture_i1 capture_i1b ib_hi0 ib_hi1 vdd vss rx_demux2
+Xdemux_qb_lo flash_qb_lo capture_i0 capture_i0b capture_i1 capture_i1b qb_lo0 qb_lo1 vdd vss rx_demux2
+Xdemux_qb_mid flash_qb_mid capture_i0 capture_i0b capture_i1 capture_i1b qb_mid0 qb_mid1 vdd vss rx_demux2
+Xdemux_qb_hi flash_qb_hi capture_i0 capture_i0b capture_i1 capture_i1b qb_hi0 qb_hi1 vdd vss rx_demux2
 .ends rx_slice
