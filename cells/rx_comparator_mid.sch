@@ -368,3 +368,15 @@ C {lab_pin.sym} 2780 -440 0 0 {name=l176 lab=clk}
 C {lab_pin.sym} 2820 -410 0 1 {name=l177 lab=xa}
 C {lab_pin.sym} 2820 -440 0 1 {name=l178 lab=vdd}
 T {shorts xa to xb, as pa to pb} 2900 -450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1800 0 0 {name=Mbleed_a l=0.3u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 1770 0 1 {name=lbleed_ad lab=pa}
+C {lab_pin.sym} 2980 1800 0 0 {name=lbleed_ag lab=clk}
+C {lab_pin.sym} 3020 1830 0 1 {name=lbleed_as lab=vss}
+C {lab_pin.sym} 3020 1800 0 1 {name=lbleed_ab lab=vss}
+T {0.6/0.3 um. pa and pb bleed to ground through each decision, so the reset lifts both from 0 whatever the input, and at slow and -40 C the latch starts sooner (a rising input at the tap taken 228 ps after the edge, 497 ps without)} 3100 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1960 0 0 {name=Mbleed_b l=0.3u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 1930 0 1 {name=lbleed_bd lab=pb}
+C {lab_pin.sym} 2980 1960 0 0 {name=lbleed_bg lab=clk}
+C {lab_pin.sym} 3020 1990 0 1 {name=lbleed_bs lab=vss}
+C {lab_pin.sym} 3020 1960 0 1 {name=lbleed_bb lab=vss}
+T {matches the pa bleed} 3100 1950 0 0 0.2 0.2 {}

@@ -64,4 +64,6 @@ Cw6 q vss 1f m=1
 Cw7 qb vss 1f m=1
 XMequal_p pa clk pb vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XMequal_x xa clk xb vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMbleed_a pa clk vss vss sg13_lv_nmos w=0.6u l=0.3u ng=1 m=1
+XMbleed_b pb clk vss vss sg13_lv_nmos w=0.6u l=0.3u ng=1 m=1
 .ends
