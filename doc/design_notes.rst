@@ -590,9 +590,9 @@ Mid comparator's sampling instant by edge direction
    in any of the three runs, and every decision agrees with its input by at least 23 mV somewhere in
    its aperture.
 
-   ===========  ===========  ===========  ===========  ==
+   ===========  ===========  ===========  ===========  ================
    Comparator   CI phase     72 ps early  250 ps late  characterised
-   ===========  ===========  ===========  ===========  ==
+   ===========  ===========  ===========  ===========  ================
    lo rising    146 to 236   174 to 218   63 to 174    160.1
    lo falling   41 to 166    112 to 242   87 to 172    143.0
    mid rising   194 to 284   222 to 266   223 to 259   239.8
@@ -954,3 +954,47 @@ Drawn divider's delay and the lane's sampling place
    model 280.2 ps. Not mended: a blind 2x sampler must work at any clock-to-data delay, and the model's
    phase sweep puts its worst margin at 87 to 180 ps, so the lane's margin at one delay moves with
    any change in the clock path.
+
+Mid comparator at slow and -40 C
+   At slow transistors and passives, -40 C and both dies at 1.14 V, the lane stopped after its deck
+   (signoff sim of the lane on 5fc6939, schematic cells, divider extracted). The capture dividers
+   rose 452 ps after their phase edge, so the Q and QB demuxes took their flash 922 to 933 ps after
+   its edge, while the Q and QB mid comparators settled up to 1,110 ps after it. Those demuxes held
+   the decision before whenever the mid comparator was late. The characterisation at that crossing
+   took a rising input at the mid tap 497 ps after the edge and a falling one 146 ps after it (lo 160
+   and 155 ps, hi 114 and 112 ps). At 0.57 V the NMOS pair sits near its threshold, so with the input
+   below the tap the reference device discharges pb slowly, and an input that rises later still
+   overturns the race. The recovery estimates each crossing from lo and hi and takes its bit from mid,
+   so even with every decision captured (below) the picked samples stood 0.4 ps from the next
+   crossing as the mid comparator saw it, and the model's phase sweep on that corner's parameters
+   fell to 0.04 ps.
+
+   Three changes were tried:
+
+   ===================================  =========================================================
+   Change                               Result
+   ===================================  =========================================================
+   capture dividers on Q and QB         cold crossing: capture setup 348 ps, 0 errors of 128 bits,
+   (eb7dc57)                            margin 0.4 ps. At slow (125 C) the I capture edge rose 15
+                                        ps after the next I edge, so the lane read two captures on
+                                        one edge. Reverted
+   mid pair 16, 20, 24 and 30 um        rising input taken 352, 323, 300 and 282 ps after the edge
+                                        at the cold crossing; with 20 um the lane there read 0
+                                        errors and 193.4 ps, but the hi comparator's memory read
+                                        1.25, 1.5 and 1.0 mV (0.625, 0.625 and 0.875 before), since
+                                        the larger pair returns more charge to the data node at
+                                        reset. Dropped
+   pa and pb bled to ground through     228 and 119 ps at the cold crossing; hi memory 0.5, 0.5 and
+   the decision, 0.6/0.3 um (e147cc6)   0.875 mV, mid memory 1.25, 1.0 and 0.875 mV, mid resolve
+                                        365, 504 and 259 ps. Kept
+   ===================================  =========================================================
+
+   The bleeders also leave pa and pb at 0 at the end of every decision, so the reset lifts both by
+   the same step whatever the input, which is where the hi comparator's memory came from. With them
+   the lane at the cold crossing reads 0 errors of 128 bits, a margin of 193.8 ps, capture setup
+   343 ps (the mid comparators settle at most 607 ps after their edge) and hold 894 ps (signoff sim
+   on e147cc6).
+   The decision-delay search of the characterisation and the lane's sampling instant were widened
+   to 0.9 ns while the first runs were read. At fast the lane's best instant then fell at the end of
+   that span and the bench stopped (20 um pair, dividers on Q and QB), which was not traced further.
+   Both keep 0.4 ns.

@@ -512,3 +512,8 @@ C12 to C15 belong with the port, idle and wake, and are listed there.
        contradictions, a margin of 280.1 ps and the model 280.2 ps.
      - tests of the per-direction margin, contradiction check and model flash; the lane run at
        clock_delay_ps = -72 in the design notes
+   * - C12
+     - At slow, -40 C and 1.14 V the mid comparator settled past the Q and QB captures and took rising inputs 497 ps late.
+     - blocks prbs_slow_cold
+     - pa and pb bleed to ground through each decision.
+     - prbs_slow_cold, lane capture rows
