@@ -966,8 +966,8 @@ Mid comparator at slow and -40 C
    below the tap the reference device discharges pb slowly, and an input that rises later still
    overturns the race. The recovery estimates each crossing from lo and hi and takes its bit from mid,
    so even with every decision captured (below) the picked samples stood 0.4 ps from the next
-   crossing as the mid comparator saw it, and the model's phase sweep on that corner's parameters
-   fell to 0.04 ps.
+   crossing as the mid comparator saw it, and the model's phase sweep on the parameters of that run
+   (``python3 -m pecrel.model --params``) fell to 0.04 ps.
 
    Three changes were tried:
 

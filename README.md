@@ -29,31 +29,40 @@ calibrated is high.
 ## Results
 
 The figures below come from schematic simulations, with the quadrature divider rx_qdiv extracted from
-its layout in every bench, and from the link model, each from the bench and run named. Lane, model, clock and comparator figures come from the run of
-`.ci/run` on a clean clone of commit 100660c (the CI run of 100660c), the first with the drawn
-divider in every bench and with a rising and a falling sampling instant for each comparator, except
-where a note says otherwise. The transistor lane is silent (ngspice devices add no noise in a transient), so its
+its layout in every bench, and from the link model, each from the bench and run named. The lane,
+model and block tables come from the run of `.ci/run` on a clean clone of commit e681a80 (the CI run
+of e681a80), the first with the mid comparator's bleeders and the lane at slow, -40 C and 1.14 V,
+except where a note says otherwise. The transistor lane is silent (ngspice devices add no noise in a transient), so its
 error-free bits show that the lane carries data and say nothing about a low error rate.
 
 ### Transistor lane (bench lane, schematic, divider extracted)
 
-| Figure | Typical | Slow | Fast | Limit |
-|---|---|---|---|---|
-| PRBS7 bit errors through pads and channel | 0 of 128 | 0 of 128 | 0 of 128 | 0 |
-| worst sampling margin of the compared bits | 381.5 ps | 157.2 ps | 156.2 ps | 200 ps (stretch) |
-| model comparison pass on the model's own clock path | 338.8 ps | 208.2 ps | 139.5 ps | |
-| model against transistors on the margin (judged) | 11.2 % | 32.5 % | 10.7 % | 20 % |
-| model pass on the lane's own phase edges (diagnostic) | 337.7 ps (11.5 %) | 125.2 ps (20.3 %) | 135.4 ps (13.3 %) | |
-| flash decisions that differ between model and transistors | 0 | 8 | 0 | |
-| mid comparator's sampling instant, rising / falling input | 189 / 149.5 ps | 241 / 155.5 ps | 153.5 / 106 ps | |
-| clock-to-data delay | 1,211.6 ps | 1,543.6 ps | 989.7 ps | |
-| flash decisions against the input by over 20 mV | 0 | 0 | 0 | 0 |
-| energy per bit, with a sixteenth of the port clock | 3.82 pJ | 3.78 pJ | 3.92 pJ | 5 pJ (stretch, typical) |
-| port clock supply at the operating point (shared by 16 lanes) | 1,107 uA | 871 uA | 1,390 uA | |
-| CPU that the bench prints (block runs, calibration on the model, lane deck, comparison) | 1,642 s | 1,604 s | 1,699 s | |
+| Figure | Typical | Slow | Fast | Slow, -40 C, 1.14 V | Limit |
+|---|---|---|---|---|---|
+| PRBS7 bit errors through pads and channel | 0 of 128 | 0 of 128 | 0 of 128 | 0 of 128 | 0 |
+| worst sampling margin of the compared bits | 361.8 ps | 157.0 ps | 119.5 ps | 193.8 ps | 200 ps (stretch) |
+| model comparison pass on the model's own clock path | 329.2 ps | 115.8 ps | 131.8 ps | 274.5 ps | |
+| model against transistors on the margin (judged at the three corners) | 9.0 % | 26.2 % | 10.3 % | 41.6 % | 20 % |
+| model pass on the lane's own phase edges (diagnostic) | 328.2 ps (9.3 %) | 116.1 ps (26.1 %) | 127.8 ps (6.9 %) | 277.6 ps (43.2 %) | |
+| flash decisions that differ between model and transistors | 0 | 6 | 0 | 7 | |
+| mid comparator's sampling instant, rising / falling input | 124.5 / 148.5 ps | 240.5 / 154.5 ps | 85 / 105.5 ps | 310 / 141 ps | |
+| clock-to-data delay | 1,212.2 ps | 1,544.4 ps | 990.1 ps | 1,550.8 ps | |
+| flash decisions against the input by over 20 mV | 0 | 0 | 0 | 0 | 0 |
+| capture edge less the latest comparator output transition, worst of the twelve | 492.8 ps | 464.9 ps | 457.9 ps | 342.9 ps | 150 ps |
+| next decision's first transition less the capture edge, worst of the twelve | 890.5 ps | 840.1 ps | 911.4 ps | 893.8 ps | 150 ps |
+| energy per bit, with a sixteenth of the port clock | 3.84 pJ | 3.80 pJ | 3.95 pJ | 3.40 pJ | 5 pJ (stretch, typical) |
+| port clock supply at the operating point (shared by 16 lanes) | 1,107 uA | 871 uA | 1,390 uA | 881 uA | |
+| CPU that the bench prints (block runs, calibration on the model, lane deck, comparison) | 1,958 s | 1,855 s | 1,997 s | 1,996 s | |
+
+The fourth column is the slow corner's transistors and passives at -40 C with both dies at 1.14 V,
+where the comparators decide slowest. There the Q and QB demuxes capture 934 and 923 ps after their
+phase edge and the I and IB demuxes 1,429 and 1,422 ps after theirs, and the mid comparators settle
+at most 607 ps after their edge. Its model agreement is printed and not judged, since the locked row
+holds the three corners, and it is listed in `signoff/pending` (design notes, Mid comparator at slow
+and -40 C).
 
 The drawn divider delays the forwarded clock by 78.5 ps at slow and 40 ps at fast against the
-schematic, and the lane's margin at one clock-to-data delay moves with it: at slow the data crossings
+schematic (lane bench on d3285ec), and the lane's margin at one clock-to-data delay moves with it: at slow the data crossings
 fall about midway between the two samples of a UI, and at fast the recovery takes the sample 45 ps
 after a crossing in some words. On the same code the schematic divider reads 277.5 and 351.3 ps at
 slow and fast with the model at 4.0 and 2.9 %, and the extracted divider with the forwarded clock
@@ -123,16 +132,19 @@ the phase edges of the picked samples in red (each comparator samples its decisi
 |---|---|---|---|---|
 | bit errors over 10^6 UI in each drift direction, 1 UI per 10,000 UI | 0 | 0 | 0 | 0 |
 | bit errors over 16 lanes of 10^6 bits, up to 2 UI of skew, crosstalk | 0 | 0 | 0 | 0 |
-| worst margin with every assumed impairment | 29.4 ps | 23.3 ps | 110.9 ps | |
-| noise-free phase sweep over one UI, worst margin | 118.1 ps | 87.2 ps | 190.9 ps | |
-| delay added where the sweep's margin is worst | 290 ps | 980 ps | 555 ps | |
-| log10 of the bit error rate at the pick, estimate, at that delay | -14.0 | -8.9 | -31.1 | -12 (stretch) |
+| worst margin with every assumed impairment | 19.9 ps | 14.0 ps | 97.3 ps | |
+| noise-free phase sweep over one UI, worst margin | 108.6 ps | 73.0 ps | 182.6 ps | |
+| delay added where the sweep's margin is worst | 290 ps | 975 ps | 555 ps | |
+| log10 of the bit error rate at the pick, estimate, at that delay | -12.1 | -8.7 | -27.9 | -12 (stretch) |
 | picks in the bathtub | 199,984 | 199,984 | 199,984 | |
-| CPU that the bench prints (block runs and model) | 555 s | 553 s | 565 s | |
+| CPU that the bench prints (block runs and model) | 636 s | 619 s | 632 s | |
 
-The model figures come from the model benches of the CI run of 100660c, each on its own block runs.
+The model figures come from the model benches of the CI run of e681a80, each on its own block runs.
+With the mid comparator's bleeders the worst margins fell from 29.4, 23.3 and 110.9 ps and the
+phase sweeps from 118.1, 87.2 and 190.9 ps (CI run of 100660c); which block parameter moved them
+has not been read.
 Each comparator now takes a rising input at its characterised rising delay and a falling one at its
-falling delay (mid 222 and 123 ps at slow), which closes the eye after a falling edge by the difference at
+falling delay (mid 171 and 113 ps at slow), which closes the eye after a falling edge by the difference at
 the mid tap. On the same divider with one mean delay a comparator, the model bench read margins of
 65.1 and 73.0 ps, phase sweeps of 152.4 and 136.7 ps and error rate estimates of 1e-20.8 and 1e-17.0
 at typical and slow (signoff sim on b850d0e). The estimate at slow misses the stretch limit and is
@@ -221,6 +233,12 @@ diode, so every sample at every corner has now been measured with one shunt or t
 row trim_boundary_step is met in all of them. The bench's time step stays a pending row. No search ended at a range end, and no sweep left its
 bracket. The row offset_residual is judged at typical only.
 
+The mid rows of the table predate the mid comparator's bleeders. With them the 30 samples at
+typical of the CI run of e681a80 read, for mid, an untrimmed mean of +1.8 mV and sigma of 6.3 mV, a
+median step of 3.56 mV, a range of 108 mV (17.2 sigma), a worst residual of 4.06 mV and a closest
+range margin of 95 mV and 27 codes. The worst residual of the three taps is 5.42 mV (lo, sample 2).
+The step at code -1 was not read from that run, and slow and fast were not rerun.
+
 The CI run of f6ef421, with this landing's comparators, lost typical sample 14 at 128 ns to a time
 step too small in the transmit pad's vdd diode, with the deck's 1 Tohm node shunt. With the
 10 Gohm shunt of 772a636 the 30 samples at typical on the cells of f6ef421
@@ -296,23 +314,25 @@ the transmit pad's vdd diode, and prints no residual (listed in `signoff/pending
 | clock receiver duty error, settled | 1.2 ps | 0.4 ps | 4.6 ps | 8 ps | clock |
 | clock receiver duty error, first 16 cycles from a stopped clock | 2.2 ps | 20.9 ps | 17.4 ps | 25 ps | clock |
 | clock receiver false and missed edges | 0 / 0 | 0 / 0 | 0 / 0 | 0 | clkrx_stop |
-| divider phase error behind the port clock | 4.6 ps | 14.9 ps | 4.6 ps | 25 ps | clock |
+| divider phase error behind the port clock | 4.6 ps | 14.8 ps | 4.5 ps | 25 ps | clock |
 | divider phase high time, error from 1,000 ps | 27.6 ps | 34.2 ps | 13.8 ps | 50 ps | clock |
 | driver source resistance at the bump, vdd_tx 1.14 / 1.26 V | 48.0-50.6 / 46.8-49.0 ohm | 52.7-56.4 / 51.1-54.3 ohm | 44.4-45.7 / 43.6-44.4 ohm | 42.5 to 57.5 ohm | driver |
 | driver off current at mid-rail | 0.05 / 0.06 nA | 14.5 / 16.0 nA | 0.11 / 0.12 nA | 100 nA | driver |
 | mux duty error at 1 Gb/s, vdd_tx 1.14 / 1.26 V | 1.1 / 0.92 ps | 0.20 / 0.44 ps | 1.5 / 1.2 ps | 10 ps | mux |
-| comparator clk to q at 10 mV from the phase edge, lo / mid / hi | 390 / 391 / 330 ps | 531 / 535 / 446 ps | 273 / 277 / 228 ps | 300 ps | comparator_lo, _mid, _hi |
-| comparator threshold after a 0 against after a 1, lo / mid / hi | 2.875 / 1.125 / 0.625 mV | 2.25 / 1.125 / 0.625 mV | 4.0 / 0.625 / 0.875 mV | 1 mV | comparator_lo, _mid, _hi |
-| lo against mid and hi sampling instant | 1.4 ps | -0.2 ps | 2.3 ps | 5 ps | input_path |
-| ladder tap kick, four flashes on the four phases | 1.65 mV | 1.31 mV | 1.97 mV | 5 mV | ladder |
+| comparator clk to q at 10 mV from the phase edge, lo / mid / hi | 383 / 365 / 332 ps | 529 / 504 / 450 ps | 270 / 259 / 229 ps | 300 ps | comparator_lo, _mid, _hi |
+| comparator threshold after a 0 against after a 1, lo / mid / hi | 1.5 / 1.25 / 0.5 mV | 1.5 / 1.0 / 0.5 mV | 1.875 / 0.875 / 0.875 mV | 1 mV | comparator_lo, _mid, _hi |
+| lo against mid and hi sampling instant | 0.13 ps | -1.81 ps | 1.31 ps | 5 ps | input_path |
+| ladder tap kick, four flashes on the four phases | 1.51 mV | 1.13 mV | 1.94 mV | 5 mV | ladder |
 | calibration switch off capacitance | 5.49 fF | 5.91 fF | 5.25 fF | 10 fF | calswitch |
 | calibration switch settling, 200 ns after each select | 0.24 mV | 0.79 mV | 0.07 mV | 1 mV | calswitch |
-| demux capture setup / hold behind the comparators | 342 / 903 ps | 275 / 855 ps | 403 / 927 ps | 150 ps | demux_capture |
+| demux capture setup / hold behind the comparators | 374 / 899 ps | 312 / 852 ps | 426 / 923 ps | 150 ps | demux_capture |
 | rx_div2_load against rx_div2's clock input, input charge spread | 0.013 % | 0.11 % | 0.0092 % | 1 % | phase_load |
 
-Every figure of this table comes from the CI run of 100660c, with the divider extracted from its
-layout. With it the hi comparator's memory row is met at every corner (0.625, 0.625 and 0.875 mV,
-against 1.0, 1.0 and 1.25 mV with the schematic divider in the CI run of 5ec2c78). The memory
+Every figure of this table comes from the CI run of e681a80, with the divider extracted from its
+layout. The mid comparator's pa and pb now bleed to ground through each decision, so the reset
+lifts both from 0 whatever the input, and the memory of every cell fell (lo 2.875, 2.25 and 4.0 mV,
+mid 1.125, 1.125 and 0.625 mV and hi 0.625, 0.625 and 0.875 mV in the CI run of 100660c); the lo
+memory still misses 1 mV and is listed. The memory
 search now closes each threshold between two neighbouring 0.125 mV levels that decided 0 and 1,
 aiming its later levels where the latch difference crosses zero, in four runs instead of seven,
 and the resolve run starts its judged edges three clock edges sooner; the nine resolve decks took
@@ -366,6 +386,21 @@ Every row is met. The start duty error at slow_low_passives, 23.1 ps against 25 
 of its limit, and the lane configuration cannot hold a crossed case of the passives as a row, so it
 is listed in `signoff/pending`.
 
+The whole lane runs in CI at slow and -40 C with both dies at 1.14 V (Transistor lane above). At the
+other cold crossings, -40 C with vdd and vdd_tx at 1.14 V, it was run once outside CI on e147cc6
+(`signoff sim signoff/lane.toml lane --corner typical,fast --at temp=-40 --at vdd=1.14 --at
+vdd_tx=1.14`, schematic cells, divider extracted):
+
+| Figure | Typical, -40 C, 1.14 V | Fast, -40 C, 1.14 V |
+|---|---|---|
+| PRBS7 bit errors through pads and channel | 0 of 128 | 0 of 128 |
+| worst sampling margin | 379.8 ps | 231.4 ps |
+| model comparison pass | 398.3 ps | 240.9 ps |
+| mid comparator's sampling instant, rising / falling input | 199 / 90.5 ps | 127.5 / 84.5 ps |
+| capture setup / hold, worst of the twelve comparators | 449.4 / 895.5 ps | 493.3 / 900.1 ps |
+| flash decisions against the input by over 20 mV | 0 | 0 |
+| energy per bit | 3.44 pJ | 3.49 pJ |
+
 ### Quadrature divider (drawn, extracted)
 
 rx_qdiv is the one drawn block. A Magic Tcl script for this cell alone, `layout/rx_qdiv.tcl`, places
@@ -410,44 +445,45 @@ Rows not met yet, and parts not built yet, are listed in `signoff/pending`, whic
 
 ### CI time
 
-The CI run of 100660c (`.ci/run` on a clean clone, empty HOME, nothing else on the machine) took
-2,575 s on 8 cores: 51 s of tests, about 50 s for `signoff run signoff/qdiv.toml` (DRC, LVS,
-extraction, the qdiv bench at three corners and its planted fault), 1,846 s for the benches of
-`signoff run signoff/lane.toml` and 637 s for its three planted faults. The specification aims at
-30 minutes, and that row stays pending with this figure. CI must also stay at or under 24,000 CPU
-seconds and 60 minutes on 8 cores, and a machine of two cores needs the run under about 13,000 CPU
-seconds to finish within CI's two hours. The lane and model benches print their CPU, counting their
-worker processes. ngspice runs one thread, so for the decks the table gives the wall seconds of
-their runs summed, which count the time a run waited for a core while the lane and model benches
-ran more processes than cores.
+The CI run of e681a80 (`.ci/run` on a clean clone, empty HOME, nothing else on the machine) took
+3,240 s on 8 cores: 48 s of tests, under a minute for `signoff run signoff/qdiv.toml` (DRC, LVS,
+extraction, the qdiv bench at three corners and its planted fault), 2,416 s for the benches of
+`signoff run signoff/lane.toml` and 735 s for its three planted faults. The specification aims at
+30 minutes, and that row stays pending. CI must also stay at or under 24,000 CPU seconds and 60
+minutes on 8 cores, and a machine of two cores needs the run under about 13,000 CPU seconds to
+finish within CI's two hours. The lane and model benches print their CPU, counting their worker
+processes. ngspice runs one thread, so for the decks the table gives the wall seconds of their runs
+summed, from each run folder's file times, which count the time a run waited for a core while the
+lane and model benches ran more processes than cores.
 
 | Bench | Runs | Seconds | |
 |---|---|---|---|
-| lane | 3 | 4,945 | CPU printed |
-| comparator_lo, _mid, _hi | 9 | 3,313 | wall |
-| offset | 30 | 2,176 | wall |
-| model | 3 | 1,673 | CPU printed |
-| calswitch | 3 | 409 | wall |
-| clock | 3 | 396 | wall |
-| clkrx_stop | 3 | 369 | wall |
-| demux_capture | 3 | 365 | wall |
-| quadrature | 2 | 319 | wall |
-| driver_channel | 6 | 287 | wall |
-| ladder | 3 | 281 | wall |
-| mux | 6 | 212 | wall |
-| logic | 1 | 209 | wall |
-| input_path | 3 | 154 | wall |
-| phase_load, demux_setup_hold, driver, pad | 15 | 95 | wall |
+| lane (typical, slow, fast, slow at -40 C and 1.14 V) | 4 | 7,806 | CPU printed |
+| comparator_lo, _mid, _hi | 9 | 4,123 | wall |
+| offset | 30 | 2,938 | wall |
+| model | 3 | 1,887 | CPU printed |
+| quadrature | 2 | 492 | wall |
+| clkrx_stop | 3 | 447 | wall |
+| calswitch | 3 | 441 | wall |
+| demux_capture | 3 | 371 | wall |
+| clock | 3 | 358 | wall |
+| ladder | 3 | 344 | wall |
+| driver_channel | 6 | 277 | wall |
+| logic | 1 | 206 | wall |
+| mux | 6 | 197 | wall |
+| input_path | 3 | 182 | wall |
+| phase_load, demux_setup_hold, driver, pad | 15 | 102 | wall |
 | qdiv configuration (drc, lvs, pex, qdiv bench at three corners, fault) | 1 | about 100 | CPU |
-| planted fault of the model row (model bench at three corners) | 3 | 1,768 | CPU printed |
-| total with the tests and the other two faults | | about 17,400 | |
+| planted fault of the model row (model bench at three corners) | 3 | 1,925 | CPU printed |
+| total with the tests and the other two faults | | about 22,400 | |
 
-Against the CI run of 5ec2c78 (2,849 s, about 20,200 CPU s) the comparator decks fell from 4,718 to
-3,313 s of summed wall time (four memory runs a threshold instead of seven, and the resolve run three
-clock edges shorter), which pays for the drawn divider's configuration, and the lane and model
-benches printed 4,945 and 1,673 CPU s against 5,819 and 1,924 s, with the same decks on a machine
-that was otherwise idle in both runs; the difference in the lane and model benches has not been
-traced to a change.
+Against the CI run of 100660c (2,575 s, about 17,400 CPU s) the lane at slow, -40 C and 1.14 V,
+which the locked rows prbs_slow_cold and prbs_bits_slow_cold hold, adds a fourth lane run of about
+2,000 CPU s, and every lane run printed 1,855 to 1,997 CPU s against 1,604 to 1,699 s. The decks'
+summed wall seconds rose by about 30 % beside the fourth lane run (comparators 4,123 against 3,313 s,
+offset 2,938 against 2,176 s), partly from waiting for a core; the CPU they used was not measured
+apart from that. No cut pays for the fourth lane run yet, and the run stays within the 24,000 CPU
+seconds and 60 minutes.
 
 ## Use
 
@@ -461,7 +497,7 @@ Two commands do all the set-up on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make model` | installs the Python packages and runs the link model at typical on the built-in channel: drift, 16 lanes, margin, phase sweep and bathtub figures, and `doc/plots/eye_model.png`, in about 70 CPU seconds |
-| `make test` | installs the packages, netlists every cell from its schematic, draws the divider's layout, runs the project's tests, `signoff run signoff/qdiv.toml` and `signoff run signoff/lane.toml`, whole, followed by the pending list (2,575 s on 8 cores in the CI run of 100660c, see CI time above; the specification aims at 30 minutes) |
+| `make test` | installs the packages, netlists every cell from its schematic, draws the divider's layout, runs the project's tests, `signoff run signoff/qdiv.toml` and `signoff run signoff/lane.toml`, whole, followed by the pending list (3,240 s on 8 cores in the CI run of e681a80, see CI time above; the specification aims at 30 minutes) |
 
 Other targets:
 
