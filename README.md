@@ -21,6 +21,9 @@ clock. The receiver samples blindly at twice the bit rate with a three-comparato
                prbs7_gen, prbs7_chk, phy_regs, phy_seq, phy_lane
 ```
 
+The transmit clock clk1g and its complement clk1gb must be complementary at 50 % duty, because the
+forwarded clock has no duty correction and the receive phases inherit its duty error.
+
 Each neighbour of the data and clock lines is driven by its own tx_driver from an independent seeded
 pattern. The ready and calibrated sideband levels run from the receive die to the transmit die: the
 transmitter starts the forwarded clock only while ready is high and enables its data driver only while
@@ -329,7 +332,13 @@ the transmit pad's vdd diode, and prints no residual (listed in `signoff/pending
 | rx_div2_load against rx_div2's clock input, input charge spread | 0.013 % | 0.11 % | 0.0092 % | 1 % | phase_load |
 
 Every figure of this table comes from the CI run of e681a80, with the divider extracted from its
-layout. The mid comparator's pa and pb now bleed to ground through each decision, so the reset
+layout. The quadrature row is measured with complementary 50 % duty clocks at clk1g and clk1gb
+(40 ps edges behind 200 ohm), as the worst spacing over five settled cycles with one neighbour
+pattern. A duty error at clk1g passes to the phase spacing, and data on the clock lane's neighbours
+moves single spacings further from cycle to cycle than those five cycles show. The clock receiver
+and divider rows come from the clock bench, with a clean 1 GHz clock of 150 ps rounded edges at the
+clock pad and no transmitter, channel or neighbours; in the lane the forwarded clock's shape and its
+neighbours' crosstalk add to these figures. The mid comparator's pa and pb now bleed to ground through each decision, so the reset
 lifts both from 0 whatever the input, and the memory of every cell fell (lo 2.875, 2.25 and 4.0 mV,
 mid 1.125, 1.125 and 0.625 mV and hi 0.625, 0.625 and 0.875 mV in the CI run of 100660c); the lo
 memory still misses 1 mV and is listed. The memory
@@ -436,7 +445,13 @@ included.
 | clock receiver duty error, first 16 cycles | 1.1 / 2.2 ps | 20.0 / 20.9 ps | 17.0 / 17.4 ps | 25 ps | clock |
 
 The table comes from `signoff sim` runs of commit 2193cfd, once with `--schematic` and once with the
-extracted divider. The quadrature row is judged at slow only; the other corners are printed for
+extracted divider. The quadrature rows through the channel are measured with complementary 50 % duty
+clocks at clk1g and clk1gb (40 ps edges behind 200 ohm), as the worst spacing over five settled
+cycles with one neighbour pattern. A duty error at clk1g passes to the phase spacing, and data on the
+clock lane's neighbours moves single spacings further from cycle to cycle than those five cycles
+show. The rows behind the port clock (qdiv and clock benches) come from a clean 1 GHz clock of
+150 ps rounded edges at the clock pad, with no transmitter, channel or neighbours; in the lane the
+forwarded clock's shape and its neighbours' crosstalk add to these figures. The quadrature row is judged at slow only; the other corners are printed for
 comparison. The phases stay high longer on the extracted divider, because its wiring slows the latch
 nodes' PMOS write path more than the NMOS one. At slow, ckb at the spine tap rises 10 ps late against
 ck on both netlists, which sets most of the quadrature error there.
